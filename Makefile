@@ -8,7 +8,9 @@ SOURCES := $(wildcard pamkit/*.py pamkit/*/*.py)
 DESIGN := designs/cells.toml
 MATCHED := pair_p pair_n mirror_n mirror_p
 
-.PHONY: all venv layout netlist cells check-centroid signoff pytest test clean
+LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
+
+.PHONY: all venv lut layout netlist cells check-centroid signoff pytest test clean
 
 all: signoff
 
@@ -30,6 +32,13 @@ build/cells/.done: $(DESIGN) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m pamkit.cli netlist --design $(DESIGN) --out build/cells
 	touch $@
 
+# the 27 device tables and the 5 mV slices, with ngspice run one a core
+build/lut/.done: $(LUT_SOURCES) | $(VENV)/.done
+	$(PYTHON) -m pamkit.cli lut build --out build/lut
+	touch $@
+
+lut: build/lut/.done
+
 layout: build/gds/.done
 
 netlist: build/cells/.done
@@ -48,7 +57,7 @@ signoff: layout netlist
 		echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 		exit $$status
 
-pytest: | $(VENV)/.done
+pytest: lut | $(VENV)/.done
 	$(PYTHON) -m pytest -q
 
 test: pytest check-centroid signoff

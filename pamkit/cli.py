@@ -22,6 +22,16 @@ def main(argv=None):
     centroid.add_argument("gds")
     centroid.add_argument("cell")
 
+    lut = commands.add_parser("lut", help="device lookup tables")
+    tables = lut.add_subparsers(dest="lut", required=True)
+    build = tables.add_parser("build", help="sweep the devices in ngspice and write the tables")
+    build.add_argument("--out", default="build/lut")
+    build.add_argument("--devices", nargs="+", help="device names, by default all three")
+    build.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    build.add_argument("--temperatures", nargs="+", type=int, default=[-40, 27, 125])
+    build.add_argument("--no-fine", dest="fine", action="store_false", help="leave out the 5 mV tables")
+    build.add_argument("--jobs", type=int, help="ngspice runs at once, by default one a core")
+
     args = parser.parse_args(argv)
     if args.command in ("layout", "netlist"):
         from pamkit.layout import cells
@@ -34,6 +44,20 @@ def main(argv=None):
         from pamkit.checks import centroid as module
 
         return module.main(args.gds, args.cell)
+    if args.command == "lut" and args.lut == "build":
+        from pamkit.kit import KitError
+        from pamkit.lut import build as builder
+        from pamkit.lut.table import TableError
+        from pamkit.spice import SpiceError
+
+        try:
+            written = builder.build(args.out, args.devices, args.corners, args.temperatures, args.fine, args.jobs)
+        except (KitError, SpiceError, TableError) as error:
+            print(f"pamkit lut build: {error}", file=sys.stderr)
+            return 1
+        for path in written:
+            print(path)
+        return 0
     return 2
 
 

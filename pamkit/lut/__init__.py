@@ -1,0 +1,3 @@
+from pamkit.lut.table import Table, TableError
+
+__all__ = ["Table", "TableError"]
