@@ -1,0 +1,114 @@
+Design review table
+===================
+
+Each finding of the design review of the plan is listed here with the test or run that covers it, or with the part that is still to be built and its open row in signoff/pending. "signoff run" means the whole ``signoff run signoff/ota.toml`` that ``make test`` makes in CI. Severity is high where the block could pass sign-off and fail on the chip, and medium where a check or a run would fail or stop.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 40 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 1. The CMFB loop could not be broken by a bench
+     - high
+     - the block's pins cmfb_out and cmfb_in and the cmloop bench
+     - not built; ota:spec:cmfb_pm*
+   * - 2. End dummies on shared diffusion did not match their netlist
+     - medium
+     - each dummy is shorted to the diffusion it shares and dropped from both views; signoff run, lvs of pair_p, pair_n, mirror_n and mirror_p; tests/test_primitives.py, test_dummies_are_shorted_to_the_diffusion_they_share
+     - covered
+   * - 3. The native device needs its full layer set
+     - medium
+     - signoff run, lvs of row_nvt, which Magic extracts as sky130_fd_pr__nfet_03v3_nvt; drc of row_nvt inside its own thick-oxide region; tests/test_primitives.py, test_native_row_carries_its_layer_set
+     - covered
+   * - 4. Linear interpolation along VDS and VSB breaks the 0.1 % ID bound
+     - medium
+     - the Hermite lookup and the accuracy test
+     - not built; pamkit:lut:lookup, pamkit:lut:accuracy
+   * - 5. Views were written after sign-off and over the committed files
+     - medium
+     - the views step and [[rebuilt]] of views. The committed netlists in cells/ are already compared with freshly built ones by [[rebuilt]]
+     - not built; pamkit:view:symbol, pamkit:view:lef, pamkit:view:verilog_a, pamkit:view:datasheet
+   * - 6. An LVT CMFB input pair cannot sense vcm at ss, -40 C and 1.14 V
+     - high
+     - native CMFB input devices and the corner check of the CMFB in sizing. The native device is drawn and signed off as the test cell row_nvt, and its tables start at VGS = -0.6 V
+     - not built; pamkit:sizing:forward, ota:spec:cmfb_pm*
+   * - 7. The table axes cut off regions that the block uses
+     - medium
+     - VSB runs to 1.0 V, the native VGS axis starts at -0.6 V and VDS starts at 50 mV; tests/test_table.py, test_grids_follow_the_plan. ``make lut`` writes all 27 tables through ``Table.save``, which refuses a NaN or a current that is not positive anywhere on the grid, and tests/test_table.py holds those refusals
+     - covered
+   * - 8. Noise on a sub-grid would reject every design point
+     - medium
+     - gamma and kf are stored on every table as factors of gm (doc/tables.rst); tests/test_lut_proof.py compares them at one point of each device with a hand calculation from a single-device .noise run. The sizing side, where noise never rejects a point, is still to be built
+     - builder covered; pamkit:sizing:forward
+   * - 9. The sizing model left out the loads that the loop bench adds
+     - high
+     - the model's output node and the agreement test
+     - not built; pamkit:sizing:agreement
+   * - 10. A planted open can void a run instead of failing a row
+     - medium
+     - may_fail on crossing measures and the faults half_tail, open_sense_lvs and open_sense_cmfb
+     - not built; pamkit:fault:half_tail, pamkit:fault:open_sense_lvs, pamkit:fault:open_sense_cmfb
+
+Second review
+-------------
+
+Three cases came from a second reading of the plan and the specification. The benches they concern are not built yet, so each rule below is written for the bench that will carry it, and the open row of the binding specification row names the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 11. A single-source cmloop probe leaves out the loading of the correction gates
+     - high
+     - The toy loop of the case (tests/cases/cmprobe/toy.sp, run by tests/test_cmprobe_toy.py) reads 11.01 MHz and 47.5 deg through one series voltage source, while the true loop crosses at 12.96 MHz with 24.7 deg. Tian's double injection gives the true figures to the printed digits, checked against the closed form A Z2/(Z1 + Z2). The cmloop bench injects a voltage and a current at the break between cmfb_out and cmfb_in in two AC runs and computes pm_deg and ugf_mhz from Tian's combined loop gain, as the toy deck does
+     - toy covered; bench not built, ota:spec:cmfb_pm*
+   * - 12. No figure checks that the output common mode equals vcm
+     - high
+     - A loop gain of 4 leaves 80 mV of a 0.4 V imbalance, and cmfb_pm can still pass (judged by reading). The cmloop bench also prints the average of outp and outn minus vcm at the operating point, and withholds pm_deg (listed in may_fail) when that error exceeds 20 mV, so the row fails at that point
+     - not built; ota:spec:cmfb_pm*
+   * - 13. The offset bench reads a sample with a dead amplifier as a small offset
+     - high
+     - In unity feedback the output is Vos A/(1 + A), which falls towards zero as A falls (judged by reading). Each offset sample also prints the output common-mode error and the incremental differential gain, and withholds vos_mv (listed in may_fail) when the common-mode error exceeds 20 mV or the gain is under the 50 dB of the dc_gain row
+     - not built; ota:spec:offset*
+
+Cases 12 and 13 were judged by reading, because they need the block. They are to be run on the block at one corner when its benches exist.
+
+Third review
+------------
+
+Four cases came from runs of a reference design outside the project. None of them has been run here, because the block and its supply bench are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 14. A bias with a current-free state passes every bench that starts from the operating point
+     - high
+     - the supply bench ramps the supply from zero without .nodeset or .ic at every corner and withholds idd_ua when the outputs end more than 20 mV from vcm; the bias carries a start-up path where its loop has a current-free state
+     - not built; ota:spec:supply_current*
+   * - 15. A ramp of all three sources together passes a block that stays dead when the reference comes late
+     - high
+     - the supply bench ramps vdd first, then ibias and vcm from 20 to 30 us, and reads at 70 us
+     - not built; ota:spec:supply_current*
+   * - 16. A withheld figure outside may_fail voids the run
+     - medium
+     - idd_ua, vos_mv and pm_deg are listed in their benches' may_fail, and the fault no_startup removes the start-up path and must fail spec:supply_current
+     - not built; pamkit:fault:no_startup
+   * - 17. An ideal ibias source drives a dead block's pin to 28 V
+     - high
+     - the supply bench feeds ibias through a PMOS mirror from an ideal reference
+     - not built; ota:spec:supply_current*

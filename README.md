@@ -2,7 +2,7 @@
 
 pamkit is a Python library of SKY130 analog layout primitives with a gm/ID lookup-table sizing engine. It is proved on a fully differential folded-cascode OTA with continuous-time common-mode feedback at 1.2 V, whose specification is signoff/ota.limits.toml.
 
-This release holds the layout primitives that the block is built from, their test cells and the centroid check. The lookup tables, the sizing engine, the remaining primitives, the block and its benches are not built yet, and each is listed in signoff/pending.
+This release holds the layout primitives that the block is built from, their test cells, the centroid check and the device tables that the sizing engine will read. The lookup, the sizing engine, the remaining primitives, the block and its benches are not built yet, and each is listed in signoff/pending.
 
 ## Set-up and commands
 
@@ -11,7 +11,8 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 | command | what it does |
 |---|---|
 | `make` | draws every test cell into build/gds, writes its netlist into build/cells, and runs `signoff run signoff/ota.toml` |
-| `make test` | runs pytest, the centroid check on every matched cell, and then the same build and the whole `signoff run` |
+| `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores) |
+| `make test` | builds the tables, runs pytest, the centroid check on every matched cell, and then the same build and the whole `signoff run` |
 
 `.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes.
 
@@ -32,13 +33,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | path | contents |
 |---|---|
 | pamkit/kit.py | kit paths, GDS layers, rule values by rule name, and the device table |
+| pamkit/spice.py | ngspice batch runner, one folder and one thread a run, and the raw-file reader |
+| pamkit/lut/ | the table builder and the table file |
 | pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, and the test cells' builder |
 | pamkit/netlist.py | SPICE writer shared by the primitives |
 | pamkit/checks/centroid.py | the centroid check |
 | designs/cells.toml | the test cells and their sizes |
 | cells/ | netlists written by `pamkit netlist`, committed |
 | signoff/ | ota.toml, the locked ota.limits.toml, and pending |
-| docs/ | reference pages and the design-review table |
+| doc/ | reference pages and the design-review table, doc/design_review.rst |
 | tests/ | pytest suites, test inputs in tests/cases, planted faults in tests/faults |
 
-The primitives and their ports are described in docs/primitives.md.
+The primitives and their ports are described in doc/primitives.rst, and the tables in doc/tables.rst.
