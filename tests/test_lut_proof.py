@@ -78,13 +78,21 @@ def op_ac_deck(point):
 
 
 def noise_deck(point):
-    lines = single_device(point, f"noise of {point.name}")
-    lines = [line.replace("vd d 0", "vd dd 0") for line in lines]
-    lines.insert(-1, "vm dd d 0")
-    lines.insert(-1, "hm out 0 vm 1")
-    lines[lines.index(next(line for line in lines if line.startswith("vg ")))] += " ac 1"
-    lines += [".control", "save i(vm) " + f"{build.instance(point.key, 1)}[gm]", "op", "write op.raw", "delete all"]
-    lines += ["set sqrnoise", "noise v(out) vg dec 1 1 1e9", "setplot noise1", "write noise.raw", ".endc", ".end"]
+    polarity = build.sign(point.key)
+    lines = build.header_lines(f"noise of {point.name}", point.corner, point.temperature) + [
+        f"vg g 0 dc {polarity * point.vgs:g} ac 1",
+        f"vd dd 0 dc {polarity * point.vds:g}",
+        "vm dd d 0",
+        "hm out 0 vm 1",
+        build.reference_device(point.key, point.l, "d", "g", "0", "0").line("1"),
+        ".control",
+        "set sqrnoise",
+        "noise v(out) vg dec 1 1 1e9",
+        "setplot noise1",
+        "write noise.raw",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -103,7 +111,7 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lut_proof")
     decks = [spice.Run("op_ac", op_ac_deck(point), folder / point.name, ("op.raw", "b_high.raw")) for point in POINTS]
     decks += [
-        spice.Run("noise", noise_deck(point), folder / f"noise_{point.name}", ("op.raw", "noise.raw"))
+        spice.Run("noise", noise_deck(point), folder / f"noise_{point.name}", ("noise.raw",))
         for point in NOISE_POINTS
     ]
     spice.execute_all(decks)
