@@ -1,6 +1,8 @@
 import argparse
 import sys
 
+from pamkit import kit
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pamkit")
@@ -27,8 +29,8 @@ def main(argv=None):
     build = tables.add_parser("build", help="sweep the devices in ngspice and write the tables")
     build.add_argument("--out", default="build/lut")
     build.add_argument("--devices", nargs="+", help="device names, by default all three")
-    build.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    build.add_argument("--temperatures", nargs="+", type=int, default=[-40, 27, 125])
+    build.add_argument("--corners", nargs="+", default=list(kit.CORNERS))
+    build.add_argument("--temperatures", nargs="+", type=int, default=list(kit.TEMPERATURES))
     build.add_argument("--no-fine", dest="fine", action="store_false", help="leave out the 5 mV tables")
     build.add_argument("--jobs", type=int, help="ngspice runs at once, by default one a core")
 
@@ -45,14 +47,13 @@ def main(argv=None):
 
         return module.main(args.gds, args.cell)
     if args.command == "lut" and args.lut == "build":
-        from pamkit.kit import KitError
         from pamkit.lut import build as builder
         from pamkit.lut.table import TableError
         from pamkit.spice import SpiceError
 
         try:
             written = builder.build(args.out, args.devices, args.corners, args.temperatures, args.fine, args.jobs)
-        except (KitError, SpiceError, TableError) as error:
+        except (kit.KitError, SpiceError, TableError) as error:
             print(f"pamkit lut build: {error}", file=sys.stderr)
             return 1
         for path in written:

@@ -3,7 +3,7 @@ import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +43,6 @@ class Run:
     deck: str
     folder: Path
     results: tuple = ()
-    files: dict = field(default_factory=dict)
 
     @property
     def log(self):
@@ -73,8 +72,6 @@ def start(run):
     folder = Path(run.folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    for name, text in run.files.items():
-        (folder / name).write_text(text)
     for name in run.results:
         (folder / name).unlink(missing_ok=True)
     run.path.write_text(run.deck)

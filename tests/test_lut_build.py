@@ -93,3 +93,10 @@ def test_a_missing_noise_source_fails():
     del noise[f"onoise.{build.instance(key, 4)[1:]}.1overf"]
     with pytest.raises(spice.SpiceError, match=r"x4.*1overf is missing from the noise run"):
         build.read_noise(op, noise, key, grid, 27)
+
+
+def test_the_command_refuses_a_wrong_device_name(tmp_path, capsys):
+    from pamkit import cli
+
+    assert cli.main(["lut", "build", "--devices", "nokit", "--out", str(tmp_path)]) == 1
+    assert "no device nokit" in capsys.readouterr().err
