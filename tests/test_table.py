@@ -46,6 +46,16 @@ def saved_header(table):
     return dict(table.header, format=1, noise=table.noise_vds is not None)
 
 
+def rewritten(tmp_path, change):
+    """A table file written straight from a small table's header and arrays after change edits them."""
+    table = small_table()
+    header, arrays = saved_header(table), arrays_of(table)
+    change(header, arrays)
+    path = tmp_path / "t.npz"
+    write_arrays(path, header, arrays)
+    return path
+
+
 def test_round_trip(tmp_path):
     path = small_table().save(tmp_path / "t.npz")
     table = Table.load(path)
@@ -89,11 +99,7 @@ def test_file_without_header_fails(tmp_path):
 
 
 def test_header_missing_a_key_fails(tmp_path):
-    table = small_table()
-    header = saved_header(table)
-    del header["ngspice"]
-    path = tmp_path / "t.npz"
-    write_arrays(path, header, arrays_of(table))
+    path = rewritten(tmp_path, lambda header, arrays: header.pop("ngspice"))
     with pytest.raises(TableError, match="lacks ngspice"):
         Table.load(path)
 
@@ -106,42 +112,29 @@ def test_unreadable_header_fails(tmp_path):
 
 
 def test_wrong_shape_fails(tmp_path):
-    table = small_table()
-    arrays = arrays_of(table)
-    arrays["cgd"] = arrays["cgd"][:, :, :1, :]
-    path = tmp_path / "t.npz"
-    write_arrays(path, saved_header(table), arrays)
+    path = rewritten(tmp_path, lambda header, arrays: arrays.update(cgd=arrays["cgd"][:, :, :1, :]))
     with pytest.raises(TableError, match=r"cgd has shape \(2, 3, 1, 2\) where \(2, 3, 2, 2\)"):
         Table.load(path)
 
 
 def test_wrong_noise_shape_fails(tmp_path):
-    table = small_table()
-    arrays = arrays_of(table)
-    arrays["kf"] = arrays["kf"][:, :, :2]
-    path = tmp_path / "t.npz"
-    write_arrays(path, saved_header(table), arrays)
+    path = rewritten(tmp_path, lambda header, arrays: arrays.update(kf=arrays["kf"][:, :, :2]))
     with pytest.raises(TableError, match="kf has shape"):
         Table.load(path)
 
 
 def test_missing_quantity_fails(tmp_path):
-    table = small_table()
-    arrays = arrays_of(table)
-    del arrays["vdsat"]
-    path = tmp_path / "t.npz"
-    write_arrays(path, saved_header(table), arrays)
+    path = rewritten(tmp_path, lambda header, arrays: arrays.pop("vdsat"))
     with pytest.raises(TableError, match="vdsat is missing"):
         Table.load(path)
 
 
 @pytest.mark.parametrize("value", [np.nan, np.inf])
 def test_non_finite_value_on_the_grid_fails(tmp_path, value):
-    table = small_table()
-    arrays = arrays_of(table)
-    arrays["gm"][1, 2, 0, 1] = value
-    path = tmp_path / "t.npz"
-    write_arrays(path, saved_header(table), arrays)
+    def poke(header, arrays):
+        arrays["gm"][1, 2, 0, 1] = value
+
+    path = rewritten(tmp_path, poke)
     with pytest.raises(TableError, match="gm holds 1 NaN or infinite"):
         Table.load(path)
 
@@ -169,9 +162,7 @@ def test_axis_that_does_not_rise_fails(tmp_path, knots):
 
 
 def test_file_of_another_format_fails(tmp_path):
-    table = small_table()
-    path = tmp_path / "t.npz"
-    write_arrays(path, dict(saved_header(table), format=2), arrays_of(table))
+    path = rewritten(tmp_path, lambda header, arrays: header.update(format=2))
     with pytest.raises(TableError, match="format 2"):
         Table.load(path)
 
