@@ -6,13 +6,13 @@ A table holds the small-signal parameters of one device at one process corner an
 Grid
 ----
 
-============================ ========================================== =========================== ================== ===============
-device                       lengths (um)                               VGS (V)                     VDS (V)            VSB (V)
-============================ ========================================== =========================== ================== ===============
+============================ ========================================== =========================== =================== ===============
+device                       lengths (um)                               VGS (V)                     VDS (V)             VSB (V)
+============================ ========================================== =========================== =================== ===============
 sky130_fd_pr__nfet_01v8_lvt  0.35 0.5 0.75 1 1.5 2 3 4                  0 to 1.3 in 0.05            0.05 to 1.3 in 0.05 0 to 1.0 in 0.1
 sky130_fd_pr__pfet_01v8_lvt  0.35 0.5 0.75 1 1.5 2 3 4                  0 to 1.3 in 0.05            0.05 to 1.3 in 0.05 0 to 1.0 in 0.1
 sky130_fd_pr__nfet_03v3_nvt  0.5 0.6 0.7 0.8 0.9                        -0.6 to 1.3 in 0.05         0.05 to 1.3 in 0.05 0 to 1.0 in 0.1
-============================ ========================================== =========================== ================== ===============
+============================ ========================================== =========================== =================== ===============
 
 The reference finger is 2 um wide, with ad = as = 0.29 um\ :sup:`2`, pd = ps = 2.29 um and nf = 1, and nrd and nrs keep the kit's default of 0.14/W squares. Each device has nine tables: tt, ss and ff, each at -40 C, 27 C and 125 C. The corner is the model library's section of that name.
 
@@ -82,7 +82,7 @@ These were read from the 27 tables that ``make lut`` wrote at commit 496d3ae.
 File format
 -----------
 
-A table is a NumPy .npz archive at build/lut/DEVICE/CORNER_TEMPERATURE.npz (for example build/lut/pfet_01v8_lvt/ss_-40.npz), and the fine table adds _fine to the name.
+A table is a NumPy .npz archive at ``build/lut/DEVICE/CORNER_TEMPERATURE.npz`` (for example ``build/lut/pfet_01v8_lvt/ss_-40.npz``), and the fine table adds ``_fine`` to the name.
 
 .. list-table::
    :header-rows: 1

@@ -123,6 +123,12 @@ def test_wrong_noise_shape_fails(tmp_path):
         Table.load(path)
 
 
+def test_text_in_place_of_numbers_fails(tmp_path):
+    path = rewritten(tmp_path, lambda header, arrays: arrays.update(cdd=np.full((2, 3, 2, 2), "x")))
+    with pytest.raises(TableError, match="cdd holds <U1 where numbers were expected"):
+        Table.load(path)
+
+
 def test_missing_quantity_fails(tmp_path):
     path = rewritten(tmp_path, lambda header, arrays: arrays.pop("vdsat"))
     with pytest.raises(TableError, match="vdsat is missing"):

@@ -63,38 +63,6 @@ class Table:
     def shape(self):
         return tuple(len(self.grid[axis]) for axis in AXES)
 
-    @property
-    def device(self):
-        return self.header["device"]
-
-    @property
-    def corner(self):
-        return self.header["corner"]
-
-    @property
-    def temperature(self):
-        return self.header["temperature"]
-
-    @property
-    def finger_width(self):
-        return self.header["finger_width"]
-
-    @property
-    def l(self):
-        return self.grid["l"]
-
-    @property
-    def vgs(self):
-        return self.grid["vgs"]
-
-    @property
-    def vds(self):
-        return self.grid["vds"]
-
-    @property
-    def vsb(self):
-        return self.grid["vsb"]
-
     def index(self, axis, value):
         """Position of a value that lies on the grid of an axis; anything else raises."""
         knots = self.noise_vds if axis == "noise_vds" else self.grid[axis]
@@ -104,7 +72,8 @@ class Table:
         return int(found[0])
 
     def describe(self):
-        return f"{self.path or 'table'} ({self.device}, {self.corner}, {self.temperature} C)"
+        header = self.header
+        return f"{self.path or 'table'} ({header['device']}, {header['corner']}, {header['temperature']} C)"
 
     def save(self, path):
         path = Path(path)
@@ -153,6 +122,9 @@ def check(header, arrays, path):
         raise TableError(f"{path}: the header lacks {', '.join(missing)}")
     if header["format"] != FORMAT:
         raise TableError(f"{path}: format {header['format']} where {FORMAT} is read")
+    for name, values in arrays.items():
+        if not np.issubdtype(np.asarray(values).dtype, np.number):
+            raise TableError(f"{path}: {name} holds {np.asarray(values).dtype} where numbers were expected")
     for axis in AXES + (("noise_vds",) if header["noise"] else ()):
         if axis not in arrays:
             raise TableError(f"{path}: the grid has no {axis} axis")

@@ -21,7 +21,8 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 | tool | used for |
 |---|---|
 | signoff | the project's sign-off: DRC in Magic and KLayout, LVS in netgen, extraction, the specification's rows, rebuilt views and planted faults |
-| Magic, netgen, KLayout, ngspice | called by signoff |
+| Magic, netgen, KLayout | called by signoff |
+| ngspice | called by signoff, and by `pamkit lut build` for the device tables |
 | Python 3.11 with numpy, scipy, sympy, optuna, klayout and pytest | the library and its tests, all installed from pyproject.toml |
 
 Every Python package that the plan names is served by the package index, so none was replaced.
