@@ -8,9 +8,9 @@ SOURCES := $(wildcard pamkit/*.py pamkit/*/*.py)
 DESIGN := designs/cells.toml
 MATCHED := pair_p pair_n mirror_n mirror_p
 
-LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
+LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
-.PHONY: all venv lut layout netlist cells check-centroid signoff pytest test clean
+.PHONY: all venv lut study bench layout netlist cells check-centroid check-lookup signoff pytest test clean
 
 all: signoff
 
@@ -39,6 +39,13 @@ build/lut/.done: $(LUT_SOURCES) | $(VENV)/.done
 
 lut: build/lut/.done
 
+# rewrites doc/lookup-study.rst and its plots, which are committed
+study: lut
+	$(PYTHON) -m pamkit.cli lut study --out doc
+
+bench: lut
+	$(PYTHON) -m pamkit.cli lut bench
+
 layout: build/gds/.done
 
 netlist: build/cells/.done
@@ -52,6 +59,11 @@ check-centroid: layout
 		$(PYTHON) -m pamkit.cli check centroid build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
+# the tables are built only when missing, never remade for a newer source, so that a
+# fault planted in the lookup is checked against the tables of the clean copy
+check-lookup: $(if $(wildcard build/lut/.done),,lut) | $(VENV)/.done
+	$(PYTHON) -m pamkit.cli check lookup
+
 signoff: layout netlist
 	$(SIGNOFF) run signoff/ota.toml; status=$$?; \
 		echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
@@ -60,7 +72,7 @@ signoff: layout netlist
 pytest: lut | $(VENV)/.done
 	$(PYTHON) -m pytest -q
 
-test: pytest check-centroid signoff
+test: pytest check-centroid check-lookup signoff
 
 clean:
 	rm -rf build

@@ -18,11 +18,15 @@ def main(argv=None):
     netlist.add_argument("--out", default="cells")
     netlist.add_argument("cells", nargs="*")
 
-    check = commands.add_parser("check", help="the project's own geometric checks")
+    check = commands.add_parser("check", help="the project's own checks")
     checks = check.add_subparsers(dest="check", required=True)
     centroid = checks.add_parser("centroid", help="common centroid of the matched devices in a cell")
     centroid.add_argument("gds")
     centroid.add_argument("cell")
+    accuracy = checks.add_parser("lookup", help="table lookups against the ngspice operating points of tests/cases")
+    accuracy.add_argument("--tables", default="build/lut")
+    accuracy.add_argument("--points", default="tests/cases/lookup_points.csv")
+    accuracy.add_argument("--misses", default="tests/cases/lookup_misses.txt")
 
     lut = commands.add_parser("lut", help="device lookup tables")
     tables = lut.add_subparsers(dest="lut", required=True)
@@ -33,6 +37,11 @@ def main(argv=None):
     build.add_argument("--temperatures", nargs="+", type=int, default=list(kit.TEMPERATURES))
     build.add_argument("--no-fine", dest="fine", action="store_false", help="leave out the 5 mV tables")
     build.add_argument("--jobs", type=int, help="ngspice runs at once, by default one a core")
+    study = tables.add_parser("study", help="compare the lookups on the 50 mV tables with the 5 mV tables")
+    study.add_argument("--tables", default="build/lut")
+    study.add_argument("--out", default="doc")
+    bench = tables.add_parser("bench", help="print the time of the lookups as ratios")
+    bench.add_argument("--tables", default="build/lut")
 
     args = parser.parse_args(argv)
     if args.command in ("layout", "netlist"):
@@ -46,6 +55,10 @@ def main(argv=None):
         from pamkit.checks import centroid as module
 
         return module.main(args.gds, args.cell)
+    if args.command == "check" and args.check == "lookup":
+        from pamkit.checks import lookup as module
+
+        return module.main(args.tables, args.points, args.misses)
     if args.command == "lut" and args.lut == "build":
         from pamkit.lut import build as builder
         from pamkit.lut.table import TableError
@@ -58,6 +71,19 @@ def main(argv=None):
             return 1
         for path in written:
             print(path)
+        return 0
+    if args.command == "lut" and args.lut in ("study", "bench"):
+        from pamkit.lut import study
+
+        try:
+            if args.lut == "bench":
+                study.bench(args.tables)
+                return 0
+            for path in study.study(args.tables, args.out):
+                print(path)
+        except study.StudyError as error:
+            print(f"pamkit lut {args.lut}: {error}", file=sys.stderr)
+            return 1
         return 0
     return 2
 

@@ -6,28 +6,12 @@ import pytest
 
 from pamkit import kit
 from pamkit.lut import build
-from pamkit.lut.table import NOISE, QUANTITIES, Table, TableError
+from pamkit.lut.table import FORMAT, Table, TableError
+from tests import synthetic
 
 
 def small_table(noise=True):
-    grid = {"l": [0.5, 1.0], "vgs": [0.0, 0.05, 0.1], "vds": [0.05, 0.1], "vsb": [0.0, 0.1]}
-    shape = (2, 3, 2, 2)
-    data = {name: np.full(shape, 1e-6) for name in QUANTITIES}
-    noise_vds = None
-    if noise:
-        noise_vds = [0.2, 0.6, 1.0]
-        data.update({name: np.full((2, 3, 3), 0.7) for name in NOISE})
-    header = {
-        "device": "sky130_fd_pr__nfet_01v8_lvt",
-        "corner": "tt",
-        "temperature": 27,
-        "finger_width": 2.0,
-        "kit": "kit",
-        "model_library": "library",
-        "ngspice": "ngspice-45",
-        "settings": {},
-    }
-    return Table(header, grid, data, noise_vds)
+    return synthetic.table(noise=noise)
 
 
 def write_arrays(path, header, arrays):
@@ -39,11 +23,14 @@ def arrays_of(table):
     arrays.update(table.data)
     if table.noise_vds is not None:
         arrays["noise_vds"] = table.noise_vds
+    for kind, (axis, values) in table.inverse.items():
+        arrays[f"{kind}_axis"] = axis
+        arrays[f"vgs_by_{kind}"] = values
     return arrays
 
 
 def saved_header(table):
-    return dict(table.header, format=1, noise=table.noise_vds is not None)
+    return dict(table.header, format=FORMAT, noise=table.noise_vds is not None)
 
 
 def rewritten(tmp_path, change):
@@ -168,8 +155,8 @@ def test_axis_that_does_not_rise_fails(tmp_path, knots):
 
 
 def test_file_of_another_format_fails(tmp_path):
-    path = rewritten(tmp_path, lambda header, arrays: header.update(format=2))
-    with pytest.raises(TableError, match="format 2"):
+    path = rewritten(tmp_path, lambda header, arrays: header.update(format=1))
+    with pytest.raises(TableError, match="format 1 where 2 is read"):
         Table.load(path)
 
 

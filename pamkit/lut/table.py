@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = 1
+from pamkit.lut import lookup
+
+FORMAT = 2
 AXES = ("l", "vgs", "vds", "vsb")
 QUANTITIES = (
     "id",
@@ -23,6 +25,7 @@ QUANTITIES = (
     "vdsat",
 )
 NOISE = ("gamma", "kf")
+INVERSE = ("gm_id", "ln_jd")
 HEADER = (
     "format",
     "device",
@@ -46,15 +49,17 @@ class Table:
 
     Arrays are indexed [l, vgs, vds, vsb], per metre of width except vth and vdsat. Voltages of a
     PMOS device are magnitudes. gamma and kf, when the table has noise, are indexed [l, vgs, noise_vds]
-    at VSB = 0.
+    at VSB = 0. The VGS tables in inverse are indexed [l, gm_id or ln_jd, vds, vsb, 4].
     """
 
-    def __init__(self, header, grid, data, noise_vds=None, path=None):
+    def __init__(self, header, grid, data, noise_vds=None, path=None, inverse=None):
         self.header = dict(header)
         self.grid = {axis: np.asarray(grid[axis], dtype=float) for axis in AXES}
         self.data = {name: np.asarray(values, dtype=float) for name, values in data.items()}
         self.noise_vds = None if noise_vds is None else np.asarray(noise_vds, dtype=float)
         self.path = path
+        self.cache = {}
+        self.inverse = inverse if inverse is not None else lookup.inverse_tables(self)
 
     def __getitem__(self, name):
         return self.data[name]
@@ -71,6 +76,19 @@ class Table:
             raise TableError(f"{self.describe()}: {axis} = {value} is not on the grid")
         return int(found[0])
 
+    def derived(self, name, make):
+        if name not in self.cache:
+            self.cache[name] = make(self)
+        return self.cache[name]
+
+    def lookup(self, quantity, l, vgs, vds, vsb, method="hermite", outside="raise"):
+        """A quantity at scattered points; by default ln ID by Hermite interpolation with stored slopes."""
+        return lookup.lookup(self, quantity, l, vgs, vds, vsb, method, outside)
+
+    def vgs(self, l, vds, vsb, gm_id=None, jd=None, outside="raise"):
+        """VGS that gives a gm/ID in S/A or a current density JD in A/m."""
+        return lookup.vgs(self, l, vds, vsb, gm_id, jd, outside)
+
     def describe(self):
         header = self.header
         return f"{self.path or 'table'} ({header['device']}, {header['corner']}, {header['temperature']} C)"
@@ -82,6 +100,10 @@ class Table:
         arrays.update(self.data)
         if self.noise_vds is not None:
             arrays["noise_vds"] = self.noise_vds
+        # single precision keeps 0.1 uV in VGS and halves the size of the VGS tables
+        for kind, (axis, values) in self.inverse.items():
+            arrays[f"{kind}_axis"] = axis
+            arrays[f"vgs_by_{kind}"] = values.astype(np.float32)
         header = dict(self.header, format=FORMAT, noise=self.noise_vds is not None)
         check(header, arrays, path)
         temporary = path.with_name(path.name + ".part")
@@ -111,7 +133,8 @@ class Table:
         check(header, arrays, path)
         grid = {axis: arrays[axis] for axis in AXES}
         data = {name: arrays[name] for name in QUANTITIES + (NOISE if header["noise"] else ())}
-        return cls(header, grid, data, arrays.get("noise_vds") if header["noise"] else None, path)
+        inverse = {kind: (arrays[f"{kind}_axis"], arrays[f"vgs_by_{kind}"].astype(float)) for kind in INVERSE}
+        return cls(header, grid, data, arrays.get("noise_vds") if header["noise"] else None, path, inverse)
 
 
 def check(header, arrays, path):
@@ -148,3 +171,25 @@ def check(header, arrays, path):
             raise TableError(f"{path}: {name} holds {bad} NaN or infinite values on the grid")
     if np.any(arrays["id"] <= 0):
         raise TableError(f"{path}: id is not positive everywhere, so ln id has no value there")
+    check_inverse(arrays, shape, path)
+
+
+def check_inverse(arrays, shape, path):
+    """The VGS tables may hold NaN where no VGS gives the value, but never inf, and each needs a solution."""
+    for kind in INVERSE:
+        axis, name = f"{kind}_axis", f"vgs_by_{kind}"
+        for wanted in (axis, name):
+            if wanted not in arrays:
+                raise TableError(f"{path}: {wanted} is missing")
+        knots = arrays[axis]
+        if knots.ndim != 1 or knots.size < 2 or not np.all(np.isfinite(knots)) or np.any(np.diff(knots) <= 0):
+            raise TableError(f"{path}: the {axis} axis does not rise strictly")
+        values = arrays[name]
+        wanted = (shape[0], knots.size, shape[2], shape[3], 4)
+        if values.shape != wanted:
+            raise TableError(f"{path}: {name} has shape {values.shape} where {wanted} was expected")
+        if np.any(np.isinf(values)):
+            raise TableError(f"{path}: {name} holds infinite values")
+        solved = np.isfinite(values)
+        if not np.any(solved) or np.any(solved != solved[..., :1]):
+            raise TableError(f"{path}: {name} has no solution or a solution without all its slopes")

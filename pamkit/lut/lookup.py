@@ -1,0 +1,401 @@
+import itertools
+from dataclasses import dataclass
+
+import numpy as np
+
+METHODS = ("hermite", "pchip", "linear")
+OUTSIDE = ("raise", "nan")
+VOLTAGES = ("vgs", "vds", "vsb")
+CONDUCTANCES = ("id", "gm", "gds", "gmb")
+
+# axes of the precomputed VGS tables
+GM_ID_AXIS = np.round(np.arange(1.0, 40.0 + 1e-9, 0.5), 6)
+LN_JD_STEP = 0.25
+SAMPLES = 16
+NEWTON_STEPS = 40
+
+CORNERS = tuple(itertools.product((0, 1), repeat=3))
+CHUNK = 1 << 16
+TOLERANCE = 1e-9
+
+
+class QueryError(ValueError):
+    pass
+
+
+@dataclass
+class Cell:
+    lower: np.ndarray
+    upper: np.ndarray
+    position: np.ndarray
+    step: np.ndarray
+    beyond: np.ndarray
+
+
+def hermite(t, h):
+    """Cubic Hermite weights of (y0, d0, y1, d1), of the first and of the second derivative."""
+    t2 = t * t
+    t3 = t2 * t
+    value = np.stack([2 * t3 - 3 * t2 + 1, h * (t3 - 2 * t2 + t), 3 * t2 - 2 * t3, h * (t3 - t2)])
+    slope = np.stack([(6 * t2 - 6 * t) / h, 3 * t2 - 4 * t + 1, (6 * t - 6 * t2) / h, 3 * t2 - 2 * t])
+    curve = np.stack([(12 * t - 6) / h**2, (6 * t - 4) / h, (6 - 12 * t) / h**2, (6 * t - 2) / h])
+    return value, slope, curve
+
+
+def locate(knots, values, axis, outside, unit=""):
+    """The cell of every value along one axis, with the points outside the axis marked."""
+    low, high = knots[0], knots[-1]
+    beyond = (values < low - TOLERANCE) | (values > high + TOLERANCE) | ~np.isfinite(values)
+    if outside == "raise" and np.any(beyond):
+        bad = values[np.flatnonzero(beyond)[0]]
+        raise QueryError(f"{axis} = {bad:g}{unit} is outside the table's {low:g} to {high:g}{unit}")
+    if knots.size == 1:
+        zero = np.zeros(values.shape, dtype=int)
+        return Cell(zero, zero, np.zeros(values.shape), np.ones(values.shape), beyond)
+    lower = np.clip(np.searchsorted(knots, values, side="right") - 1, 0, knots.size - 2)
+    step = knots[lower + 1] - knots[lower]
+    position = np.clip((np.where(beyond, low, values) - knots[lower]) / step, 0.0, 1.0)
+    return Cell(lower, lower + 1, position, step, beyond)
+
+
+def length_rows(lengths, values):
+    """Row of each length; a length that is not one of the table's always raises."""
+    if not np.all(np.isfinite(values)):
+        raise QueryError("l holds a value that is not a number")
+    row = np.clip(np.searchsorted(lengths, values - 1e-6), 0, lengths.size - 1)
+    missed = ~np.isclose(lengths[row], values, rtol=0, atol=1e-6)
+    if np.any(missed):
+        bad = values[np.flatnonzero(missed)[0]]
+        listed = ", ".join(f"{length:g}" for length in lengths)
+        raise QueryError(f"l = {bad:g} um is not one of the table's lengths ({listed})")
+    return row
+
+
+def difference(array, step, axis):
+    """Derivative along one axis by differences, taking only finite neighbours.
+
+    Central where both neighbours exist, second order one-sided where two exist on one side,
+    first order where one does, and zero where none does.
+    """
+    def shifted(offset):
+        moved = np.full_like(array, np.nan)
+        source = [slice(None)] * array.ndim
+        target = [slice(None)] * array.ndim
+        if offset > 0:
+            source[axis], target[axis] = slice(offset, None), slice(None, -offset)
+        else:
+            source[axis], target[axis] = slice(None, offset), slice(-offset, None)
+        moved[tuple(target)] = array[tuple(source)]
+        return moved
+
+    if array.shape[axis] < 2:
+        return np.zeros_like(array)
+    before, after = shifted(-1), shifted(1)
+    before2, after2 = shifted(-2), shifted(2)
+    choices = [
+        (np.isfinite(before) & np.isfinite(after), (after - before) / (2 * step)),
+        (np.isfinite(after) & np.isfinite(after2), (-3 * array + 4 * after - after2) / (2 * step)),
+        (np.isfinite(before) & np.isfinite(before2), (3 * array - 4 * before + before2) / (2 * step)),
+        (np.isfinite(after), (after - array) / step),
+        (np.isfinite(before), (array - before) / step),
+    ]
+    result = np.zeros_like(array)
+    for taken in reversed(choices):
+        result = np.where(taken[0], taken[1], result)
+    return np.where(np.isfinite(array), result, np.nan)
+
+
+def mixed_stack(value, slopes, steps):
+    """The array [l, x, y, z, 2, 2, 2] of a function and its derivatives along three axes.
+
+    The three first derivatives are given. Cross derivatives, which no table stores, are
+    estimated from the given slopes by differences, averaged over the ways of forming each.
+    """
+    def along(array, axis):
+        return difference(array, steps[axis], axis + 1)
+
+    x, y, z = slopes
+    xy = 0.5 * (along(x, 1) + along(y, 0))
+    xz = 0.5 * (along(x, 2) + along(z, 0))
+    yz = 0.5 * (along(y, 2) + along(z, 1))
+    xyz = (along(xy, 2) + along(xz, 1) + along(yz, 0)) / 3
+    stack = np.empty(value.shape + (2, 2, 2))
+    for order, array in (((0, 0, 0), value), ((1, 0, 0), x), ((0, 1, 0), y), ((0, 0, 1), z),
+                         ((1, 1, 0), xy), ((1, 0, 1), xz), ((0, 1, 1), yz), ((1, 1, 1), xyz)):
+        stack[(Ellipsis,) + order] = array
+    return stack
+
+
+def contract(array, weights, order_axis, side_axis):
+    """Hermite sum over the two knots of one axis and the value and slope at each."""
+    knots = np.moveaxis(array, (order_axis, side_axis), (0, 1))
+    return knots[0, 0] * weights[0] + knots[1, 0] * weights[1] + knots[0, 1] * weights[2] + knots[1, 1] * weights[3]
+
+
+def orders_first(stack):
+    """The stack with its eight orders of derivative first, which the gather in tensor_hermite reads."""
+    return stack.shape[:4], np.ascontiguousarray(stack.reshape(-1, 8).T)
+
+
+def tensor_hermite(ordered, row, located):
+    """Value and the three first derivatives of the tricubic Hermite interpolant at scattered points.
+
+    The eight corners of each point's cell are gathered at once, and the interpolant is then taken
+    one axis at a time, VSB first, each axis with its stored slopes. Points go in chunks to bound
+    the memory that the gathered corners take.
+    """
+    (lengths, gates, drains, bodies), flat = ordered
+    value = np.empty(row.shape)
+    slopes = [np.empty(row.shape) for _ in range(3)]
+    for start in range(0, row.size, CHUNK):
+        part = slice(start, start + CHUNK)
+        corners = []
+        for side in CORNERS:
+            index = [cell.upper[part] if up else cell.lower[part] for cell, up in zip(located, side)]
+            corners.append(((row[part] * gates + index[0]) * drains + index[1]) * bodies + index[2])
+
+        # orders of derivative along gate, drain and body, then the sides of the cell, then the points
+        block = np.take(flat, np.stack(corners), axis=1).reshape(2, 2, 2, 2, 2, 2, -1)
+        (gate, gate_turn), (drain, drain_turn), (body, body_turn) = (
+            hermite(cell.position[part], cell.step[part])[:2] for cell in located
+        )
+        along_body = contract(block, body, 2, 5)
+        body_slope = contract(block, body_turn, 2, 5)
+        along_drain = contract(along_body, drain, 1, 3)
+        drain_slope = contract(along_body, drain_turn, 1, 3)
+        body_slope = contract(body_slope, drain, 1, 3)
+        value[part] = contract(along_drain, gate, 0, 1)
+        slopes[0][part] = contract(along_drain, gate_turn, 0, 1)
+        slopes[1][part] = contract(drain_slope, gate, 0, 1)
+        slopes[2][part] = contract(body_slope, gate, 0, 1)
+    return value, slopes
+
+
+def bilinear(array, row, gate, drain, body):
+    """Linear interpolation along VDS and VSB at the VGS knot of each point."""
+    result = np.zeros(row.shape)
+    for across, up in itertools.product((0, 1), repeat=2):
+        weight = (drain.position if across else 1 - drain.position) * (body.position if up else 1 - body.position)
+        result += weight * array[row, gate, drain.upper if across else drain.lower, body.upper if up else body.lower]
+    return result
+
+
+def trilinear(array, row, located):
+    gate, drain, body = located
+    low = bilinear(array, row, gate.lower, drain, body)
+    high = bilinear(array, row, gate.upper, drain, body)
+    return low + gate.position * (high - low)
+
+
+def pchip_edge(near, far):
+    slope = (3 * near - far) / 2
+    slope = np.where(np.sign(slope) != np.sign(near), 0.0, slope)
+    return np.where((np.sign(near) != np.sign(far)) & (np.abs(slope) > 3 * np.abs(near)), 3 * near, slope)
+
+
+def pchip_inner(left, right):
+    same = (np.sign(left) == np.sign(right)) & (left != 0) & (right != 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = 2.0 / (1.0 / left + 1.0 / right)
+    return np.where(same, mean, 0.0)
+
+
+def pchip(array, row, located):
+    """The modified lookup: linear along VDS and VSB, then pchip along VGS through four knots.
+
+    The slopes follow the shape-preserving rule of scipy's PchipInterpolator, with its one-sided
+    rule at the ends of the VGS axis.
+    """
+    gate, drain, body = located
+    count = array.shape[1]
+    knots = [bilinear(array, row, np.clip(gate.lower + offset, 0, count - 1), drain, body) for offset in (-1, 0, 1, 2)]
+    step = gate.step
+    secants = [(after - before) / step for before, after in zip(knots[:-1], knots[1:])]
+    first = gate.lower == 0
+    last = gate.upper == count - 1
+    slope0 = np.where(first, pchip_edge(secants[1], secants[2]), pchip_inner(secants[0], secants[1]))
+    slope1 = np.where(last, pchip_edge(secants[1], secants[0]), pchip_inner(secants[1], secants[2]))
+    weights = hermite(gate.position, step)[0]
+    return sum(weight * term for weight, term in zip(weights, (knots[1], slope0, knots[2], slope1)))
+
+
+def points(*arrays):
+    arrays = np.broadcast_arrays(*[np.asarray(array, dtype=float) for array in arrays])
+    return arrays[0].shape, [array.ravel() for array in arrays]
+
+
+def check_choice(name, value, choices):
+    if value not in choices:
+        raise QueryError(f"{name} = {value!r}, where one of {', '.join(choices)} was expected")
+
+
+def log_current_stack(table):
+    """ln ID with gm/ID, gds/ID and -gmb/ID as its slopes along VGS, VDS and VSB."""
+    current = table["id"]
+    slopes = [table["gm"] / current, table["gds"] / current, -table["gmb"] / current]
+    steps = [axis_step(table.grid[axis]) for axis in VOLTAGES]
+    return mixed_stack(np.log(current), slopes, steps)
+
+
+def axis_step(knots):
+    return float(knots[1] - knots[0]) if knots.size > 1 else 1.0
+
+
+def lookup(table, quantity, l, vgs, vds, vsb, method="hermite", outside="raise"):
+    check_choice("method", method, METHODS)
+    check_choice("outside", outside, OUTSIDE)
+    if quantity not in table.data or quantity in ("gamma", "kf"):
+        raise QueryError(f"{table.describe()}: no quantity {quantity!r} to look up")
+    shape, (length, gate, drain, body) = points(l, vgs, vds, vsb)
+    row = length_rows(table.grid["l"], length)
+    located = [locate(table.grid[axis], values, axis, outside, " V") for axis, values in zip(VOLTAGES, (gate, drain, body))]
+    if method == "hermite" and quantity in CONDUCTANCES:
+        ordered = table.derived("ln_id_ordered", lambda _: orders_first(table.derived("ln_id", log_current_stack)))
+        value, slopes = tensor_hermite(ordered, row, located)
+        current = np.exp(value)
+        result = {"id": current, "gm": current * slopes[0], "gds": current * slopes[1], "gmb": -current * slopes[2]}
+        result = result[quantity]
+    elif method == "linear":
+        result = trilinear(table[quantity], row, located)
+    else:
+        result = pchip(table[quantity], row, located)
+    outside_points = located[0].beyond | located[1].beyond | located[2].beyond
+    return np.where(outside_points, np.nan, result).reshape(shape)
+
+
+def line_terms(lines, line, gate_value, gate, step, wanted=None):
+    """ln ID along VGS with three derivatives, and its VDS and VSB slopes with their VGS slopes, on given lines."""
+    index = np.clip(np.searchsorted(gate, gate_value, side="right") - 1, 0, gate.size - 2)
+    weights = hermite((gate_value - gate[index]) / step, step)
+
+    def along(order, degree):
+        ends = [lines[(line, index + side, slope) + order] for side in (0, 1) for slope in (0, 1)]
+        return sum(weight * end for weight, end in zip(weights[degree], ends))
+
+    plain, drain, body = (0, 0), (1, 0), (0, 1)
+    terms = {
+        "value": (plain, 0),
+        "slope": (plain, 1),
+        "curve": (plain, 2),
+        "drain": (drain, 0),
+        "drain_turn": (drain, 1),
+        "body": (body, 0),
+        "body_turn": (body, 1),
+    }
+    return {name: along(*terms[name]) for name in wanted or terms}
+
+
+def inverse_tables(table):
+    """VGS against gm/ID and against ln JD at every length, VDS and VSB of the table.
+
+    Each line of ln ID along VGS is inverted on its own Hermite interpolant, so a VGS lookup and
+    an ID lookup at the same point agree. The ln JD table keeps the part of each line where ln ID
+    rises, and the gm/ID table the part where gm/ID falls, from its peak in weak inversion upwards.
+    The last axis holds VGS and its slopes along the gm/ID or ln JD axis, VDS and VSB. A point with
+    no solution holds NaN.
+    """
+    stack = table.derived("ln_id", log_current_stack)
+    gate = table.grid["vgs"]
+    step = axis_step(gate)
+    lengths, count, drains, bodies = stack.shape[:4]
+    lines = np.moveaxis(stack, 1, 3).reshape(-1, count, 2, 2, 2)
+    low = np.floor(lines[:, :, 0, 0, 0].min() / LN_JD_STEP) * LN_JD_STEP
+    high = np.ceil(lines[:, :, 0, 0, 0].max() / LN_JD_STEP) * LN_JD_STEP
+    jd_axis = np.round(np.arange(low, high + LN_JD_STEP / 2, LN_JD_STEP), 6)
+
+    # dense samples of every line, for the monotonic runs
+    fine = np.concatenate([gate[0] + step * np.arange((count - 1) * SAMPLES) / SAMPLES, gate[-1:]])
+    every = np.arange(lines.shape[0])[:, None]
+    sampled = line_terms(lines, every, fine[None, :], gate, step, ("value", "slope"))
+    rising = run_bounds(sampled["value"], rising=True)
+    falling = run_bounds(sampled["slope"], rising=False)
+
+    tables = {}
+    for kind, axis, bounds, order in (("gm_id", GM_ID_AXIS, falling, 1), ("ln_jd", jd_axis, rising, 0)):
+        known = sampled["slope" if order else "value"]
+        first, last = bounds
+        top = np.take_along_axis(known, first[:, None], 1)
+        bottom = np.take_along_axis(known, last[:, None], 1)
+        if order:
+            wanted = (axis[None, :] >= bottom) & (axis[None, :] < top)
+        else:
+            wanted = (axis[None, :] >= top) & (axis[None, :] <= bottom)
+        line, place = np.nonzero(wanted)
+        found = solve(lines, line, axis[place], fine[first[line]], fine[last[line]], gate, step, order)
+        terms = line_terms(lines, line, found, gate, step)
+        if order:
+            slopes = (1 / terms["curve"], -terms["drain_turn"] / terms["curve"], -terms["body_turn"] / terms["curve"])
+        else:
+            slopes = (1 / terms["slope"], -terms["drain"] / terms["slope"], -terms["body"] / terms["slope"])
+        result = np.full((lines.shape[0], axis.size, 4), np.nan)
+        result[line, place] = np.stack((found,) + slopes, axis=-1)
+        result = result.reshape(lengths, drains, bodies, axis.size, 4)
+        tables[kind] = (axis.copy(), np.moveaxis(result, 3, 1))
+    return tables
+
+
+def run_bounds(samples, rising):
+    """First and last sample of the monotonic run that ends at the top of each line.
+
+    The run for ln JD rises and the run for gm/ID falls. Near its weak-inversion plateau the
+    gm/ID interpolant can have two small maxima either side of a knot, so the run starts at the
+    upper one.
+    """
+    steps = np.diff(samples, axis=1)
+    breaks = steps <= 0 if rising else steps >= 0
+    last_break = steps.shape[1] - 1 - np.argmax(breaks[:, ::-1], axis=1)
+    first = np.where(breaks.any(axis=1), last_break + 1, 0)
+    return first, np.full(first.shape, samples.shape[1] - 1)
+
+
+def solve(lines, line, targets, low, high, gate, step, order):
+    """VGS where ln ID (order 0) or gm/ID (order 1) meets each target, by Newton's method in a bracket.
+
+    Between low and high the function is monotonic, rising for ln ID and falling for gm/ID; a
+    Newton step that leaves the bracket is replaced by a bisection.
+    """
+    names = ("value", "slope", "curve")
+    sense = -1.0 if order else 1.0
+    x = 0.5 * (low + high)
+    for _ in range(NEWTON_STEPS):
+        terms = line_terms(lines, line, x, gate, step, names[order:order + 2])
+        error = sense * (terms[names[order]] - targets)
+        slope = sense * terms[names[order + 1]]
+        low = np.where(error <= 0, x, low)
+        high = np.where(error >= 0, x, high)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            newton = x - error / slope
+        inside = (slope > 0) & (newton >= low) & (newton <= high)
+        moved = np.where(inside, newton, 0.5 * (low + high))
+        done = np.abs(moved - x) < 1e-13
+        x = moved
+        if np.all(done):
+            break
+    return x
+
+
+def vgs(table, l, vds, vsb, gm_id=None, jd=None, outside="raise"):
+    check_choice("outside", outside, OUTSIDE)
+    if (gm_id is None) == (jd is None):
+        raise QueryError("give exactly one of gm_id and jd")
+    kind, name, unit = ("gm_id", "gm_id", " S/A") if jd is None else ("ln_jd", "jd", " A/m")
+    shape, (length, given, drain, body) = points(l, gm_id if jd is None else jd, vds, vsb)
+    key = given
+    if kind == "ln_jd":
+        with np.errstate(divide="ignore", invalid="ignore"):
+            key = np.where(given > 0, np.log(given), np.nan)
+    row = length_rows(table.grid["l"], length)
+    axis, values = table.inverse[kind]
+    located = [locate(axis, key, name, "nan")]
+    located += [locate(table.grid[voltage], array, voltage, outside, " V") for voltage, array in (("vds", drain), ("vsb", body))]
+    steps = [axis_step(axis), axis_step(table.grid["vds"]), axis_step(table.grid["vsb"])]
+    ordered = table.derived(kind, lambda _: orders_first(mixed_stack(values[..., 0], [values[..., i] for i in (1, 2, 3)], steps)))
+    result = tensor_hermite(ordered, row, located)[0]
+
+    # a value past the axis, or in a cell with a corner that has no solution, is outside
+    unsolved = located[0].beyond | ~np.isfinite(result)
+    if outside == "raise" and np.any(unsolved):
+        place = np.flatnonzero(unsolved)[0]
+        raise QueryError(f"{name} = {given[place]:g}{unit} is outside the VGS table at l = {length[place]:g} um, "
+                          f"vds = {drain[place]:g} V, vsb = {body[place]:g} V")
+    return np.where(unsolved | located[1].beyond | located[2].beyond, np.nan, result).reshape(shape)
