@@ -28,8 +28,8 @@ First review
      - covered
    * - 4. Linear interpolation along VDS and VSB breaks the 0.1 % ID bound
      - medium
-     - the Hermite lookup and the accuracy test
-     - not built; pamkit:lut:lookup, pamkit:lut:accuracy
+     - ln ID by cubic Hermite interpolation along VGS, VDS and VSB with the stored slopes, the default lookup (doc/lookup.rst). ``make check-lookup`` and tests/test_lookup_accuracy.py compare it with ngspice at the 900 points of tests/cases/lookup_points.csv, and the largest ID error at fcfd2e7 is 0.055 %, with no listed miss. The fault zero_slopes turns it into 887 misses, and ``signoff run --only faults`` at fcfd2e7 counts it as caught
+     - covered
    * - 5. Views were written after sign-off and over the committed files
      - medium
      - the views step and [[rebuilt]] of views. The committed netlists in cells/ are already compared with freshly built ones by [[rebuilt]]
@@ -40,7 +40,7 @@ First review
      - not built; pamkit:sizing:forward, ota:spec:cmfb_pm*
    * - 7. The table axes cut off regions that the block uses
      - medium
-     - VSB runs to 1.0 V, the native VGS axis starts at -0.6 V and VDS starts at 50 mV; tests/test_table.py, test_grids_follow_the_plan. ``make lut`` writes all 27 tables through ``Table.save``, which refuses a NaN or a current that is not positive anywhere on the grid, and tests/test_table.py holds those refusals
+     - VSB runs to 1.0 V, the native VGS axis starts at -0.6 V and VDS starts at 50 mV; tests/test_table.py, test_grids_follow_the_plan. ``make lut`` writes all 27 tables through ``Table.save``, which refuses a NaN or a current that is not positive anywhere on the grid, and tests/test_table.py holds those refusals. The accuracy points cover VSB to 1.0 V and the native device's negative VGS, and a NaN counts as a miss (tests/test_lookup_check.py, test_point_outside_the_grid_is_a_miss)
      - covered
    * - 8. Noise on a sub-grid would reject every design point
      - medium

@@ -78,6 +78,8 @@ These were read from the 27 tables that ``make lut`` wrote at commit 496d3ae.
 * The kit's thermal-noise model (tnoimod = 1) gives a gamma far below the n/2 of shot noise in weak inversion. For nfet_01v8_lvt at L = 1 um, tt, -40 C and VDS = 0.6 V it is 0.05 at VGS = 0.15 V (gm/ID of 25) and 1.1 to 1.7 for VGS from 0.25 to 0.65 V. The table keeps the model's value, which is also what the noise bench simulates.
 * For nfet_03v3_nvt at L = 0.5 um and 0.6 um, the model's channel thermal noise is negative in deep triode (VDS = 0.2 V, VGS from 0.85 to 1.3 V depending on corner), so gamma is negative at up to 13 points of a table (ff, -40 C) and at none at 125 C. No sizing point uses that region.
 * In deep weak inversion the terminal current includes the junction leakage and the gmin of 1e-12 S across each junction, so gm/ID falls below 1 at VGS = 0 at -40 C, and gmb is slightly negative there.
+* The stored gds leaves out the slope of the model's substrate current, which flows from drain to body. A single-device AC run of nfet_01v8_lvt at L = 3 um, tt, 27 C, VGS = 0.666 V, VDS = 1.226 V and VSB = 0.643 V found a terminal gds 1.5e-4 higher than the table's. That run was made once, outside the tests, and the gap at short lengths and in strong inversion was not measured.
+* pfet_01v8_lvt at ss and -40 C has a shoulder in gm/ID at moderate inversion. At L = 1.5 um, VDS = 0.35 V and VSB = 0.6 V, gm/ID falls only from 21.96 to 21.46 S/A between VGS = 0.70 and 0.75 V, so VGS is poorly set by gm/ID there (see doc/lookup.rst).
 
 File format
 -----------
@@ -98,8 +100,14 @@ A table is a NumPy .npz archive at ``build/lut/DEVICE/CORNER_TEMPERATURE.npz`` (
      - float64, shape (l, vgs, vds, vsb)
    * - noise_vds, gamma, kf
      - when noise is true; gamma and kf have shape (l, vgs, noise_vds)
+   * - gm_id_axis, ln_jd_axis
+     - the axes of the VGS tables: gm/ID from 1 to 40 S/A in 0.5 S/A steps, and ln JD (JD in A/m) in steps of 0.25 over the table's range
+   * - vgs_by_gm_id, vgs_by_ln_jd
+     - float32, shape (l, gm_id or ln_jd, vds, vsb, 4): VGS and its slopes along the first axis, VDS and VSB; NaN where no VGS gives the value
 
-``Table.load`` refuses, with the file and the reason, a file that is missing, truncated or garbled, one without a header or with a header that lacks a key, one of another format, one whose arrays have the wrong shape, one with a NaN or an infinite value, and one whose current is not positive everywhere, since ln ID has no value there. ``Table.save`` applies the same checks before it writes.
+The VGS tables are computed from the table itself when it is built (doc/lookup.rst), so the builder runs no simulation for them. The format is 2, and a table of format 1 is refused and must be built again. A coarse table of an LVT device takes 13 MB, of which 6 MB are the VGS tables, and ``make lut`` writes about 320 MB.
+
+``Table.load`` refuses, with the file and the reason, a file that is missing, truncated or garbled, one without a header or with a header that lacks a key, one of another format, one whose arrays have the wrong shape, one with a NaN or an infinite value, and one whose current is not positive everywhere, since ln ID has no value there. The VGS tables may hold NaN, but not an infinite value, a VGS without all three slopes, or no solution at all. ``Table.save`` applies the same checks before it writes.
 
 Building
 --------

@@ -2,7 +2,7 @@
 
 pamkit is a Python library of SKY130 analog layout primitives with a gm/ID lookup-table sizing engine. It is proved on a fully differential folded-cascode OTA with continuous-time common-mode feedback at 1.2 V, whose specification is signoff/ota.limits.toml.
 
-This release holds the layout primitives that the block is built from, their test cells, the centroid check and the device tables that the sizing engine will read. The lookup, the sizing engine, the remaining primitives, the block and its benches are not built yet, and each is listed in signoff/pending.
+This release holds the layout primitives that the block is built from, their test cells, the centroid check, the device tables and their lookup, which the sizing engine will read. The sizing engine, the remaining primitives, the block and its benches are not built yet, and each is listed in signoff/pending.
 
 ## Set-up and commands
 
@@ -12,9 +12,9 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 |---|---|
 | `make` | draws every test cell into build/gds, writes its netlist into build/cells, and runs `signoff run signoff/ota.toml` |
 | `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores) |
-| `make test` | builds the tables, runs pytest, the centroid check on every matched cell, and then the same build and the whole `signoff run` |
+| `make test` | builds the tables, runs pytest, the centroid check on every matched cell, the lookup check, and then the same build and the whole `signoff run` |
 
-`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes.
+`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, and `make bench` prints the lookup times as ratios.
 
 ## Tools
 
@@ -23,7 +23,7 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 | signoff | the project's sign-off: DRC in Magic and KLayout, LVS in netgen, extraction, the specification's rows, rebuilt views and planted faults |
 | Magic, netgen, KLayout | called by signoff |
 | ngspice | called by signoff, and by `pamkit lut build` for the device tables |
-| Python 3.11 with numpy, scipy, sympy, optuna, klayout and pytest | the library and its tests, all installed from pyproject.toml |
+| Python 3.11 with numpy, scipy, sympy, optuna, klayout, matplotlib and pytest | the library and its tests, all installed from pyproject.toml; matplotlib draws the plots of the grid study |
 
 Every Python package that the plan names is served by the package index, so none was replaced.
 
@@ -35,14 +35,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 |---|---|
 | pamkit/kit.py | kit paths, GDS layers, rule values by rule name, and the device table |
 | pamkit/spice.py | ngspice batch runner, one folder and one thread a run, and the raw-file reader |
-| pamkit/lut/ | the table builder and the table file |
+| pamkit/lut/ | the table builder, the table file, the lookup and the grid study |
 | pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, and the test cells' builder |
 | pamkit/netlist.py | SPICE writer shared by the primitives |
-| pamkit/checks/centroid.py | the centroid check |
+| pamkit/checks/ | the centroid check and the lookup check |
 | designs/cells.toml | the test cells and their sizes |
 | cells/ | netlists written by `pamkit netlist`, committed |
 | signoff/ | ota.toml, the locked ota.limits.toml, and pending |
 | doc/ | reference pages and the design-review table, doc/design_review.rst |
-| tests/ | pytest suites, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | pytest suites, test inputs in tests/cases (with the script that writes the lookup points), planted faults in tests/faults |
 
-The primitives and their ports are described in doc/primitives.rst, and the tables in doc/tables.rst.
+The primitives and their ports are described in doc/primitives.rst, the tables in doc/tables.rst, the lookup in doc/lookup.rst, and the comparison of the lookups in doc/lookup-study.rst.
