@@ -188,3 +188,35 @@ def test_grids_follow_the_plan():
     assert (nfet["vsb"][-1], len(nfet["vsb"])) == (1.0, 11)
     fine = build.fine_grid("pfet_01v8_lvt").vectors()
     assert len(fine["vgs"]) == 261 and np.allclose(np.diff(fine["vgs"]), 0.005)
+
+
+def test_vgs_tables_round_trip(tmp_path):
+    table = small_table()
+    loaded = Table.load(table.save(tmp_path / "t.npz"))
+    for kind, (axis, values) in table.inverse.items():
+        assert np.array_equal(loaded.inverse[kind][0], axis)
+        assert np.allclose(loaded.inverse[kind][1], values, rtol=1e-6, equal_nan=True)
+
+
+def poked_inverse(change):
+    def edit(header, arrays):
+        values = arrays["vgs_by_gm_id"].copy()
+        change(values)
+        arrays["vgs_by_gm_id"] = values
+
+    return edit
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda header, arrays: arrays.pop("vgs_by_ln_jd"), "vgs_by_ln_jd is missing"),
+    (lambda header, arrays: arrays.pop("gm_id_axis"), "gm_id_axis is missing"),
+    (lambda header, arrays: arrays.update(gm_id_axis=arrays["gm_id_axis"][::-1]), "gm_id_axis axis does not rise"),
+    (lambda header, arrays: arrays.update(vgs_by_gm_id=arrays["vgs_by_gm_id"][:, :-1]), "vgs_by_gm_id has shape"),
+    (poked_inverse(lambda values: values.fill(np.nan)), "has no solution"),
+    (poked_inverse(lambda values: values.__setitem__(np.nonzero(np.isfinite(values[..., 2])) + (2,), np.inf)), "holds infinite"),
+    (poked_inverse(lambda values: values.__setitem__(np.nonzero(np.isfinite(values[..., 2])) + (2,), np.nan)), "without all its slopes"),
+])
+def test_garbled_vgs_tables_fail(tmp_path, edit, says):
+    path = rewritten(tmp_path, edit)
+    with pytest.raises(TableError, match=says):
+        Table.load(path)
