@@ -137,20 +137,20 @@ The build makes 57 ngspice runs. Each spends about 3.5 s loading the kit's model
    :header-rows: 1
    :widths: 45 20 20 15
 
-   * - run, at commit 496d3ae on this machine
+   * - run, at commit e873187 in a clean clone on this machine
      - cores
      - wall time
      - CPU time
    * - ``make lut``
      - 8
-     - 41.7 s
-     - 279 s
-   * - ``taskset -c 0,1 pamkit lut build --out build/lut`` in a clean clone
+     - 51.6 s
+     - 290 s
+   * - ``taskset -c 0,1 make lut``
      - 2
-     - 150.6 s
+     - 150.9 s
      - 284 s
 
-No test asserts a time.
+The VGS tables take 0.4 to 0.7 s of CPU time for each coarse table (one call of ``inverse_tables`` on the ss, -40 C tables of each device, timed once). No test asserts a time.
 
 Proof
 -----

@@ -11,7 +11,7 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 | command | what it does |
 |---|---|
 | `make` | draws every test cell into build/gds, writes its netlist into build/cells, and runs `signoff run signoff/ota.toml` |
-| `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores) |
+| `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores, doc/tables.rst) |
 | `make test` | builds the tables, runs pytest, the centroid check on every matched cell, the lookup check, and then the same build and the whole `signoff run` |
 
 `.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, and `make bench` prints the lookup times as ratios.
