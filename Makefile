@@ -10,7 +10,7 @@ MATCHED := pair_p pair_n mirror_n mirror_p
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
-.PHONY: all venv lut study bench layout netlist cells check-centroid check-lookup signoff pytest test clean
+.PHONY: all venv lut study size bench layout netlist cells check-centroid check-lookup signoff pytest test clean
 
 all: signoff
 
@@ -43,8 +43,13 @@ lut: build/lut/.done
 study: lut
 	$(PYTHON) -m pamkit.cli lut study --out doc
 
+# draws 10^6 points, writes build/sizing/pareto.npz and rewrites doc/sizing.rst and its plots
+size: lut
+	$(PYTHON) -m pamkit.cli size --explore
+
 bench: lut
 	$(PYTHON) -m pamkit.cli lut bench
+	$(PYTHON) -m pamkit.cli size --bench
 
 layout: build/gds/.done
 

@@ -36,20 +36,20 @@ First review
      - not built; pamkit:view:symbol, pamkit:view:lef, pamkit:view:verilog_a, pamkit:view:datasheet
    * - 6. An LVT CMFB input pair cannot sense vcm at ss, -40 C and 1.14 V
      - high
-     - native CMFB input devices and the corner check of the CMFB in sizing. The native device is drawn and signed off as the test cell row_nvt, and its tables start at VGS = -0.6 V
-     - not built; pamkit:sizing:forward, ota:spec:cmfb_pm*
+     - native CMFB input devices, drawn and signed off as the test cell row_nvt, with tables from VGS = -0.6 V. The sizing model (doc/model.rst) evaluates the native pairs, their tails, the CMFB branch and every bias device on all nine corner tables at 1.14 V with vcm at VDD/2, and rejects a point where any of them loses VDSAT plus 25 mV; tests/test_sizing.py, test_point_just_past_the_saturation_limit_fails, holds the check for the native devices, their tails and the CMFB source. The block's benches are still to be built
+     - sizing covered; ota:spec:cmfb_pm*
    * - 7. The table axes cut off regions that the block uses
      - medium
      - VSB runs to 1.0 V, the native VGS axis starts at -0.6 V and VDS starts at 50 mV; tests/test_table.py, test_grids_follow_the_plan. ``make lut`` writes all 27 tables through ``Table.save``, which refuses a NaN or a current that is not positive anywhere on the grid, and tests/test_table.py holds those refusals. The accuracy points cover VSB to 1.0 V and the native device's negative VGS, and a NaN counts as a miss (tests/test_lookup_check.py, test_point_outside_the_grid_is_a_miss)
      - covered
    * - 8. Noise on a sub-grid would reject every design point
      - medium
-     - gamma and kf are stored on every table as factors of gm (doc/tables.rst); tests/test_lut_proof.py compares them at one point of each device with a hand calculation from a single-device .noise run. The sizing side, where noise never rejects a point, is still to be built
-     - builder covered; pamkit:sizing:forward
+     - gamma and kf are stored on every table as factors of gm (doc/tables.rst); tests/test_lut_proof.py compares them at one point of each device with a hand calculation from a single-device .noise run. The sizing model applies them at each device's own gm, and noise is in none of its checks; tests/test_sizing.py, test_noise_never_rejects_a_point, makes every noise lookup NaN and finds the same checks
+     - covered
    * - 9. The sizing model left out the loads that the loop bench adds
      - high
-     - the model's output node and the agreement test
-     - not built; pamkit:sizing:agreement
+     - the model's output node carries cload, both cascode drains, the opposite input gate and one native gate; tests/test_sizing.py, test_output_load_holds_the_feedback_and_sense_gates and the hand calculation of the unity-gain frequency. The agreement test against ngspice is still to be built
+     - model covered; pamkit:sizing:agreement
    * - 10. A planted open can void a run instead of failing a row
      - medium
      - may_fail on crossing measures and the faults half_tail, open_sense_lvs and open_sense_cmfb
@@ -112,3 +112,21 @@ Four cases came from runs of a reference design outside the project. None of the
      - high
      - the supply bench feeds ibias through a PMOS mirror from an ideal reference
      - not built; ota:spec:supply_current*
+
+Sizing
+------
+
+One case came up while the sizing model was built. The model's first form rejected most points on the native devices' VDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 18. Native CMFB pairs loaded by PMOS diodes that drive the top sources have no headroom at ss, -40 C and 1.14 V
+     - high
+     - The diode's VSG, about 0.7 V there for pfet_01v8_lvt in moderate inversion, puts the pairs' drains near or below vcm = 0.57 V. The CMFB now folds the vcm-side current into an NMOS diode through a PMOS source and cascode at the top node's voltage, and the diode drives correction devices beside the sinks (doc/model.rst). The model checks the native devices, the CMFB branch and the correction devices at every corner; tests/test_sizing.py, test_point_just_past_the_saturation_limit_fails
+     - model covered; the block is not built

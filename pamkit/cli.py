@@ -43,6 +43,16 @@ def main(argv=None):
     bench = tables.add_parser("bench", help="print the time of the lookups as ratios")
     bench.add_argument("--tables", default="build/lut")
 
+    size = commands.add_parser("size", help="explore the design space of the OTA with the half-circuit model")
+    size.add_argument("--explore", action="store_true", help="draw the design space and write the Pareto set")
+    size.add_argument("--bench", action="store_true", help="print the time of the model against the time of its lookups")
+    size.add_argument("--points", type=int, help="points to draw, by default those of the design space file")
+    size.add_argument("--space", default="designs/ota-space.toml")
+    size.add_argument("--limits", default="signoff/ota.limits.toml")
+    size.add_argument("--tables", default="build/lut")
+    size.add_argument("--out", default="build/sizing")
+    size.add_argument("--doc", default="doc", help="where sizing.rst and its plots go")
+
     args = parser.parse_args(argv)
     if args.command in ("layout", "netlist"):
         from pamkit.layout import cells
@@ -83,6 +93,22 @@ def main(argv=None):
                 print(path)
         except study.StudyError as error:
             print(f"pamkit lut {args.lut}: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if args.command == "size":
+        from pamkit.sizing import run
+
+        try:
+            if args.bench:
+                run.bench(args)
+            elif args.explore:
+                for path in run.explore(args):
+                    print(path)
+            else:
+                print("pamkit size: give --explore or --bench", file=sys.stderr)
+                return 2
+        except run.ERRORS as error:
+            print(f"pamkit size: {error}", file=sys.stderr)
             return 1
         return 0
     return 2

@@ -191,3 +191,11 @@ def test_differences_use_only_finite_neighbours():
     found = lookup.difference(line, 1.0, 1)
     assert np.isnan(found[0, 0]) and np.isnan(found[0, 5])
     assert np.allclose(found[0, 1:5], [2.0, 4.0, 6.0, 8.0])
+
+
+def test_many_quantities_agree_with_single_lookups(table):
+    length, vgs, vds, vsb = scattered(50, seed=9)
+    for method in lookup.METHODS:
+        found = table.lookup_many(("gds", "id", "cgg", "vdsat"), length, vgs, vds, vsb, method=method)
+        for name, values in found.items():
+            assert np.array_equal(values, table.lookup(name, length, vgs, vds, vsb, method=method)), (method, name)

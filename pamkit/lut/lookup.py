@@ -242,25 +242,35 @@ def axis_step(knots):
 
 
 def lookup(table, quantity, l, vgs, vds, vsb, method="hermite", outside="raise"):
+    return lookup_many(table, (quantity,), l, vgs, vds, vsb, method, outside)[quantity]
+
+
+def lookup_many(table, quantities, l, vgs, vds, vsb, method="hermite", outside="raise"):
+    """Several quantities at the same points, each cell found once and ID, gm, gds and gmb from one interpolant."""
     check_choice("method", method, METHODS)
     check_choice("outside", outside, OUTSIDE)
-    if quantity not in table.data or quantity in ("gamma", "kf"):
-        raise QueryError(f"{table.describe()}: no quantity {quantity!r} to look up")
+    for quantity in quantities:
+        if quantity not in table.data or quantity in ("gamma", "kf"):
+            raise QueryError(f"{table.describe()}: no quantity {quantity!r} to look up")
     shape, (length, gate, drain, body) = points(l, vgs, vds, vsb)
     row = length_rows(table.grid["l"], length)
     located = [locate(table.grid[axis], values, axis, outside, " V") for axis, values in zip(VOLTAGES, (gate, drain, body))]
-    if method == "hermite" and quantity in CONDUCTANCES:
+    outside_points = located[0].beyond | located[1].beyond | located[2].beyond
+    results = {}
+    if method == "hermite" and any(quantity in CONDUCTANCES for quantity in quantities):
         ordered = table.derived("ln_id_ordered", lambda _: orders_first(table.derived("ln_id", log_current_stack)))
         value, slopes = tensor_hermite(ordered, row, located)
         current = np.exp(value)
-        result = {"id": current, "gm": current * slopes[0], "gds": current * slopes[1], "gmb": -current * slopes[2]}
-        result = result[quantity]
-    elif method == "linear":
-        result = trilinear(table[quantity], row, located)
-    else:
-        result = pchip(table[quantity], row, located)
-    outside_points = located[0].beyond | located[1].beyond | located[2].beyond
-    return np.where(outside_points, np.nan, result).reshape(shape)
+        found = {"id": current, "gm": current * slopes[0], "gds": current * slopes[1], "gmb": -current * slopes[2]}
+        results.update({quantity: found[quantity] for quantity in quantities if quantity in found})
+    for quantity in quantities:
+        if quantity in results:
+            continue
+        if method == "linear":
+            results[quantity] = trilinear(table[quantity], row, located)
+        else:
+            results[quantity] = pchip(table[quantity], row, located)
+    return {quantity: np.where(outside_points, np.nan, results[quantity]).reshape(shape) for quantity in quantities}
 
 
 def line_terms(lines, line, gate_value, gate, step, wanted=None):

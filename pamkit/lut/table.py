@@ -85,6 +85,10 @@ class Table:
         """A quantity at scattered points; by default ln ID by Hermite interpolation with stored slopes."""
         return lookup.lookup(self, quantity, l, vgs, vds, vsb, method, outside)
 
+    def lookup_many(self, quantities, l, vgs, vds, vsb, method="hermite", outside="raise"):
+        """A dictionary of several quantities at the same points."""
+        return lookup.lookup_many(self, quantities, l, vgs, vds, vsb, method, outside)
+
     def vgs(self, l, vds, vsb, gm_id=None, jd=None, outside="raise"):
         """VGS that gives a gm/ID in S/A or a current density JD in A/m."""
         return lookup.vgs(self, l, vds, vsb, gm_id, jd, outside)

@@ -1,0 +1,122 @@
+Sizing model
+============
+
+pamkit/sizing/model.py holds the half-circuit model of the fully differential folded cascode with its CMFB and its bias. It sizes a design point from the lengths and gm/ID of seven drawn devices, a supply current and the choice of the input pair's well, and it evaluates the point on any corner table with its widths and currents held. Every device is a whole number of 2 um fingers, and every VGS comes from the VGS lookup of doc/lookup.rst at the device's own VDS and VSB. All arithmetic is on arrays of design points.
+
+Circuit
+-------
+
+The input pair is PMOS with its tail source on vdd. Each side folds into an NMOS sink and an NMOS correction device in parallel, and an NMOS bottom cascode, a PMOS top cascode and a PMOS top source complete the branch to the output. The CMFB is a pair of native differential pairs, one comparing each output with vcm. Their vcm-side drains join at node Y, which a PMOS source feeds and a PMOS cascode leaves into an NMOS diode. The diode's gate is cmfb_out, and it drives the gates of the correction devices through cmfb_in. When the outputs rise, the vcm-side devices carry less, more of the source's current reaches the diode, and the correction devices pull the folding nodes down. The output-side drains of the native pairs go to vdd.
+
+An earlier form, with the native pairs loaded by PMOS diodes that drive the top sources, was dropped because the diode's VSG of 0.7 V at ss and -40 C puts its drain below vcm at 1.14 V (see doc/design_review.rst, case 18).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 8 58
+
+   * - role
+     - device
+     - count
+     - sizing
+   * - input
+     - pfet_01v8_lvt
+     - 2
+     - drawn; half the tail current
+   * - tail
+     - pfet_01v8_lvt
+     - 1
+     - drawn; mirrored from tail_replica
+   * - sink
+     - nfet_01v8_lvt
+     - 2
+     - drawn; 1 - correction of the sink current, mirrored from sink_replica
+   * - correction
+     - nfet_01v8_lvt
+     - 2
+     - sink length and density; correction_mirror times the fingers of cmfb_diode
+   * - bottom, top
+     - nfet, pfet_01v8_lvt
+     - 2 + 2
+     - drawn; the branch current
+   * - source
+     - pfet_01v8_lvt
+     - 2
+     - drawn; one input device's current, mirrored from source_replica
+   * - sense
+     - nfet_03v3_nvt
+     - 4
+     - drawn; half the tail current of its CMFB pair
+   * - sense_tail
+     - nfet_01v8_lvt
+     - 2
+     - sink length and density; cmfb_ratio times one input device's current
+   * - cmfb_source, cmfb_cascode, cmfb_diode
+     - pfet, pfet, nfet
+     - 1 + 1 + 1
+     - the lengths and densities of source, top and sink
+   * - sink_replica, bottom_replica
+     - nfet_01v8_lvt
+     - 1 + 1
+     - the reference current; the sink's drain voltage is copied by the bottom replica on VB3
+   * - tail_replica, source_replica
+     - pfet_01v8_lvt
+     - 1 + 1
+     - diodes fed by NMOS legs of the reference
+   * - bottom_bias, top_bias
+     - nfet, pfet_01v8_lvt
+     - 1 + 1
+     - diodes that make VB3 and VB4; the length, fingers and multiple of the reference (1 to 4) that come nearest to the gate voltage the cascode needs
+   * - leg_tail, leg_source, leg_cascode, leg_bottom
+     - nfet, nfet, nfet, pfet
+     - 4
+     - mirror legs of the reference into the four diodes
+
+A mirrored current is the reference current times a ratio of whole fingers, so the currents of the sizing differ a little from the drawn supply current. The correction devices carry what the input device and the top source leave to the sink, and the CMFB diode carries that over correction_mirror.
+
+Node voltages
+-------------
+
+All nodes are set at VDD = 1.14 V with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. At every other corner the gate voltages of the bias diodes are recomputed from their held currents and widths, and the folding node, the top node and the tail node follow from them. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner. The CMFB must balance the native pairs within 20 mV of vcm, from the current that the diode carries at the correction devices' gate voltage.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - model
+   * - dc_gain, ugf, pm
+     - gm1 times the transfer from a current into the folding node to the output, solved by SymPy from the nodes F, P and OUT with their capacitances; unity feedback, so the loop gain is the half-circuit gain. The phase is unwrapped over four decades below the crossing
+   * - output load
+     - cload (2 pF), the drain capacitances of both cascodes, the gate capacitance of the input device on the opposite side and the gate capacitance of one native device
+   * - cmfb_ugf, cmfb_pm
+     - the CMFB loop broken at the correction gates: the native gm, the node Y, the diode node and the same transfer from the folding node to the output
+   * - fold_pole
+     - (gm + gmb) of the bottom cascode over the folding node's capacitance
+   * - swing
+     - four times the smaller room between the output common mode and the saturation edge of either cascode
+   * - noise
+     - input-referred density at 1 MHz from gamma and kf of the input, sink, correction and top source devices; it never rejects a point
+   * - offset
+     - three times the input-referred sigma of the threshold mismatch of the input, sink, correction and top source pairs, each pair with sqrt(2) times the kit's matching constant over sqrt(W L)
+   * - supply_current
+     - tail, both top sources, the CMFB source and the output-side native current, the four legs and the reference
+   * - area
+     - the finger rows with a dummy at each end, times area_overhead (3)
+
+The matching constants are read from the kit's model library: 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, and the reader checks that each device's threshold term scales as one over sqrt(l w). Current-factor mismatch is not in the kit's models, so it is not in the offset either.
+
+Limits of the model
+-------------------
+
+* Mirror currents follow the ratio of fingers alone. The error from unequal VDS of a mirror and its reference, and the error of the mirror legs, are not modelled. The CMFB balance is the exception, since it is computed from the diode's own operating point.
+* The common-mode input of the input pair, the poles of the native pairs' common sources and the well capacitance of the input pair are left out of both loops.
+* The range over which the correction devices can correct is not computed.
+* Everything is evaluated at 1.14 V. The corners at 1.26 V of the specification are not evaluated by the model.
+
+Proof
+-----
+
+tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with gm1 over 2 pi times the output load (within 15 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file.

@@ -1,0 +1,341 @@
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pamkit import kit
+from pamkit.sizing import mismatch, model
+
+DESIGN_CORNER = ("tt", 27)
+BATCH = 50000
+
+# figure: the row of the specification, how the worst corner is picked, and the scale to its unit
+FIGURES = {
+    "dc_gain": ("dc_gain", "least", 1.0),
+    "ugf": ("ugf", "least", 1e-6),
+    "pm": ("pm", "least", 1.0),
+    "cmfb_pm": ("cmfb_pm", "least", 1.0),
+    "supply_current": ("supply_current", "greatest", 1e6),
+    "offset": ("offset", "greatest", 1e3),
+    "cm_error": (None, "farthest", 1e3),
+    "swing": ("swing", "least", 1.0),
+    "noise": ("noise", "greatest", 1e9),
+    "area": ("area", "greatest", 1.0),
+    "cmfb_ugf": (None, "least", 1e-6),
+    "fold_pole": (None, "least", 1e-6),
+}
+UNITS = {"dc_gain": "dB", "ugf": "MHz", "pm": "deg", "cmfb_pm": "deg", "supply_current": "uA", "offset": "mV",
+         "cm_error": "mV", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz"}
+BINDING = ("dc_gain", "ugf", "pm", "cmfb_pm", "supply_current", "offset")
+
+
+class ExploreError(RuntimeError):
+    pass
+
+
+@dataclass
+class Limits:
+    """The binding rows of the specification, in the units of FIGURES."""
+
+    minimum: dict
+    maximum: dict
+
+
+def read_limits(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle)["spec"]
+    except FileNotFoundError:
+        raise ExploreError(f"{path}: no such limits file") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ExploreError(f"{path}: not a readable limits file ({error})") from None
+    found = {row.get("name"): row for row in rows if not row.get("stretch")}
+    missing = [name for name in BINDING if name not in found]
+    if missing:
+        raise ExploreError(f"{path}: no binding row {', '.join(missing)}")
+    minimum, maximum = {}, {}
+    for name in BINDING:
+        row = found[name]
+        if name == "offset":
+            maximum[name] = max(abs(float(row["min"])), abs(float(row["max"])))
+        elif "min" in row:
+            minimum[name] = float(row["min"])
+        else:
+            maximum[name] = float(row["max"])
+    return Limits(minimum, maximum)
+
+
+def worst(values, sense):
+    """The worst value over corners (axis 0) and the corner it came from, NaN where any corner has none.
+
+    least and greatest pick the smallest and the largest, farthest the largest magnitude, sign kept.
+    """
+    values = np.asarray(values, dtype=float)
+    key = {"least": values, "greatest": -values, "farthest": -np.abs(values)}[sense]
+    missing = np.any(~np.isfinite(values), axis=0)
+    corner = np.argmin(np.where(np.isfinite(key), key, np.inf), axis=0)
+    picked = np.take_along_axis(values, corner[None], axis=0)[0]
+    return np.where(missing, np.nan, picked), corner
+
+
+def draw(space, corner, count, rng):
+    length, gm_id = {}, {}
+    for role in model.DRAWN:
+        key = model.ROLES[role][0]
+        lengths = corner.tables[key].grid["l"]
+        chosen = np.array(space.lengths.get(role, lengths), dtype=float)
+        strange = [value for value in chosen if not np.any(np.isclose(lengths, value, rtol=0, atol=1e-6))]
+        if strange or role not in model.ROLES:
+            raise ExploreError(f"lengths of {role}: {strange} are not lengths of the {key} tables")
+        length[role] = rng.choice(chosen, count)
+        gm_id[role] = rng.uniform(space.gm_id[0], space.gm_id[1], count)
+    low, high = np.log(space.supply_current[0]), np.log(space.supply_current[1])
+    current = np.exp(rng.uniform(low, high, count))
+    well_at_source = rng.random(count) < 0.5
+    return length, gm_id, current, well_at_source
+
+
+def corner_figures(figures):
+    """The figures in the units of FIGURES, with the offset as three sigma."""
+    found = {name: figures[name] * scale for name, (_, _, scale) in FIGURES.items() if name != "offset"}
+    found["offset"] = 3 * figures["offset_sigma"] * FIGURES["offset"][2]
+    return found
+
+
+def meets(worst_figures, limits, margins, cm_limit):
+    """Rows met with the margins of the design space: a boolean array for each binding row and the CMFB error."""
+    found = {}
+    for name in BINDING:
+        value = worst_figures[name]
+        margin = margins[name]
+        if name in limits.minimum:
+            floor = limits.minimum[name]
+            floor = floor * (1 + margin) if name == "ugf" else floor + margin
+            found[name] = value >= floor
+        else:
+            ceiling = limits.maximum[name] * (1 - margin)
+            found[name] = np.abs(value) <= ceiling if name == "offset" else value <= ceiling
+    found["cm_error"] = np.abs(worst_figures["cm_error"]) <= (cm_limit - margins["cm_error"]) * 1e3
+    return found
+
+
+def pareto(objectives):
+    """Indices of the points that no other point beats in every objective; each column is to be made small."""
+    objectives = np.asarray(objectives, dtype=float)
+    order = np.lexsort(objectives.T[::-1])
+    kept = []
+    for index in order:
+        point = objectives[index]
+        if not any(np.all(objectives[other] <= point) and np.any(objectives[other] < point) for other in kept):
+            kept.append(index)
+    return np.array(sorted(kept), dtype=int)
+
+
+@dataclass
+class Result:
+    drawn: int
+    rejected: dict
+    corners: list
+    sizes: model.Sizes
+    figures: dict
+    worst_corner: dict
+    met: dict
+    front: np.ndarray
+    seconds: float
+
+
+def explore(space, tables, limits, points=None, seed=None, log=sys.stderr):
+    """Draw the design space, keep the points that every corner can bias, and take their worst figures."""
+    start = time.perf_counter()
+    points = space.points if points is None else points
+    rng = np.random.default_rng(space.seed if seed is None else seed)
+    corners = [model.Corner(tables, process, temperature) for process in kit.CORNERS for temperature in kit.TEMPERATURES]
+    corners.sort(key=lambda corner: (corner.process, corner.temperature) != DESIGN_CORNER)
+    design_corner = corners[0]
+    coefficients = mismatch.coefficients()
+    rejected = {}
+    kept_sizes, kept_figures, kept_corner = [], [], []
+
+    def reject(stage, checks, alive):
+        for name, passed in checks.items():
+            failed = alive & ~passed
+            if np.any(failed):
+                rejected[f"{stage}: {name}"] = rejected.get(f"{stage}: {name}", 0) + int(np.count_nonzero(failed))
+            alive = alive & passed
+        return alive
+
+    for first in range(0, points, BATCH):
+        count = min(BATCH, points - first)
+        length, gm_id, current, well = draw(space, design_corner, count, rng)
+        with np.errstate(all="ignore"):
+            sizes = model.design(space, design_corner, length, gm_id, current, well)
+            alive = reject("design", model.design_checks(sizes), np.ones(count, dtype=bool))
+            sizes = sizes.take(alive)
+
+            # the other corners see only the points that the design corner keeps
+            per_corner = []
+            for corner in corners:
+                figures, checks, _ = model.evaluate(space, sizes, corner, coefficients)
+                alive = reject(corner.name, checks, np.ones(sizes.well_at_source.size, dtype=bool))
+                per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
+                per_corner.append({name: values[alive] for name, values in corner_figures(figures).items()})
+                sizes = sizes.take(alive)
+        kept_sizes.append(sizes)
+        kept_figures.append({name: np.array([found[name] for found in per_corner]) for name in FIGURES})
+        print(f"size: {first + count} of {points} drawn, {sum(len(s.well_at_source) for s in kept_sizes)} kept", file=log, flush=True)
+
+    sizes = join_sizes(kept_sizes)
+    stacked = {name: np.concatenate([figures[name] for figures in kept_figures], axis=1) for name in FIGURES}
+    worst_figures, worst_corner = {}, {}
+    for name, (_, sense, _) in FIGURES.items():
+        worst_figures[name], worst_corner[name] = worst(stacked[name], sense)
+    met = meets(worst_figures, limits, space.margins, space.cm_error)
+    every = np.all([met[name] for name in met], axis=0) if sizes.well_at_source.size else np.zeros(0, dtype=bool)
+    chosen = np.flatnonzero(every)
+    front = chosen[pareto(np.column_stack([worst_figures["supply_current"][chosen], worst_figures["offset"][chosen],
+                                           worst_figures["area"][chosen], -worst_figures["pm"][chosen]]))] if chosen.size else chosen
+    return Result(points, rejected, [corner.name for corner in corners], sizes, worst_figures, worst_corner, met, front,
+                  time.perf_counter() - start)
+
+
+def join_sizes(parts):
+    def join(name):
+        return {role: np.concatenate([getattr(part, name)[role] for part in parts]) for role in getattr(parts[0], name)}
+
+    series = {role: np.concatenate([np.broadcast_to(part.stacked(role), part.well_at_source.shape) for part in parts])
+              for role in parts[0].series}
+    return model.Sizes(join("length"), join("fingers"), join("current"),
+                       np.concatenate([part.well_at_source for part in parts]), join("drawn_gm_id"), series)
+
+
+def save(result, path):
+    """The Pareto set with the sizes of every role and the worst figure of each row with its corner."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    front = result.front
+    arrays = {"drawn": np.array(result.drawn), "corners": np.array(result.corners)}
+    for role in model.ROLES:
+        arrays[f"length_{role}"] = result.sizes.length[role][front]
+        arrays[f"fingers_{role}"] = result.sizes.fingers[role][front]
+        arrays[f"current_{role}"] = result.sizes.current[role][front]
+        arrays[f"series_{role}"] = np.broadcast_to(result.sizes.stacked(role), result.sizes.well_at_source.shape)[front]
+    for role in model.DRAWN:
+        arrays[f"gm_id_{role}"] = result.sizes.drawn_gm_id[role][front]
+    arrays["well_at_source"] = result.sizes.well_at_source[front]
+    for name in FIGURES:
+        arrays[f"worst_{name}"] = result.figures[name][front]
+        arrays[f"corner_{name}"] = result.worst_corner[name][front]
+    temporary = path.with_name(path.name + ".part")
+    with open(temporary, "wb") as handle:
+        np.savez(handle, **arrays)
+    temporary.replace(path)
+    return path
+
+
+def categories(result):
+    """A label for each kept point: every row met with margin, or the first binding row it misses."""
+    labels = np.full(result.sizes.well_at_source.size, "every binding row with margin", dtype=object)
+    for name in ("cm_error",) + BINDING[::-1]:
+        labels = np.where(result.met[name], labels, f"{name} short")
+    return labels
+
+
+def plot(result, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    labels = categories(result)
+    ugf = result.figures["ugf"]
+    written = []
+    for name, ylabel, values in (("gain", "worst DC gain (dB)", result.figures["dc_gain"]),
+                                 ("current", "worst supply current (uA)", result.figures["supply_current"])):
+        figure, axis = pyplot.subplots(figsize=(6.5, 4.2))
+        for label in sorted(set(labels), key=lambda text: text != "every binding row with margin"):
+            chosen = labels == label
+            axis.scatter(ugf[chosen], values[chosen], s=4, label=f"{label} ({np.count_nonzero(chosen)})")
+        axis.scatter(ugf[result.front], values[result.front], s=30, facecolors="none", edgecolors="black", label="Pareto set")
+        axis.set(xlabel="worst unity-gain frequency (MHz)", ylabel=ylabel)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=6, markerscale=2)
+        figure.tight_layout()
+        path = folder / f"{name}_against_ugf.png"
+        figure.savefig(path, dpi=80)
+        pyplot.close(figure)
+        written.append(path)
+    return written
+
+
+def report(result, space, path, command, made_by, figures_folder):
+    kept = result.sizes.well_at_source.size
+    lines = [
+        "Sizing",
+        "======",
+        "",
+        f".. This page and its plots are written by ``{command}`` (pamkit/sizing/explore.py); edit the generator, not the page.",
+        "",
+        "The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the "
+        "design space in designs/ota-space.toml. Each point is sized at tt and 27 C and then evaluated on all nine corner "
+        f"tables with its widths and currents held, at VDD = {space.vdd:g} V, the output common mode at VDD/2 and the input "
+        f"common mode at {space.input_common_mode:g} V. The benches set the input common mode by a series source of "
+        f"{space.input_common_mode - space.output_common_mode:+.2f} V from each output to the opposite input. A point's "
+        "figure is its worst over the corners.",
+        "",
+        f"Every number on this page was made by ``{command}`` at commit {made_by}. It drew {result.drawn} points in "
+        f"{result.seconds:.0f} s, kept {kept} that every corner could bias, and found {result.front.size} in the Pareto set.",
+        "",
+        "Rejections",
+        "----------",
+        "",
+        "A point is counted under the first check it fails: at the design corner while it is sized, then at each corner in "
+        "the order of the table.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+    ]
+    rows = [["check", "points"]] + [[name, str(count)] for name, count in sorted(result.rejected.items(), key=lambda item: -item[1])]
+    lines += table_rows(rows[:26])
+    if len(rows) > 26:
+        rest = sum(count for _, count in sorted(result.rejected.items(), key=lambda item: -item[1])[25:])
+        lines += [f"   * - {len(rows) - 26} other checks", f"     - {rest}"]
+    lines += ["", "Rows met", "--------", "", "Points among the kept ones whose worst figure meets each row with the margin of the design space.", "",
+              ".. list-table::", "   :header-rows: 1", ""]
+    lines += table_rows([["row", "margin", "points"]] + [[name, f"{space.margins[name]:g}", str(int(np.count_nonzero(result.met[name])))]
+                                                          for name in result.met])
+    lines += ["", "Pareto set", "----------", ""]
+    if result.front.size:
+        lines += ["The points that meet every row with margin, and that no other such point beats in supply current, offset, area "
+                  "and phase margin together, are stored in build/sizing/pareto.npz. Each figure is the worst over the corners, with "
+                  "the corner that gave it.", "", ".. list-table::", "   :header-rows: 1", ""]
+        header = ["point"] + [f"{name} ({UNITS[name]})" for name in ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm")]
+        body = []
+        for number, index in enumerate(result.front[:12], start=1):
+            body.append([str(number)] + [f"{result.figures[name][index]:.3g} ({result.corners[result.worst_corner[name][index]]})"
+                                         for name in ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm")])
+        lines += table_rows([header] + body)
+    else:
+        lines += ["No kept point meets every binding row with the margins of the design space, so the Pareto set is empty. "
+                  "build/sizing/pareto.npz holds no point.", ""]
+    lines += ["", "Design charts", "-------------", "",
+              "Each kept point is drawn at its worst unity-gain frequency and its worst DC gain or supply current, coloured by "
+              "the first binding row it misses.", ""]
+    for name in ("gain", "current"):
+        lines += [f".. figure:: {figures_folder}/{name}_against_ugf.png", ""]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def table_rows(rows):
+    lines = []
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines

@@ -1,0 +1,216 @@
+import dataclasses
+import os
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pamkit import kit
+from pamkit.sizing import explore, mismatch, model
+
+ROOT = Path(__file__).parents[1]
+TABLES = Path(os.environ.get("PAMKIT_LUT", ROOT / "build" / "lut"))
+SPACE = ROOT / "designs" / "ota-space.toml"
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def space():
+    return model.load_space(SPACE)
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return model.Corner(TABLES, "tt", 27)
+
+
+@pytest.fixture(scope="module")
+def kept(space, corner):
+    """The points of a small fixed draw that the design corner keeps, with their figures."""
+    rng = np.random.default_rng(11)
+    with np.errstate(all="ignore"):
+        sizes = model.design(space, corner, *explore.draw(space, corner, 3000, rng))
+        alive = np.all(list(model.design_checks(sizes).values()), axis=0)
+        sizes = sizes.take(alive)
+        figures, checks, device = model.evaluate(space, sizes, corner, mismatch.coefficients())
+    alive = np.all(list(checks.values()), axis=0)
+    assert np.count_nonzero(alive) >= 20
+    return sizes.take(alive), {name: value[alive] for name, value in figures.items()}, \
+        {role: {name: value[alive] for name, value in values.items()} for role, values in device.items()}
+
+
+def test_gain_bandwidth_and_offset_against_a_hand_calculation(kept):
+    sizes, figures, device = kept
+    index = int(np.argmax(figures["ugf"]))
+    one, sink, correction, bottom, top, source = (
+        {name: value[index] for name, value in device[role].items()}
+        for role in ("input", "sink", "correction", "bottom", "top", "source"))
+
+    # Norton form: the short-circuit current that the cascode passes from the folding node, times
+    # the output resistance of the two cascodes
+    fold = 1 / (one["gds"] + sink["gds"] + correction["gds"])
+    entry = bottom["gm"] + bottom["gmb"] + bottom["gds"]
+    passed = one["gm"] * entry / (entry + 1 / fold)
+    down = 1 / bottom["gds"] + fold + (bottom["gm"] + bottom["gmb"]) / bottom["gds"] * fold
+    up = 1 / top["gds"] + 1 / source["gds"] + (top["gm"] + top["gmb"]) / (top["gds"] * source["gds"])
+    gain = 20 * np.log10(passed * down * up / (down + up))
+    assert figures["dc_gain"][index] == pytest.approx(gain, abs=0.01)
+
+    # first-order unity crossing on the output node
+    c_out = 2e-12 + bottom["cdd"] + top["cdd"] + one["cgg"] + device["sense"]["cgg"][index]
+    assert figures["ugf"][index] == pytest.approx(one["gm"] / (2 * np.pi * c_out), rel=0.15)
+
+    # offset from the matching constants written in the kit's model file
+    text = (Path(kit.model_library()).parent / "continuous" / "models_global.spice").read_text()
+    constant = {key: float(re.search(rf"sw_mm_vth0_sky130_fd_pr__{key}\s*=\s*(\S+)", text).group(1))
+                for key in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
+    total = 0.0
+    for role, values in (("input", one), ("sink", sink), ("correction", correction), ("source", source)):
+        key = model.ROLES[role][0]
+        area = sizes.fingers[role][index] * 2.0 * sizes.length[role][index]
+        total += (values["gm"] / one["gm"]) ** 2 * 2 * constant[key] ** 2 / area
+    assert figures["offset_sigma"][index] == pytest.approx(np.sqrt(total), rel=1e-6)
+
+
+def test_mismatch_constants_are_read_from_the_kit():
+    found = mismatch.coefficients()
+    assert found == {"nfet_01v8_lvt": pytest.approx(5.456e-3), "pfet_01v8_lvt": pytest.approx(1.089e-2)}
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match="no such model file"):
+        mismatch.coefficients(tmp_path / "sky130.lib.spice")
+
+
+def test_threshold_term_of_another_form_fails(tmp_path):
+    source = Path(kit.model_library()).parent / "continuous"
+    (tmp_path / "continuous").mkdir()
+    shutil.copy(source / "models_global.spice", tmp_path / "continuous")
+    text = (source / "models_fet.spice").read_text(errors="replace")
+    (tmp_path / "continuous" / "models_fet.spice").write_text(text.replace("/sqrt(l*w*mult)", "/sqrt(w*mult)"))
+    with pytest.raises(mismatch.MismatchError, match="does not scale"):
+        mismatch.coefficients(tmp_path / "sky130.lib.spice")
+
+
+@pytest.mark.parametrize("values, sense, value, corner", [
+    ([[3.0, 1.0], [1.0, 3.0]], "least", [1.0, 1.0], [1, 0]),
+    ([[3.0, 1.0], [1.0, 3.0]], "greatest", [3.0, 3.0], [0, 1]),
+    ([[-5.0, 2.0], [4.0, -6.0]], "farthest", [-5.0, -6.0], [0, 1]),
+])
+def test_worst_over_corners_in_either_order(values, sense, value, corner):
+    found, where = explore.worst(values, sense)
+    assert list(found) == value and list(where) == corner
+
+
+def test_worst_over_corners_with_a_missing_corner_is_missing():
+    found, _ = explore.worst([[1.0, 2.0], [np.nan, 1.0]], "least")
+    assert np.isnan(found[0]) and found[1] == 1.0
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_pareto_keeps_only_points_that_nothing_beats(order):
+    points = np.array([[1.0, 5.0], [2.0, 2.0], [3.0, 3.0], [5.0, 1.0]])[order]
+    kept = {tuple(row) for row in points[explore.pareto(points)]}
+    assert kept == {(1.0, 5.0), (2.0, 2.0), (5.0, 1.0)}
+
+
+def test_rows_just_past_each_limit_fail(space):
+    limits = explore.read_limits(LIMITS)
+    margins = space.margins
+    inside = {"dc_gain": 50 + margins["dc_gain"] + 0.01, "ugf": 20 * (1 + margins["ugf"]) + 0.01,
+              "pm": 60 + margins["pm"] + 0.01, "cmfb_pm": 45 + margins["cmfb_pm"] + 0.01,
+              "supply_current": 150 * (1 - margins["supply_current"]) - 0.01,
+              "offset": 6 * (1 - margins["offset"]) - 0.01, "cm_error": (space.cm_error - margins["cm_error"]) * 1e3 - 0.01}
+    past = {"dc_gain": -0.02, "ugf": -0.02, "pm": -0.02, "cmfb_pm": -0.02, "supply_current": 0.02, "offset": 0.02, "cm_error": 0.02}
+    figures = {name: np.array([value]) for name, value in inside.items()}
+    assert all(np.all(met) for met in explore.meets(figures, limits, margins, space.cm_error).values())
+    for name, step in past.items():
+        moved = dict(figures, **{name: figures[name] + step})
+        met = explore.meets(moved, limits, margins, space.cm_error)
+        assert not met[name][0], name
+        if name in ("offset", "cm_error"):
+            mirrored = dict(figures, **{name: -(figures[name] + step)})
+            assert not explore.meets(mirrored, limits, margins, space.cm_error)[name][0], name
+
+
+@pytest.mark.parametrize("role", ["sink", "source", "tail", "input", "bottom", "top", "sense", "sense_tail", "cmfb_source",
+                                  "sink_replica", "leg_cascode"])
+def test_point_just_past_the_saturation_limit_fails(space, corner, kept, role):
+    sizes, _, device = kept
+    slack = device[role]["vds"][0] - device[role]["vdsat"][0]
+    coefficients = mismatch.coefficients()
+    for check, passes in ((slack - 0.001, True), (slack + 0.001, False)):
+        moved = dataclasses.replace(space, saturation_check=check)
+        with np.errstate(all="ignore"):
+            _, checks, _ = model.evaluate(moved, sizes.take(np.array([0])), corner, coefficients)
+        assert bool(checks[f"{role} saturation"][0]) is passes, (role, check)
+
+
+def test_point_just_past_the_common_mode_limit_fails(space, corner, kept):
+    sizes, figures, _ = kept
+    error = abs(figures["cm_error"][0])
+    for limit, passes in ((error + 1e-5, True), (error - 1e-5, False)):
+        with np.errstate(all="ignore"):
+            _, checks, _ = model.evaluate(dataclasses.replace(space, cm_error=limit), sizes.take(np.array([0])), corner,
+                                          mismatch.coefficients())
+        assert bool(checks["cmfb common mode"][0]) is passes
+
+
+def test_rejection_counts_add_up(space):
+    limits = explore.read_limits(LIMITS)
+    result = explore.explore(space, TABLES, limits, points=2000, seed=3, log=open(os.devnull, "w"))
+    assert sum(result.rejected.values()) + result.sizes.well_at_source.size == 2000
+    assert result.rejected["design: input sized"] > 0
+    assert all(key.split(":")[0] in ["design"] + result.corners for key in result.rejected)
+    again = explore.explore(space, TABLES, limits, points=2000, seed=3, log=open(os.devnull, "w"))
+    assert again.rejected == result.rejected
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(model.SizingError, match="no such table file"):
+        model.Corner(tmp_path, "tt", 27)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "nfet_01v8_lvt" / "tt_27.npz"
+    path.parent.mkdir()
+    path.write_bytes(b"not a table" * 40)
+    with pytest.raises(model.SizingError, match="not a readable table file"):
+        model.Corner(tmp_path, "tt", 27)
+
+
+def test_missing_or_garbled_design_space_fails(tmp_path):
+    with pytest.raises(model.SizingError, match="no such design space"):
+        model.load_space(tmp_path / "none.toml")
+    garbled = tmp_path / "space.toml"
+    garbled.write_text(SPACE.read_text().replace("vdd = 1.14", "vdd = 'high'"))
+    with pytest.raises(model.SizingError, match="not a readable design space"):
+        model.load_space(garbled)
+
+
+def test_limits_without_a_binding_row_fail(tmp_path):
+    text = LIMITS.read_text().replace('name = "ugf"', 'name = "bandwidth"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(explore.ExploreError, match="no binding row ugf"):
+        explore.read_limits(path)
+
+
+def test_noise_never_rejects_a_point(space, corner, kept, monkeypatch):
+    sizes = kept[0].take(np.arange(5))
+    coefficients = mismatch.coefficients()
+    with np.errstate(all="ignore"):
+        _, before, _ = model.evaluate(space, sizes, corner, coefficients)
+        monkeypatch.setattr(model.Corner, "noise", lambda self, *arguments: np.full(5, np.nan))
+        figures, after, _ = model.evaluate(space, sizes, corner, coefficients)
+    assert np.all(np.isnan(figures["noise"]))
+    assert {name: list(values) for name, values in before.items()} == {name: list(values) for name, values in after.items()}
+
+
+def test_output_load_holds_the_feedback_and_sense_gates(space, kept):
+    _, figures, device = kept
+    wanted = space.cload + device["bottom"]["cdd"] + device["top"]["cdd"] + device["input"]["cgg"] + device["sense"]["cgg"]
+    assert np.allclose(figures["c_out"], wanted, rtol=1e-12)
+    assert np.all(device["input"]["cgg"] > 0) and np.all(device["sense"]["cgg"] > 0)
