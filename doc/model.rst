@@ -65,13 +65,13 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - bottom_bias, top_bias
      - nfet, pfet_01v8_lvt
      - 1 + 1
-     - diodes that make VB3 and VB4; the length, fingers and multiple of the reference (1 to 4) that come nearest to the gate voltage the cascode needs
+     - diodes that make VB3 and VB4; the length, fingers and series stack (1 to 8 fingers, at 2 um and longer) that come nearest to the gate voltage the cascode needs
    * - leg_tail, leg_source, leg_cascode, leg_bottom
      - nfet, nfet, nfet, pfet
      - 4
-     - mirror legs of the reference into the four diodes
+     - mirror legs of the reference into the four diodes, each carrying leg_ratio (0.5) of the reference in whole fingers of its replica
 
-A mirrored current is the reference current times a ratio of whole fingers, so the currents of the sizing differ a little from the drawn supply current. The correction devices carry what the input device and the top source leave to the sink, and the CMFB diode carries that over correction_mirror.
+A stack of n fingers in series with joined gates is taken as one device of 1/n of the width at the table length, which holds for the long lengths it is used at. A mirrored current is the reference current times a ratio of whole fingers, so the currents of the sizing differ a little from the drawn supply current. The correction devices carry what the input device and the top source leave to the sink, and the CMFB diode carries that over correction_mirror.
 
 Node voltages
 -------------
@@ -119,4 +119,4 @@ Limits of the model
 Proof
 -----
 
-tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with gm1 over 2 pi times the output load (within 15 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file.
+tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file.

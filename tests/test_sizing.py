@@ -58,9 +58,9 @@ def test_gain_bandwidth_and_offset_against_a_hand_calculation(kept):
     gain = 20 * np.log10(passed * down * up / (down + up))
     assert figures["dc_gain"][index] == pytest.approx(gain, abs=0.01)
 
-    # first-order unity crossing on the output node
+    # first-order unity crossing of the passed current on the output node
     c_out = 2e-12 + bottom["cdd"] + top["cdd"] + one["cgg"] + device["sense"]["cgg"][index]
-    assert figures["ugf"][index] == pytest.approx(one["gm"] / (2 * np.pi * c_out), rel=0.15)
+    assert figures["ugf"][index] == pytest.approx(passed / (2 * np.pi * c_out), rel=0.10)
 
     # offset from the matching constants written in the kit's model file
     text = (Path(kit.model_library()).parent / "continuous" / "models_global.spice").read_text()
@@ -214,3 +214,11 @@ def test_output_load_holds_the_feedback_and_sense_gates(space, kept):
     wanted = space.cload + device["bottom"]["cdd"] + device["top"]["cdd"] + device["input"]["cgg"] + device["sense"]["cgg"]
     assert np.allclose(figures["c_out"], wanted, rtol=1e-12)
     assert np.all(device["input"]["cgg"] > 0) and np.all(device["sense"]["cgg"] > 0)
+
+
+def test_pareto_set_takes_only_points_that_meet_every_row():
+    figures = {"supply_current": np.array([100.0, 90.0, 80.0]), "offset": np.array([3.0, 3.0, 3.0]),
+               "area": np.array([1.0, 1.0, 1.0]), "pm": np.array([70.0, 70.0, 70.0])}
+    met = {"dc_gain": np.array([True, True, False]), "ugf": np.array([True, True, True])}
+    assert list(explore.front_of(met, figures)) == [1]
+    assert explore.front_of({"ugf": np.array([False, False, False])}, figures).size == 0

@@ -146,6 +146,8 @@ class Result:
     met: dict
     front: np.ndarray
     seconds: float
+    at_limit: dict = None
+    limit_front: np.ndarray = None
 
 
 def explore(space, tables, limits, points=None, seed=None, log=sys.stderr):
@@ -194,12 +196,20 @@ def explore(space, tables, limits, points=None, seed=None, log=sys.stderr):
     for name, (_, sense, _) in FIGURES.items():
         worst_figures[name], worst_corner[name] = worst(stacked[name], sense)
     met = meets(worst_figures, limits, space.margins, space.cm_error)
-    every = np.all([met[name] for name in met], axis=0) if sizes.well_at_source.size else np.zeros(0, dtype=bool)
+    at_limit = meets(worst_figures, limits, {name: 0.0 for name in space.margins}, space.cm_error)
+    return Result(points, rejected, [corner.name for corner in corners], sizes, worst_figures, worst_corner, met,
+                  front_of(met, worst_figures), time.perf_counter() - start, at_limit, front_of(at_limit, worst_figures))
+
+
+def front_of(met, figures):
+    """The Pareto set over supply current, offset, area and phase margin of the points that meet every row."""
+    every = np.all([met[name] for name in met], axis=0) if figures["pm"].size else np.zeros(0, dtype=bool)
     chosen = np.flatnonzero(every)
-    front = chosen[pareto(np.column_stack([worst_figures["supply_current"][chosen], worst_figures["offset"][chosen],
-                                           worst_figures["area"][chosen], -worst_figures["pm"][chosen]]))] if chosen.size else chosen
-    return Result(points, rejected, [corner.name for corner in corners], sizes, worst_figures, worst_corner, met, front,
-                  time.perf_counter() - start)
+    if not chosen.size:
+        return chosen
+    objectives = np.column_stack([figures["supply_current"][chosen], figures["offset"][chosen], figures["area"][chosen],
+                                  -figures["pm"][chosen]])
+    return chosen[pareto(objectives)]
 
 
 def join_sizes(parts):
@@ -216,19 +226,21 @@ def save(result, path):
     """The Pareto set with the sizes of every role and the worst figure of each row with its corner."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    front = result.front
     arrays = {"drawn": np.array(result.drawn), "corners": np.array(result.corners)}
-    for role in model.ROLES:
-        arrays[f"length_{role}"] = result.sizes.length[role][front]
-        arrays[f"fingers_{role}"] = result.sizes.fingers[role][front]
-        arrays[f"current_{role}"] = result.sizes.current[role][front]
-        arrays[f"series_{role}"] = np.broadcast_to(result.sizes.stacked(role), result.sizes.well_at_source.shape)[front]
-    for role in model.DRAWN:
-        arrays[f"gm_id_{role}"] = result.sizes.drawn_gm_id[role][front]
-    arrays["well_at_source"] = result.sizes.well_at_source[front]
-    for name in FIGURES:
-        arrays[f"worst_{name}"] = result.figures[name][front]
-        arrays[f"corner_{name}"] = result.worst_corner[name][front]
+
+    # the Pareto set with the margins, and the one at the limits of the rows, prefixed limit_
+    for prefix, front in (("", result.front), ("limit_", result.limit_front)):
+        for role in model.ROLES:
+            arrays[f"{prefix}length_{role}"] = result.sizes.length[role][front]
+            arrays[f"{prefix}fingers_{role}"] = result.sizes.fingers[role][front]
+            arrays[f"{prefix}current_{role}"] = result.sizes.current[role][front]
+            arrays[f"{prefix}series_{role}"] = np.broadcast_to(result.sizes.stacked(role), result.sizes.well_at_source.shape)[front]
+        for role in model.DRAWN:
+            arrays[f"{prefix}gm_id_{role}"] = result.sizes.drawn_gm_id[role][front]
+        arrays[f"{prefix}well_at_source"] = result.sizes.well_at_source[front]
+        for name in FIGURES:
+            arrays[f"{prefix}worst_{name}"] = result.figures[name][front]
+            arrays[f"{prefix}corner_{name}"] = result.worst_corner[name][front]
     temporary = path.with_name(path.name + ".part")
     with open(temporary, "wb") as handle:
         np.savez(handle, **arrays)
@@ -289,7 +301,7 @@ def report(result, space, path, command, made_by, figures_folder):
         "figure is its worst over the corners.",
         "",
         f"Every number on this page was made by ``{command}`` at commit {made_by}. It drew {result.drawn} points in "
-        f"{result.seconds:.0f} s, kept {kept} that every corner could bias, and found {result.front.size} in the Pareto set.",
+        f"{result.seconds:.0f} s and kept {kept} that every corner could bias.",
         "",
         "Rejections",
         "----------",
@@ -306,24 +318,30 @@ def report(result, space, path, command, made_by, figures_folder):
     if len(rows) > 26:
         rest = sum(count for _, count in sorted(result.rejected.items(), key=lambda item: -item[1])[25:])
         lines += [f"   * - {len(rows) - 26} other checks", f"     - {rest}"]
-    lines += ["", "Rows met", "--------", "", "Points among the kept ones whose worst figure meets each row with the margin of the design space.", "",
+    lines += ["", "Rows met", "--------", "",
+              "Points among the kept ones whose worst figure meets each row, with the margin of the design space and at the "
+              "row's limit. The margin of cm_error is taken off the 20 mV at which the benches withhold a figure.", "",
               ".. list-table::", "   :header-rows: 1", ""]
-    lines += table_rows([["row", "margin", "points"]] + [[name, f"{space.margins[name]:g}", str(int(np.count_nonzero(result.met[name])))]
-                                                          for name in result.met])
-    lines += ["", "Pareto set", "----------", ""]
-    if result.front.size:
-        lines += ["The points that meet every row with margin, and that no other such point beats in supply current, offset, area "
-                  "and phase margin together, are stored in build/sizing/pareto.npz. Each figure is the worst over the corners, with "
-                  "the corner that gave it.", "", ".. list-table::", "   :header-rows: 1", ""]
-        header = ["point"] + [f"{name} ({UNITS[name]})" for name in ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm")]
-        body = []
-        for number, index in enumerate(result.front[:12], start=1):
-            body.append([str(number)] + [f"{result.figures[name][index]:.3g} ({result.corners[result.worst_corner[name][index]]})"
-                                         for name in ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm")])
-        lines += table_rows([header] + body)
-    else:
-        lines += ["No kept point meets every binding row with the margins of the design space, so the Pareto set is empty. "
-                  "build/sizing/pareto.npz holds no point.", ""]
+    lines += table_rows([["row", "margin", "with the margin", "at the limit"]] + [
+        [name, f"{space.margins[name]:g}", str(int(np.count_nonzero(result.met[name]))), str(int(np.count_nonzero(result.at_limit[name])))]
+        for name in result.met])
+    every = {label: int(np.count_nonzero(np.all(list(met.values()), axis=0))) if kept else 0
+             for label, met in (("margin", result.met), ("limit", result.at_limit))}
+    lines += ["", f"Points that meet every row: {every['margin']} with the margin, {every['limit']} at the limit.", ""]
+    lines += ["Pareto sets", "-----------", "",
+              "The Pareto set holds the points that meet every row with the margin and that no other such point beats in supply "
+              "current, offset, area and phase margin together. The same set is also taken over the points that meet every row "
+              "at its limit, for the refinement in ngspice when the first is empty. build/sizing/pareto.npz holds both, the "
+              "second under names that start with limit_. Each figure below is the worst over the corners, with its corner.", ""]
+    for title, front in (("with the margins", result.front), ("at the limits", result.limit_front)):
+        lines += [f"Set {title}: {front.size} {'point' if front.size == 1 else 'points'}.", ""]
+        if not front.size:
+            continue
+        lines += [".. list-table::", "   :header-rows: 1", ""]
+        names = ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error")
+        body = [[str(number)] + [f"{result.figures[name][index]:.3g} ({result.corners[result.worst_corner[name][index]]})" for name in names]
+                for number, index in enumerate(front[:12], start=1)]
+        lines += table_rows([["point"] + [f"{name} ({UNITS[name]})" for name in names]] + body) + [""]
     lines += ["", "Design charts", "-------------", "",
               "Each kept point is drawn at its worst unity-gain frequency and its worst DC gain or supply current, coloured by "
               "the first binding row it misses.", ""]

@@ -63,6 +63,7 @@ class Space:
     reference: float
     legs: int
     bias_stacks: int
+    leg_ratio: float
     cmfb_ratio: float
     correction: float
     correction_mirror: int
@@ -94,6 +95,7 @@ def load_space(path):
             reference=float(data["bias"]["reference"]),
             legs=int(data["bias"]["legs"]),
             bias_stacks=int(data["bias"]["bias_stacks"]),
+            leg_ratio=float(data["bias"]["leg_ratio"]),
             cmfb_ratio=float(data["bias"]["cmfb_ratio"]),
             correction=float(data["bias"]["correction"]),
             correction_mirror=int(data["bias"]["correction_mirror"]),
@@ -253,7 +255,7 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     vdd, vcm, vicm, margin = space.vdd, space.output_common_mode, space.input_common_mode, space.saturation
     reference, ratio, part, mirror = space.reference, space.cmfb_ratio, space.correction, space.correction_mirror
     count = supply_current.size
-    target = (supply_current - (1 + space.legs) * reference) / (4 + 2 * ratio + 2 * part / mirror)
+    target = (supply_current - (1 + space.leg_ratio * space.legs) * reference) / (4 + 2 * ratio + 2 * part / mirror)
     target = np.where(target > 0, target, np.nan)
 
     def efficiency(role, vds, vsb):
@@ -293,10 +295,18 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
 
     # mirror families from the reference replicas; a mirrored current is a ratio of whole fingers
     fingers, current = {}, {}
-    for replica, parent, key in (("sink_replica", "sink", NMOS), ("tail_replica", "tail", PMOS), ("source_replica", "source", PMOS)):
-        fingers[replica] = whole_fingers(reference / densities[parent], key)
-    unit = {family: reference / fingers[f"{family}_replica"] for family in ("sink", "tail", "source")}
     finger_width = {key: kit.device(key).finger_width * 1e-9 for key in (NMOS, PMOS, NATIVE)}
+    fingers["sink_replica"] = whole_fingers(reference / densities["sink"], NMOS)
+    unit = {"sink": reference / fingers["sink_replica"]}
+    for leg in ("leg_tail", "leg_source", "leg_cascode"):
+        fingers[leg] = np.maximum(1, np.rint(space.leg_ratio * fingers["sink_replica"]))
+        current[leg] = unit["sink"] * fingers[leg]
+    for replica, parent, leg in (("tail_replica", "tail", "leg_tail"), ("source_replica", "source", "leg_source")):
+        fingers[replica] = whole_fingers(current[leg] / densities[parent], PMOS)
+        current[replica] = current[leg]
+        unit[parent] = current[leg] / fingers[replica]
+    fingers["leg_bottom"] = np.maximum(1, np.rint(space.leg_ratio * reference / unit["tail"]))
+    current["leg_bottom"] = unit["tail"] * fingers["leg_bottom"]
 
     def mirrored(role, family, wanted):
         fingers[role] = np.maximum(1, np.rint(wanted / unit[family]))
@@ -325,12 +335,10 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     current["cmfb_cascode"] = current["cmfb_diode"]
     bottom_density = current["bottom"] / (fingers["bottom"] * finger_width[NMOS])
     fingers["bottom_replica"] = whole_fingers(reference / bottom_density, NMOS)
-    for role, family in (("leg_tail", "sink_replica"), ("leg_source", "sink_replica"), ("leg_cascode", "sink_replica"),
-                         ("leg_bottom", "tail_replica")):
-        fingers[role] = fingers[family]
-    for role in ("sink_replica", "bottom_replica", "tail_replica", "source_replica", "leg_tail", "leg_source",
-                 "leg_cascode", "leg_bottom", "bottom_bias", "top_bias"):
+    for role in ("sink_replica", "bottom_replica"):
         current[role] = np.full(count, reference)
+    current["bottom_bias"] = current["leg_bottom"]
+    current["top_bias"] = current["leg_cascode"]
 
     lengths = dict(length)
     for role, parent in (("correction", "sink"), ("sense_tail", "sink"), ("cmfb_source", "source"), ("cmfb_cascode", "top"),
@@ -344,7 +352,7 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     bottom_vgs = corner.vgs(NMOS, length["bottom"], sizes.density("bottom"), vcm - fold, fold)
     top_vgs = corner.vgs(PMOS, length["top"], sizes.density("top"), drain_top - vcm, vdd - drain_top)
     for role, key, wanted_gate in (("bottom_bias", NMOS, fold + bottom_vgs), ("top_bias", PMOS, vdd - drain_top + top_vgs)):
-        lengths[role], fingers[role], sizes.series[role] = diode_for(corner, key, wanted_gate, reference, space.bias_stacks)
+        lengths[role], fingers[role], sizes.series[role] = diode_for(corner, key, wanted_gate, current[role], space.bias_stacks)
     return sizes
 
 
