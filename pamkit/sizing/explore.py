@@ -313,7 +313,7 @@ def report(result, space, path, command, made_by, figures_folder):
         "   :header-rows: 1",
         "",
     ]
-    rows = [["check", "points"]] + [[name, str(count)] for name, count in sorted(result.rejected.items(), key=lambda item: -item[1])]
+    rows = [["check", "points"]] + [[f"``{name}``", str(count)] for name, count in sorted(result.rejected.items(), key=lambda item: -item[1])]
     lines += table_rows(rows[:26])
     if len(rows) > 26:
         rest = sum(count for _, count in sorted(result.rejected.items(), key=lambda item: -item[1])[25:])
@@ -323,7 +323,7 @@ def report(result, space, path, command, made_by, figures_folder):
               "row's limit. The margin of cm_error is taken off the 20 mV at which the benches withhold a figure.", "",
               ".. list-table::", "   :header-rows: 1", ""]
     lines += table_rows([["row", "margin", "with the margin", "at the limit"]] + [
-        [name, f"{space.margins[name]:g}", str(int(np.count_nonzero(result.met[name]))), str(int(np.count_nonzero(result.at_limit[name])))]
+        [f"``{name}``", f"{space.margins[name]:g}", str(int(np.count_nonzero(result.met[name]))), str(int(np.count_nonzero(result.at_limit[name])))]
         for name in result.met])
     every = {label: int(np.count_nonzero(np.all(list(met.values()), axis=0))) if kept else 0
              for label, met in (("margin", result.met), ("limit", result.at_limit))}
@@ -332,16 +332,16 @@ def report(result, space, path, command, made_by, figures_folder):
               "The Pareto set holds the points that meet every row with the margin and that no other such point beats in supply "
               "current, offset, area and phase margin together. The same set is also taken over the points that meet every row "
               "at its limit, for the refinement in ngspice when the first is empty. build/sizing/pareto.npz holds both, the "
-              "second under names that start with limit_. Each figure below is the worst over the corners, with its corner.", ""]
+              "second under names that start with ``limit_``. Each figure below is the worst over the corners, with its corner.", ""]
     for title, front in (("with the margins", result.front), ("at the limits", result.limit_front)):
         lines += [f"Set {title}: {front.size} {'point' if front.size == 1 else 'points'}.", ""]
         if not front.size:
             continue
         lines += [".. list-table::", "   :header-rows: 1", ""]
         names = ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error")
-        body = [[str(number)] + [f"{result.figures[name][index]:.3g} ({result.corners[result.worst_corner[name][index]]})" for name in names]
+        body = [[str(number)] + [f"{result.figures[name][index]:.3g} (``{result.corners[result.worst_corner[name][index]]}``)" for name in names]
                 for number, index in enumerate(front[:12], start=1)]
-        lines += table_rows([["point"] + [f"{name} ({UNITS[name]})" for name in names]] + body) + [""]
+        lines += table_rows([["point"] + [f"``{name}`` ({UNITS[name]})" for name in names]] + body) + [""]
     lines += ["", "Design charts", "-------------", "",
               "Each kept point is drawn at its worst unity-gain frequency and its worst DC gain or supply current, coloured by "
               "the first binding row it misses.", ""]
