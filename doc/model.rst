@@ -116,7 +116,7 @@ Limits of the model
 * The range over which the correction devices can correct is not computed.
 * Everything is evaluated at 1.14 V. The corners at 1.26 V of the specification are not evaluated by the model.
 
-The exploration of 10^6 points at commit cbcf423 (doc/sizing.rst) found no point that meets every binding row with the margins of designs/ota-space.toml, and 12 that meet every row at its limit. The unity-gain frequency is worst at ff and 125 C, where the input pair's gm/ID at its held current density is lowest, and no point meets it with margin together with the offset and the DC gain. The refinement in ngspice starts from the Pareto set at the limits.
+The exploration of 10^6 points at commit 732f75f (doc/sizing.rst) found no point that meets every binding row with the margins of designs/ota-space.toml, and 12 that meet every row at its limit. The unity-gain frequency is worst at ff and 125 C, where the input pair's gm/ID at its held current density is lowest, and no point meets it with margin together with the offset and the DC gain. The refinement in ngspice starts from the Pareto set at the limits.
 
 Proof
 -----
