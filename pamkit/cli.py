@@ -84,6 +84,7 @@ def main(argv=None):
         return 0
     if args.command == "lut" and args.lut in ("study", "bench"):
         from pamkit.lut import study
+        from pamkit.report import ReportError
 
         try:
             if args.lut == "bench":
@@ -91,7 +92,7 @@ def main(argv=None):
                 return 0
             for path in study.study(args.tables, args.out):
                 print(path)
-        except study.StudyError as error:
+        except ReportError as error:
             print(f"pamkit lut {args.lut}: {error}", file=sys.stderr)
             return 1
         return 0

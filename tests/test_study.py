@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from pamkit import report
 from pamkit.lut import study
 from pamkit.lut.build import table_path
 from tests import synthetic
@@ -56,5 +57,5 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_commit_outside_a_repository_fails(tmp_path):
-    with pytest.raises(study.StudyError, match="commit"):
-        study.commit(tmp_path)
+    with pytest.raises(report.ReportError, match="commit"):
+        report.commit(tmp_path)

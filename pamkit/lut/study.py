@@ -1,4 +1,3 @@
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -7,6 +6,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from pamkit import kit
+from pamkit.report import ReportError, commit, table_rows
 from pamkit.lut import lookup
 from pamkit.lut.build import FINE, table_path
 from pamkit.lut.table import Table
@@ -24,19 +24,8 @@ REPEATS = (3, 200)
 REGIONS = (("weak", 20.0, np.inf), ("moderate", 10.0, 20.0), ("strong", 0.0, 10.0))
 
 
-class StudyError(RuntimeError):
+class StudyError(ReportError):
     pass
-
-
-def commit(root):
-    """The commit of the work tree, marked when tracked files differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise StudyError(f"the commit of {root} is not readable ({error})") from None
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def load(tables, key, fine):
@@ -278,14 +267,6 @@ def write_report(path, folder, results, rows, counts, seconds, made_by):
     lines += ["", ".. figure:: lookup-study/timing.png", "", "   Time of one call against the number of query points.", ""]
     path.write_text("\n".join(lines))
     return path
-
-
-def table_rows(rows):
-    lines = []
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
 
 
 def study(tables, out, root=".", log=sys.stderr):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pamkit import kit
+from pamkit.report import table_rows
 from pamkit.sizing import mismatch, model
 
 DESIGN_CORNER = ("tt", 27)
@@ -349,11 +350,3 @@ def report(result, space, path, command, made_by, figures_folder):
         lines += [f".. figure:: {figures_folder}/{name}_against_ugf.png", ""]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
-
-
-def table_rows(rows):
-    lines = []
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines

@@ -4,17 +4,17 @@ from pathlib import Path
 
 import numpy as np
 
-from pamkit.lut import study
+from pamkit import report
 from pamkit.lut.table import Table
 from pamkit.sizing import explore as exploration
 from pamkit.sizing import mismatch, model
 
-ERRORS = (model.SizingError, exploration.ExploreError, mismatch.MismatchError, study.StudyError)
+ERRORS = (model.SizingError, exploration.ExploreError, mismatch.MismatchError, report.ReportError)
 COMMAND = "pamkit size --explore"
 
 
 def explore(args):
-    made_by = study.commit(".")
+    made_by = report.commit(".")
     space = model.load_space(args.space)
     limits = exploration.read_limits(args.limits)
     result = exploration.explore(space, args.tables, limits, points=args.points)
