@@ -130,3 +130,45 @@ One case came up while the sizing model was built. The model's first form reject
      - high
      - The diode's VSG, about 0.7 V there for pfet_01v8_lvt in moderate inversion, puts the pairs' drains near or below vcm = 0.57 V. The CMFB now folds the vcm-side current into an NMOS diode through a PMOS source and cascode at the top node's voltage, and the diode drives correction devices beside the sinks (doc/model.rst). The model checks the native devices, the CMFB branch and the correction devices at every corner; tests/test_sizing.py, test_point_just_past_the_saturation_limit_fails
      - model covered; the block is not built
+
+Review of the sizing model's CMFB and bias
+------------------------------------------
+
+The CMFB and bias of the sizing model (doc/model.rst) were read against the specification and the plan by a reviewer who had no part in them and who read no other project file. The reviewer ran small single-device and mirror decks in ngspice and made the rest of the figures by calculation. No dead state was found: with the bottom replica off, the reference pin rises onto the gates of the sink replica and the legs, and the CMFB recovers from either rail (judged by reading only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 19. The correction window can run out at ss, -40 C and 1.14 V, because the tail and top sources copy plain diodes at VDSAT plus 25 to 50 mV (0.70 to 0.94 of the diode's current in ngspice) and the NMOS legs carry 4 to 12 % more than their reference
+     - high
+     - The model now computes each mirrored current from its family's gate voltage at its own VDS, the correction current that the folding node needs, and rejects a point where that current or the CMFB source's surplus leaves its range (check "cmfb correction in range"). Still to do: a VSD copy for the PMOS replicas, cascoded legs, and a margin for mismatch of the copied currents
+     - model covered; open under pamkit:sizing:forward and ota:spec:cmfb_pm*
+   * - 20. The output common mode sits 17 to 45 mV from vcm for L = 0.5 um natives, because their output-side drains sit on vdd and their vcm-side drains on node Y; each 1 uA of current error at Y moves it by 13 to 22 mV
+     - medium
+     - The model now adds the natives' output conductance times the drain difference to the common-mode error, computed from the mirrors' own currents (check "cmfb common mode"). Still to do: return the output-side drains to a node that matches Y
+     - model covered; ota:spec:cmfb_pm*, ota:spec:offset*
+   * - 21. The CMFB phase margin falls where the diode current is smallest, since the diode and Y poles scale with it and the loop's crossing does not
+     - medium
+     - cmfb_pm is still computed with the currents of the sizing; computing it with the mirrors' own currents is still to do
+     - open; pamkit:sizing:forward, ota:spec:cmfb_pm*
+   * - 22. Mismatch of the natives (about 8.5 mV um, from 6 mV um times 1.37 and a width factor in the kit), the CMFB source and the sense tails gives about 6 mV of common-mode sigma, so some of 30 offset samples can be withheld at 20 mV
+     - medium
+     - a common-mode mismatch term in the model, and natives and Y-node mirrors sized for 4 sigma; not built
+     - open; ota:spec:offset*
+   * - 23. A series stack of n fingers needs 3 to 47 mV more gate voltage than one finger of 1/n width (ngspice, L = 2 and 4 um, worst at ff, 125 C), which comes off the cascodes' headroom
+     - medium
+     - tabulate the stacks as built, or carry the error as margin; not built
+     - open; pamkit:sizing:forward
+   * - 24. The supply current at 1.26 V is not evaluated; the tail's VSD grows by 0.12 V and its current by 7 to 12 %, so a design near 145 uA can pass 150 uA
+     - medium
+     - evaluate the supply current at 1.26 V with the mirrors' own currents; not built. The benches run both supplies
+     - open; ota:spec:supply_current*
+   * - 25. At 0.2 V on each output the natives' common-mode gain falls to 1 to 24 % of its value at rest (1 to 3 % at -40 C), so the CMFB loses hold inside a 0.8 V swing
+     - medium
+     - degenerate the pairs or lower their gm/ID, and take the CMFB's input range into the swing figure; not built
+     - open; pamkit:bench:swing (a stretch row)

@@ -71,12 +71,12 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
      - 4
      - mirror legs of the reference into the four diodes, each carrying leg_ratio (0.5) of the reference in whole fingers of its replica
 
-A stack of n fingers in series with joined gates is taken as one device of 1/n of the width at the table length, which holds for the long lengths it is used at. A mirrored current is the reference current times a ratio of whole fingers, so the currents of the sizing differ a little from the drawn supply current. The correction devices carry what the input device and the top source leave to the sink, and the CMFB diode carries that over correction_mirror.
+A stack of n fingers in series with joined gates is taken as one device of 1/n of the width at the table length, which holds for the long lengths it is used at. The sizing sets each mirrored current to the reference current times a ratio of whole fingers, and the small-signal figures use those currents. At every corner the model also copies each mirror from its family's gate voltage at its own VDS: the sink replica's gate for the sinks, the sense tails and the NMOS legs, and the tail and source replicas' gates, each at the current of its leg, for the PMOS devices. These copied currents set the current that the correction devices must carry, the balance of the CMFB and the supply current.
 
 Node voltages
 -------------
 
-All nodes are set at VDD = 1.14 V with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. At every other corner the gate voltages of the bias diodes are recomputed from their held currents and widths, and the folding node, the top node and the tail node follow from them. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner. The CMFB must balance the native pairs within 20 mV of vcm, from the current that the diode carries at the correction devices' gate voltage.
+All nodes are set at VDD = 1.14 V with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. At every other corner the gate voltages of the bias diodes are recomputed from their held currents and widths, and the folding node, the top node and the tail node follow from them. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner. With the copied currents, the correction devices must carry a positive current (what the input device and the top source bring to the folding node less what the sink takes), the CMFB source's surplus over the diode must lie between zero and the two sense tails' current, and the native pairs must settle within 20 mV of vcm. The last adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y.
 
 Figures
 -------
@@ -102,7 +102,7 @@ Figures
    * - offset
      - three times the input-referred sigma of the threshold mismatch of the input, sink, correction and top source pairs, each pair with sqrt(2) times the kit's matching constant over sqrt(W L)
    * - supply_current
-     - tail, both top sources, the CMFB source and the output-side native current, the four legs and the reference
+     - tail, both top sources, the CMFB source and the output-side native current, the four legs and the reference, all as copied at the corner
    * - area
      - the finger rows with a dummy at each end, times area_overhead (3)
 
@@ -111,12 +111,12 @@ The matching constants are read from the kit's model library: 5.456 mV um for nf
 Limits of the model
 -------------------
 
-* Mirror currents follow the ratio of fingers alone. The error from unequal VDS of a mirror and its reference, and the error of the mirror legs, are not modelled. The CMFB balance is the exception, since it is computed from the diode's own operating point.
+* The small-signal figures, cmfb_pm among them, use the currents of the sizing, not the copied ones (design review, case 21).
+* The copied currents carry no mismatch, so the range of the correction has no margin for it (cases 19 and 22).
 * The common-mode input of the input pair, the poles of the native pairs' common sources and the well capacitance of the input pair are left out of both loops.
-* The range over which the correction devices can correct is not computed.
 * Everything is evaluated at 1.14 V. The corners at 1.26 V of the specification are not evaluated by the model.
 
-The exploration of 10^6 points at commit 732f75f (doc/sizing.rst) found no point that meets every binding row with the margins of designs/ota-space.toml, and 12 that meet every row at its limit. The unity-gain frequency is worst at ff and 125 C, where the input pair's gm/ID at its held current density is lowest, and no point meets it with margin together with the offset and the DC gain. The refinement in ngspice starts from the Pareto set at the limits.
+The result of the exploration is on doc/sizing.rst. The unity-gain frequency is worst at ff and 125 C, where the input pair's gm/ID at its held current density is lowest. Cases 19 to 25 of doc/design_review.rst are the open faults of this CMFB and bias.
 
 Proof
 -----

@@ -222,3 +222,25 @@ def test_pareto_set_takes_only_points_that_meet_every_row():
     met = {"dc_gain": np.array([True, True, False]), "ugf": np.array([True, True, True])}
     assert list(explore.front_of(met, figures)) == [1]
     assert explore.front_of({"ugf": np.array([False, False, False])}, figures).size == 0
+
+
+@pytest.mark.parametrize("step, passes", [(1e-9, True), (-1e-9, False)])
+def test_correction_current_just_past_zero_fails(space, corner, kept, step, passes):
+    sizes = kept[0].take(np.array([0]))
+    with np.errstate(all="ignore"):
+        figures, checks, device = model.evaluate(space, sizes, corner, mismatch.coefficients())
+        current = model.mirrored_currents(sizes, corner, device)
+        current["sink"] = current["tail"] / 2 + current["source"] - step
+        found, moved = {}, {}
+        model.balance(space, sizes, corner, device, current, figures["fold"], figures["cmfb_drain"], found, moved)
+    assert found["correction"][0] == pytest.approx(step, abs=1e-12)
+    assert bool(moved["cmfb correction in range"][0]) is (passes and bool(checks["cmfb correction in range"][0]))
+
+
+def test_wide_swing_sink_mirror_copies_its_ratio(space, corner, kept):
+    sizes = kept[0].take(np.arange(10))
+    with np.errstate(all="ignore"):
+        _, _, device = model.evaluate(space, sizes, corner, mismatch.coefficients())
+        current = model.mirrored_currents(sizes, corner, device)
+    ratio = current["sink"] / sizes.current["sink"]
+    assert np.all(np.abs(ratio - 1) < 0.05), ratio

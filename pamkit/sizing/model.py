@@ -468,17 +468,14 @@ def evaluate(space, sizes, corner, mismatch):
         device[role] = values
         checks[f"{role} saturation"] = vds >= values["vdsat"] + space.saturation_check
 
-    # the CMFB pairs balance when the diode's current at the correction gate equals the source's surplus
     figures = small_signal(space, sizes, device)
-    surplus = sizes.current["cmfb_source"] - device["cmfb_diode"]["id"]
-    figures["cm_error"] = (sizes.current["sense_tail"] - surplus) / device["sense"]["gm"]
-    checks["cmfb common mode"] = np.abs(figures["cm_error"]) <= space.cm_error
+    copied = mirrored_currents(sizes, corner, device)
+    balance(space, sizes, corner, device, copied, fold, cmfb_drain, figures, checks)
     figures["offset_sigma"] = offset_sigma(sizes, device, mismatch)
     figures["noise"] = input_noise(sizes, device, corner)
     figures["swing"] = 4 * np.minimum(drain_top - device["top"]["vdsat"] - vcm, vcm - fold - device["bottom"]["vdsat"])
-    figures["supply_current"] = supply_current(space, sizes)
     figures["area"] = area(space, sizes)
-    figures["fold"], figures["tail_node"], figures["drain_top"] = fold, tail_node, drain_top
+    figures["fold"], figures["tail_node"], figures["drain_top"], figures["cmfb_drain"] = fold, tail_node, drain_top, cmfb_drain
     # a lookup out of range that no saturation check has caught, and a loop without a unity crossing
     lookups = np.ones(count, dtype=bool)
     for values in device.values():
@@ -487,6 +484,59 @@ def evaluate(space, sizes, corner, mismatch):
     checks["lookup in range"] = lookups
     checks["loops cross unity"] = np.isfinite(figures["ugf"]) & np.isfinite(figures["cmfb_ugf"])
     return figures, checks, device
+
+
+def mirrored_currents(sizes, corner, device):
+    """Currents of the mirrors at their own drain voltages, from the gate voltage of each family's replica.
+
+    The small-signal figures keep the currents of the sizing; these currents set the CMFB's balance
+    and the supply current, where the errors of the mirrors add up.
+    """
+    def copy(role, gate):
+        values = device[role]
+        found = corner.values(ROLES[role][0], ("id",), sizes.length[role], gate, values["vds"], values["vsb"])["id"]
+        return found * sizes.width(role)
+
+    sink_gate = device["sink_replica"]["vgs"]
+    current = {leg: copy(leg, sink_gate) for leg in ("leg_tail", "leg_source", "leg_cascode")}
+    tail_gate = diode_vgs(corner, PMOS, sizes.length["tail_replica"], current["leg_tail"] / sizes.width("tail_replica"),
+                          device["tail_replica"]["vgs"])
+    source_gate = diode_vgs(corner, PMOS, sizes.length["source_replica"],
+                            current["leg_source"] / sizes.width("source_replica"), device["source_replica"]["vgs"])
+    current.update(
+        sink=copy("sink", sink_gate),
+        sense_tail=copy("sense_tail", sink_gate),
+        tail=copy("tail", tail_gate),
+        leg_bottom=copy("leg_bottom", tail_gate),
+        source=copy("source", source_gate),
+        cmfb_source=copy("cmfb_source", source_gate),
+    )
+    return current
+
+
+def balance(space, sizes, corner, device, current, fold, cmfb_drain, figures, checks):
+    """Where the CMFB settles with the mirrors' own currents, and the supply current that follows.
+
+    The correction devices must carry what the input device and the top source bring to the folding
+    node less what the sink takes. The CMFB diode then carries its current at their gate voltage, the
+    rest of the CMFB source's current is the vcm-side share of the native pairs, and the pairs leave
+    the outputs where that share is met. The output-side native drains sit on vdd, above node Y, so
+    their output conductance adds to the error.
+    """
+    wanted = current["tail"] / 2 + current["source"] - current["sink"]
+    gate = corner.vgs(NMOS, sizes.length["correction"], np.where(wanted > 0, wanted, np.nan) / sizes.width("correction"), fold, 0.0)
+    diode = corner.values(NMOS, ("id",), sizes.length["cmfb_diode"], gate, gate, 0.0)["id"] * sizes.width("cmfb_diode")
+    surplus = current["cmfb_source"] - diode
+    sense = device["sense"]
+    lift = sense["gds"] * (space.vdd - cmfb_drain)
+    figures["cm_error"] = (current["sense_tail"] - surplus - lift) / sense["gm"]
+    figures["correction"] = wanted
+    checks["cmfb correction in range"] = (wanted > 0) & (surplus > 0) & (surplus < 2 * current["sense_tail"])
+    checks["cmfb common mode"] = np.abs(figures["cm_error"]) <= space.cm_error
+    legs = current["leg_tail"] + current["leg_source"] + current["leg_cascode"] + current["leg_bottom"]
+    output_side = 2 * current["sense_tail"] - surplus
+    figures["supply_current"] = (current["tail"] + 2 * current["source"] + current["cmfb_source"] + output_side + legs
+                                 + space.reference)
 
 
 def small_signal(space, sizes, device):
