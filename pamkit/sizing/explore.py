@@ -13,20 +13,20 @@ from pamkit.sizing import mismatch, model
 DESIGN_CORNER = ("tt", 27)
 BATCH = 50000
 
-# figure: the row of the specification, how the worst corner is picked, and the scale to its unit
+# figure: how the worst corner is picked, and the scale to its unit
 FIGURES = {
-    "dc_gain": ("dc_gain", "least", 1.0),
-    "ugf": ("ugf", "least", 1e-6),
-    "pm": ("pm", "least", 1.0),
-    "cmfb_pm": ("cmfb_pm", "least", 1.0),
-    "supply_current": ("supply_current", "greatest", 1e6),
-    "offset": ("offset", "greatest", 1e3),
-    "cm_error": (None, "farthest", 1e3),
-    "swing": ("swing", "least", 1.0),
-    "noise": ("noise", "greatest", 1e9),
-    "area": ("area", "greatest", 1.0),
-    "cmfb_ugf": (None, "least", 1e-6),
-    "fold_pole": (None, "least", 1e-6),
+    "dc_gain": ("least", 1.0),
+    "ugf": ("least", 1e-6),
+    "pm": ("least", 1.0),
+    "cmfb_pm": ("least", 1.0),
+    "supply_current": ("greatest", 1e6),
+    "offset": ("greatest", 1e3),
+    "cm_error": ("farthest", 1e3),
+    "swing": ("least", 1.0),
+    "noise": ("greatest", 1e9),
+    "area": ("greatest", 1.0),
+    "cmfb_ugf": ("least", 1e-6),
+    "fold_pole": ("least", 1e-6),
 }
 UNITS = {"dc_gain": "dB", "ugf": "MHz", "pm": "deg", "cmfb_pm": "deg", "supply_current": "uA", "offset": "mV",
          "cm_error": "mV", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz"}
@@ -102,8 +102,8 @@ def draw(space, corner, count, rng):
 
 def corner_figures(figures):
     """The figures in the units of FIGURES, with the offset as three sigma."""
-    found = {name: figures[name] * scale for name, (_, _, scale) in FIGURES.items() if name != "offset"}
-    found["offset"] = 3 * figures["offset_sigma"] * FIGURES["offset"][2]
+    found = {name: figures[name] * scale for name, (_, scale) in FIGURES.items() if name != "offset"}
+    found["offset"] = 3 * figures["offset_sigma"] * FIGURES["offset"][1]
     return found
 
 
@@ -194,7 +194,7 @@ def explore(space, tables, limits, points=None, seed=None, log=sys.stderr):
     sizes = join_sizes(kept_sizes)
     stacked = {name: np.concatenate([figures[name] for figures in kept_figures], axis=1) for name in FIGURES}
     worst_figures, worst_corner = {}, {}
-    for name, (_, sense, _) in FIGURES.items():
+    for name, (sense, _) in FIGURES.items():
         worst_figures[name], worst_corner[name] = worst(stacked[name], sense)
     met = meets(worst_figures, limits, space.margins, space.cm_error)
     at_limit = meets(worst_figures, limits, {name: 0.0 for name in space.margins}, space.cm_error)

@@ -397,7 +397,11 @@ def diode_vgs(corner, key, length, density, start):
 
 
 def evaluate(space, sizes, corner, mismatch):
-    """Node voltages, checks and figures of every design point at one corner, widths and currents held."""
+    """Node voltages, checks and figures of every design point at one corner, with the widths of the sizing.
+
+    The small-signal figures use the currents of the sizing; the CMFB balance and the supply current
+    use the mirrors' currents copied at this corner (mirrored_currents).
+    """
     vdd, vcm, vicm = space.vdd, space.output_common_mode, space.input_common_mode
     count = sizes.well_at_source.size
 
@@ -604,14 +608,6 @@ def input_noise(sizes, device, corner):
         current_noise = thermal * gamma * values["gm"] + flicker * values["gm"] ** 2 / (sizes.width(role) * NOISE_FREQUENCY)
         total += 2 * current_noise / gm1**2
     return np.sqrt(total)
-
-
-def supply_current(space, sizes):
-    """Current from vdd with the reference: tail, top sources, the CMFB and the bias legs."""
-    current = sizes.current
-    legs = current["leg_tail"] + current["leg_source"] + current["leg_cascode"] + current["leg_bottom"]
-    cmfb = current["cmfb_source"] + current["sense_tail"]
-    return current["tail"] + 2 * current["source"] + cmfb + legs + space.reference
 
 
 def area(space, sizes):
