@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 from pamkit import kit
@@ -47,6 +48,8 @@ def main(argv=None):
     size.add_argument("--explore", action="store_true", help="draw the design space and write the Pareto set")
     size.add_argument("--bench", action="store_true", help="print the time of the model against the time of its lookups")
     size.add_argument("--points", type=int, help="points to draw, by default those of the design space file")
+    size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                      help="worker processes for the batches, by default one a core; the result does not depend on it")
     size.add_argument("--space", default="designs/ota-space.toml")
     size.add_argument("--limits", default="signoff/ota.limits.toml")
     size.add_argument("--tables", default="build/lut")

@@ -168,6 +168,17 @@ def test_rejection_counts_add_up(space):
     assert again.rejected == result.rejected
 
 
+def test_worker_processes_do_not_change_the_result(space):
+    limits = explore.read_limits(LIMITS)
+    quiet = open(os.devnull, "w")
+    alone = explore.explore(space, TABLES, limits, points=3000, seed=4, log=quiet, jobs=1, batch=1000)
+    shared = explore.explore(space, TABLES, limits, points=3000, seed=4, log=quiet, jobs=2, batch=1000)
+    assert alone.rejected == shared.rejected
+    assert np.array_equal(alone.sizes.fingers["tail"], shared.sizes.fingers["tail"])
+    for name in explore.FIGURES:
+        assert np.array_equal(alone.figures[name], shared.figures[name], equal_nan=True), name
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(model.SizingError, match="no such table file"):
         model.Corner(tmp_path, "tt", 27)
@@ -228,19 +239,77 @@ def test_pareto_set_takes_only_points_that_meet_every_row():
 def test_correction_current_just_past_zero_fails(space, corner, kept, step, passes):
     sizes = kept[0].take(np.array([0]))
     with np.errstate(all="ignore"):
-        figures, checks, device = model.evaluate(space, sizes, corner, mismatch.coefficients())
-        current = model.mirrored_currents(sizes, corner, device)
-        current["sink"] = current["tail"] / 2 + current["source"] - step
+        _, checks, device = model.evaluate(space, sizes, corner, mismatch.coefficients())
+        current, nodes, _ = model.settle(space, sizes, corner, space.vdd)
+        current["correction"] = np.array([step])
         found, moved = {}, {}
-        model.balance(space, sizes, corner, device, current, figures["fold"], figures["cmfb_drain"], found, moved)
+        model.balance(space, current, device, nodes, found, moved)
     assert found["correction"][0] == pytest.approx(step, abs=1e-12)
     assert bool(moved["cmfb correction in range"][0]) is (passes and bool(checks["cmfb correction in range"][0]))
 
 
-def test_wide_swing_sink_mirror_copies_its_ratio(space, corner, kept):
+def test_copy_at_the_replicas_own_drain_voltage_is_the_ratio_of_fingers(space, corner, kept):
+    """Hand check of the copy: at the replica's VDS a mirror carries the reference times the ratio of fingers."""
     sizes = kept[0].take(np.arange(10))
     with np.errstate(all="ignore"):
-        _, _, device = model.evaluate(space, sizes, corner, mismatch.coefficients())
-        current = model.mirrored_currents(sizes, corner, device)
-    ratio = current["sink"] / sizes.current["sink"]
+        current, nodes, place = model.settle(space, sizes, corner, space.vdd)
+        same = dict(place, sink=place["sink_replica"], sense_tail=place["sink_replica"])
+        copied = model.copied_currents(space, sizes, corner, nodes, same, current)
+    for role in ("sink", "sense_tail"):
+        wanted = space.reference * sizes.fingers[role] / sizes.fingers["sink_replica"]
+        assert np.allclose(copied[role], wanted, rtol=2e-3), role
+    # at their own drain voltages the wide-swing copies stay within a few per cent of that ratio
+    ratio = current["sink"] / (space.reference * sizes.fingers["sink"] / sizes.fingers["sink_replica"])
     assert np.all(np.abs(ratio - 1) < 0.05), ratio
+
+
+def test_settled_currents_are_a_fixed_point_of_the_copies(space, kept):
+    """Another pass of the copies moves no current by 1 % at a point that the corner keeps."""
+    sizes = kept[0]
+    for process, temperature, vdd in (("tt", 27, 1.14), ("ss", -40, 1.14), ("ff", 125, 1.26)):
+        corner = model.Corner(TABLES, process, temperature)
+        with np.errstate(all="ignore"):
+            _, checks, _ = model.evaluate(space, sizes, corner, mismatch.coefficients(), vdd)
+            alive = np.flatnonzero(np.all(list(checks.values()), axis=0))
+            assert alive.size >= 5, (process, alive.size)
+            chosen = sizes.take(alive)
+            current, nodes, place = model.settle(space, chosen, corner, vdd)
+            again = model.copied_currents(space, chosen, corner, nodes, place, current)
+        for role in ("tail", "source", "sink", "cmfb_source", "sense_tail", "correction", "cmfb_diode"):
+            assert np.allclose(again[role], current[role], rtol=0.01), (process, role)
+
+
+def test_centred_design_sits_at_vcm_at_the_middle_supply(space, corner, kept):
+    sizes = kept[0]
+    with np.errstate(all="ignore"):
+        figures, checks, _ = model.evaluate(space, sizes, corner, mismatch.coefficients(), sum(space.supplies) / 2)
+    error = np.abs(figures["cm_error"][np.isfinite(figures["cm_error"])])
+    assert error.size >= 20
+    assert np.percentile(error, 90) < 2e-3, np.percentile(error, 90)
+
+
+@pytest.mark.parametrize("passes, settles", [(None, True), (0, False)])
+def test_copies_that_have_not_settled_fail(space, corner, kept, passes, settles):
+    """Without a pass of the copies the sizing's whole-finger currents are off by more than 1 % at some points."""
+    sizes = kept[0]
+    with np.errstate(all="ignore"):
+        current, nodes, place = model.settle(space, sizes, corner, space.vdd, passes)
+        found = model.settled(space, sizes, corner, current, nodes, place)
+    assert np.all(found) if settles else not np.all(found)
+
+
+def test_input_common_mode_follows_the_supply(space):
+    assert model.input_common_mode(space, space.vdd) == pytest.approx(space.input_common_mode)
+    assert model.input_common_mode(space, space.vdd + 0.12) == pytest.approx(space.input_common_mode + 0.06)
+
+
+def test_node_without_room_fails_its_saturation_check(space, corner, kept):
+    """At a supply far too low every point fails a saturation check, and the nodes of the sizing's currents stay in the tables."""
+    sizes = kept[0].take(np.arange(10))
+    with np.errstate(all="ignore"):
+        figures, checks, _ = model.evaluate(space, sizes, corner, mismatch.coefficients(), 0.5)
+        nodes, _ = model.operating_point(space, sizes, corner, 0.5, sizes.current)
+    saturated = np.all([passed for name, passed in checks.items() if name.endswith("saturation")], axis=0)
+    assert not np.any(saturated)
+    for name in ("fold", "drain_top", "tail_node"):
+        assert np.all(np.isfinite(nodes[name])), name

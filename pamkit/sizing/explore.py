@@ -1,3 +1,5 @@
+import concurrent.futures
+import functools
 import sys
 import time
 import tomllib
@@ -12,6 +14,7 @@ from pamkit.sizing import mismatch, model
 
 DESIGN_CORNER = ("tt", 27)
 BATCH = 50000
+LOADED = {}
 
 # figure: how the worst corner is picked, and the scale to its unit
 FIGURES = {
@@ -85,7 +88,7 @@ def worst(values, sense):
 
 def draw(space, corner, count, rng):
     length, gm_id = {}, {}
-    for role in model.DRAWN:
+    for role in model.DRAWN + model.LENGTH_DRAWN:
         key = model.ROLES[role][0]
         lengths = corner.tables[key].grid["l"]
         chosen = np.array(space.lengths.get(role, lengths), dtype=float)
@@ -93,7 +96,8 @@ def draw(space, corner, count, rng):
         if strange or role not in model.ROLES:
             raise ExploreError(f"lengths of {role}: {strange} are not lengths of the {key} tables")
         length[role] = rng.choice(chosen, count)
-        gm_id[role] = rng.uniform(space.gm_id[0], space.gm_id[1], count)
+        if role in model.DRAWN:
+            gm_id[role] = rng.uniform(space.gm_id[0], space.gm_id[1], count)
     low, high = np.log(space.supply_current[0]), np.log(space.supply_current[1])
     current = np.exp(rng.uniform(low, high, count))
     well_at_source = rng.random(count) < 0.5
@@ -151,17 +155,71 @@ class Result:
     limit_front: np.ndarray = None
 
 
-def explore(space, tables, limits, points=None, seed=None, log=sys.stderr):
-    """Draw the design space, keep the points that every corner can bias, and take their worst figures."""
+def explore(space, tables, limits, points=None, seed=None, log=sys.stderr, jobs=1, batch=BATCH):
+    """Draw the design space, keep the points that every corner can bias, and take their worst figures.
+
+    Every batch is drawn first, in order, so the points and the result do not depend on jobs, the
+    number of worker processes that size and evaluate the batches.
+    """
     start = time.perf_counter()
     points = space.points if points is None else points
     rng = np.random.default_rng(space.seed if seed is None else seed)
-    corners = [model.Corner(tables, process, temperature) for process in kit.CORNERS for temperature in kit.TEMPERATURES]
-    corners.sort(key=lambda corner: (corner.process, corner.temperature) != DESIGN_CORNER)
-    design_corner = corners[0]
+    design_corner = model.Corner(tables, *DESIGN_CORNER)
+    batches = [draw(space, design_corner, min(batch, points - first), rng) for first in range(0, points, batch)]
+    names = [corner_name(corner, vdd) for corner, vdd in corners_of(space, tables)]
+    rejected, kept_sizes, kept_figures = {}, [], []
+    work = functools.partial(run_batch, space, str(tables))
+    if jobs > 1 and len(batches) > 1:
+        pool = concurrent.futures.ProcessPoolExecutor(max_workers=jobs)
+        results = pool.map(work, batches)
+    else:
+        pool, results = None, map(work, batches)
+    try:
+        done = 0
+        for found, sizes, figures, count in results:
+            for name, count in found.items():
+                rejected[name] = rejected.get(name, 0) + count
+            kept_sizes.append(sizes)
+            kept_figures.append(figures)
+            done += count
+            print(f"size: {done} of {points} drawn, {sum(len(s.well_at_source) for s in kept_sizes)} kept", file=log, flush=True)
+    finally:
+        if pool:
+            pool.shutdown()
+
+    sizes = join_sizes(kept_sizes)
+    stacked = {name: np.concatenate([figures[name] for figures in kept_figures], axis=1) for name in FIGURES}
+    worst_figures, worst_corner = {}, {}
+    for name, (sense, _) in FIGURES.items():
+        worst_figures[name], worst_corner[name] = worst(stacked[name], sense)
+    met = meets(worst_figures, limits, space.margins, space.cm_error)
+    at_limit = meets(worst_figures, limits, {name: 0.0 for name in space.margins}, space.cm_error)
+    return Result(points, rejected, names, sizes, worst_figures, worst_corner, met,
+                  front_of(met, worst_figures), time.perf_counter() - start, at_limit, front_of(at_limit, worst_figures))
+
+
+def corners_of(space, tables):
+    """Every corner table at every supply of the design space, the design corner at the lowest supply first.
+
+    The tables are loaded once in each process.
+    """
+    key = (str(tables), space.supplies, space.vdd)
+    if key not in LOADED:
+        found = [model.Corner(tables, process, temperature) for process in kit.CORNERS for temperature in kit.TEMPERATURES]
+        pairs = [(corner, vdd) for corner in found for vdd in space.supplies]
+        pairs.sort(key=lambda pair: ((pair[0].process, pair[0].temperature) != DESIGN_CORNER, pair[1] != space.vdd))
+        LOADED.clear()
+        LOADED[key] = tuple(pairs)
+    return LOADED[key]
+
+
+def run_batch(space, tables, drawn):
+    """Size one batch at the design corner, evaluate it at every corner, and keep the points that all can bias."""
+    length, gm_id, current, well = drawn
+    corners = corners_of(space, tables)
     coefficients = mismatch.coefficients()
+    count = current.size
     rejected = {}
-    kept_sizes, kept_figures, kept_corner = [], [], []
 
     def reject(stage, checks, alive):
         for name, passed in checks.items():
@@ -171,35 +229,24 @@ def explore(space, tables, limits, points=None, seed=None, log=sys.stderr):
             alive = alive & passed
         return alive
 
-    for first in range(0, points, BATCH):
-        count = min(BATCH, points - first)
-        length, gm_id, current, well = draw(space, design_corner, count, rng)
-        with np.errstate(all="ignore"):
-            sizes = model.design(space, design_corner, length, gm_id, current, well)
-            alive = reject("design", model.design_checks(sizes), np.ones(count, dtype=bool))
+    with np.errstate(all="ignore"):
+        sizes = model.design(space, corners[0][0], length, gm_id, current, well)
+        alive = reject("design", model.design_checks(sizes), np.ones(count, dtype=bool))
+        sizes = sizes.take(alive)
+
+        # the other corners see only the points that the design corner keeps
+        per_corner = []
+        for corner, vdd in corners:
+            figures, checks, _ = model.evaluate(space, sizes, corner, coefficients, vdd)
+            alive = reject(corner_name(corner, vdd), checks, np.ones(sizes.well_at_source.size, dtype=bool))
+            per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
+            per_corner.append({name: values[alive] for name, values in corner_figures(figures).items()})
             sizes = sizes.take(alive)
+    return rejected, sizes, {name: np.array([found[name] for found in per_corner]) for name in FIGURES}, count
 
-            # the other corners see only the points that the design corner keeps
-            per_corner = []
-            for corner in corners:
-                figures, checks, _ = model.evaluate(space, sizes, corner, coefficients)
-                alive = reject(corner.name, checks, np.ones(sizes.well_at_source.size, dtype=bool))
-                per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
-                per_corner.append({name: values[alive] for name, values in corner_figures(figures).items()})
-                sizes = sizes.take(alive)
-        kept_sizes.append(sizes)
-        kept_figures.append({name: np.array([found[name] for found in per_corner]) for name in FIGURES})
-        print(f"size: {first + count} of {points} drawn, {sum(len(s.well_at_source) for s in kept_sizes)} kept", file=log, flush=True)
 
-    sizes = join_sizes(kept_sizes)
-    stacked = {name: np.concatenate([figures[name] for figures in kept_figures], axis=1) for name in FIGURES}
-    worst_figures, worst_corner = {}, {}
-    for name, (sense, _) in FIGURES.items():
-        worst_figures[name], worst_corner[name] = worst(stacked[name], sense)
-    met = meets(worst_figures, limits, space.margins, space.cm_error)
-    at_limit = meets(worst_figures, limits, {name: 0.0 for name in space.margins}, space.cm_error)
-    return Result(points, rejected, [corner.name for corner in corners], sizes, worst_figures, worst_corner, met,
-                  front_of(met, worst_figures), time.perf_counter() - start, at_limit, front_of(at_limit, worst_figures))
+def corner_name(corner, vdd):
+    return f"{corner.name}_{vdd:g}"
 
 
 def front_of(met, figures):

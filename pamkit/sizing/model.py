@@ -14,6 +14,12 @@ from pamkit.lut.table import Table, TableError
 BOLTZMANN = 1.380649e-23
 NOISE_FREQUENCY = 1e6
 ITERATIONS = 3
+NODE_ITERATIONS = 4
+COPY_PASSES = 4
+DAMPING = 0.6
+SETTLED = 0.01
+CENTRE_ROUNDS = 6
+DIODE_FINGERS = 16
 STACK_LENGTH = 2.0
 SWEEP = 48
 
@@ -45,6 +51,9 @@ ROLES = {
     "top_bias": (PMOS, 1, False),
 }
 DRAWN = tuple(role for role, (_, _, drawn) in ROLES.items() if drawn)
+# roles whose length alone is drawn: the CMFB's NMOS (correction devices and diode), whose gate
+# capacitance sets the CMFB diode node's pole
+LENGTH_DRAWN = ("correction",)
 SMALL_SIGNAL = ("id", "gm", "gds", "gmb", "cgg", "cdd", "css", "vdsat")
 
 
@@ -59,6 +68,7 @@ class Space:
     gm_id: tuple
     supply_current: tuple
     vdd: float
+    supplies: tuple
     input_common_mode: float
     reference: float
     legs: int
@@ -91,6 +101,7 @@ def load_space(path):
             gm_id=tuple(float(value) for value in data["draw"]["gm_id"]),
             supply_current=tuple(float(value) for value in data["draw"]["supply_current"]),
             vdd=float(data["supply"]["vdd"]),
+            supplies=tuple(float(value) for value in data["supply"]["supplies"]),
             input_common_mode=float(data["supply"]["input_common_mode"]),
             reference=float(data["bias"]["reference"]),
             legs=int(data["bias"]["legs"]),
@@ -341,19 +352,75 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     current["top_bias"] = current["leg_cascode"]
 
     lengths = dict(length)
-    for role, parent in (("correction", "sink"), ("sense_tail", "sink"), ("cmfb_source", "source"), ("cmfb_cascode", "top"),
-                         ("cmfb_diode", "sink"), ("sink_replica", "sink"), ("bottom_replica", "bottom"),
+    for role, parent in (("cmfb_diode", "correction"), ("sense_tail", "sink"), ("cmfb_source", "source"), ("cmfb_cascode", "top"),
+                         ("sink_replica", "sink"), ("bottom_replica", "bottom"),
                          ("tail_replica", "tail"), ("source_replica", "source"), ("leg_tail", "sink"),
                          ("leg_source", "sink"), ("leg_cascode", "sink"), ("leg_bottom", "tail")):
         lengths[role] = length[parent]
 
     # cascode gate generators: diodes whose length and fingers come nearest to the wanted gate voltage
+    # at the current that their legs copy with the cascode gates held at the wanted voltages
     sizes = Sizes(lengths, fingers, current, well_at_source, dict(gm_id))
     bottom_vgs = corner.vgs(NMOS, length["bottom"], sizes.density("bottom"), vcm - fold, fold)
     top_vgs = corner.vgs(PMOS, length["top"], sizes.density("top"), drain_top - vcm, vdd - drain_top)
-    for role, key, wanted_gate in (("bottom_bias", NMOS, fold + bottom_vgs), ("top_bias", PMOS, vdd - drain_top + top_vgs)):
-        lengths[role], fingers[role], sizes.series[role] = diode_for(corner, key, wanted_gate, current[role], space.bias_stacks)
+    wanted_gates = {"bottom_bias": fold + bottom_vgs, "top_bias": vdd - drain_top + top_vgs}
+    nodes, place = operating_point(space, sizes, corner, vdd, current, wanted_gates)
+    copied = copied_currents(space, sizes, corner, nodes, place, current)
+    for role, key, leg in (("bottom_bias", NMOS, "leg_bottom"), ("top_bias", PMOS, "leg_cascode")):
+        lengths[role], fingers[role], sizes.series[role] = diode_for(corner, key, wanted_gates[role], copied[leg],
+                                                                     space.bias_stacks)
+    centre(space, sizes, corner, {"tail": 2 * target, "sink": (1 - part) * 2 * target, "sense_tail": ratio * target,
+                                  "source": target})
     return sizes
+
+
+def centre(space, sizes, corner, targets):
+    """Trim whole fingers at the design corner and the middle supply so that the copied currents meet their targets.
+
+    The tail, sink, sense-tail and top-source mirrors are trimmed first. The CMFB source is then given
+    the sense tails' current plus what the diode carries, less the natives' output-conductance lift,
+    and the ratio of CMFB-diode to correction fingers (within a factor of 2 of correction_mirror) is
+    chosen so that the diode carries just that: the native pairs then sit at vcm.
+    """
+    vdd = sum(space.supplies) / 2
+    fingers, mirror = sizes.fingers, space.correction_mirror
+    current = dict(sizes.current)
+    for step in range(CENTRE_ROUNDS):
+        nodes, place = operating_point(space, sizes, corner, vdd, current)
+        current = copied_currents(space, sizes, corner, nodes, place, current)
+        if step < 2:
+            for role, wanted in targets.items():
+                trimmed = np.maximum(1, np.rint(wanted * fingers[role] / current[role]))
+                current[role] = current[role] * trimmed / fingers[role]
+                fingers[role] = trimmed
+            continue
+        sense_vds, sense_vsb = place["sense"]
+        gate = corner.vgs(NATIVE, sizes.length["sense"], current["sense"] / sizes.width("sense"), sense_vds, sense_vsb)
+        sense = corner.values(NATIVE, ("gds",), sizes.length["sense"], gate, sense_vds, sense_vsb)
+        lift = sense["gds"] * sizes.width("sense") * (vdd - nodes["cmfb_drain"])
+        unit = current["cmfb_source"] / fingers["cmfb_source"]
+        fingers["cmfb_source"] = np.maximum(1, np.rint((current["sense_tail"] - lift + current["cmfb_diode"]) / unit))
+        current["cmfb_source"] = fingers["cmfb_source"] * unit
+        diode = current["cmfb_source"] - current["sense_tail"] + lift
+        # diode current per unit of the finger ratio, nearly constant over the small trims made here
+        per_ratio = current["cmfb_diode"] * fingers["correction"] / fingers["cmfb_diode"]
+        wanted_ratio = positive(diode) / per_ratio
+        # the correction devices share the sinks' drain voltage, so they run at no higher a density
+        fewest = np.ceil(current["correction"] / (current["sink"] / fingers["sink"]) - 1e-9)
+        best, best_error = (fingers["cmfb_diode"], fingers["correction"]), np.full(wanted_ratio.shape, np.inf)
+        for count in range(1, DIODE_FINGERS + 1):
+            partner = np.maximum(1, np.rint(count / wanted_ratio))
+            error = np.abs(count / partner / wanted_ratio - 1)
+            usable = (partner >= fewest) & (partner >= count * mirror / 2) & (partner <= count * mirror * 2)
+            better = usable & (error < best_error - 0.002)
+            best = tuple(np.where(better, new, old) for new, old in zip((count, partner), best))
+            best_error = np.where(better, error, best_error)
+        current["cmfb_diode"] = current["cmfb_diode"] * best[0] / fingers["cmfb_diode"] * fingers["correction"] / best[1]
+        current["cmfb_cascode"] = current["cmfb_diode"]
+        fingers["cmfb_diode"], fingers["correction"] = best
+        top_density = current["top"] / sizes.width("top")
+        fingers["cmfb_cascode"] = whole_fingers(positive(diode) / top_density, PMOS)
+    sizes.current.update(current)
 
 
 def design_checks(sizes):
@@ -396,45 +463,54 @@ def diode_vgs(corner, key, length, density, start):
     return vgs
 
 
-def evaluate(space, sizes, corner, mismatch):
-    """Node voltages, checks and figures of every design point at one corner, with the widths of the sizing.
+def input_common_mode(space, vdd):
+    """The input common mode at a supply: the benches' series sources hold it a fixed step below vcm = vdd / 2."""
+    return space.input_common_mode + (vdd - space.vdd) / 2
 
-    The small-signal figures use the currents of the sizing; the CMFB balance and the supply current
-    use the mirrors' currents copied at this corner (mirrored_currents).
+
+def operating_point(space, sizes, corner, vdd, current, diodes=None):
+    """Gate and node voltages of the block with the given current in every role.
+
+    Returns the nodes of the half circuit and the drain and body voltage of every role. Each VGS comes
+    from the JD lookup at the role's own VDS and VSB. diodes, when given, holds the gate-source
+    voltages of bottom_bias and top_bias in place of their diodes, for sizing them.
     """
-    vdd, vcm, vicm = space.vdd, space.output_common_mode, space.input_common_mode
+    vcm, vicm = vdd / 2, input_common_mode(space, vdd)
     count = sizes.well_at_source.size
 
-    def vgs(role, vds, vsb, density=None):
-        density = sizes.density(role) if density is None else density
-        return corner.vgs(ROLES[role][0], sizes.length[role], density, vds, vsb)
+    # each node and each lookup is held inside the tables' VDS range while the nodes settle, so a device
+    # with no room ends on the edge of the range and fails its saturation check instead of leaving the tables
+    floor = corner.tables[NMOS].grid["vds"][0]
+
+    def vgs(role, vds, vsb):
+        density = current[role] / sizes.width(role)
+        return corner.vgs(ROLES[role][0], sizes.length[role], density, np.maximum(vds, floor), np.maximum(vsb, 0.0))
 
     def diode(role):
-        return diode_vgs(corner, ROLES[role][0], sizes.length[role], sizes.density(role), np.full(count, 0.6))
+        return diode_vgs(corner, ROLES[role][0], sizes.length[role], current[role] / sizes.width(role), np.full(count, 0.6))
 
-    # gate voltages of the bias and the nodes of the half circuit
-    bottom_gate = diode("bottom_bias")
-    top_gate = vdd - diode("top_bias")
-    tail_gate = vdd - diode("tail_replica")
-    source_gate = vdd - diode("source_replica")
-    fold, drain_top, tail_node = bottom_gate - 0.45, top_gate + 0.45, np.full(count, vicm + 0.5)
-    replica_drain, sense_source, cmfb_drain = np.full(count, 0.2), np.full(count, vcm - 0.1), top_gate + 0.45
-    for _ in range(ITERATIONS):
-        fold = bottom_gate - vgs("bottom", vcm - fold, fold)
-        drain_top = top_gate + vgs("top", drain_top - vcm, vdd - drain_top)
+    diodes = {role: diode(role) for role in ("bottom_bias", "top_bias")} if diodes is None else diodes
+    bottom_gate, top_gate = diodes["bottom_bias"], vdd - diodes["top_bias"]
+    fold = np.clip(bottom_gate - 0.45, floor, vcm - floor)
+    drain_top = np.clip(top_gate + 0.45, vcm + floor, vdd - floor)
+    tail_node, replica_drain = np.full(count, vicm + 0.5), np.full(count, 0.2)
+    tail_gate, source_gate = vdd - diode("tail_replica"), vdd - diode("source_replica")
+    sense_source = np.full(count, vcm - 0.1)
+    cmfb_drain = drain_top
+    for _ in range(NODE_ITERATIONS):
+        fold = np.clip(bottom_gate - vgs("bottom", vcm - fold, fold), floor, vcm - floor)
+        drain_top = np.clip(top_gate + vgs("top", drain_top - vcm, vdd - drain_top), vcm + floor, vdd - floor)
         input_body = np.where(sizes.well_at_source, 0.0, vdd - tail_node)
-        tail_node = vicm + vgs("input", tail_node - fold, input_body)
+        tail_node = np.clip(vicm + vgs("input", tail_node - fold, input_body), fold + floor, vdd - floor)
+
         replica_gate = vgs("sink_replica", replica_drain, 0.0)
-        replica_drain = bottom_gate - vgs("bottom_replica", replica_gate - replica_drain, replica_drain)
-        sense_source = vcm - vgs("sense", cmfb_drain - sense_source, sense_source)
-
-    # the correction devices carry what the sinks leave; the CMFB diode sits at their gate voltage
-    correction_gate = vgs("correction", fold, 0.0)
-    for _ in range(ITERATIONS):
-        cmfb_drain = top_gate + vgs("cmfb_cascode", cmfb_drain - correction_gate, vdd - cmfb_drain)
+        replica_drain = np.clip(bottom_gate - vgs("bottom_replica", replica_gate - replica_drain, replica_drain), floor,
+                                replica_gate - floor)
+        sense_source = np.clip(vcm - vgs("sense", cmfb_drain - sense_source, sense_source), floor, vcm)
+        correction_gate = vgs("correction", fold, 0.0)
+        cmfb_drain = np.clip(top_gate + vgs("cmfb_cascode", cmfb_drain - correction_gate, vdd - cmfb_drain),
+                             correction_gate + floor, vdd - floor)
     input_body = np.where(sizes.well_at_source, 0.0, vdd - tail_node)
-
-    # drain and body voltage of every role; gate voltages come from the JD lookup
     place = {
         "bottom_bias": (bottom_gate, 0.0),
         "top_bias": (vdd - top_gate, 0.0),
@@ -459,27 +535,114 @@ def evaluate(space, sizes, corner, mismatch):
         "cmfb_cascode": (cmfb_drain - correction_gate, vdd - cmfb_drain),
         "cmfb_diode": (correction_gate, 0.0),
     }
+    place = {role: (np.broadcast_to(vds, (count,)).astype(float), np.broadcast_to(vsb, (count,)).astype(float))
+             for role, (vds, vsb) in place.items()}
+    nodes = dict(vdd=vdd, fold=fold, drain_top=drain_top, tail_node=tail_node, cmfb_drain=cmfb_drain,
+                 correction_gate=correction_gate, sink_gate=replica_gate)
+    return nodes, place
+
+
+def copied_currents(space, sizes, corner, nodes, place, current):
+    """The current of every role when each mirror copies its family's gate voltage at its own VDS.
+
+    The NMOS family copies the sink replica at the reference current; the legs feed the PMOS replica
+    diodes and the cascode bias diodes, and the tail and source families copy those replicas. The
+    branch currents follow: each input device carries half the tail, the cascodes the source's
+    current, the correction devices what the input device and the top source bring to the folding
+    node less what the sink takes, and the CMFB diode its current at the correction gate voltage.
+    """
+    def copy(role, gate):
+        vds, vsb = place[role]
+        return corner.values(ROLES[role][0], ("id",), sizes.length[role], gate, vds, vsb)["id"] * sizes.width(role)
+
+    found = {role: np.array(current[role], dtype=float) for role in ROLES}
+    sink_gate = nodes["sink_gate"]
+    for role in ("leg_tail", "leg_source", "leg_cascode", "sink", "sense_tail"):
+        found[role] = copy(role, sink_gate)
+    for replica, leg, members in (("tail_replica", "leg_tail", ("tail", "leg_bottom")),
+                                  ("source_replica", "leg_source", ("source", "cmfb_source"))):
+        found[replica] = found[leg]
+        gate = diode_vgs(corner, PMOS, sizes.length[replica], found[leg] / sizes.width(replica), place[replica][0])
+        for role in members:
+            found[role] = copy(role, gate)
+    found["top_bias"], found["bottom_bias"] = found["leg_cascode"], found["leg_bottom"]
+    found["sink_replica"] = found["bottom_replica"] = np.full(sizes.well_at_source.shape, space.reference)
+    found["input"] = found["tail"] / 2
+    found["bottom"] = found["top"] = found["source"]
+    found["correction"] = found["input"] + found["source"] - found["sink"]
+    found["sense"] = found["sense_tail"] / 2
+    fold = place["correction"][0]
+    gate = corner.vgs(NMOS, sizes.length["correction"], positive(found["correction"]) / sizes.width("correction"), fold, 0.0)
+    found["cmfb_diode"] = found["cmfb_cascode"] = copy_diode(corner, sizes, gate)
+    return found
+
+
+def positive(values):
+    return np.where(values > 0, values, np.nan)
+
+
+def copy_diode(corner, sizes, gate):
+    return corner.values(NMOS, ("id",), sizes.length["cmfb_diode"], gate, gate, 0.0)["id"] * sizes.width("cmfb_diode")
+
+
+def settle(space, sizes, corner, vdd, passes=None):
+    """Currents and voltages where the mirrors' copies and the node voltages agree, from the sizing's currents.
+
+    Each pass moves the currents DAMPING of the way to their copies: a tail or a top source near the
+    edge of saturation copies a current that swings with its own drain voltage, and the undamped
+    passes alternate about the answer.
+    """
+    current = dict(sizes.current)
+    for _ in range(COPY_PASSES if passes is None else passes):
+        nodes, place = operating_point(space, sizes, corner, vdd, current)
+        copied = copied_currents(space, sizes, corner, nodes, place, current)
+        current = {role: DAMPING * copied[role] + (1 - DAMPING) * current[role] for role in copied}
+    nodes, place = operating_point(space, sizes, corner, vdd, current)
+    return current, nodes, place
+
+
+def settled(space, sizes, corner, current, nodes, place):
+    """True where one more pass of the copies moves no main current by more than SETTLED."""
+    again = copied_currents(space, sizes, corner, nodes, place, current)
+    moved = np.zeros(sizes.well_at_source.shape)
+    for role in ("tail", "source", "sink", "cmfb_source", "sense_tail", "correction"):
+        moved = np.fmax(moved, np.abs(again[role] / current[role] - 1))
+    return moved <= SETTLED
+
+
+def evaluate(space, sizes, corner, mismatch, vdd=None):
+    """Node voltages, checks and figures of every design point at one corner and supply, with the widths of the sizing.
+
+    Every device carries the current that its mirror copies at this corner (settle), and the
+    small-signal figures, the CMFB balance and the supply current all use those currents.
+    """
+    vdd = space.vdd if vdd is None else vdd
+    vcm = vdd / 2
+    count = sizes.well_at_source.size
+    current, nodes, place = settle(space, sizes, corner, vdd)
     device, checks = {}, {}
     for role, (vds, vsb) in place.items():
         key = ROLES[role][0]
-        vds = np.broadcast_to(vds, (count,)).astype(float)
-        gate = correction_gate if role == "cmfb_diode" else vgs(role, vds, vsb)
+        density = current[role] / sizes.width(role)
+        gate = nodes["correction_gate"] if role == "cmfb_diode" else corner.vgs(key, sizes.length[role], density, vds, vsb)
         values = corner.values(key, SMALL_SIGNAL, sizes.length[role], gate, vds, vsb)
         width = sizes.width(role)
         for name in ("id", "gm", "gds", "gmb", "cgg", "cdd", "css"):
             values[name] = values[name] * width
-        values.update(vgs=gate, vds=vds, vsb=np.broadcast_to(vsb, (count,)))
+        values.update(vgs=gate, vds=vds, vsb=vsb)
         device[role] = values
         checks[f"{role} saturation"] = vds >= values["vdsat"] + space.saturation_check
 
+    checks["mirror copies settle"] = settled(space, sizes, corner, current, nodes, place)
     figures = small_signal(space, sizes, device)
-    copied = mirrored_currents(sizes, corner, device)
-    balance(space, sizes, corner, device, copied, fold, cmfb_drain, figures, checks)
+    balance(space, current, device, nodes, figures, checks)
     figures["offset_sigma"] = offset_sigma(sizes, device, mismatch)
     figures["noise"] = input_noise(sizes, device, corner)
+    fold, drain_top = nodes["fold"], nodes["drain_top"]
     figures["swing"] = 4 * np.minimum(drain_top - device["top"]["vdsat"] - vcm, vcm - fold - device["bottom"]["vdsat"])
     figures["area"] = area(space, sizes)
-    figures["fold"], figures["tail_node"], figures["drain_top"], figures["cmfb_drain"] = fold, tail_node, drain_top, cmfb_drain
+    for name in ("fold", "tail_node", "drain_top", "cmfb_drain"):
+        figures[name] = nodes[name]
     # a lookup out of range that no saturation check has caught, and a loop without a unity crossing
     lookups = np.ones(count, dtype=bool)
     for values in device.values():
@@ -490,49 +653,17 @@ def evaluate(space, sizes, corner, mismatch):
     return figures, checks, device
 
 
-def mirrored_currents(sizes, corner, device):
-    """Currents of the mirrors at their own drain voltages, from the gate voltage of each family's replica.
-
-    The small-signal figures keep the currents of the sizing; these currents set the CMFB's balance
-    and the supply current, where the errors of the mirrors add up.
-    """
-    def copy(role, gate):
-        values = device[role]
-        found = corner.values(ROLES[role][0], ("id",), sizes.length[role], gate, values["vds"], values["vsb"])["id"]
-        return found * sizes.width(role)
-
-    sink_gate = device["sink_replica"]["vgs"]
-    current = {leg: copy(leg, sink_gate) for leg in ("leg_tail", "leg_source", "leg_cascode")}
-    tail_gate = diode_vgs(corner, PMOS, sizes.length["tail_replica"], current["leg_tail"] / sizes.width("tail_replica"),
-                          device["tail_replica"]["vgs"])
-    source_gate = diode_vgs(corner, PMOS, sizes.length["source_replica"],
-                            current["leg_source"] / sizes.width("source_replica"), device["source_replica"]["vgs"])
-    current.update(
-        sink=copy("sink", sink_gate),
-        sense_tail=copy("sense_tail", sink_gate),
-        tail=copy("tail", tail_gate),
-        leg_bottom=copy("leg_bottom", tail_gate),
-        source=copy("source", source_gate),
-        cmfb_source=copy("cmfb_source", source_gate),
-    )
-    return current
-
-
-def balance(space, sizes, corner, device, current, fold, cmfb_drain, figures, checks):
+def balance(space, current, device, nodes, figures, checks):
     """Where the CMFB settles with the mirrors' own currents, and the supply current that follows.
 
-    The correction devices must carry what the input device and the top source bring to the folding
-    node less what the sink takes. The CMFB diode then carries its current at their gate voltage, the
-    rest of the CMFB source's current is the vcm-side share of the native pairs, and the pairs leave
-    the outputs where that share is met. The output-side native drains sit on vdd, above node Y, so
-    their output conductance adds to the error.
+    The rest of the CMFB source's current after the diode is the vcm-side share of the native pairs,
+    and the pairs leave the outputs where that share is met. The output-side native drains sit on
+    vdd, above node Y, so their output conductance adds to the error.
     """
-    wanted = current["tail"] / 2 + current["source"] - current["sink"]
-    gate = corner.vgs(NMOS, sizes.length["correction"], np.where(wanted > 0, wanted, np.nan) / sizes.width("correction"), fold, 0.0)
-    diode = corner.values(NMOS, ("id",), sizes.length["cmfb_diode"], gate, gate, 0.0)["id"] * sizes.width("cmfb_diode")
-    surplus = current["cmfb_source"] - diode
+    wanted = current["correction"]
+    surplus = current["cmfb_source"] - current["cmfb_diode"]
     sense = device["sense"]
-    lift = sense["gds"] * (space.vdd - cmfb_drain)
+    lift = sense["gds"] * (nodes["vdd"] - nodes["cmfb_drain"])
     figures["cm_error"] = (current["sense_tail"] - surplus - lift) / sense["gm"]
     figures["correction"] = wanted
     checks["cmfb correction in range"] = (wanted > 0) & (surplus > 0) & (surplus < 2 * current["sense_tail"])

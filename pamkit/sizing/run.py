@@ -17,7 +17,7 @@ def explore(args):
     made_by = report.commit(".")
     space = model.load_space(args.space)
     limits = exploration.read_limits(args.limits)
-    result = exploration.explore(space, args.tables, limits, points=args.points)
+    result = exploration.explore(space, args.tables, limits, points=args.points, jobs=args.jobs)
     command = COMMAND + (f" --points {args.points}" if args.points else "")
     written = [exploration.save(result, Path(args.out) / "pareto.npz")]
     written += exploration.plot(result, Path(args.doc) / "sizing")
