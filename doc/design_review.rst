@@ -146,7 +146,7 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
      - state
    * - 19. The correction window can run out at ss, -40 C and 1.14 V, because the tail and top sources copy plain diodes at VDSAT plus 25 to 50 mV (0.70 to 0.94 of the diode's current in ngspice) and the NMOS legs carry 4 to 12 % more than their reference
      - high
-     - The model now computes each mirrored current from its family's gate voltage at its own VDS, the correction current that the folding node needs, and rejects a point where that current or the CMFB source's surplus leaves its range (check "cmfb correction in range"). Still to do: a VSD copy for the PMOS replicas, cascoded legs, and a margin for mismatch of the copied currents
+     - Every device of the model now carries the current that its mirror copies at its own VDS, at every corner and at 1.14 and 1.26 V, and a point is rejected where the correction current or the CMFB source's surplus leaves its range (check "cmfb correction in range"). The sizing centres each design at tt, 27 C and 1.2 V, and the correction devices carry 0.25 of each sink's current. tests/test_sizing_copies.py compares the copied sink and tail currents with ngspice at one point (within 0.2 %). The drift of the tail's copy over the corners is case 26. A margin for mismatch of the copied currents is still to do
      - model covered; open under pamkit:sizing:forward and ota:spec:cmfb_pm*
    * - 20. The output common mode sits 17 to 45 mV from vcm for L = 0.5 um natives, because their output-side drains sit on vdd and their vcm-side drains on node Y; each 1 uA of current error at Y moves it by 13 to 22 mV
      - medium
@@ -154,8 +154,8 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
      - model covered; ota:spec:cmfb_pm*, ota:spec:offset*
    * - 21. The CMFB phase margin falls where the diode current is smallest, since the diode and Y poles scale with it and the loop's crossing does not
      - medium
-     - cmfb_pm is still computed with the currents of the sizing; computing it with the mirrors' own currents is still to do
-     - open; pamkit:sizing:forward, ota:spec:cmfb_pm*
+     - cmfb_pm and every other figure now use the settled copied currents (doc/model.rst, section "Currents"); tests/test_sizing.py, test_settled_currents_are_a_fixed_point_of_the_copies. In ``make size`` at c5441f1 the worst cmfb_pm of 37 of the 38 points of the limit set is at ss (23 of them at -40 C), where the diode current is smallest
+     - model covered; ota:spec:cmfb_pm*
    * - 22. Mismatch of the natives (about 8.5 mV um, from 6 mV um times 1.37 and a width factor in the kit), the CMFB source and the sense tails gives about 6 mV of common-mode sigma, so some of 30 offset samples can be withheld at 20 mV
      - medium
      - a common-mode mismatch term in the model, and natives and Y-node mirrors sized for 4 sigma; not built
@@ -166,9 +166,39 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
      - open; pamkit:sizing:forward
    * - 24. The supply current at 1.26 V is not evaluated; the tail's VSD grows by 0.12 V and its current by 7 to 12 %, so a design near 145 uA can pass 150 uA
      - medium
-     - evaluate the supply current at 1.26 V with the mirrors' own currents; not built. The benches run both supplies
-     - open; ota:spec:supply_current*
+     - every corner is now evaluated at 1.14 and 1.26 V with the copied currents. In ``make size`` at c5441f1 the worst supply current of 37 of the 38 points of the limit set is at ff, 125 C and 1.26 V. The benches run both supplies
+     - model covered; ota:spec:supply_current*
    * - 25. At 0.2 V on each output the natives' common-mode gain falls to 1 to 24 % of its value at rest (1 to 3 % at -40 C), so the CMFB loses hold inside a 0.8 V swing
      - medium
      - degenerate the pairs or lower their gm/ID, and take the CMFB's input range into the swing figure; not built
      - open; pamkit:bench:swing (a stretch row)
+
+Sizing model, second form
+-------------------------
+
+Four cases came up while the model was moved to the copied currents. The figures of cases 26 and 29 come from study runs of the model on four draws of 10^5 points each, with replicas, lengths or design-space values changed in a copy of the model, and the scripts of those runs were not kept. The figures of cases 27 and 28 come from runs of the committed model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 26. The tail and top sources copy plain PMOS diodes at VSD = VSG, so in the study the median correction current moves over the corners from 0.66 (ss, -40 C) to 1.4 (ff, 125 C) of its value at tt, and the supply current at ff, 125 C and 1.26 V is 4 to 9 % (5th to 95th percentile) above its value at tt and 1.2 V
+     - medium
+     - Three replicas that copy at their members' VSD were tried and backed out. An input-pair replica on inp and inn under the tail replica has no room at 1.14 V, because its VSD is VSG of the input plus VSG of the tail less 0.94 V, and 84 % of the points failed its saturation at tt, 27 C. A top-cascode replica on VB4 under the source replica, with NMOS legs cascoded on VB3, cut the points kept by every corner from about 5000 to 800 a draw, since the replicas lose saturation at 125 C. With the tail's copy made exact in the study the correction current stays within 0.8 to 1.2 of its tt value, but the common-mode error at ff, 125 C moves from -1 to -14 mV (median), so the tail alone is not the fix
+     - open; pamkit:sizing:forward, ota:spec:supply_current*
+   * - 27. The first guesses of the node voltages could leave the tables (VB4 within 0.45 V of vdd gave the top cascode a negative VSB), and the NaN failed the first saturation check in the list: 13615 of 42911 points kept by the design corner were rejected as "source saturation" at tt, 27 C in a draw of 5 x 10^4
+     - high
+     - every node and every lookup is held inside the tables' VDS range while the nodes settle, so a device with no room fails its own saturation check; tests/test_sizing.py, test_node_without_room_fails_its_saturation_check
+     - covered
+   * - 28. A tail or top source within about 30 mV of its knee copies a current that swings with its own drain voltage, and undamped passes of the copies alternate (8.6 % left after three passes at one point of the test draw)
+     - medium
+     - four passes, each moving the currents 0.6 of the way, and the check "mirror copies settle", which rejects a point that one more pass would move by more than 1 %; tests/test_sizing.py, test_copies_that_have_not_settled_fail and test_settled_currents_are_a_fixed_point_of_the_copies
+     - covered
+   * - 29. With the correction devices and the CMFB diode at the sinks' length (1 to 4 um), their gate capacitance puts the diode node's pole near the CMFB crossing, and the median cmfb_pm of the kept points is 20 deg
+     - high
+     - the CMFB's NMOS length is drawn from 0.5, 0.75 and 1 um (median cmfb_pm 45 deg in the study). A shorter correction device adds conductance at the folding node and mismatch, which the model counts in the DC gain and the offset
+     - covered by ``make size``; ota:spec:cmfb_pm*

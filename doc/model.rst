@@ -1,7 +1,7 @@
 Sizing model
 ============
 
-pamkit/sizing/model.py holds the half-circuit model of the fully differential folded cascode with its CMFB and its bias. It sizes a design point from the lengths and gm/ID of seven drawn devices, a supply current and the choice of the input pair's well, and it evaluates the point on any corner table with its widths and currents held. Every device is a whole number of 2 um fingers, and every VGS comes from the VGS lookup of doc/lookup.rst at the device's own VDS and VSB. All arithmetic is on arrays of design points.
+pamkit/sizing/model.py holds the half-circuit model of the fully differential folded cascode with its CMFB and its bias. It sizes a design point from the lengths and gm/ID of seven drawn devices, the length of the CMFB's NMOS devices, a supply current and the choice of the input pair's well, and it evaluates the point on any corner table and at any supply with its widths held. Every device is a whole number of 2 um fingers, and every VGS comes from the VGS lookup of doc/lookup.rst at the device's own VDS and VSB. All arithmetic is on arrays of design points.
 
 Circuit
 -------
@@ -33,7 +33,7 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - correction
      - nfet_01v8_lvt
      - 2
-     - sink length and density; correction_mirror times the fingers of cmfb_diode
+     - drawn length (0.5 to 1 um); with cmfb_diode, the finger ratio nearest to correction_mirror (within a factor of 2) that centres the CMFB
    * - bottom, top
      - nfet, pfet_01v8_lvt
      - 2 + 2
@@ -53,7 +53,7 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - cmfb_source, cmfb_cascode, cmfb_diode
      - pfet, pfet, nfet
      - 1 + 1 + 1
-     - the lengths and densities of source, top and sink
+     - the lengths and densities of source and top, and the length of correction
    * - sink_replica, bottom_replica
      - nfet_01v8_lvt
      - 1 + 1
@@ -71,12 +71,19 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
      - 4
      - mirror legs of the reference into the four diodes, each carrying leg_ratio (0.5) of the reference in whole fingers of its replica
 
-A stack of n fingers in series with joined gates is taken as one device of 1/n of the width at the table length, which holds for the long lengths it is used at. The sizing sets each mirrored current to the reference current times a ratio of whole fingers, and the small-signal figures use those currents. At every corner the model also copies each mirror from its family's gate voltage at its own VDS: the sink replica's gate for the sinks, the sense tails and the NMOS legs, and the tail and source replicas' gates, each at the current of its leg, for the PMOS devices. These copied currents set the current that the correction devices must carry, the balance of the CMFB and the supply current.
+A stack of n fingers in series with joined gates is taken as one device of 1/n of the width at the table length, which holds for the long lengths it is used at (design review, case 23, gives the error).
+
+Currents
+--------
+
+A mirror copies its family's gate voltage at its own drain voltage, so its current is not the reference times its ratio of fingers. The model copies every mirror this way at every corner and supply: the sink replica's gate for the sinks, the sense tails and the NMOS legs, and the tail and source replicas' gates, each at the current of its leg, for the PMOS devices. The rest follows: each input device carries half the tail, the cascodes the top source's current, the correction devices what the input device and the top source bring to the folding node less what the sink takes, and the CMFB diode its current at the correction devices' gate voltage. The node voltages depend on the currents and the copies on the node voltages, so the model makes four passes, each moving the currents 0.6 of the way to their copies (a tail near the edge of saturation copies a current that swings with its own drain voltage, and undamped passes alternate). A point where one more pass would move a main current by more than 1 % fails the check "mirror copies settle". Every figure, small-signal ones included, uses the settled currents.
+
+The sizing first sets each mirror to the reference current times a ratio of whole fingers. It then centres the design at tt, 27 C and the middle supply (1.2 V): it trims the fingers of the tail, the sinks, the sense tails and the top sources so that their copied currents meet their targets, gives the CMFB source the sense tails' current plus the diode's, less the natives' output-conductance lift, and picks the CMFB diode and correction fingers so that the diode carries just that. The output common mode then sits at vcm at that corner to within the finger steps (tests/test_sizing.py, test_centred_design_sits_at_vcm_at_the_middle_supply: 90 % of the kept points within 2 mV).
 
 Node voltages
 -------------
 
-All nodes are set at VDD = 1.14 V with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. At every other corner the gate voltages of the bias diodes are recomputed from their held currents and widths, and the folding node, the top node and the tail node follow from them. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner. With the copied currents, the correction devices must carry a positive current (what the input device and the top source bring to the folding node less what the sink takes), the CMFB source's surplus over the diode must lie between zero and the two sense tails' current, and the native pairs must settle within 20 mV of vcm. The last adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y.
+The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, the CMFB source's surplus over the diode must lie between zero and the two sense tails' current, and the native pairs must settle within 20 mV of vcm. The last adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y.
 
 Figures
 -------
@@ -111,14 +118,14 @@ The matching constants are read from the kit's model library: 5.456 mV um for nf
 Limits of the model
 -------------------
 
-* The small-signal figures, cmfb_pm among them, use the currents of the sizing, not the copied ones (design review, case 21).
+* The tail and top sources copy plain PMOS diodes whose VSD is their VSG, while the tail sits at the input common mode plus the input device's VSG below vdd. Over the corners the copy moves the correction current from about 0.44 (ss, -40 C) to 1.5 (ff, 125 C, 1.26 V) of its value at tt, which moves the output common mode and the CMFB diode's pole (design review, cases 19 and 26).
 * The copied currents carry no mismatch, so the range of the correction has no margin for it (cases 19 and 22).
+* A series stack is taken as one device of 1/n of the width (case 23).
 * The common-mode input of the input pair, the poles of the native pairs' common sources and the well capacitance of the input pair are left out of both loops.
-* Everything is evaluated at 1.14 V. The corners at 1.26 V of the specification are not evaluated by the model.
 
-The result of the exploration is on doc/sizing.rst. The unity-gain frequency is worst at ff and 125 C, where the input pair's gm/ID at its held current density is lowest. Cases 19 to 25 of doc/design_review.rst are the open faults of this CMFB and bias.
+The result of the exploration is on doc/sizing.rst. The unity-gain frequency is worst at ff or ss and 125 C, where the input pair's gm/ID at its held current density is lowest, and the supply current at ff, 125 C and 1.26 V.
 
 Proof
 -----
 
-tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file.
+tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file. It also checks that a mirror copied at its replica's own drain voltage carries the reference times its ratio of fingers (a hand calculation), that the settled currents do not move on another pass at three corners, that unsettled copies fail, that the design is centred, and that a draw split over worker processes gives the same result. tests/test_sizing_copies.py runs ngspice on the sink and tail mirrors of one kept point, with the model's node voltages held by sources, and finds the model's copied currents within 0.2 % (at that point the tail's copy at its replica's drain voltage differs by more than twice that).

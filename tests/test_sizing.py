@@ -1,4 +1,5 @@
 import dataclasses
+import io
 import os
 import re
 import shutil
@@ -168,11 +169,21 @@ def test_rejection_counts_add_up(space):
     assert again.rejected == result.rejected
 
 
+def test_report_names_the_run_and_the_supplies(space, tmp_path):
+    limits = explore.read_limits(LIMITS)
+    result = explore.explore(space, TABLES, limits, points=2000, seed=3, log=open(os.devnull, "w"))
+    text = explore.report(result, space, tmp_path / "sizing.rst", "pamkit size --explore", "abc1234", "sizing").read_text()
+    assert "at commit abc1234. It drew 2000 points" in text
+    assert "1.14 and 1.26 V" in text
+    assert "Points that meet every row: " in text
+
+
 def test_worker_processes_do_not_change_the_result(space):
     limits = explore.read_limits(LIMITS)
-    quiet = open(os.devnull, "w")
+    quiet, log = open(os.devnull, "w"), io.StringIO()
     alone = explore.explore(space, TABLES, limits, points=3000, seed=4, log=quiet, jobs=1, batch=1000)
-    shared = explore.explore(space, TABLES, limits, points=3000, seed=4, log=quiet, jobs=2, batch=1000)
+    shared = explore.explore(space, TABLES, limits, points=3000, seed=4, log=log, jobs=2, batch=1000)
+    assert log.getvalue().splitlines()[-1].startswith("size: 3000 of 3000 drawn")
     assert alone.rejected == shared.rejected
     assert np.array_equal(alone.sizes.fingers["tail"], shared.sizes.fingers["tail"])
     for name in explore.FIGURES:

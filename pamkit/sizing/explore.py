@@ -177,8 +177,8 @@ def explore(space, tables, limits, points=None, seed=None, log=sys.stderr, jobs=
     try:
         done = 0
         for found, sizes, figures, count in results:
-            for name, count in found.items():
-                rejected[name] = rejected.get(name, 0) + count
+            for name, failed in found.items():
+                rejected[name] = rejected.get(name, 0) + failed
             kept_sizes.append(sizes)
             kept_figures.append(figures)
             done += count
@@ -342,11 +342,12 @@ def report(result, space, path, command, made_by, figures_folder):
         f".. This page and its plots are written by ``{command}`` (pamkit/sizing/explore.py); edit the generator, not the page.",
         "",
         "The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the "
-        "design space in designs/ota-space.toml. Each point is sized at tt and 27 C and then evaluated on all nine corner "
-        f"tables with its widths and currents held, at VDD = {space.vdd:g} V, the output common mode at VDD/2 and the input "
-        f"common mode at {space.input_common_mode:g} V. The benches set the input common mode by a series source of "
+        "design space in designs/ota-space.toml. Each point is sized and centred at tt and 27 C and then evaluated on all "
+        f"nine corner tables at {' and '.join(f'{vdd:g}' for vdd in space.supplies)} V with its widths held, every device "
+        "at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2 and the input "
+        f"common mode at {space.input_common_mode:g} V at {space.vdd:g} V, because the benches set it by a series source of "
         f"{space.input_common_mode - space.output_common_mode:+.2f} V from each output to the opposite input. A point's "
-        "figure is its worst over the corners.",
+        "figure is its worst over the corners and supplies.",
         "",
         f"Every number on this page was made by ``{command}`` at commit {made_by}. It drew {result.drawn} points in "
         f"{result.seconds:.0f} s and kept {kept} that every corner could bias.",
@@ -376,6 +377,13 @@ def report(result, space, path, command, made_by, figures_folder):
     every = {label: int(np.count_nonzero(np.all(list(met.values()), axis=0))) if kept else 0
              for label, met in (("margin", result.met), ("limit", result.at_limit))}
     lines += ["", f"Points that meet every row: {every['margin']} with the margin, {every['limit']} at the limit.", ""]
+    at_limit = np.all(list(result.at_limit.values()), axis=0) if kept else np.zeros(0, dtype=bool)
+    if np.any(at_limit):
+        lines += ["Of the points that meet every row at its limit, these miss the margin of each row:", "",
+                  ".. list-table::", "   :header-rows: 1", ""]
+        lines += table_rows([["row", "points short of the margin"]] + [
+            [f"``{name}``", str(int(np.count_nonzero(at_limit & ~result.met[name])))] for name in result.met])
+        lines += [""]
     lines += ["Pareto sets", "-----------", "",
               "The Pareto set holds the points that meet every row with the margin and that no other such point beats in supply "
               "current, offset, area and phase margin together. The same set is also taken over the points that meet every row "
