@@ -18,6 +18,7 @@ SPACE = ROOT / "designs" / "ota-space.toml"
 # the lookup's own error is below 0.1 % in ID; at the chosen point the tail's copy at the replica's drain
 # voltage (the plain ratio of fingers) differs from its copy at its own by more than twice this
 TOLERANCE = 0.002
+SHORT = 200
 
 
 def devices(role, sizes, drain, gate, source, body):
@@ -68,11 +69,16 @@ def test_sink_and_tail_copies_agree_with_ngspice(tmp_path):
         alive = np.all(list(model.design_checks(sizes).values()), axis=0)
         sizes = sizes.take(alive)
         _, checks, _ = model.evaluate(space, sizes, corner, {NMOS: 0.0, PMOS: 0.0})
-    kept = np.flatnonzero(np.all(list(checks.values()), axis=0))
-    assert kept.size, "the small draw kept no point"
-    # the point whose mirrors have the fewest fingers keeps the deck short
-    index = kept[np.argmin(sizes.fingers["sink"][kept] + sizes.fingers["tail"][kept])]
-    one = sizes.take(np.array([index]))
+    kept = sizes.take(np.flatnonzero(np.all(list(checks.values()), axis=0)))
+    assert kept.well_at_source.size, "the small draw kept no point"
+
+    # of the points with short decks, the one whose tail copy is farthest from its ratio of fingers
+    with np.errstate(all="ignore"):
+        current, _, _ = model.settle(space, kept, corner, space.vdd)
+    ratio = current["leg_tail"] * kept.fingers["tail"] / kept.fingers["tail_replica"]
+    apart = np.abs(ratio / current["tail"] - 1)
+    apart[kept.fingers["sink"] + kept.fingers["tail"] > SHORT] = -1
+    one = kept.take(np.array([int(np.argmax(apart))]))
     with np.errstate(all="ignore"):
         current, nodes, place = model.settle(space, one, corner, space.vdd)
     run = spice.Run("copies", deck(space, one, nodes, place), tmp_path)
