@@ -202,3 +202,33 @@ Four cases came up while the model was moved to the copied currents. The figures
      - high
      - the CMFB's NMOS length is drawn from 0.5, 0.75 and 1 um (median cmfb_pm 45 deg in the study). A shorter correction device adds conductance at the folding node and mismatch, which the model counts in the DC gain and the offset
      - covered by ``make size``; ota:spec:cmfb_pm*
+
+Review of the copied-current model
+----------------------------------
+
+The model of doc/model.rst at 5a48646, with the design space and the specification, was read against the plan by a reviewer who had no part in it and who read no other project file. The reviewer ran ngspice decks of a hand-built point (about 27 uA an input device, VB3 and VB4 from ideal sources) and the kit's mismatch corner. Those runs used the kit's libs.tech/ngspice library, while the model, the tables and signoff use libs.tech/combined, so cases 31 and 32 were run again here with the combined library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 30. The common-mode check had no mismatch term. Over 60 samples of the reviewer's point the output common mode spread by 36 mV (one sigma), and 29 of 60 samples were past 20 mV, so the offset bench would withhold vos_mv. The one-finger tail replica and leg_tail dominate, with the CMFB cascode and diode next
+     - high
+     - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails. The sigma has not been compared with a Monte Carlo run of the schematic, which needs the block
+     - model covered; ota:spec:offset*, pamkit:sizing:forward
+   * - 31. The PMOS matching constant was said to be 13.89 mV um, the value of the 2 um-wide bins, against the model's 10.89
+     - none here
+     - The binned constants belong to libs.tech/ngspice. In libs.tech/combined the only mismatch term of pfet_01v8_lvt is delvto with 10.89 mV um over sqrt(l w mult), and its deltox term is commented out. 300 fingers of 2 um in the combined library's tt_mm corner give 10.4 mV um at L = 0.5 um and 9.3 mV um at L = 2 um, gate-referred (decks in /tmp, not kept). No change
+     - closed
+   * - 32. The native device was said to have no model for 2 um fingers or for L = 0.7 and 0.9 um
+     - none here
+     - That holds for the bins of libs.tech/ngspice. libs.tech/combined has one continuous model, the tables were built with it at every native length, and a W = 2 um, L = 0.9 um device runs in it. The native's matching constant at a 2 um finger, 9.07 mV um from its width-dependent delvto, is now read by pamkit/sizing/mismatch.py (tests/test_sizing.py, test_mismatch_constants_are_read_from_the_kit). No other change
+     - closed
+   * - 33. Four damped passes leave up to about 2.6 % of a mirror's starting error, which moves the common mode by up to 4 mV, and the settle check left out the CMFB diode
+     - medium
+     - seven passes and a settle check of 0.3 % that includes the CMFB diode (tests/test_sizing.py, test_copies_that_have_not_settled_fail)
+     - covered

@@ -45,7 +45,7 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - sense
      - nfet_03v3_nvt
      - 4
-     - drawn; half the tail current of its CMFB pair
+     - drawn; half the tail current of its CMFB pair, and at least the area that gives a threshold sigma of sense_sigma (2.5 mV)
    * - sense_tail
      - nfet_01v8_lvt
      - 2
@@ -69,21 +69,21 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - leg_tail, leg_source, leg_cascode, leg_bottom
      - nfet, nfet, nfet, pfet
      - 4
-     - mirror legs of the reference into the four diodes, each carrying leg_ratio (0.5) of the reference in whole fingers of its replica
+     - mirror legs of the reference into the four diodes in whole fingers of its replica. The legs into the tail and source replicas carry family_leg_ratio (2) of the reference, so that the replicas have the area to match, and the legs into the VB4 and VB3 diodes carry leg_ratio (0.5)
 
 A stack of n fingers in series with joined gates is taken as one device of 1/n of the width at the table length, which holds for the long lengths it is used at (design review, case 23, gives the error).
 
 Currents
 --------
 
-A mirror copies its family's gate voltage at its own drain voltage, so its current is not the reference times its ratio of fingers. The model copies every mirror this way at every corner and supply: the sink replica's gate for the sinks, the sense tails and the NMOS legs, and the tail and source replicas' gates, each at the current of its leg, for the PMOS devices. The rest follows: each input device carries half the tail, the cascodes the top source's current, the correction devices what the input device and the top source bring to the folding node less what the sink takes, and the CMFB diode its current at the correction devices' gate voltage. The node voltages depend on the currents and the copies on the node voltages, so the model makes four passes, each moving the currents 0.6 of the way to their copies (a tail near the edge of saturation copies a current that swings with its own drain voltage, and undamped passes alternate). A point where one more pass would move a main current by more than 1 % fails the check "mirror copies settle". Every figure, small-signal ones included, uses the settled currents.
+A mirror copies its family's gate voltage at its own drain voltage, so its current is not the reference times its ratio of fingers. The model copies every mirror this way at every corner and supply: the sink replica's gate for the sinks, the sense tails and the NMOS legs, and the tail and source replicas' gates, each at the current of its leg, for the PMOS devices. The rest follows: each input device carries half the tail, the cascodes the top source's current, the correction devices what the input device and the top source bring to the folding node less what the sink takes, and the CMFB diode its current at the correction devices' gate voltage. The node voltages depend on the currents and the copies on the node voltages, so the model makes seven passes, each moving the currents 0.6 of the way to their copies (a tail near the edge of saturation copies a current that swings with its own drain voltage, and undamped passes alternate). A point where one more pass would move a main current or the CMFB diode's by more than 0.3 % fails the check "mirror copies settle". Every figure, small-signal ones included, uses the settled currents.
 
 The sizing first sets each mirror to the reference current times a ratio of whole fingers. It then centres the design at tt, 27 C and the middle supply (1.2 V): it trims the fingers of the tail, the sinks, the sense tails and the top sources so that their copied currents meet their targets, gives the CMFB source the sense tails' current plus the diode's, less the natives' output-conductance lift, and picks the CMFB diode and correction fingers so that the diode carries just that. The output common mode then sits at vcm at that corner to within the finger steps (tests/test_sizing.py, test_centred_design_sits_at_vcm_at_the_middle_supply: 90 % of the kept points within 2 mV).
 
 Node voltages
 -------------
 
-The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, the CMFB source's surplus over the diode must lie between zero and the two sense tails' current, and the native pairs must settle within 20 mV of vcm. The last adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y.
+The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. The output common mode must lie within 20 mV of vcm with three sigma of its mismatch added, because the offset bench withholds each sample whose common mode is further off. Its error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y.
 
 Figures
 -------
@@ -108,18 +108,20 @@ Figures
      - input-referred density at 1 MHz from gamma and kf of the input, sink, correction and top source devices; it never rejects a point
    * - offset
      - three times the input-referred sigma of the threshold mismatch of the input, sink, correction and top source pairs, each pair with sqrt(2) times the kit's matching constant over sqrt(W L)
+   * - cm_sigma, cm_spread
+     - the sigma of the output common mode from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, each through its first-order effect on the CMFB's balance; cm_spread is the error plus three sigma
    * - supply_current
      - tail, both top sources, the CMFB source and the output-side native current, the four legs and the reference, all as copied at the corner
    * - area
      - the finger rows with a dummy at each end, times area_overhead (3)
 
-The matching constants are read from the kit's model library: 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, and the reader checks that each device's threshold term scales as one over sqrt(l w). Current-factor mismatch is not in the kit's models, so it is not in the offset either.
+The matching constants are read from the kit's model library (libs.tech/combined, the one that the tables and signoff use): 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt and 9.07 mV um for nfet_03v3_nvt at a 2 um finger, whose threshold term grows at narrow widths. The reader checks that each device's threshold term scales as one over sqrt(l w). Current-factor mismatch is not in the kit's models, so it is in neither figure.
 
 Limits of the model
 -------------------
 
 * The tail and top sources copy plain PMOS diodes whose VSD is their VSG, while the tail sits at the input common mode plus the input device's VSG below vdd. Over the corners the copy moves the correction current from about 0.44 (ss, -40 C) to 1.5 (ff, 125 C, 1.26 V) of its value at tt, which moves the output common mode and the CMFB diode's pole (design review, cases 19 and 26).
-* The copied currents carry no mismatch, so the range of the correction has no margin for it (cases 19 and 22).
+* Mismatch enters the offset and the common-mode spread, but not the range of the correction (case 19).
 * A series stack is taken as one device of 1/n of the width (case 23).
 * The common-mode input of the input pair, the poles of the native pairs' common sources and the well capacitance of the input pair are left out of both loops.
 

@@ -77,7 +77,9 @@ def test_gain_bandwidth_and_offset_against_a_hand_calculation(kept):
 
 def test_mismatch_constants_are_read_from_the_kit():
     found = mismatch.coefficients()
-    assert found == {"nfet_01v8_lvt": pytest.approx(5.456e-3), "pfet_01v8_lvt": pytest.approx(1.089e-2)}
+    # the native's constant at a 2 um finger: 6 mV um times 1.37 times (0.026 * 10 / 2 + 0.974)
+    assert found == {"nfet_01v8_lvt": pytest.approx(5.456e-3), "pfet_01v8_lvt": pytest.approx(1.089e-2),
+                     "nfet_03v3_nvt": pytest.approx(6e-3 * 1.37 * (0.13 + 0.974))}
 
 
 def test_missing_model_file_fails(tmp_path):
@@ -85,12 +87,14 @@ def test_missing_model_file_fails(tmp_path):
         mismatch.coefficients(tmp_path / "sky130.lib.spice")
 
 
-def test_threshold_term_of_another_form_fails(tmp_path):
+@pytest.mark.parametrize("old, new", [("/sqrt(l*w*mult)", "/sqrt(w*mult)"), ("*(0.026*10/w+0.974)", "*(0.974)")])
+def test_threshold_term_of_another_form_fails(tmp_path, old, new):
     source = Path(kit.model_library()).parent / "continuous"
     (tmp_path / "continuous").mkdir()
     shutil.copy(source / "models_global.spice", tmp_path / "continuous")
     text = (source / "models_fet.spice").read_text(errors="replace")
-    (tmp_path / "continuous" / "models_fet.spice").write_text(text.replace("/sqrt(l*w*mult)", "/sqrt(w*mult)"))
+    assert old in text
+    (tmp_path / "continuous" / "models_fet.spice").write_text(text.replace(old, new))
     with pytest.raises(mismatch.MismatchError, match="does not scale"):
         mismatch.coefficients(tmp_path / "sky130.lib.spice")
 
@@ -123,17 +127,18 @@ def test_rows_just_past_each_limit_fail(space):
     inside = {"dc_gain": 50 + margins["dc_gain"] + 0.01, "ugf": 20 * (1 + margins["ugf"]) + 0.01,
               "pm": 60 + margins["pm"] + 0.01, "cmfb_pm": 45 + margins["cmfb_pm"] + 0.01,
               "supply_current": 150 * (1 - margins["supply_current"]) - 0.01,
-              "offset": 6 * (1 - margins["offset"]) - 0.01, "cm_error": (space.cm_error - margins["cm_error"]) * 1e3 - 0.01}
-    past = {"dc_gain": -0.02, "ugf": -0.02, "pm": -0.02, "cmfb_pm": -0.02, "supply_current": 0.02, "offset": 0.02, "cm_error": 0.02}
+              "offset": 6 * (1 - margins["offset"]) - 0.01, "cm_spread": (space.cm_error - margins["cm_error"]) * 1e3 - 0.01}
+    past = {"dc_gain": -0.02, "ugf": -0.02, "pm": -0.02, "cmfb_pm": -0.02, "supply_current": 0.02, "offset": 0.02, "cm_spread": 0.02}
     figures = {name: np.array([value]) for name, value in inside.items()}
     assert all(np.all(met) for met in explore.meets(figures, limits, margins, space.cm_error).values())
     for name, step in past.items():
+        row = "cm_error" if name == "cm_spread" else name
         moved = dict(figures, **{name: figures[name] + step})
         met = explore.meets(moved, limits, margins, space.cm_error)
-        assert not met[name][0], name
-        if name in ("offset", "cm_error"):
+        assert not met[row][0], name
+        if name == "offset":
             mirrored = dict(figures, **{name: -(figures[name] + step)})
-            assert not explore.meets(mirrored, limits, margins, space.cm_error)[name][0], name
+            assert not explore.meets(mirrored, limits, margins, space.cm_error)[row][0], name
 
 
 @pytest.mark.parametrize("role", ["sink", "source", "tail", "input", "bottom", "top", "sense", "sense_tail", "cmfb_source",
@@ -151,8 +156,9 @@ def test_point_just_past_the_saturation_limit_fails(space, corner, kept, role):
 
 def test_point_just_past_the_common_mode_limit_fails(space, corner, kept):
     sizes, figures, _ = kept
-    error = abs(figures["cm_error"][0])
-    for limit, passes in ((error + 1e-5, True), (error - 1e-5, False)):
+    spread = figures["cm_spread"][0]
+    assert spread == pytest.approx(abs(figures["cm_error"][0]) + 3 * figures["cm_sigma"][0])
+    for limit, passes in ((spread + 1e-5, True), (spread - 1e-5, False)):
         with np.errstate(all="ignore"):
             _, checks, _ = model.evaluate(dataclasses.replace(space, cm_error=limit), sizes.take(np.array([0])), corner,
                                           mismatch.coefficients())
@@ -307,6 +313,16 @@ def test_copies_that_have_not_settled_fail(space, corner, kept, passes, settles)
         current, nodes, place = model.settle(space, sizes, corner, space.vdd, passes)
         found = model.settled(space, sizes, corner, current, nodes, place)
     assert np.all(found) if settles else not np.all(found)
+
+
+def test_natives_have_the_area_of_their_sigma(space, kept):
+    sizes = kept[0]
+    area = sizes.fingers["sense"] * 2.0 * sizes.length["sense"]
+    sigma = mismatch.coefficients()["nfet_03v3_nvt"] / np.sqrt(area)
+    assert np.all(sigma <= space.sense_sigma * (1 + 1e-9))
+    # a native sized by its gm/ID alone may have more fingers than the area needs, never fewer
+    fewer = mismatch.coefficients()["nfet_03v3_nvt"] / np.sqrt((sizes.fingers["sense"] - 1) * 2.0 * sizes.length["sense"])
+    assert np.any(fewer > space.sense_sigma)
 
 
 def test_input_common_mode_follows_the_supply(space):

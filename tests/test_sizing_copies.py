@@ -8,8 +8,7 @@ import pytest
 
 from pamkit import spice
 from pamkit.lut import build
-from pamkit.sizing import explore, model
-from pamkit.sizing.model import NMOS, PMOS
+from pamkit.sizing import explore, mismatch, model
 
 ROOT = Path(__file__).parents[1]
 TABLES = Path(os.environ.get("PAMKIT_LUT", ROOT / "build" / "lut"))
@@ -68,7 +67,7 @@ def test_sink_and_tail_copies_agree_with_ngspice(tmp_path):
         sizes = model.design(space, corner, *explore.draw(space, corner, 400, rng))
         alive = np.all(list(model.design_checks(sizes).values()), axis=0)
         sizes = sizes.take(alive)
-        _, checks, _ = model.evaluate(space, sizes, corner, {NMOS: 0.0, PMOS: 0.0})
+        _, checks, _ = model.evaluate(space, sizes, corner, mismatch.coefficients())
     kept = sizes.take(np.flatnonzero(np.all(list(checks.values()), axis=0)))
     assert kept.well_at_source.size, "the small draw kept no point"
 

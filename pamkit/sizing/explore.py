@@ -25,6 +25,7 @@ FIGURES = {
     "supply_current": ("greatest", 1e6),
     "offset": ("greatest", 1e3),
     "cm_error": ("farthest", 1e3),
+    "cm_spread": ("greatest", 1e3),
     "swing": ("least", 1.0),
     "noise": ("greatest", 1e9),
     "area": ("greatest", 1.0),
@@ -32,7 +33,7 @@ FIGURES = {
     "fold_pole": ("least", 1e-6),
 }
 UNITS = {"dc_gain": "dB", "ugf": "MHz", "pm": "deg", "cmfb_pm": "deg", "supply_current": "uA", "offset": "mV",
-         "cm_error": "mV", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz"}
+         "cm_error": "mV", "cm_spread": "mV", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz"}
 BINDING = ("dc_gain", "ugf", "pm", "cmfb_pm", "supply_current", "offset")
 
 
@@ -124,7 +125,7 @@ def meets(worst_figures, limits, margins, cm_limit):
         else:
             ceiling = limits.maximum[name] * (1 - margin)
             found[name] = np.abs(value) <= ceiling if name == "offset" else value <= ceiling
-    found["cm_error"] = np.abs(worst_figures["cm_error"]) <= (cm_limit - margins["cm_error"]) * 1e3
+    found["cm_error"] = worst_figures["cm_spread"] <= (cm_limit - margins["cm_error"]) * 1e3
     return found
 
 
@@ -369,7 +370,8 @@ def report(result, space, path, command, made_by, figures_folder):
         lines += [f"   * - {len(rows) - 26} other checks", f"     - {rest}"]
     lines += ["", "Rows met", "--------", "",
               "Points among the kept ones whose worst figure meets each row, with the margin of the design space and at the "
-              "row's limit. The margin of cm_error is taken off the 20 mV at which the benches withhold a figure.", "",
+              "row's limit. The row cm_error holds the common-mode error plus three sigma of its mismatch (``cm_spread``), "
+              "and its margin is taken off the 20 mV at which the benches withhold a figure.", "",
               ".. list-table::", "   :header-rows: 1", ""]
     lines += table_rows([["row", "margin", "with the margin", "at the limit"]] + [
         [f"``{name}``", f"{space.margins[name]:g}", str(int(np.count_nonzero(result.met[name]))), str(int(np.count_nonzero(result.at_limit[name])))]
@@ -394,7 +396,7 @@ def report(result, space, path, command, made_by, figures_folder):
         if not front.size:
             continue
         lines += [".. list-table::", "   :header-rows: 1", ""]
-        names = ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error")
+        names = ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error", "cm_spread")
         body = [[str(number)] + [f"{result.figures[name][index]:.3g} (``{result.corners[result.worst_corner[name][index]]}``)" for name in names]
                 for number, index in enumerate(front[:12], start=1)]
         lines += table_rows([["point"] + [f"``{name}`` ({UNITS[name]})" for name in names]] + body) + [""]

@@ -15,9 +15,9 @@ BOLTZMANN = 1.380649e-23
 NOISE_FREQUENCY = 1e6
 ITERATIONS = 3
 NODE_ITERATIONS = 4
-COPY_PASSES = 4
+COPY_PASSES = 7
 DAMPING = 0.6
-SETTLED = 0.01
+SETTLED = 0.003
 CENTRE_ROUNDS = 6
 DIODE_FINGERS = 16
 STACK_LENGTH = 2.0
@@ -74,7 +74,9 @@ class Space:
     legs: int
     bias_stacks: int
     leg_ratio: float
+    family_leg_ratio: float
     cmfb_ratio: float
+    sense_sigma: float
     correction: float
     correction_mirror: int
     cload: float
@@ -107,7 +109,9 @@ def load_space(path):
             legs=int(data["bias"]["legs"]),
             bias_stacks=int(data["bias"]["bias_stacks"]),
             leg_ratio=float(data["bias"]["leg_ratio"]),
+            family_leg_ratio=float(data["bias"]["family_leg_ratio"]),
             cmfb_ratio=float(data["bias"]["cmfb_ratio"]),
+            sense_sigma=float(data["bias"]["sense_sigma"]),
             correction=float(data["bias"]["correction"]),
             correction_mirror=int(data["bias"]["correction_mirror"]),
             cload=float(data["load"]["cload"]),
@@ -266,7 +270,8 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     vdd, vcm, vicm, margin = space.vdd, space.output_common_mode, space.input_common_mode, space.saturation
     reference, ratio, part, mirror = space.reference, space.cmfb_ratio, space.correction, space.correction_mirror
     count = supply_current.size
-    target = (supply_current - (1 + space.leg_ratio * space.legs) * reference) / (4 + 2 * ratio + 2 * part / mirror)
+    bias = 1 + space.leg_ratio * (space.legs - 2) + 2 * space.family_leg_ratio
+    target = (supply_current - bias * reference) / (4 + 2 * ratio + 2 * part / mirror)
     target = np.where(target > 0, target, np.nan)
 
     def efficiency(role, vds, vsb):
@@ -309,8 +314,9 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     finger_width = {key: kit.device(key).finger_width * 1e-9 for key in (NMOS, PMOS, NATIVE)}
     fingers["sink_replica"] = whole_fingers(reference / densities["sink"], NMOS)
     unit = {"sink": reference / fingers["sink_replica"]}
-    for leg in ("leg_tail", "leg_source", "leg_cascode"):
-        fingers[leg] = np.maximum(1, np.rint(space.leg_ratio * fingers["sink_replica"]))
+    for leg, share in (("leg_tail", space.family_leg_ratio), ("leg_source", space.family_leg_ratio),
+                       ("leg_cascode", space.leg_ratio)):
+        fingers[leg] = np.maximum(1, np.rint(share * fingers["sink_replica"]))
         current[leg] = unit["sink"] * fingers[leg]
     for replica, parent, leg in (("tail_replica", "tail", "leg_tail"), ("source_replica", "source", "leg_source")):
         fingers[replica] = whole_fingers(current[leg] / densities[parent], PMOS)
@@ -341,6 +347,10 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     mirrored("cmfb_source", "source", current["sense_tail"] + current["cmfb_diode"])
     for role in ("input", "bottom", "top", "sense"):
         fingers[role] = whole_fingers(current[role] / densities[role], ROLES[role][0])
+
+    # the natives' own offset is the CMFB's, so each gets the area of sense_sigma at least
+    area = (matching()[NATIVE] / space.sense_sigma) ** 2
+    fingers["sense"] = np.maximum(fingers["sense"], np.ceil(area / (finger_width[NATIVE] * 1e6 * length["sense"]) - 1e-9))
     top_density = current["top"] / (fingers["top"] * finger_width[PMOS])
     fingers["cmfb_cascode"] = whole_fingers(current["cmfb_diode"] / top_density, PMOS)
     current["cmfb_cascode"] = current["cmfb_diode"]
@@ -423,6 +433,13 @@ def centre(space, sizes, corner, targets):
     sizes.current.update(current)
 
 
+@functools.lru_cache(maxsize=1)
+def matching():
+    from pamkit.sizing import mismatch
+
+    return mismatch.coefficients()
+
+
 def design_checks(sizes):
     """Roles that the design corner could size: a gm/ID or a node outside the tables leaves no fingers."""
     return {f"{role} sized": np.isfinite(sizes.fingers[role]) & np.isfinite(sizes.current[role]) for role in ROLES}
@@ -498,18 +515,18 @@ def operating_point(space, sizes, corner, vdd, current, diodes=None):
     sense_source = np.full(count, vcm - 0.1)
     cmfb_drain = drain_top
     for _ in range(NODE_ITERATIONS):
-        fold = np.clip(bottom_gate - vgs("bottom", vcm - fold, fold), floor, vcm - floor)
-        drain_top = np.clip(top_gate + vgs("top", drain_top - vcm, vdd - drain_top), vcm + floor, vdd - floor)
+        fold = hold(bottom_gate - vgs("bottom", vcm - fold, fold), fold, floor, vcm - floor)
+        drain_top = hold(top_gate + vgs("top", drain_top - vcm, vdd - drain_top), drain_top, vcm + floor, vdd - floor)
         input_body = np.where(sizes.well_at_source, 0.0, vdd - tail_node)
-        tail_node = np.clip(vicm + vgs("input", tail_node - fold, input_body), fold + floor, vdd - floor)
+        tail_node = hold(vicm + vgs("input", tail_node - fold, input_body), tail_node, fold + floor, vdd - floor)
 
         replica_gate = vgs("sink_replica", replica_drain, 0.0)
-        replica_drain = np.clip(bottom_gate - vgs("bottom_replica", replica_gate - replica_drain, replica_drain), floor,
-                                replica_gate - floor)
-        sense_source = np.clip(vcm - vgs("sense", cmfb_drain - sense_source, sense_source), floor, vcm)
+        replica_drain = hold(bottom_gate - vgs("bottom_replica", replica_gate - replica_drain, replica_drain),
+                             replica_drain, floor, replica_gate - floor)
+        sense_source = hold(vcm - vgs("sense", cmfb_drain - sense_source, sense_source), sense_source, floor, vcm)
         correction_gate = vgs("correction", fold, 0.0)
-        cmfb_drain = np.clip(top_gate + vgs("cmfb_cascode", cmfb_drain - correction_gate, vdd - cmfb_drain),
-                             correction_gate + floor, vdd - floor)
+        cmfb_drain = hold(top_gate + vgs("cmfb_cascode", cmfb_drain - correction_gate, vdd - cmfb_drain),
+                          cmfb_drain, correction_gate + floor, vdd - floor)
     input_body = np.where(sizes.well_at_source, 0.0, vdd - tail_node)
     place = {
         "bottom_bias": (bottom_gate, 0.0),
@@ -540,6 +557,11 @@ def operating_point(space, sizes, corner, vdd, current, diodes=None):
     nodes = dict(vdd=vdd, fold=fold, drain_top=drain_top, tail_node=tail_node, cmfb_drain=cmfb_drain,
                  correction_gate=correction_gate, sink_gate=replica_gate)
     return nodes, place
+
+
+def hold(found, previous, low, high):
+    """A node's new value inside [low, high]; where its lookup left the tables, the previous value."""
+    return np.clip(np.where(np.isfinite(found), found, previous), low, high)
 
 
 def copied_currents(space, sizes, corner, nodes, place, current):
@@ -605,7 +627,7 @@ def settled(space, sizes, corner, current, nodes, place):
     """True where one more pass of the copies moves no main current by more than SETTLED."""
     again = copied_currents(space, sizes, corner, nodes, place, current)
     moved = np.zeros(sizes.well_at_source.shape)
-    for role in ("tail", "source", "sink", "cmfb_source", "sense_tail", "correction"):
+    for role in ("tail", "source", "sink", "cmfb_source", "sense_tail", "correction", "cmfb_diode"):
         moved = np.fmax(moved, np.abs(again[role] / current[role] - 1))
     return moved <= SETTLED
 
@@ -637,6 +659,9 @@ def evaluate(space, sizes, corner, mismatch, vdd=None):
     figures = small_signal(space, sizes, device)
     balance(space, current, device, nodes, figures, checks)
     figures["offset_sigma"] = offset_sigma(sizes, device, mismatch)
+    figures["cm_sigma"] = common_mode_sigma(sizes, device, current, mismatch)
+    figures["cm_spread"] = np.abs(figures["cm_error"]) + 3 * figures["cm_sigma"]
+    checks["cmfb common mode"] = figures["cm_spread"] <= space.cm_error
     figures["noise"] = input_noise(sizes, device, corner)
     fold, drain_top = nodes["fold"], nodes["drain_top"]
     figures["swing"] = 4 * np.minimum(drain_top - device["top"]["vdsat"] - vcm, vcm - fold - device["bottom"]["vdsat"])
@@ -667,11 +692,52 @@ def balance(space, current, device, nodes, figures, checks):
     figures["cm_error"] = (current["sense_tail"] - surplus - lift) / sense["gm"]
     figures["correction"] = wanted
     checks["cmfb correction in range"] = (wanted > 0) & (surplus > 0) & (surplus < 2 * current["sense_tail"])
-    checks["cmfb common mode"] = np.abs(figures["cm_error"]) <= space.cm_error
     legs = current["leg_tail"] + current["leg_source"] + current["leg_cascode"] + current["leg_bottom"]
     output_side = 2 * current["sense_tail"] - surplus
     figures["supply_current"] = (current["tail"] + 2 * current["source"] + current["cmfb_source"] + output_side + legs
                                  + space.reference)
+
+
+def common_mode_sigma(sizes, device, current, mismatch):
+    """Sigma (V) of the output common mode from the threshold mismatch of the devices that set it.
+
+    The error is (sense tail - CMFB source + CMFB diode - lift) / gm of one native device, and the
+    diode carries k = I(diode) / I(correction) of any change of the correction current, which is the
+    input device's half of the tail plus the top source less the sink on each side. A device of one
+    side moves the common mode by 1/sqrt(2) of what a device shared by both would. A replica or leg
+    moves every member of its family, and the source family feeds both the top sources and the CMFB
+    source. The sink replica moves the NMOS family and, through the legs, both PMOS families.
+    """
+    gm = {role: device[role]["gm"] for role in device}
+    gm_sense = gm["sense"]
+    k = current["cmfb_diode"] / current["correction"]
+
+    def sigma(role):
+        key = ROLES[role][0]
+        return mismatch[key] / np.sqrt(sizes.fingers[role] * kit.device(key).finger_width / 1000 * sizes.length[role])
+
+    tail = k / 2 * gm["tail"]
+    source = k * gm["source"] - gm["cmfb_source"]
+    terms = [
+        (gm["sense_tail"] / np.sqrt(2), sigma("sense_tail")),
+        (gm["cmfb_source"], sigma("cmfb_source")),
+        (gm["cmfb_diode"], sigma("cmfb_diode")),
+        (gm["cmfb_diode"] / np.sqrt(2), sigma("correction")),
+        (tail, sigma("tail")),
+        (tail, sigma("tail_replica")),
+        (k / 2 * current["tail"] * gm["leg_tail"] / current["leg_tail"], sigma("leg_tail")),
+        (k * gm["source"] / np.sqrt(2), sigma("source")),
+        (source, sigma("source_replica")),
+        ((k * current["source"] - current["cmfb_source"]) * gm["leg_source"] / current["leg_source"], sigma("leg_source")),
+        (k * gm["sink"] / np.sqrt(2), sigma("sink")),
+        (device["cmfb_source"]["gds"] + device["sense"]["gds"], sigma("cmfb_cascode")),
+        (gm["sense_tail"] - gm["sink"] * k + (k * current["tail"] / 2) * gm["leg_tail"] / current["leg_tail"]
+         + (k * current["source"] - current["cmfb_source"]) * gm["leg_source"] / current["leg_source"], sigma("sink_replica")),
+    ]
+    total = sigma("sense") ** 2 * np.ones(gm_sense.shape)
+    for weight, spread in terms:
+        total = total + (weight / gm_sense * spread) ** 2
+    return np.sqrt(total)
 
 
 def small_signal(space, sizes, device):
