@@ -127,6 +127,46 @@ Limits of the model
 
 The result of the exploration is on doc/sizing.rst. The unity-gain frequency is worst at ff or ss and 125 C, where the input pair's gm/ID at its held current density is lowest, and the supply current at ff, 125 C and 1.26 V.
 
+Explorations
+------------
+
+Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 14 14 12
+
+   * - commit
+     - change
+     - points at the limits
+     - with the margins
+     - Pareto set at the limits
+   * - 732f75f
+     - mirrors at their ratios of fingers, 1.14 V only
+     - 12
+     - 0
+     - 7
+   * - f232d4b
+     - every mirror copied at its own VDS for the CMFB balance
+     - 0
+     - 0
+     - 0
+   * - c5441f1
+     - every figure at the settled copies, both supplies, centring, CMFB NMOS length drawn
+     - 169
+     - 0
+     - 38
+   * - 8cd3c74
+     - input lengths 0.5 to 1 um, CMFB pairs at 0.2 of an input device's current
+     - 299
+     - 0
+     - 46
+   * - 06ea706
+     - common-mode sigma in the common-mode check, natives sized for 2.5 mV, tail and source legs at twice the reference
+     - 10
+     - 0
+     - 9
+
 Proof
 -----
 
