@@ -158,8 +158,8 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
      - model covered; ota:spec:cmfb_pm*
    * - 22. Mismatch of the natives (about 8.5 mV um, from 6 mV um times 1.37 and a width factor in the kit), the CMFB source and the sense tails gives about 6 mV of common-mode sigma, so some of 30 offset samples can be withheld at 20 mV
      - medium
-     - a common-mode mismatch term in the model, and natives and Y-node mirrors sized for 4 sigma; not built
-     - open; ota:spec:offset*
+     - the model's common-mode sigma and the check on the error plus three sigma (case 30); the natives are sized for 2.5 mV of threshold sigma each. In ``make size`` at 06ea706 every one of the 10 points at the limits is short of the 5 mV common-mode margin
+     - model covered; ota:spec:offset*, pamkit:sizing:forward
    * - 23. A series stack of n fingers needs 3 to 47 mV more gate voltage than one finger of 1/n width (ngspice, L = 2 and 4 um, worst at ff, 125 C), which comes off the cascodes' headroom
      - medium
      - tabulate the stacks as built, or carry the error as margin; not built
@@ -218,7 +218,7 @@ The model of doc/model.rst at 5a48646, with the design space and the specificati
      - state
    * - 30. The common-mode check had no mismatch term. Over 60 samples of the reviewer's point the output common mode spread by 36 mV (one sigma), and 29 of 60 samples were past 20 mV, so the offset bench would withhold vos_mv. The one-finger tail replica and leg_tail dominate, with the CMFB cascode and diode next
      - high
-     - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails. The sigma has not been compared with a Monte Carlo run of the schematic, which needs the block
+     - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area, and each native device has at least the area of 2.5 mV of threshold sigma (sense_sigma), because the natives were the largest term. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails. The sigma has not been compared with a Monte Carlo run of the schematic, which needs the block
      - model covered; ota:spec:offset*, pamkit:sizing:forward
    * - 31. The PMOS matching constant was said to be 13.89 mV um, the value of the 2 um-wide bins, against the model's 10.89
      - none here
