@@ -218,7 +218,7 @@ The model of doc/model.rst at 5a48646, with the design space and the specificati
      - state
    * - 30. The common-mode check had no mismatch term. Over 60 samples of the reviewer's point the output common mode spread by 36 mV (one sigma), and 29 of 60 samples were past 20 mV, so the offset bench would withhold vos_mv. The one-finger tail replica and leg_tail dominate, with the CMFB cascode and diode next
      - high
-     - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area, and each native device has at least the area of 2.5 mV of threshold sigma (sense_sigma), because the natives were the largest term. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails. The sigma has not been compared with a Monte Carlo run of the schematic, which needs the block. In the study, a CMFB diode of 1/8 of the correction devices (correction_mirror 8) halves the error that the correction current carries into the common mode and lets four times as many points pass the check, but the median cmfb_pm falls to 10 deg, because the diode node's pole falls with the ratio. A CMFB error amplifier with gain ahead of its mirrors, and its own compensation, is the next form to model
+     - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area, and each native device has at least the area of 2.5 mV of threshold sigma (sense_sigma), because the natives were the largest term. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails, and test_common_mode_moves_as_the_sigma_assumes, which moves one copied current at a time, lets the model settle and finds the common mode moved by the sigma's weight within 10 %, sign included (that check first found the weights 1.4 times too small, because a change of the diode's current also moves node Y and with it the CMFB source). The sigma has not been compared with a Monte Carlo run of the schematic, which needs the block. In the study, a CMFB diode of 1/8 of the correction devices (correction_mirror 8) halves the error that the correction current carries into the common mode and lets four times as many points pass the check, but the median cmfb_pm falls to 10 deg, because the diode node's pole falls with the ratio. A CMFB error amplifier with gain ahead of its mirrors, and its own compensation, is the next form to model
      - model covered; ota:spec:offset*, pamkit:sizing:forward
    * - 31. The PMOS matching constant was said to be 13.89 mV um, the value of the 2 um-wide bins, against the model's 10.89
      - none here

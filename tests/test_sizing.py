@@ -340,3 +340,44 @@ def test_node_without_room_fails_its_saturation_check(space, corner, kept):
     assert not np.any(saturated)
     for name in ("fold", "drain_top", "tail_node"):
         assert np.all(np.isfinite(nodes[name])), name
+
+
+@pytest.mark.parametrize("role, weight", [
+    ("tail", lambda k, gm_sense: k / 2 / gm_sense),
+    ("sink", lambda k, gm_sense: -k / gm_sense),
+    ("cmfb_source", lambda k, gm_sense: -1 / gm_sense),
+    ("sense_tail", lambda k, gm_sense: 1 / gm_sense),
+])
+def test_common_mode_moves_as_the_sigma_assumes(space, corner, kept, monkeypatch, role, weight):
+    """A second route to the common-mode sigma's weights: move one copied current and let the model settle.
+
+    The sigma weighs a current error by these first-order factors (k is the CMFB diode's share of a
+    change of the correction current, with its pull on node Y), so the settled common mode must move
+    by the same amount, sign included.
+    """
+    sizes = kept[0].take(np.arange(5))
+    step = 0.1e-6
+    coefficients = mismatch.coefficients()
+    with np.errstate(all="ignore"):
+        before, _, device = model.evaluate(space, sizes, corner, coefficients)
+    original = model.copied_currents
+
+    def moved(*arguments):
+        found = original(*arguments)
+        found[role] = found[role] + step
+        if role in ("tail", "sink"):
+            found["input"] = found["tail"] / 2
+            found["correction"] = found["input"] + found["source"] - found["sink"]
+            gate = corner.vgs(model.NMOS, sizes.length["correction"], found["correction"] / sizes.width("correction"),
+                              arguments[4]["correction"][0], 0.0)
+            found["cmfb_diode"] = found["cmfb_cascode"] = model.copy_diode(corner, sizes, gate)
+        return found
+
+    monkeypatch.setattr(model, "copied_currents", moved)
+    with np.errstate(all="ignore"):
+        after, _, _ = model.evaluate(space, sizes, corner, coefficients)
+    cascode = device["cmfb_cascode"]
+    through = 1 + (device["cmfb_source"]["gds"] + device["sense"]["gds"]) / (cascode["gm"] + cascode["gmb"])
+    k = device["cmfb_diode"]["gm"] / device["correction"]["gm"] * through
+    wanted = weight(k, device["sense"]["gm"]) * step
+    assert np.allclose(after["cm_error"] - before["cm_error"], wanted, rtol=0.1, atol=1e-5), role

@@ -702,7 +702,7 @@ def common_mode_sigma(sizes, device, current, mismatch):
     """Sigma (V) of the output common mode from the threshold mismatch of the devices that set it.
 
     The error is (sense tail - CMFB source + CMFB diode - lift) / gm of one native device, and the
-    diode carries k = I(diode) / I(correction) of any change of the correction current, which is the
+    diode carries gm(diode) / gm(correction) of any change of the correction current, which is the
     input device's half of the tail plus the top source less the sink on each side. A device of one
     side moves the common mode by 1/sqrt(2) of what a device shared by both would. A replica or leg
     moves every member of its family, and the source family feeds both the top sources and the CMFB
@@ -710,29 +710,33 @@ def common_mode_sigma(sizes, device, current, mismatch):
     """
     gm = {role: device[role]["gm"] for role in device}
     gm_sense = gm["sense"]
-    k = current["cmfb_diode"] / current["correction"]
-
     def sigma(role):
         key = ROLES[role][0]
         return mismatch[key] / np.sqrt(sizes.fingers[role] * kit.device(key).finger_width / 1000 * sizes.length[role])
 
-    tail = k / 2 * gm["tail"]
-    source = k * gm["source"] - gm["cmfb_source"]
+    # the diode's share of a change of the correction current is taken at the shared gate, since the
+    # correction devices sit near their knee; a change of the diode's current also moves node Y
+    # through the CMFB cascode, and with it the CMFB source's current and the natives' lift
+    cascode = device["cmfb_cascode"]
+    lift = device["cmfb_source"]["gds"] + device["sense"]["gds"]
+    through = 1 + lift / (cascode["gm"] + cascode["gmb"])
+    k = gm["cmfb_diode"] / gm["correction"] * through
+    tail_leg = current["tail"] / 2 * gm["leg_tail"] / current["leg_tail"]
+    source_leg = (k * current["source"] - current["cmfb_source"]) * gm["leg_source"] / current["leg_source"]
     terms = [
         (gm["sense_tail"] / np.sqrt(2), sigma("sense_tail")),
         (gm["cmfb_source"], sigma("cmfb_source")),
-        (gm["cmfb_diode"], sigma("cmfb_diode")),
-        (gm["cmfb_diode"] / np.sqrt(2), sigma("correction")),
-        (tail, sigma("tail")),
-        (tail, sigma("tail_replica")),
-        (k / 2 * current["tail"] * gm["leg_tail"] / current["leg_tail"], sigma("leg_tail")),
+        (lift, sigma("cmfb_cascode")),
+        (through * gm["cmfb_diode"], sigma("cmfb_diode")),
+        (through * gm["cmfb_diode"] / np.sqrt(2), sigma("correction")),
+        (k / 2 * gm["tail"], sigma("tail")),
+        (k / 2 * gm["tail"], sigma("tail_replica")),
+        (k * tail_leg, sigma("leg_tail")),
         (k * gm["source"] / np.sqrt(2), sigma("source")),
-        (source, sigma("source_replica")),
-        ((k * current["source"] - current["cmfb_source"]) * gm["leg_source"] / current["leg_source"], sigma("leg_source")),
+        (k * gm["source"] - gm["cmfb_source"], sigma("source_replica")),
+        (source_leg, sigma("leg_source")),
         (k * gm["sink"] / np.sqrt(2), sigma("sink")),
-        (device["cmfb_source"]["gds"] + device["sense"]["gds"], sigma("cmfb_cascode")),
-        (gm["sense_tail"] - gm["sink"] * k + (k * current["tail"] / 2) * gm["leg_tail"] / current["leg_tail"]
-         + (k * current["source"] - current["cmfb_source"]) * gm["leg_source"] / current["leg_source"], sigma("sink_replica")),
+        (gm["sense_tail"] - k * gm["sink"] + k * tail_leg + source_leg, sigma("sink_replica")),
     ]
     total = sigma("sense") ** 2 * np.ones(gm_sense.shape)
     for weight, spread in terms:
