@@ -154,11 +154,11 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
      - model covered; ota:spec:cmfb_pm*, ota:spec:offset*
    * - 21. The CMFB phase margin falls where the diode current is smallest, since the diode and Y poles scale with it and the loop's crossing does not
      - medium
-     - cmfb_pm and every other figure now use the settled copied currents (doc/model.rst, section "Currents"); tests/test_sizing.py, test_settled_currents_are_a_fixed_point_of_the_copies. In ``make size`` at c5441f1 the worst cmfb_pm of 37 of the 38 points of the limit set is at ss (23 of them at -40 C), where the diode current is smallest
+     - cmfb_pm and every other figure now use the settled copied currents (doc/model.rst, section "Currents"); tests/test_sizing.py, test_settled_currents_are_a_fixed_point_of_the_copies. In ``make size`` at 77bb8fb the worst cmfb_pm of each of the 3 points of the limit set is at ss, -40 C and 1.14 V, where the diode current is smallest
      - model covered; ota:spec:cmfb_pm*
    * - 22. Mismatch of the natives (about 8.5 mV um, from 6 mV um times 1.37 and a width factor in the kit), the CMFB source and the sense tails gives about 6 mV of common-mode sigma, so some of 30 offset samples can be withheld at 20 mV
      - medium
-     - the model's common-mode sigma and the check on the error plus three sigma (case 30); the natives are sized for 2.5 mV of threshold sigma each. In ``make size`` at 06ea706 every one of the 10 points at the limits is short of the 5 mV common-mode margin
+     - the model's common-mode sigma and the check on the error plus three sigma (case 30); the natives are sized for 2.5 mV of threshold sigma each. In ``make size`` at 77bb8fb each of the 3 points at the limits is short of the 5 mV common-mode margin
      - model covered; ota:spec:offset*, pamkit:sizing:forward
    * - 23. A series stack of n fingers needs 3 to 47 mV more gate voltage than one finger of 1/n width (ngspice, L = 2 and 4 um, worst at ff, 125 C), which comes off the cascodes' headroom
      - medium
@@ -166,7 +166,7 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
      - open; pamkit:sizing:forward
    * - 24. The supply current at 1.26 V is not evaluated; the tail's VSD grows by 0.12 V and its current by 7 to 12 %, so a design near 145 uA can pass 150 uA
      - medium
-     - every corner is now evaluated at 1.14 and 1.26 V with the copied currents. In ``make size`` at c5441f1 the worst supply current of 37 of the 38 points of the limit set is at ff, 125 C and 1.26 V. The benches run both supplies
+     - every corner is now evaluated at 1.14 and 1.26 V with the copied currents. In ``make size`` at 77bb8fb the worst supply current of each of the 3 points of the limit set is at ff, 125 C and 1.26 V. The benches run both supplies
      - model covered; ota:spec:supply_current*
    * - 25. At 0.2 V on each output the natives' common-mode gain falls to 1 to 24 % of its value at rest (1 to 3 % at -40 C), so the CMFB loses hold inside a 0.8 V swing
      - medium

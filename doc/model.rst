@@ -130,7 +130,7 @@ The result of the exploration is on doc/sizing.rst. The unity-gain frequency is 
 Explorations
 ------------
 
-Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept.
+Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the run at 06ea706 is on that commit's doc/sizing.rst.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,11 @@ Each full run of ``make size`` (10^6 points, the seed of the design space) so fa
      - 10
      - 0
      - 9
+   * - 77bb8fb
+     - the common-mode sigma's weights with the CMFB diode's pull on node Y
+     - 3
+     - 0
+     - 3
 
 Proof
 -----
