@@ -10,6 +10,7 @@ import pytest
 
 from pamkit import kit
 from pamkit.sizing import explore, mismatch, model
+from tests.draws import kept_draw
 
 ROOT = Path(__file__).parents[1]
 TABLES = Path(os.environ.get("PAMKIT_LUT", ROOT / "build" / "lut"))
@@ -30,16 +31,9 @@ def corner():
 @pytest.fixture(scope="module")
 def kept(space, corner):
     """The points of a small fixed draw that the design corner keeps, with their figures."""
-    rng = np.random.default_rng(11)
-    with np.errstate(all="ignore"):
-        sizes = model.design(space, corner, *explore.draw(space, corner, 3000, rng))
-        alive = np.all(list(model.design_checks(sizes).values()), axis=0)
-        sizes = sizes.take(alive)
-        figures, checks, device = model.evaluate(space, sizes, corner, mismatch.coefficients())
-    alive = np.all(list(checks.values()), axis=0)
-    assert np.count_nonzero(alive) >= 20
-    return sizes.take(alive), {name: value[alive] for name, value in figures.items()}, \
-        {role: {name: value[alive] for name, value in values.items()} for role, values in device.items()}
+    found = kept_draw(space, corner, 3000, 11)
+    assert found[0].well_at_source.size >= 20
+    return found
 
 
 def test_gain_bandwidth_and_offset_against_a_hand_calculation(kept):

@@ -8,7 +8,8 @@ import pytest
 
 from pamkit import spice
 from pamkit.lut import build
-from pamkit.sizing import explore, mismatch, model
+from pamkit.sizing import model
+from tests.draws import kept_draw
 
 ROOT = Path(__file__).parents[1]
 TABLES = Path(os.environ.get("PAMKIT_LUT", ROOT / "build" / "lut"))
@@ -62,13 +63,7 @@ def read(log):
 def test_sink_and_tail_copies_agree_with_ngspice(tmp_path):
     space = model.load_space(SPACE)
     corner = model.Corner(TABLES, "tt", 27)
-    rng = np.random.default_rng(11)
-    with np.errstate(all="ignore"):
-        sizes = model.design(space, corner, *explore.draw(space, corner, 400, rng))
-        alive = np.all(list(model.design_checks(sizes).values()), axis=0)
-        sizes = sizes.take(alive)
-        _, checks, _ = model.evaluate(space, sizes, corner, mismatch.coefficients())
-    kept = sizes.take(np.flatnonzero(np.all(list(checks.values()), axis=0)))
+    kept, _, _ = kept_draw(space, corner, 400, 11)
     assert kept.well_at_source.size, "the small draw kept no point"
 
     # of the points with short decks, the one whose tail copy is farthest from its ratio of fingers
