@@ -10,6 +10,7 @@ from pamkit import kit
 from pamkit.lut import lookup
 from pamkit.lut.build import table_path
 from pamkit.lut.table import Table, TableError
+from pamkit.sizing import mismatch
 
 BOLTZMANN = 1.380649e-23
 NOISE_FREQUENCY = 1e6
@@ -435,8 +436,6 @@ def centre(space, sizes, corner, targets):
 
 @functools.lru_cache(maxsize=1)
 def matching():
-    from pamkit.sizing import mismatch
-
     return mismatch.coefficients()
 
 
