@@ -178,6 +178,28 @@ def test_report_names_the_run_and_the_supplies(space, tmp_path):
     assert "Points that meet every row: " in text
 
 
+def test_points_by_part_of_the_margins(space):
+    limits = explore.read_limits(LIMITS)
+    result = explore.explore(space, TABLES, limits, points=2000, seed=3, log=open(os.devnull, "w"))
+    counts = result.by_fraction
+    assert counts[0.0] == int(np.count_nonzero(np.all(list(result.at_limit.values()), axis=0)))
+    assert counts[1.0] == int(np.count_nonzero(np.all(list(result.met.values()), axis=0)))
+    assert list(counts.values()) == sorted(counts.values(), reverse=True)
+
+
+HALF_MARGINS = {"dc_gain": (50.0 + 1.5, 1), "ugf": (20.0 * 1.025, 1), "pm": (60.0 + 2.5, 1), "cmfb_pm": (45.0 + 5.0, 1),
+                "supply_current": (150.0 * 0.975, -1), "offset": (6.0 * 0.875, -1), "cm_spread": (20.0 - 2.5, -1)}
+
+
+@pytest.mark.parametrize("row", [None] + list(HALF_MARGINS))
+def test_part_of_the_margins_just_past_a_row(space, row):
+    """A point at half of every margin meets every row at 0.5; with one row 1e-6 past half its margin, only below 0.5."""
+    limits = explore.read_limits(LIMITS)
+    worst = {name: np.array([value + sense * (-1e-6 if name == row else 1e-9)]) for name, (value, sense) in HALF_MARGINS.items()}
+    counts = explore.meeting_by_fraction(worst, limits, space, (0.0, 0.49, 0.5, 0.51, 1.0))
+    assert counts == {0.0: 1, 0.49: 1, 0.5: int(row is None), 0.51: 0, 1.0: 0}
+
+
 def test_worker_processes_do_not_change_the_result(space):
     limits = explore.read_limits(LIMITS)
     quiet, log = open(os.devnull, "w"), io.StringIO()

@@ -14,6 +14,7 @@ from pamkit.sizing import mismatch, model
 
 DESIGN_CORNER = ("tt", 27)
 BATCH = 50000
+FRACTIONS = (0.0, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0)
 LOADED = {}
 
 # figure: how the worst corner is picked, and the scale to its unit
@@ -154,6 +155,7 @@ class Result:
     seconds: float
     at_limit: dict = None
     limit_front: np.ndarray = None
+    by_fraction: dict = None
 
 
 def explore(space, tables, limits, points=None, seed=None, log=sys.stderr, jobs=1, batch=BATCH):
@@ -196,7 +198,17 @@ def explore(space, tables, limits, points=None, seed=None, log=sys.stderr, jobs=
     met = meets(worst_figures, limits, space.margins, space.cm_error)
     at_limit = meets(worst_figures, limits, {name: 0.0 for name in space.margins}, space.cm_error)
     return Result(points, rejected, names, sizes, worst_figures, worst_corner, met,
-                  front_of(met, worst_figures), time.perf_counter() - start, at_limit, front_of(at_limit, worst_figures))
+                  front_of(met, worst_figures), time.perf_counter() - start, at_limit, front_of(at_limit, worst_figures),
+                  meeting_by_fraction(worst_figures, limits, space))
+
+
+def meeting_by_fraction(worst_figures, limits, space, fractions=FRACTIONS):
+    """Points that meet every row with each fraction of every margin of the design space, the fraction first."""
+    found = {}
+    for fraction in fractions:
+        met = meets(worst_figures, limits, {name: fraction * value for name, value in space.margins.items()}, space.cm_error)
+        found[fraction] = int(np.count_nonzero(np.all(list(met.values()), axis=0))) if worst_figures["pm"].size else 0
+    return found
 
 
 def corners_of(space, tables):
@@ -385,6 +397,12 @@ def report(result, space, path, command, made_by, figures_folder):
                   ".. list-table::", "   :header-rows: 1", ""]
         lines += table_rows([["row", "points short of the margin"]] + [
             [f"``{name}``", str(int(np.count_nonzero(at_limit & ~result.met[name])))] for name in result.met])
+        lines += [""]
+    if result.by_fraction:
+        lines += ["Points that meet every row with a part of each margin:", "",
+                  ".. list-table::", "   :header-rows: 1", ""]
+        lines += table_rows([["part of each margin", "points"]] + [[f"{fraction:g}", str(count)]
+                                                                    for fraction, count in result.by_fraction.items()])
         lines += [""]
     lines += ["Pareto sets", "-----------", "",
               "The Pareto set holds the points that meet every row with the margin and that no other such point beats in supply "
