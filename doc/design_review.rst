@@ -232,3 +232,21 @@ The model of doc/model.rst at 5a48646, with the design space and the specificati
      - medium
      - seven passes and a settle check of 0.3 % that includes the CMFB diode (tests/test_sizing.py, test_copies_that_have_not_settled_fail)
      - covered
+
+Forward exploration against the margins
+---------------------------------------
+
+The figures of case 34 come from the run of ``make size`` at 83ca944 (doc/sizing.rst) and from study runs of the model on the full draw of 10^6 points with one change each in a copy, whose scripts were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 34. No point meets every row with the margins of the design space. In the run at 77bb8fb no kept point met every margin but any one row, so no change to one row (the common-mode spread included) fills the set; ugf was the row met by fewest points (18 of 617 with its margin)
+     - high
+     - The input, sink, tail and top-source lengths were narrowed to those of the points that met the ugf row, which gives 21 points at the limits against 3 (run at 83ca944). The report now counts the points that meet every row with a part of each margin: 1 point with 0.3 of each, none with 0.5; tests/test_sizing.py, test_part_of_the_margins_just_past_a_row. Two studies were backed out: the correction devices and the CMFB diode at the density that gives them the sinks' VDSAT, in place of the sinks' density, kept 442 points against 617 and the same 3 at the limits, because both sit in weak inversion and the correction gates still put the diode node's pole at 13 to 18 MHz; and the tail and source legs at the reference current (family_leg_ratio 1) gave 2 points at the limits against 21 in the narrowed space. The margins stay. The points at the limits go to the schematic and its benches, which measure how far the model's figures are from ngspice's
+     - open; pamkit:sizing:forward

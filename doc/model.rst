@@ -130,7 +130,7 @@ The result of the exploration is on doc/sizing.rst. The unity-gain frequency is 
 Explorations
 ------------
 
-Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the run at 06ea706 is on that commit's doc/sizing.rst.
+Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the runs at 06ea706 and 77bb8fb are on the doc/sizing.rst of the commit after each. In the run at 83ca944, 1 point meets every row with 0.3 of each margin and none with 0.5 (doc/sizing.rst).
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +171,11 @@ Each full run of ``make size`` (10^6 points, the seed of the design space) so fa
      - 3
      - 0
      - 3
+   * - 83ca944
+     - input lengths 0.5 and 0.75 um, sinks 3 and 4 um, tail and top sources 2 to 4 um; points that meet every row with a part of each margin counted
+     - 21
+     - 0
+     - 8
 
 Proof
 -----
