@@ -6,11 +6,12 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(wildcard pamkit/*.py pamkit/*/*.py)
 DESIGN := designs/cells.toml
+BLOCK := designs/ota.toml
 MATCHED := pair_p pair_n mirror_n mirror_p
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
-.PHONY: all venv lut study size bench layout netlist cells check-centroid check-lookup signoff pytest test clean
+.PHONY: all venv lut study size choose bench layout netlist cells check-centroid check-lookup signoff pytest test clean
 
 all: signoff
 
@@ -28,8 +29,9 @@ build/gds/.done: $(DESIGN) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m pamkit.cli layout --design $(DESIGN) --out build/gds
 	touch $@
 
-build/cells/.done: $(DESIGN) $(SOURCES) | $(VENV)/.done
+build/cells/.done: $(DESIGN) $(BLOCK) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m pamkit.cli netlist --design $(DESIGN) --out build/cells
+	$(PYTHON) -m pamkit.cli netlist --design $(BLOCK) --out build/cells
 	touch $@
 
 # the 27 device tables and the 5 mV slices, with ngspice run one a core
@@ -47,6 +49,10 @@ study: lut
 size: lut
 	$(PYTHON) -m pamkit.cli size --explore
 
+# writes the chosen point of build/sizing/pareto.npz to designs/ota.toml, which is committed
+choose:
+	$(PYTHON) -m pamkit.cli size --choose
+
 bench: lut
 	$(PYTHON) -m pamkit.cli lut bench
 	$(PYTHON) -m pamkit.cli size --bench
@@ -58,6 +64,7 @@ netlist: build/cells/.done
 # refresh the committed netlists after a change to a generator
 cells: | $(VENV)/.done
 	$(PYTHON) -m pamkit.cli netlist --design $(DESIGN) --out cells
+	$(PYTHON) -m pamkit.cli netlist --design $(BLOCK) --out cells
 
 check-centroid: layout
 	@status=0; for cell in $(MATCHED); do \

@@ -5,6 +5,17 @@ import sys
 from pamkit import kit
 
 
+def block_design(path):
+    """True for a design file of the block (its devices under [role]), false for one of test cells."""
+    import tomllib
+
+    try:
+        with open(path, "rb") as handle:
+            return "role" in tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError):
+        return False
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pamkit")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,6 +58,9 @@ def main(argv=None):
     size = commands.add_parser("size", help="explore the design space of the OTA with the half-circuit model")
     size.add_argument("--explore", action="store_true", help="draw the design space and write the Pareto set")
     size.add_argument("--bench", action="store_true", help="print the time of the model against the time of its lookups")
+    size.add_argument("--choose", action="store_true",
+                      help="write the point of the Pareto set with the greatest least part of its margins to --design")
+    size.add_argument("--design", default="designs/ota.toml")
     size.add_argument("--points", type=int, help="points to draw, by default those of the design space file")
     size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="worker processes for the batches, by default one a core; the result does not depend on it")
@@ -57,6 +71,15 @@ def main(argv=None):
     size.add_argument("--doc", default="doc", help="where sizing.rst and its plots go")
 
     args = parser.parse_args(argv)
+    if args.command == "netlist" and block_design(args.design):
+        from pamkit import block
+
+        try:
+            print(block.write(args.design, os.path.join(args.out, "ota.spice")))
+        except block.BlockError as error:
+            print(f"pamkit netlist: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.command in ("layout", "netlist"):
         from pamkit.layout import cells
 
@@ -108,8 +131,10 @@ def main(argv=None):
             elif args.explore:
                 for path in run.explore(args):
                     print(path)
+            elif args.choose:
+                print(run.choose(args))
             else:
-                print("pamkit size: give --explore or --bench", file=sys.stderr)
+                print("pamkit size: give --explore, --choose or --bench", file=sys.stderr)
                 return 2
         except run.ERRORS as error:
             print(f"pamkit size: {error}", file=sys.stderr)

@@ -7,9 +7,10 @@ import numpy as np
 from pamkit import report
 from pamkit.lut.table import Table
 from pamkit.sizing import explore as exploration
+from pamkit.sizing import choose as chosen
 from pamkit.sizing import mismatch, model
 
-ERRORS = (model.SizingError, exploration.ExploreError, mismatch.MismatchError, report.ReportError)
+ERRORS = (model.SizingError, exploration.ExploreError, mismatch.MismatchError, report.ReportError, chosen.ChooseError)
 COMMAND = "pamkit size --explore"
 
 
@@ -23,6 +24,15 @@ def explore(args):
     written += exploration.plot(result, Path(args.doc) / "sizing")
     written.append(exploration.report(result, space, Path(args.doc) / "sizing.rst", command, made_by, "sizing"))
     return written
+
+
+def choose(args):
+    """Write the chosen point of build/sizing/pareto.npz to the design file."""
+    made_by = report.commit(".")
+    space = model.load_space(args.space)
+    limits = exploration.read_limits(args.limits)
+    data = chosen.load(Path(args.out) / "pareto.npz")
+    return chosen.write(data, *chosen.choose(data, limits, space), args.design, made_by)
 
 
 def bench(args, out=sys.stdout):

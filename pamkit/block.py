@@ -1,0 +1,142 @@
+"""The folded-cascode OTA as a netlist of the project's primitives, from the chosen point in designs/ota.toml.
+
+Every device is one primitive subcircuit named ota_ROLE, drawn by the same generator call as its layout,
+with the fingers of the sizing. A matched pair with a shared source is a common-centroid pair where
+each device has a multiple of 4 fingers, which the pair primitive needs; otherwise each of its devices
+is a row of single fingers. Every other device is a row of single fingers, and a series stack is a row
+of columns of fingers in series. The block holds no ideal element.
+"""
+
+import tomllib
+from pathlib import Path
+
+from pamkit.layout import primitives
+from pamkit.netlist import Instance, Subckt
+from pamkit.sizing import model
+
+PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "cmfb_out", "cmfb_in")
+ROW_FINGERS = 48
+MOST_ROWS = 4
+
+# pairs with a shared source: role, nets of (d1, d2, g1, g2, s, b); a PMOS body is vdd unless the input well sits at its source
+PAIRS = (
+    ("input", ("foldn", "foldp", "inp", "inn", "tail", "vdd")),
+    ("sink", ("foldp", "foldn", "ibias", "ibias", "vss", "vss")),
+    ("correction", ("foldp", "foldn", "cmfb_in", "cmfb_in", "vss", "vss")),
+    ("source", ("ptopp", "ptopn", "vbs", "vbs", "vdd", "vdd")),
+    ("sense_tail", ("sensep", "sensen", "ibias", "ibias", "vss", "vss")),
+)
+# the native pairs: the output-side drain on vdd, the vcm-side drain on node Y
+NATIVE_PAIRS = (
+    ("sense_p", ("vdd", "y", "outp", "vcm", "sensep", "vss")),
+    ("sense_n", ("vdd", "y", "outn", "vcm", "sensen", "vss")),
+)
+# single devices: instance name, role, nets of (d, g, s, b)
+SINGLES = (
+    ("tail", "tail", ("tail", "vbp", "vdd", "vdd")),
+    ("bottom_p", "bottom", ("outp", "vb3", "foldp", "vss")),
+    ("bottom_n", "bottom", ("outn", "vb3", "foldn", "vss")),
+    ("top_p", "top", ("outp", "vb4", "ptopp", "vdd")),
+    ("top_n", "top", ("outn", "vb4", "ptopn", "vdd")),
+    ("cmfb_source", "cmfb_source", ("y", "vbs", "vdd", "vdd")),
+    ("cmfb_cascode", "cmfb_cascode", ("cmfb_out", "vb4", "y", "vdd")),
+    ("cmfb_diode", "cmfb_diode", ("cmfb_out", "cmfb_out", "vss", "vss")),
+    ("sink_replica", "sink_replica", ("replica", "ibias", "vss", "vss")),
+    ("bottom_replica", "bottom_replica", ("ibias", "vb3", "replica", "vss")),
+    ("leg_tail", "leg_tail", ("vbp", "ibias", "vss", "vss")),
+    ("tail_replica", "tail_replica", ("vbp", "vbp", "vdd", "vdd")),
+    ("leg_source", "leg_source", ("vbs", "ibias", "vss", "vss")),
+    ("source_replica", "source_replica", ("vbs", "vbs", "vdd", "vdd")),
+    ("leg_cascode", "leg_cascode", ("vb4", "ibias", "vss", "vss")),
+    ("top_bias", "top_bias", ("vb4", "vb4", "vdd", "vdd")),
+    ("leg_bottom", "leg_bottom", ("vb3", "vbp", "vdd", "vdd")),
+    ("bottom_bias", "bottom_bias", ("vb3", "vb3", "vss", "vss")),
+)
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        roles = data["role"]
+        well_at_source = bool(data["point"]["well_at_source"])
+        sizes = {role: (float(roles[role]["length"]), int(roles[role]["fingers"]), int(roles[role]["series"]))
+                 for role in model.ROLES}
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no such design file") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BlockError(f"{path}: not a readable block design ({type(error).__name__}: {error})") from None
+    for role, (_, fingers, series) in sizes.items():
+        if fingers < 1 or series < 1:
+            raise BlockError(f"{path}: {role} has {fingers} fingers in columns of {series}")
+    return sizes, well_at_source
+
+
+def single(name, device, length, fingers, series):
+    """A row of fingers of one device: columns of series fingers, each column sharing its ends with the next."""
+    diffusions, gates, internal = ["s"], [], 0
+    for column in range(fingers):
+        ends = ("s", "d") if column % 2 == 0 else ("d", "s")
+        for step in range(series - 1):
+            internal += 1
+            diffusions.append(f"n{internal}")
+        diffusions.append(ends[1])
+        gates += ["g"] * series
+    rows, start = [], 0
+    # at most MOST_ROWS rows, each of whole columns and an even count of them, so that every row starts on a source
+    columns = max(ROW_FINGERS // series, -(-fingers // MOST_ROWS))
+    per_row = series * max(2, columns + columns % 2)
+    while start < len(gates):
+        stop = min(start + per_row, len(gates))
+        rows.append(primitives.Row(diffusions[start:stop + 1], gates[start:stop]))
+        start = stop
+    return primitives.FingerArray(name, device, length, rows, ("d", "g", "s", "b"), "b").build()
+
+
+def block(sizes, well_at_source):
+    """The primitives' subcircuits and the block's own, in the order they are written."""
+    parts, top = [], Subckt("ota", list(PORTS))
+
+    def matched(role, nets):
+        length, fingers, _ = sizes[role]
+        key = model.ROLES[role][0]
+        if fingers % 4 == 0:
+            if role not in made:
+                made[role] = primitives.pair(f"ota_{role}", key, length, fingers).subckt
+                parts.append(made[role])
+            top.elements.append(Instance(made[role].name, list(nets)))
+            return
+        if role not in made:
+            made[role] = single(f"ota_{role}", key, length, fingers, 1).subckt
+            parts.append(made[role])
+        drain_a, drain_b, gate_a, gate_b, source, body = nets
+        for drain, gate in ((drain_a, gate_a), (drain_b, gate_b)):
+            top.elements.append(Instance(made[role].name, [drain, gate, source, body]))
+
+    made = {}
+    for role, nets in PAIRS:
+        matched(role, nets[:5] + ("tail",) if role == "input" and well_at_source else nets)
+    for _, nets in NATIVE_PAIRS:
+        matched("sense", nets)
+    for _, role, nets in SINGLES:
+        if role not in made:
+            length, fingers, series = sizes[role]
+            made[role] = single(f"ota_{role}", model.ROLES[role][0], length, fingers, series).subckt
+            parts.append(made[role])
+        top.elements.append(Instance(made[role].name, list(nets)))
+    return parts + [top]
+
+
+def write(design, path):
+    sizes, well_at_source = load(design)
+    generator = f"pamkit netlist from {Path(design).as_posix()}"
+    text = "".join(part.text(generator) for part in block(sizes, well_at_source))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,108 @@
+"""The point of the Pareto set that goes to the schematic, written to designs/ota.toml."""
+
+import zipfile
+from pathlib import Path
+
+import numpy as np
+
+from pamkit.sizing import explore, model
+
+COMMAND = "pamkit size --choose"
+SETS = (("", "the set with the margins"), ("limit_", "the set at the limits, since the set with the margins is empty"))
+
+
+class ChooseError(RuntimeError):
+    pass
+
+
+def parts_of_margins(worst, limits, margins, cm_limit):
+    """For each binding row and the common-mode spread, how many of the row's margins each point is past its limit.
+
+    A part of 1 meets the row with its whole margin, 0 meets it at the limit, and a negative part misses it.
+    """
+    parts = {}
+    for name in explore.BINDING:
+        value, margin = np.asarray(worst[name], dtype=float), margins[name]
+        if name in limits.minimum:
+            floor = limits.minimum[name]
+            room = value / floor - 1 if name == "ugf" else value - floor
+        else:
+            ceiling = limits.maximum[name]
+            room = 1 - np.abs(value) / ceiling if name == "offset" else 1 - value / ceiling
+        parts[name] = room / margin
+    parts["cm_error"] = (cm_limit * 1e3 - np.asarray(worst["cm_spread"], dtype=float)) / (margins["cm_error"] * 1e3)
+    return parts
+
+
+def pick(worst, limits, margins, cm_limit):
+    """Index of the point with the greatest least part of its margins; the lower supply current breaks a tie."""
+    parts = parts_of_margins(worst, limits, margins, cm_limit)
+    least = np.min(np.array(list(parts.values())), axis=0)
+    if not least.size or not np.any(np.isfinite(least)):
+        raise ChooseError("no point of the set has every figure")
+    least = np.where(np.isfinite(least), least, -np.inf)
+    order = np.lexsort((np.asarray(worst["supply_current"], dtype=float), -least))
+    return int(order[0]), {name: float(values[order[0]]) for name, values in parts.items()}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with np.load(path) as data:
+            return {name: data[name] for name in data.files}
+    except FileNotFoundError:
+        raise ChooseError(f"{path}: no such Pareto file; run pamkit size --explore first") from None
+    except (OSError, ValueError, zipfile.BadZipFile) as error:
+        raise ChooseError(f"{path}: not a readable Pareto file ({error})") from None
+
+
+def choose(data, limits, space):
+    """The set, the index in it and the parts of the margins of the chosen point."""
+    for prefix, words in SETS:
+        key = f"{prefix}well_at_source"
+        if key not in data:
+            raise ChooseError(f"the Pareto file has no {key}")
+        if data[key].size:
+            worst = {}
+            for name in list(explore.BINDING) + ["cm_spread"]:
+                if f"{prefix}worst_{name}" not in data:
+                    raise ChooseError(f"the Pareto file has no {prefix}worst_{name}")
+                worst[name] = data[f"{prefix}worst_{name}"]
+            index, parts = pick(worst, limits, space.margins, space.cm_error)
+            return prefix, words, index, parts
+    raise ChooseError("both Pareto sets are empty")
+
+
+def write(data, prefix, words, index, parts, path, made_by):
+    corners = [str(name) for name in data["corners"]]
+    lines = [
+        f"# written by {COMMAND} from build/sizing/pareto.npz at commit {made_by}, do not edit",
+        "# The point of the Pareto set with the greatest least part of its margins over the binding rows and the",
+        f"# common-mode spread, taken from {words}.",
+        "# Lengths in um, currents in A as the model sized them at tt and 27 C. fingers counts the parallel",
+        "# columns of each device, and series the fingers in series in each column.",
+        "",
+        "[point]",
+        f'set = "{"margins" if not prefix else "limits"}"',
+        f"index = {index}",
+        f"well_at_source = {'true' if bool(data[prefix + 'well_at_source'][index]) else 'false'}",
+        "",
+        "# part of each margin by which the model's worst figure is past the row's limit",
+        "[parts]",
+    ]
+    lines += [f"{name} = {value:.3f}" for name, value in parts.items()]
+    lines += ["", "# the model's worst figure over the corners and supplies, and its corner", "[model]"]
+    for name in explore.FIGURES:
+        value = float(data[f"{prefix}worst_{name}"][index])
+        corner = corners[int(data[f"{prefix}corner_{name}"][index])]
+        lines.append(f'{name} = {{value = {value:.6g}, unit = "{explore.UNITS[name]}", corner = "{corner}"}}')
+    for role in model.ROLES:
+        lines += ["", f"[role.{role}]",
+                  f"length = {float(data[f'{prefix}length_{role}'][index]):g}",
+                  f"fingers = {int(data[f'{prefix}fingers_{role}'][index])}",
+                  f"series = {int(data[f'{prefix}series_{role}'][index])}",
+                  f"current = {float(data[f'{prefix}current_{role}'][index]):.6g}"]
+        if f"{prefix}gm_id_{role}" in data:
+            lines.append(f"gm_id = {float(data[f'{prefix}gm_id_{role}'][index]):.4g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

@@ -1,0 +1,143 @@
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pamkit import block, kit
+from pamkit.sizing import choose, explore, model
+
+ROOT = Path(__file__).parents[1]
+DESIGN = ROOT / "designs" / "ota.toml"
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+SPACE = ROOT / "designs" / "ota-space.toml"
+DEVICE = re.compile(r"^XM\d+ (\S+) (\S+) (\S+) (\S+) (\S+) L=(\S+) W=(\S+) ")
+
+
+def subcircuits(text):
+    found, name = {}, None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            name = line.split()[1]
+            found[name] = []
+        elif line.startswith(".ends"):
+            name = None
+        elif name and not line.startswith("*"):
+            found[name].append(line)
+    return found
+
+
+def active_fingers(lines):
+    """Fingers whose gate is not tied to a diffusion of their own, the dummies left out."""
+    count = 0
+    for line in lines:
+        drain, gate, source = DEVICE.match(line).group(1, 2, 3)
+        count += not (gate == drain == source)
+    return count
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    path = block.write(DESIGN, tmp_path_factory.mktemp("block") / "ota.spice")
+    return path.read_text()
+
+
+def test_block_has_its_ports_and_no_ideal_element(written):
+    parts = subcircuits(written)
+    assert written.count(".subckt ota ") == 1
+    assert re.search(r"^\.subckt ota vdd vss inp inn outp outn vcm ibias cmfb_out cmfb_in$", written, re.M)
+    for name, lines in parts.items():
+        for line in lines:
+            assert line.startswith("X"), f"{name}: {line}"
+            assert not re.search(r"\bm\s*=", line, re.I), f"{name} carries m=: {line}"
+            if name != "ota":
+                match = DEVICE.match(line)
+                assert match, line
+                assert match.group(5).startswith("sky130_fd_pr__")
+                assert float(match.group(7)) * 1000 == kit.device(match.group(5)[len("sky130_fd_pr__"):]).finger_width
+
+
+def test_every_role_has_the_fingers_of_the_design(written):
+    sizes, _ = block.load(DESIGN)
+    parts = subcircuits(written)
+    uses = {}
+    for line in parts["ota"]:
+        uses[line.split()[-1]] = uses.get(line.split()[-1], 0) + 1
+    for role, (length, fingers, series) in sizes.items():
+        name = f"ota_{role}"
+        assert name in parts, role
+        lines = parts[name]
+        assert {float(DEVICE.match(line).group(6)) for line in lines} == {length}, role
+        per_instance = active_fingers(lines)
+        devices = model.ROLES[role][1]
+        # a pair subcircuit holds both devices, a single one device; the natives are two pairs
+        assert per_instance * uses[name] == fingers * series * devices, role
+
+
+def test_series_stack_is_columns_of_fingers_in_series():
+    drawn = block.single("stack", "nfet_01v8_lvt", 4.0, 3, 4).subckt.text()
+    lines = [line for line in drawn.splitlines() if line.startswith("XM")]
+    assert active_fingers(lines) == 12
+    # three columns between s and d, with three inner nodes each
+    inner = {net for line in lines for net in DEVICE.match(line).group(1, 3) if net not in ("s", "d")}
+    assert len(inner) == 9
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "no_fingers"])
+def test_missing_or_garbled_design_fails(tmp_path, change):
+    path = tmp_path / "ota.toml"
+    if change == "garbled":
+        path.write_text(DESIGN.read_text().replace("[role.tail]", "[role.tail"))
+    elif change == "no_fingers":
+        path.write_text(re.sub(r"(\[role\.sink\]\nlength = \S+\nfingers = )\d+", r"\g<1>0", DESIGN.read_text()))
+    with pytest.raises(block.BlockError):
+        block.write(path, tmp_path / "ota.spice")
+
+
+def rows(**values):
+    base = {"dc_gain": 51.5, "ugf": 20.5, "pm": 62.5, "cmfb_pm": 50.0, "supply_current": 146.25, "offset": 5.25,
+            "cm_spread": 17.5}
+    base.update(values)
+    return {name: np.array([value], dtype=float) for name, value in base.items()}
+
+
+def test_parts_of_the_margins_against_a_hand_calculation():
+    space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
+    parts = choose.parts_of_margins(rows(), limits, space.margins, space.cm_error)
+    # every row of rows() sits half a margin past its limit
+    for name, value in parts.items():
+        assert value[0] == pytest.approx(0.5), name
+    at_limit = choose.parts_of_margins(rows(dc_gain=50.0, offset=-6.0), limits, space.margins, space.cm_error)
+    assert at_limit["dc_gain"][0] == pytest.approx(0.0) and at_limit["offset"][0] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pick_takes_the_greatest_least_part_in_either_order(order):
+    space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
+    # point a is half a margin past every row; point b is further past all but ugf, which it meets at its limit
+    a, b = rows(), rows(dc_gain=55.0, pm=70.0, ugf=20.0, supply_current=130.0)
+    points = [a, b]
+    worst = {name: np.concatenate([points[index][name] for index in order]) for name in a}
+    index, parts = choose.pick(worst, limits, space.margins, space.cm_error)
+    assert order[index] == 0
+    assert min(parts.values()) == pytest.approx(0.5)
+
+
+def test_pick_breaks_a_tie_by_the_lower_supply_current():
+    space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
+    worst = {name: np.concatenate([rows(supply_current=146.0)[name], rows(supply_current=140.0)[name]]) for name in rows()}
+    # both have 0.5 as their least part (dc_gain), so the second, with less current, is taken
+    assert choose.pick(worst, limits, space.margins, space.cm_error)[0] == 1
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "empty"])
+def test_missing_garbled_or_empty_pareto_file_fails(tmp_path, change):
+    space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
+    path = tmp_path / "pareto.npz"
+    if change == "garbled":
+        path.write_bytes(b"PK\x03\x04 not a zip")
+    elif change == "empty":
+        np.savez(path, well_at_source=np.zeros(0, dtype=bool), limit_well_at_source=np.zeros(0, dtype=bool))
+    with pytest.raises(choose.ChooseError):
+        choose.choose(choose.load(path), limits, space)
