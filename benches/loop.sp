@@ -1,0 +1,51 @@
+loop: differential loop gain of the ota in unity feedback, by Tian's double injection
+
+* The input common mode is vdd/2 + shift: 0.20 V at 1.14 V and 0.26 V at 1.26 V.
+.param shift=-0.37
+.include $ROOT/benches/fixture.sp
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vdd/2}
+iref vdd ibias dc 2.5u
+xdut vdd vss inp inn outp outn vcm ibias cmfb cmfb ota
+xfix outp outn inp inn fixture
+
+.control
+set num_threads=1
+op
+let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+print cm_error_mv
+
+* voltage injection, differential
+alter @v.xfix.vfp[acmag]=1
+alter @v.xfix.vfn[acmag]=1
+alter @v.xfix.vfn[acphase]=180
+ac dec 40 1 1g
+let a = v(inn)
+let b = i(v.xfix.vfp)
+
+* current injection, differential
+alter @v.xfix.vfp[acmag]=0
+alter @v.xfix.vfn[acmag]=0
+alter @i.xfix.ifp[acmag]=1
+alter @i.xfix.ifn[acmag]=1
+alter @i.xfix.ifn[acphase]=180
+ac dec 40 1 1g
+let c = v(inn)
+let d = i(v.xfix.vfp)
+
+* T = -1/(1 - 1/(2(bc - ad) + a + d)), with a, b from the voltage run and c, d from the current run
+let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac dc_gain_db find gain_db at=10
+meas ac ugf when gain_db=0 fall=1
+meas ac phase_at_ugf find phase_deg when gain_db=0 fall=1
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + phase_at_ugf
+print dc_gain_db
+print ugf_mhz
+print pm_deg
+.endc
+.end
