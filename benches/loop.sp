@@ -22,8 +22,8 @@ alter @v.xfix.vfp[acmag]=1
 alter @v.xfix.vfn[acmag]=1
 alter @v.xfix.vfn[acphase]=180
 ac dec 40 1 1g
-let a = v(inn)
-let b = i(v.xfix.vfp)
+let a = (v(inn) - v(inp))/2
+let b = (i(v.xfix.vfp) - i(v.xfix.vfn))/2
 
 * current injection, differential
 alter @v.xfix.vfp[acmag]=0
@@ -32,10 +32,12 @@ alter @i.xfix.ifp[acmag]=1
 alter @i.xfix.ifn[acmag]=1
 alter @i.xfix.ifn[acphase]=180
 ac dec 40 1 1g
-let c = v(inn)
-let d = i(v.xfix.vfp)
+let c = (v(inn) - v(inp))/2
+let d = (i(v.xfix.vfp) - i(v.xfix.vfn))/2
 
-* T = -1/(1 - 1/(2(bc - ad) + a + d)), with a, b from the voltage run and c, d from the current run
+* T = -1/(1 - 1/(2(bc - ad) + a + d)), with a, b from the voltage run and c, d from the current run,
+* each the differential half of the two sides, so that a block whose halves differ a little still
+* reads its differential loop and not a mix with the common-mode loop
 let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)

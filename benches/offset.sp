@@ -1,0 +1,53 @@
+offset: input-referred offset of the ota in unity feedback, one mismatch sample a run
+
+* vos_mv is the differential input that the block needs for zero differential output: in unity
+* feedback the outputs settle at vod = -vos A/(1 + A), so vos = -vod (1 + 1/A), with A the loop
+* gain at 10 Hz from a Tian probe in the feedback (gain_db). The input common mode is vdd/2 + shift.
+.param shift=-0.37
+.include $ROOT/benches/fixture.sp
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vdd/2}
+iref vdd ibias dc 2.5u
+xdut vdd vss inp inn outp outn vcm ibias cmfb cmfb ota
+xfix outp outn inp inn fixture
+
+.control
+set num_threads=1
+op
+let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+let vod = v(outp) - v(outn)
+print cm_error_mv
+
+* loop gain at 10 Hz by a differential Tian probe through the feedback sources, each quantity the
+* differential half of the two sides (as in the loop bench)
+alter @v.xfix.vfp[acmag]=1
+alter @v.xfix.vfn[acmag]=1
+alter @v.xfix.vfn[acphase]=180
+ac lin 1 10 10
+let a = (v(inn) - v(inp))/2
+let b = (i(v.xfix.vfp) - i(v.xfix.vfn))/2
+alter @v.xfix.vfp[acmag]=0
+alter @v.xfix.vfn[acmag]=0
+alter @i.xfix.ifp[acmag]=1
+alter @i.xfix.ifn[acmag]=1
+alter @i.xfix.ifn[acphase]=180
+ac lin 1 10 10
+let c = (v(inn) - v(inp))/2
+let d = (i(v.xfix.vfp) - i(v.xfix.vfn))/2
+let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
+let gain = mag(loopgain)
+let gain_db = db(gain)
+print gain_db
+
+* the offset is withheld when the outputs sit over 20 mV from vcm or the gain is under 50 dB
+let cm_off = abs(op1.cm_error_mv)
+if cm_off le 20
+  if gain_db ge 50
+    let vos_mv = -1000*op1.vod*(1 + 1/gain)
+    print vos_mv
+  end
+end
+.endc
+.end
