@@ -11,6 +11,10 @@ vcm vcm 0 {vdd/2}
 iref vdd ibias dc 2.5u
 xdut vdd vss inp inn outp outn vcm ibias cmfb_out cmfb_in ota
 xfix outp outn inp inn fixture
+* The nodeset starts the operating point near the working state (23 Newton iterations against 599
+* from zero with mismatch) and changes no answer; the supply bench, which has none, shows that the
+* block reaches that state by itself from a supply ramp.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ibias)=0.6 v(cmfb_out)=0.5 v(cmfb_in)=0.5
 vprobe cmfb_in cmfb_out dc 0 ac 1
 iprobe 0 cmfb_in dc 0 ac 0
 

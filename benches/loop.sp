@@ -10,6 +10,10 @@ vcm vcm 0 {vdd/2}
 iref vdd ibias dc 2.5u
 xdut vdd vss inp inn outp outn vcm ibias cmfb cmfb ota
 xfix outp outn inp inn fixture
+* The nodeset starts the operating point near the working state (23 Newton iterations against 599
+* from zero with mismatch) and changes no answer; the supply bench, which has none, shows that the
+* block reaches that state by itself from a supply ramp.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ibias)=0.6 v(cmfb)=0.5
 
 .control
 set num_threads=1

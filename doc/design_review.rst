@@ -16,8 +16,8 @@ First review
      - state
    * - 1. The CMFB loop could not be broken by a bench
      - high
-     - the block's pins cmfb_out and cmfb_in and the cmloop bench
-     - not built; ota:spec:cmfb_pm*
+     - the block's pins cmfb_out and cmfb_in (cells/ota.spice) and the cmloop bench, whose probe sits between them; at fbb015e the schematic's CMFB loop crosses at 7.5 to 10.1 MHz with 49.1 to 52.2 deg at all 18 points, with 30 to 39 dB of loop gain at 10 Hz (doc/block.rst)
+     - covered on the schematic by signoff run, spec cmfb_pm/schematic; layout open, ota:spec:cmfb_pm
    * - 2. End dummies on shared diffusion did not match their netlist
      - medium
      - each dummy is shorted to the diffusion it shares and dropped from both views; signoff run, lvs of pair_p, pair_n, mirror_n and mirror_p; tests/test_primitives.py, test_dummies_are_shorted_to_the_diffusion_they_share
@@ -52,8 +52,8 @@ First review
      - model covered; pamkit:sizing:agreement
    * - 10. A planted open can void a run instead of failing a row
      - medium
-     - may_fail on crossing measures and the faults half_tail, open_sense_lvs and open_sense_cmfb
-     - not built; pamkit:fault:half_tail, pamkit:fault:open_sense_lvs, pamkit:fault:open_sense_cmfb
+     - ugf_mhz and pm_deg are in the may_fail of the loop and cmloop benches, and the fault half_tail (tests/faults/half_tail.patch) must fail spec:ugf; open_sense_lvs and open_sense_cmfb need the layout
+     - half_tail: signoff run, faults; open_sense_*: pamkit:fault:open_sense_lvs, pamkit:fault:open_sense_cmfb
 
 Second review
 -------------
@@ -71,7 +71,7 @@ Three cases came from a second reading of the plan and the specification. The be
    * - 11. A single-source cmloop probe leaves out the loading of the correction gates
      - high
      - The toy loop of the case (tests/cases/cmprobe/toy.sp, run by tests/test_cmprobe_toy.py) reads 11.01 MHz and 47.5 deg through one series voltage source, while the true loop crosses at 12.96 MHz with 24.7 deg. Tian's double injection gives the true figures to the printed digits, checked against the closed form A Z2/(Z1 + Z2). The cmloop bench injects a voltage and a current at the break between cmfb_out and cmfb_in in two AC runs and computes pm_deg and ugf_mhz from Tian's combined loop gain, as the toy deck does
-     - toy covered; bench not built, ota:spec:cmfb_pm*
+     - covered: the toy by tests/test_cmprobe_toy.py, the block by the cmloop bench in signoff run
    * - 12. No figure checks that the output common mode equals vcm
      - high
      - A loop gain of 4 leaves 80 mV of a 0.4 V imbalance, and cmfb_pm can still pass (judged by reading). The cmloop bench also prints the average of outp and outn minus vcm at the operating point, and withholds pm_deg (listed in may_fail) when that error exceeds 20 mV, so the row fails at that point
@@ -86,7 +86,7 @@ Cases 12 and 13 were judged by reading, because they need the block. They are to
 Third review
 ------------
 
-Four cases came from runs of a reference design outside the project. None of them has been run here, because the block and its supply bench are not built.
+Four cases came from runs of a reference design outside the project. The supply bench that answers them was run on the block's schematic at fbb015e; the block's layout is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,20 +98,20 @@ Four cases came from runs of a reference design outside the project. None of the
      - state
    * - 14. A bias with a current-free state passes every bench that starts from the operating point
      - high
-     - the supply bench ramps the supply from zero without .nodeset or .ic at every corner and withholds idd_ua when the outputs end more than 20 mV from vcm; the bias carries a start-up path where its loop has a current-free state
-     - not built; ota:spec:supply_current*
+     - the supply bench (benches/supply.sp) ramps the supply from zero without .nodeset or .ic at every corner and withholds idd_ua when the outputs end more than 20 mV from vcm. The block's bias has no current-free state once ibias flows (doc/block.rst, section Circuit), so it carries no start-up path; at fbb015e the schematic started at all 18 points, 125.1 to 136.4 uA with the outputs within 5.7 mV of vcm
+     - covered on the schematic by signoff run, spec supply_current/schematic; layout open, ota:spec:supply_current
    * - 15. A ramp of all three sources together passes a block that stays dead when the reference comes late
      - high
      - the supply bench ramps vdd first, then ibias and vcm from 20 to 30 us, and reads at 70 us
-     - not built; ota:spec:supply_current*
+     - covered on the schematic by signoff run, spec supply_current/schematic
    * - 16. A withheld figure outside may_fail voids the run
      - medium
-     - idd_ua, vos_mv and pm_deg are listed in their benches' may_fail, and the fault no_startup removes the start-up path and must fail spec:supply_current
-     - not built; pamkit:fault:no_startup
+     - idd_ua, vos_mv and pm_deg are listed in their benches' may_fail (signoff/ota.toml). The block has no start-up path, so the fault no_startup has nothing to remove and is not planted
+     - may_fail covered; pamkit:fault:no_startup open
    * - 17. An ideal ibias source drives a dead block's pin to 28 V
      - high
-     - the supply bench feeds ibias through a PMOS mirror from an ideal reference
-     - not built; ota:spec:supply_current*
+     - the supply bench feeds ibias through a PMOS mirror (pfet_01v8, L = 2 um, W = 4 um, 1:1) from an ideal reference into the mirror's diode
+     - covered on the schematic by signoff run, spec supply_current/schematic
 
 Sizing
 ------
@@ -218,7 +218,7 @@ The model of doc/model.rst at 5a48646, with the design space and the specificati
      - state
    * - 30. The common-mode check had no mismatch term. Over 60 samples of the reviewer's point the output common mode spread by 36 mV (one sigma), and 29 of 60 samples were past 20 mV, so the offset bench would withhold vos_mv. The one-finger tail replica and leg_tail dominate, with the CMFB cascode and diode next
      - high
-     - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area, and each native device has at least the area of 2.5 mV of threshold sigma (sense_sigma), because the natives were the largest term. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails, and test_common_mode_moves_as_the_sigma_assumes, which moves one copied current at a time, lets the model settle and finds the common mode moved by the sigma's weight within 10 %, sign included (that check first found the weights 1.4 times too small, because a change of the diode's current also moves node Y and with it the CMFB source). The sigma has not been compared with a Monte Carlo run of the schematic, which needs the block. In the study, a CMFB diode of 1/8 of the correction devices (correction_mirror 8) halves the error that the correction current carries into the common mode and lets four times as many points pass the check, but the median cmfb_pm falls to 10 deg, because the diode node's pole falls with the ratio. A CMFB error amplifier with gain ahead of its mirrors, and its own compensation, is the next form to model
+     - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area, and each native device has at least the area of 2.5 mV of threshold sigma (sense_sigma), because the natives were the largest term. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails, and test_common_mode_moves_as_the_sigma_assumes, which moves one copied current at a time, lets the model settle and finds the common mode moved by the sigma's weight within 10 %, sign included (that check first found the weights 1.4 times too small, because a change of the diode's current also moves node Y and with it the CMFB source). On the schematic of the chosen point (designs/ota.toml), the offset bench's 30 mismatch samples at each of the nine corners and temperatures spread the output common mode by 3.95 to 4.33 mV (one sigma), against the model's 4.18 mV, and no sample sat over 16.9 mV from vcm (signoff run at fbb015e, doc/block.rst). In the study, a CMFB diode of 1/8 of the correction devices (correction_mirror 8) halves the error that the correction current carries into the common mode and lets four times as many points pass the check, but the median cmfb_pm falls to 10 deg, because the diode node's pole falls with the ratio. A CMFB error amplifier with gain ahead of its mirrors, and its own compensation, is the next form to model
      - model covered; ota:spec:offset*, pamkit:sizing:forward
    * - 31. The PMOS matching constant was said to be 13.89 mV um, the value of the 2 um-wide bins, against the model's 10.89
      - none here
