@@ -77,7 +77,7 @@ check-lookup: $(if $(wildcard build/lut/.done),,lut) | $(VENV)/.done
 	$(PYTHON) -m pamkit.cli check lookup
 
 signoff: layout netlist
-	$(SIGNOFF) run signoff/ota.toml; status=$$?; \
+	$(SIGNOFF) run signoff/ota.toml -v; status=$$?; \
 		echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 		exit $$status
 

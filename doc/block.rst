@@ -51,7 +51,7 @@ Every device is a whole number of 2 um fingers at one of the tables' lengths (de
    * - bias
      - ibias into the sink replica under its cascode replica on VB3; NMOS legs from the sink replica's gate into the PMOS tail and source replicas (VBP, VBS) and the PMOS VB4 diode; a PMOS leg from VBP into the NMOS VB3 diode stack
    * - start-up
-     - none: with ibias flowing, the bias has no state without current, since the ibias pin rises onto the legs' gates until VB3 turns the cascode replica on; the supply bench starts the block from a supply ramp at every corner (section Results)
+     - none: with ibias flowing, the bias has no state without current (judged by reading), since the ibias pin rises onto the legs' gates until VB3 turns the cascode replica on; the supply bench starts the block from a supply ramp at every corner (section Results)
 
 Benches
 -------

@@ -58,7 +58,7 @@ First review
 Second review
 -------------
 
-Three cases came from a second reading of the plan and the specification. The benches they concern are not built yet, so each rule below is written for the bench that will carry it, and the open row of the binding specification row names the case.
+Three cases came from a second reading of the plan and the specification. The benches that carry their rules are benches/cmloop.sp and benches/offset.sp (doc/block.rst).
 
 .. list-table::
    :header-rows: 1
@@ -74,14 +74,14 @@ Three cases came from a second reading of the plan and the specification. The be
      - covered: the toy by tests/test_cmprobe_toy.py, the block by the cmloop bench in signoff run
    * - 12. No figure checks that the output common mode equals vcm
      - high
-     - A loop gain of 4 leaves 80 mV of a 0.4 V imbalance, and cmfb_pm can still pass (judged by reading). The cmloop bench also prints the average of outp and outn minus vcm at the operating point, and withholds pm_deg (listed in may_fail) when that error exceeds 20 mV, so the row fails at that point
-     - not built; ota:spec:cmfb_pm*
+     - A loop gain of 4 leaves 80 mV of a 0.4 V imbalance, and cmfb_pm can still pass (judged by reading). The cmloop bench also prints the average of outp and outn minus vcm at the operating point, and withholds pm_deg (listed in may_fail) when that error exceeds 20 mV, so the row fails at that point. Run on the block at tt with the half_tail patch applied (``signoff sim signoff/ota.toml cmloop --schematic --corner tt`` in a copy at 22ca489): the outputs sat 87 to 106 mV below vcm, and no run of the six printed pm_deg
+     - covered by the cmloop bench in signoff run
    * - 13. The offset bench reads a sample with a dead amplifier as a small offset
      - high
-     - In unity feedback the output is Vos A/(1 + A), which falls towards zero as A falls (judged by reading). Each offset sample also prints the output common-mode error and the incremental differential gain, and withholds vos_mv (listed in may_fail) when the common-mode error exceeds 20 mV or the gain is under the 50 dB of the dc_gain row
-     - not built; ota:spec:offset*
+     - In unity feedback the output is Vos A/(1 + A), which falls towards zero as A falls (judged by reading). Each offset sample also prints the output common-mode error and the incremental differential gain, and withholds vos_mv (listed in may_fail) when the common-mode error exceeds 20 mV or the gain is under the 50 dB of the dc_gain row. Run on the block at tt with the half_tail patch applied (30 samples at each of -40, 27 and 125 C, in the same copy): the samples sat 71 to 456 mV below vcm with 15 to 51 dB of gain, none printed vos_mv, and the row read as not measured
+     - covered by the offset bench in signoff run
 
-Cases 12 and 13 were judged by reading, because they need the block. They are to be run on the block at one corner when its benches exist.
+Cases 12 and 13 were first judged by reading, and then run on the block at tt with the half_tail patch in a copy.
 
 Third review
 ------------
@@ -250,3 +250,29 @@ The figures of case 34 come from the run of ``make size`` at 83ca944 (doc/sizing
      - high
      - The input, sink, tail and top-source lengths were narrowed to those of the points that met the ugf row, which gives 21 points at the limits against 3 (run at 83ca944). The report now counts the points that meet every row with a part of each margin: 1 point with 0.3 of each, none with 0.5; tests/test_sizing.py, test_part_of_the_margins_just_past_a_row. Two studies were backed out: the correction devices and the CMFB diode at the density that gives them the sinks' VDSAT, in place of the sinks' density, kept 442 points against 617 and the same 3 at the limits, because both sit in weak inversion and the correction gates still put the diode node's pole at 13 to 18 MHz; and the tail and source legs at the reference current (family_leg_ratio 1) gave 2 points at the limits against 21 in the narrowed space. The margins stay. The points at the limits go to the schematic and its benches, which measure how far the model's figures are from ngspice's
      - open; pamkit:sizing:forward
+
+Schematic and benches
+---------------------
+
+Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml) and its benches were built. The figures come from tests/test_benches.py and from the signoff runs on the schematic named in doc/block.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 35. The differential probe's quantities taken on one side only read 45.7 or 60.0 dB of loop gain at 10 Hz when 3 mV sits in series with one input (by its sign), against 53.6 dB with none, because a block whose halves sit apart mixes the common-mode loop into one side; an offset sample could be withheld for a gain it has
+     - high
+     - the loop and offset benches take each of Tian's quantities as the differential half of the two sides, which reads 53.6 dB in all three cases; tests/test_benches.py, test_offset_bench_reads_a_known_offset, which also reads +3.0 and -3.0 mV for 3 mV on either input
+     - covered
+   * - 36. The model's CMFB phase margin is 3 deg above the schematic's at the worst point (52.1 against 49.1 deg at ss, 125 C, 1.14 V); the other rows are within 1.3 deg, 0.1 dB, 0.3 % and 1.4 uA
+     - medium
+     - none in the model yet; the 10 deg margin of cmfb_pm in designs/ota-space.toml covers it. The agreement test of the refinement compares gain and unity-gain frequency only
+     - open; pamkit:sizing:agreement
+   * - 37. The pair primitive draws a pair only when each device has a multiple of 4 fingers, so the chosen point's input pair (85 fingers), sinks (30), correction devices (43) and natives (9) are netlisted as two rows each, and their common centroid is not drawn
+     - medium
+     - the netlist keeps the sizing's fingers, so every bench runs the sized devices, and mismatch enters through the kit's model; the common-centroid drawing of these pairs comes with the block's layout
+     - open; pamkit:block:layout

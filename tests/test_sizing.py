@@ -176,6 +176,7 @@ def test_report_names_the_run_and_the_supplies(space, tmp_path):
     assert "at commit abc1234. It drew 2000 points" in text
     assert "1.14 and 1.26 V" in text
     assert "Points that meet every row: " in text
+    assert "doc/block.rst, section Results" in text
 
 
 def test_points_by_part_of_the_margins(space):

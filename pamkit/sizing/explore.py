@@ -423,5 +423,9 @@ def report(result, space, path, command, made_by, figures_folder):
               "the first binding row it misses.", ""]
     for name in ("gain", "current"):
         lines += [f".. figure:: {figures_folder}/{name}_against_ugf.png", ""]
+    lines += ["Schematic", "---------", "",
+              "``pamkit size --choose`` writes the point of the Pareto set with the greatest least part of its margins to "
+              "designs/ota.toml, and the worst figure of each row that its schematic gives over the corners, with its corner "
+              "and the run that made it, is on doc/block.rst, section Results.", ""]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
