@@ -5,7 +5,7 @@ Sizing
 
 The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the design space in designs/ota-space.toml. Each point is sized and centred at tt and 27 C and then evaluated on all nine corner tables at 1.14 and 1.26 V with its widths held, every device at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2 and the input common mode at 0.2 V at 1.14 V, because the benches set it by a series source of -0.37 V from each output to the opposite input. A point's figure is its worst over the corners and supplies.
 
-Every number on this page was made by ``pamkit size --explore`` at commit 83ca944. It drew 1000000 points in 380 s and kept 3677 that every corner could bias.
+Every number on this page was made by ``pamkit size --explore`` at commit 20c67c0. It drew 1000000 points in 221 s and kept 3677 that every corner could bias.
 
 Rejections
 ----------
@@ -269,4 +269,9 @@ Each kept point is drawn at its worst unity-gain frequency and its worst DC gain
 .. figure:: sizing/gain_against_ugf.png
 
 .. figure:: sizing/current_against_ugf.png
+
+Schematic
+---------
+
+``pamkit size --choose`` writes the point of the Pareto set with the greatest least part of its margins to designs/ota.toml, and the worst figure of each row that its schematic gives over the corners, with its corner and the run that made it, is on doc/block.rst, section Results.
 
