@@ -1,16 +1,8 @@
 """The offset bench's reading against a hand calculation: an offset put in series with one input, no mismatch."""
 
-import re
-from pathlib import Path
-
 import pytest
 
-from pamkit import spice
-from pamkit.lut import build
-
-ROOT = Path(__file__).parents[1]
-BENCHES = ROOT / "benches"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+from tests.decks import BENCHES, bench_deck, figures as printed
 
 
 def offset_deck(delta, side):
@@ -18,18 +10,11 @@ def offset_deck(delta, side):
     fixture = (BENCHES / "fixture.sp").read_text()
     line = f"vf{side} {'inn outp' if side == 'p' else 'inp outn'} dc {{shift}}"
     assert line in fixture
-    fixture = fixture.replace(line, line.replace("{shift}", f"{{shift+{delta}}}"))
-    bench = (BENCHES / "offset.sp").read_text()
-    bench = bench.split("\n", 1)[1].replace(".include $ROOT/benches/fixture.sp", fixture)
-    lines = build.header_lines("offset bench with a known offset", "tt", 27)
-    lines += [".param vdd=1.2", ".param cload=2p", (ROOT / "cells" / "ota.spice").read_text(), bench]
-    return "\n".join(lines) + "\n"
+    return bench_deck("offset", "tt", 27, 1.2, fixture.replace(line, line.replace("{shift}", f"{{shift+{delta}}}")))
 
 
 def figures(tmp_path, name, delta, side):
-    run = spice.Run(name, offset_deck(delta, side), tmp_path / name)
-    spice.execute(run)
-    return {key: float(value) for key, value in FIGURE.findall(run.log.read_text())}
+    return printed(tmp_path, name, offset_deck(delta, side))
 
 
 @pytest.mark.parametrize("side, sign", [("p", 1), ("n", -1)])

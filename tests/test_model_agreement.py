@@ -1,0 +1,39 @@
+"""The model's DC gain and unity-gain frequency against ngspice on the schematic of the chosen point, tt and 27 C."""
+
+import os
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pamkit.sizing import mismatch, model
+from tests.decks import bench_deck, figures
+
+ROOT = Path(__file__).parents[1]
+TABLES = Path(os.environ.get("PAMKIT_LUT", ROOT / "build" / "lut"))
+GAIN_DB = 1.0
+UGF = 0.10
+
+
+def chosen_sizes():
+    with open(ROOT / "designs" / "ota.toml", "rb") as handle:
+        design = tomllib.load(handle)
+    roles = design["role"]
+
+    def column(name, kind):
+        return {role: np.array([kind(roles[role][name])]) for role in model.ROLES}
+
+    return model.Sizes(column("length", float), column("fingers", float), column("current", float),
+                       np.array([bool(design["point"]["well_at_source"])]), {}, column("series", int))
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.26])
+def test_gain_and_unity_gain_frequency_agree_with_ngspice(tmp_path, vdd):
+    space = model.load_space(ROOT / "designs" / "ota-space.toml")
+    with np.errstate(all="ignore"):
+        found, checks, _ = model.evaluate(space, chosen_sizes(), model.Corner(TABLES, "tt", 27), mismatch.coefficients(), vdd)
+    assert all(bool(passed[0]) for passed in checks.values())
+    simulated = figures(tmp_path, "loop", bench_deck("loop", "tt", 27, vdd))
+    assert abs(found["dc_gain"][0] - simulated["dc_gain_db"]) <= GAIN_DB, (found["dc_gain"][0], simulated["dc_gain_db"])
+    assert found["ugf"][0] / 1e6 == pytest.approx(simulated["ugf_mhz"], rel=UGF)
