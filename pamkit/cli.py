@@ -61,6 +61,10 @@ def main(argv=None):
     size.add_argument("--choose", action="store_true",
                       help="write the point of the Pareto set with the greatest least part of its margins to --design")
     size.add_argument("--design", default="designs/ota.toml")
+    size.add_argument("--refine", action="store_true",
+                      help="resize the best points of the Pareto set with ngspice and write the best to --design")
+    size.add_argument("--refine-points", type=int, default=2, help="points of the Pareto set to refine")
+    size.add_argument("--trials", type=int, default=24, help="Optuna trials for each point")
     size.add_argument("--points", type=int, help="points to draw, by default those of the design space file")
     size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="worker processes for the batches, by default one a core; the result does not depend on it")
@@ -133,8 +137,11 @@ def main(argv=None):
                     print(path)
             elif args.choose:
                 print(run.choose(args))
+            elif args.refine:
+                for path in run.refine(args):
+                    print(path)
             else:
-                print("pamkit size: give --explore, --choose or --bench", file=sys.stderr)
+                print("pamkit size: give --explore, --choose, --refine or --bench", file=sys.stderr)
                 return 2
         except run.ERRORS as error:
             print(f"pamkit size: {error}", file=sys.stderr)

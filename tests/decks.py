@@ -1,28 +1,21 @@
-"""Benches of benches/ as standalone ngspice decks: the kit's models, the block's netlist and the fixture inlined."""
+"""Benches of benches/ as standalone decks on the committed netlist of the block."""
 
-import re
 from pathlib import Path
 
-from pamkit import spice
-from pamkit.lut import build
+from pamkit import benchdeck, spice
+from pamkit.benchdeck import BENCHES
 
 ROOT = Path(__file__).parents[1]
-BENCHES = ROOT / "benches"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+__all__ = ["BENCHES", "bench_deck", "figures"]
 
 
 def bench_deck(bench, process, temperature, vdd, fixture=None):
-    """The deck of a bench at one corner; fixture, when given, is the fixture's text in place of benches/fixture.sp."""
-    fixture = (BENCHES / "fixture.sp").read_text() if fixture is None else fixture
-    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include $ROOT/benches/fixture.sp", fixture)
-    lines = build.header_lines(f"{bench} bench at {process}, {temperature} C, {vdd} V", process, temperature)
-    lines += [f".param vdd={vdd}", ".param cload=2p", (ROOT / "cells" / "ota.spice").read_text(), body]
-    return "\n".join(lines) + "\n"
+    netlist = (ROOT / "cells" / "ota.spice").read_text()
+    return benchdeck.bench_deck(bench, process, temperature, vdd, netlist, fixture)
 
 
 def figures(folder, name, deck):
     """Every 'name = number' line that ngspice printed."""
     run = spice.Run(name, deck, Path(folder) / name)
     spice.execute(run)
-    return {key: float(value) for key, value in FIGURE.findall(run.log.read_text())}
+    return benchdeck.printed(run.log.read_text())

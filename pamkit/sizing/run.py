@@ -9,8 +9,11 @@ from pamkit.lut.table import Table
 from pamkit.sizing import explore as exploration
 from pamkit.sizing import choose as chosen
 from pamkit.sizing import mismatch, model
+from pamkit.sizing import refine as refinement
+from pamkit.spice import SpiceError
 
-ERRORS = (model.SizingError, exploration.ExploreError, mismatch.MismatchError, report.ReportError, chosen.ChooseError)
+ERRORS = (model.SizingError, exploration.ExploreError, mismatch.MismatchError, report.ReportError, chosen.ChooseError,
+          refinement.RefineError, SpiceError)
 COMMAND = "pamkit size --explore"
 
 
@@ -33,6 +36,25 @@ def choose(args):
     limits = exploration.read_limits(args.limits)
     data = chosen.load(Path(args.out) / "pareto.npz")
     return chosen.write(data, *chosen.choose(data, limits, space), args.design, made_by)
+
+
+def refine(args):
+    """Refine the best points in ngspice; write the best refined point to the design file when one met every margin."""
+    made_by = report.commit(".")
+    space = model.load_space(args.space)
+    limits = exploration.read_limits(args.limits)
+    outcomes = refinement.refine(space, limits, args.tables, Path(args.out) / "pareto.npz", points=args.refine_points,
+                                 trials=args.trials, seed=space.seed, folder=Path(args.out) / "refine", jobs=args.jobs)
+    command = f"{refinement.COMMAND} --refine-points {args.refine_points} --trials {args.trials}"
+    written = [refinement.report(outcomes, Path(args.doc) / "refine.rst", command, made_by, args.trials, space.seed)]
+    complete = [outcome for outcome in outcomes if outcome.complete]
+    if complete:
+        best = min(complete, key=lambda outcome: outcome.figures["supply_current"])
+        written.append(refinement.write(best, args.design, made_by, args.trials, space.seed))
+    else:
+        print("pamkit size: no refined point met every row with its margin, so the design file is left as it is",
+              file=sys.stderr)
+    return written
 
 
 def bench(args, out=sys.stdout):

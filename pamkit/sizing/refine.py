@@ -1,0 +1,267 @@
+"""Refinement of the best points of the Pareto set with ngspice in the loop.
+
+Optuna resizes the fingers of five groups of roles of each point (KNOBS), with a seeded sampler and a budget counted in
+trials. Every trial writes the block's netlist, runs the loop, cmloop and supply benches at the corners
+where the model found the point weakest in each row, and takes the offset and the common-mode spread
+from the model at their own worst corners. A trial that misses the margin of any row, or whose bench
+gives no figure, is pruned; the others are scored by their supply current.
+"""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import optuna
+
+from pamkit import benchdeck, block, spice
+from pamkit.report import table_rows
+from pamkit.sizing import choose, explore, mismatch, model
+
+COMMAND = "pamkit size --refine"
+# knob: the roles whose fingers it scales together, and its range. None of them moves the balance of
+# currents at the folding nodes but the tail, which the correction devices absorb: the CMFB knob scales the
+# correction devices with the CMFB diode and its cascode, so their ratio and the diode's current hold
+KNOBS = {
+    "input": (("input",), (0.75, 1.3)),
+    "cascodes": (("bottom", "top"), (0.75, 1.3)),
+    "sense": (("sense",), (0.75, 1.3)),
+    "cmfb": (("correction", "cmfb_diode", "cmfb_cascode"), (0.75, 1.3)),
+    "tail": (("tail",), (0.95, 1.08)),
+}
+# rows measured by a bench: the bench and the figure it prints
+BENCHED = {"dc_gain": ("loop", "dc_gain_db"), "ugf": ("loop", "ugf_mhz"), "pm": ("loop", "pm_deg"),
+           "cmfb_pm": ("cmloop", "pm_deg"), "supply_current": ("supply", "idd_ua")}
+# rows taken from the model: the offset (three sigma, mV) and the common-mode spread (mV)
+MODELLED = ("offset", "cm_spread")
+# mirrors whose current follows their fingers; the model settles every other current from these
+MIRRORED = ("tail", "sink", "source")
+
+
+class RefineError(RuntimeError):
+    pass
+
+
+@dataclass
+class Point:
+    """One point of the Pareto set: (length, fingers, series) and the model's current of every role."""
+
+    index: int
+    sizes: dict
+    current: dict
+    well_at_source: bool
+    weak: dict
+
+
+@dataclass
+class Outcome:
+    """The best trial of one point; complete is false when no trial met every row with its margin."""
+
+    point: Point
+    complete: bool
+    sizes: dict = None
+    current: dict = None
+    figures: dict = field(default_factory=dict)
+    corners: dict = field(default_factory=dict)
+    parts: dict = field(default_factory=dict)
+    trials: int = 0
+
+
+def corner_of(name):
+    """'ss_125_1.14' as ('ss', 125, 1.14)."""
+    try:
+        process, temperature, vdd = name.split("_")
+        return process, int(temperature), float(vdd)
+    except ValueError:
+        raise RefineError(f"{name}: not a corner name of the exploration") from None
+
+
+def points_of(data, limits, space, count):
+    """The count points of the Pareto set (the one with the margins, else the one at the limits) with the greatest least part of their margins."""
+    prefix, _, _, _ = choose.choose(data, limits, space)
+    worst = {name: data[f"{prefix}worst_{name}"] for name in list(explore.BINDING) + ["cm_spread"]}
+    parts = choose.parts_of_margins(worst, limits, space.margins, space.cm_error)
+    least = np.min(np.array(list(parts.values())), axis=0)
+    order = np.lexsort((worst["supply_current"], -np.where(np.isfinite(least), least, -np.inf)))
+    corners = [str(name) for name in data["corners"]]
+    found = []
+    for index in order[:count]:
+        sizes = {role: (float(data[f"{prefix}length_{role}"][index]), int(data[f"{prefix}fingers_{role}"][index]),
+                        int(data[f"{prefix}series_{role}"][index])) for role in model.ROLES}
+        current = {role: float(data[f"{prefix}current_{role}"][index]) for role in model.ROLES}
+        weak = {name: corners[int(data[f"{prefix}corner_{name}"][index])] for name in list(BENCHED) + list(MODELLED)}
+        found.append(Point(int(index), sizes, current, bool(data[f"{prefix}well_at_source"][index]), weak))
+    return found
+
+
+def resized(point, scales):
+    """Sizes and starting currents with the fingers of each knob's roles scaled and rounded to whole fingers."""
+    sizes, current = dict(point.sizes), dict(point.current)
+    for knob, scale in scales.items():
+        for role in KNOBS[knob][0]:
+            length, fingers, series = sizes[role]
+            new = max(1, int(round(fingers * scale)))
+            sizes[role] = (length, new, series)
+            if role in MIRRORED:
+                current[role] = current[role] * new / fingers
+    return sizes, current
+
+
+def model_sizes(sizes, current, well_at_source):
+    column = lambda pick: {role: np.array([pick(role)]) for role in model.ROLES}
+    return model.Sizes(column(lambda role: sizes[role][0]), column(lambda role: float(sizes[role][1])),
+                       column(lambda role: current[role]), np.array([well_at_source]), {},
+                       column(lambda role: sizes[role][2]))
+
+
+def modelled(space, tables, sizes, current, well_at_source, weak):
+    """The model's offset (3 sigma, mV) and common-mode spread (mV), each at its worst corner of the exploration."""
+    found = {}
+    built = model_sizes(sizes, current, well_at_source)
+    for name in MODELLED:
+        process, temperature, vdd = corner_of(weak[name])
+        with np.errstate(all="ignore"):
+            figures, checks, _ = model.evaluate(space, built, model.Corner(tables, process, temperature),
+                                                mismatch.coefficients(), vdd)
+        value = 3e3 * figures["offset_sigma"][0] if name == "offset" else 1e3 * figures["cm_spread"][0]
+        found[name] = float(value) if all(bool(passed[0]) for passed in checks.values()) else float("nan")
+    return found
+
+
+def simulated(sizes, well_at_source, weak, folder, jobs=None):
+    """Each benched row's figure at its weak corner, NaN where a bench gave none; one ngspice run a core."""
+    netlist = "".join(part.text("pamkit size --refine") for part in block.block(sizes, well_at_source))
+    wanted = {}
+    for name, (bench, _) in BENCHED.items():
+        wanted.setdefault((bench, weak[name]), []).append(name)
+    runs = {}
+    for bench, corner in wanted:
+        process, temperature, vdd = corner_of(corner)
+        deck = benchdeck.bench_deck(bench, process, temperature, vdd, netlist)
+        runs[(bench, corner)] = spice.Run(bench, deck, Path(folder) / f"{bench}_{corner}")
+    printed = {}
+
+    def one(key):
+        try:
+            spice.execute(runs[key])
+            printed[key] = benchdeck.printed(runs[key].log.read_text())
+        except spice.SpiceError:
+            printed[key] = {}
+
+    with ThreadPoolExecutor(max_workers=jobs or spice.workers()) as pool:
+        list(pool.map(one, runs))
+    found = {}
+    for (bench, corner), names in wanted.items():
+        for name in names:
+            found[name] = printed[(bench, corner)].get(BENCHED[name][1], float("nan"))
+    return found
+
+
+def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=None):
+    """Optuna over the knobs of one point; the best trial that met every row with its margin, or the nearest miss."""
+    sampler = optuna.samplers.TPESampler(seed=seed)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    kept = {}
+
+    def objective(trial):
+        scales = {knob: trial.suggest_float(knob, *bounds) for knob, (_, bounds) in KNOBS.items()}
+        sizes, current = resized(point, scales)
+        figures = simulated(sizes, point.well_at_source, point.weak, Path(folder) / f"trial_{trial.number}", jobs)
+        figures.update(modelled(space, tables, sizes, current, point.well_at_source, point.weak))
+        worst = {name: np.array([value]) for name, value in figures.items()}
+        parts = {name: float(value[0]) for name, value in
+                 choose.parts_of_margins(worst, limits, space.margins, space.cm_error).items()}
+        least = min((value if np.isfinite(value) else -np.inf) for value in parts.values())
+        kept[trial.number] = (sizes, current, figures, parts, least)
+        if least < 1:
+            raise optuna.TrialPruned()
+        return figures["supply_current"]
+
+    def progress(study, trial):
+        done = [number for number, (_, _, _, _, least) in kept.items() if least >= 1]
+        best = f"best so far {min(kept[number][2]['supply_current'] for number in done):.1f} uA" if done else "none met every row yet"
+        print(f"refine: point {point.index}, trial {trial.number + 1} of {trials}, {best}", file=log, flush=True)
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study.optimize(objective, n_trials=trials, callbacks=[progress])
+    met = [number for number, (_, _, _, _, least) in kept.items() if least >= 1]
+    if met:
+        number = min(met, key=lambda number: kept[number][2]["supply_current"])
+    else:
+        number = max(kept, key=lambda number: kept[number][4])
+    sizes, current, figures, parts, _ = kept[number]
+    return Outcome(point, bool(met), sizes, current, figures, {name: point.weak[name] for name in figures}, parts, trials)
+
+
+def refine(space, limits, tables, pareto, points=2, trials=32, seed=20261225, folder="build/sizing/refine",
+           log=sys.stderr, jobs=None):
+    data = choose.load(pareto)
+    return [refine_point(point, space, limits, tables, trials, seed + number, Path(folder) / f"point_{point.index}", log, jobs)
+            for number, point in enumerate(points_of(data, limits, space, points))]
+
+
+def write(outcome, path, made_by, trials, seed):
+    """designs/ota.toml from a refined point, with the figures that ngspice and the model gave for it."""
+    point = outcome.point
+    lines = [
+        f"# written by {COMMAND} at commit {made_by}, do not edit",
+        f"# Point {point.index} of the Pareto set at the limits, resized by Optuna ({trials} trials, seed {seed})",
+        "# with ngspice on its schematic at the corners where the model found it weakest.",
+        "# Lengths in um; currents in A as the model starts them at tt and 27 C. fingers counts the parallel",
+        "# columns of each device, and series the fingers in series in each column.",
+        "",
+        "[point]",
+        'set = "refined"',
+        f"index = {point.index}",
+        f"well_at_source = {'true' if point.well_at_source else 'false'}",
+        "",
+        "# part of each margin by which the figure is past the row's limit",
+        "[parts]",
+    ]
+    lines += [f"{name} = {value:.3f}" for name, value in outcome.parts.items()]
+    lines += ["", "# each row's figure at the corner where the model found the point weakest: ngspice for the benched",
+              "# rows, the model for the offset (3 sigma) and the common-mode spread", "[figures]"]
+    for name, value in outcome.figures.items():
+        source = "ngspice" if name in BENCHED else "model"
+        lines.append(f'{name} = {{value = {value:.6g}, corner = "{outcome.corners[name]}", by = "{source}"}}')
+    for role in model.ROLES:
+        length, fingers, series = outcome.sizes[role]
+        lines += ["", f"[role.{role}]", f"length = {length:g}", f"fingers = {fingers}", f"series = {series}",
+                  f"current = {outcome.current[role]:.6g}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def report(outcomes, path, command, made_by, trials, seed):
+    """doc/refine.rst: the best trial of each refined point with each row's figure, corner and part of its margin."""
+    lines = [
+        "Refinement",
+        "==========",
+        "",
+        f".. This page is written by ``{command}`` (pamkit/sizing/refine.py); edit the generator, not the page.",
+        "",
+        f"Every number on this page was made by ``{command}`` at commit {made_by}: Optuna's TPE sampler (seed {seed} and "
+        f"the point's place after it) ran {trials} trials on each point, with ngspice on the schematic for the rows of "
+        "the loop, cmloop and supply benches, each at the corner where the model found the point weakest, and the model "
+        "for the offset (3 sigma) and the common-mode spread. A part of 1 meets the row with the margin of "
+        "designs/ota-space.toml, 0 at its limit. A trial short of any margin is pruned.",
+        "",
+    ]
+    for outcome in outcomes:
+        point = outcome.point
+        state = ("met every row with its margin; the one with the least supply current is shown" if outcome.complete
+                 else "none met every row with its margin; the trial with the greatest least part is shown")
+        lines += [f"Point {point.index}", "-" * len(f"Point {point.index}"), "", f"Of {outcome.trials} trials {state}.", "",
+                  ".. list-table::", "   :header-rows: 1", ""]
+        rows = [["row", "figure", "corner", "by", "part of the margin"]]
+        for name, value in outcome.figures.items():
+            part = outcome.parts["cm_error" if name == "cm_spread" else name]
+            rows.append([f"``{name}``", f"{value:.4g}", f"``{outcome.corners[name]}``",
+                         "ngspice" if name in BENCHED else "model", f"{part:.2f}"])
+        lines += table_rows(rows) + [""]
+        scaled = [f"{role} {point.sizes[role][1]} to {outcome.sizes[role][1]}" for role in model.ROLES
+                  if outcome.sizes[role][1] != point.sizes[role][1]]
+        lines += [f"Fingers changed: {', '.join(scaled) if scaled else 'none'}.", ""]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

@@ -1,0 +1,77 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pamkit.sizing import choose, explore, model, refine
+
+ROOT = Path(__file__).parents[1]
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+SPACE = ROOT / "designs" / "ota-space.toml"
+
+
+def point():
+    sizes = {role: (1.0, 10, 1) for role in model.ROLES}
+    sizes.update(correction=(0.75, 43, 1), cmfb_diode=(0.75, 11, 1), cmfb_cascode=(1.0, 22, 1), tail=(3.0, 350, 1))
+    current = {role: 1e-6 for role in model.ROLES}
+    current["tail"] = 50e-6
+    return refine.Point(0, sizes, current, False, {})
+
+
+@pytest.mark.parametrize("name, found", [("ss_125_1.14", ("ss", 125, 1.14)), ("ff_-40_1.26", ("ff", -40, 1.26))])
+def test_corner_names_are_read(name, found):
+    assert refine.corner_of(name) == found
+
+
+@pytest.mark.parametrize("name", ["ss_125", "ss_hot_1.14", ""])
+def test_garbled_corner_name_fails(name):
+    with pytest.raises(refine.RefineError):
+        refine.corner_of(name)
+
+
+def test_cmfb_knob_keeps_the_diode_ratio_and_the_tail_its_current_per_finger():
+    sizes, current = refine.resized(point(), {"cmfb": 1.2, "tail": 1.04})
+    # 43 x 1.2 = 51.6 and 11 x 1.2 = 13.2: the ratio moves only by the rounding to whole fingers
+    assert sizes["correction"][1] == 52 and sizes["cmfb_diode"][1] == 13 and sizes["cmfb_cascode"][1] == 26
+    assert sizes["tail"][1] == 364
+    assert current["tail"] == pytest.approx(50e-6 * 364 / 350)
+    assert current["correction"] == 1e-6
+    untouched = set(model.ROLES) - {"correction", "cmfb_diode", "cmfb_cascode", "tail"}
+    assert all(sizes[role] == point().sizes[role] for role in untouched)
+
+
+def test_no_knob_scales_below_one_finger():
+    base = point()
+    base.sizes["sense"] = (0.9, 1, 1)
+    sizes, _ = refine.resized(base, {"sense": 0.75})
+    assert sizes["sense"][1] == 1
+
+
+def pareto(tmp_path, least_first):
+    """A Pareto file at the limits with two points, the one with the greater least part first or second."""
+    space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
+    good = {"dc_gain": 52.0, "ugf": 21.0, "pm": 70.0, "cmfb_pm": 52.0, "supply_current": 140.0, "offset": 5.0, "cm_spread": 17.0}
+    poor = dict(good, dc_gain=50.5)
+    order = [poor, good] if least_first else [good, poor]
+    arrays = {"corners": np.array(["tt_27_1.14", "ss_125_1.14"]), "well_at_source": np.zeros(0, dtype=bool),
+              "limit_well_at_source": np.zeros(2, dtype=bool)}
+    for name in explore.FIGURES:
+        arrays[f"limit_worst_{name}"] = np.array([values.get(name, 0.0) for values in order])
+        arrays[f"limit_corner_{name}"] = np.array([1, 0])
+    for role in model.ROLES:
+        arrays[f"limit_length_{role}"] = np.array([1.0, 1.0])
+        arrays[f"limit_fingers_{role}"] = np.array([4, 8])
+        arrays[f"limit_series_{role}"] = np.array([1, 1])
+        arrays[f"limit_current_{role}"] = np.array([1e-6, 2e-6])
+    path = tmp_path / "pareto.npz"
+    np.savez(path, **arrays)
+    return choose.load(path), limits, space
+
+
+@pytest.mark.parametrize("least_first", [True, False])
+def test_points_go_in_order_of_their_least_part_in_either_order(tmp_path, least_first):
+    data, limits, space = pareto(tmp_path, least_first)
+    found = refine.points_of(data, limits, space, 2)
+    assert [point.index for point in found] == ([1, 0] if least_first else [0, 1])
+    assert found[0].sizes["tail"][1] == (8 if least_first else 4)
+    assert found[0].weak["ugf"] == ("tt_27_1.14" if least_first else "ss_125_1.14")
