@@ -11,7 +11,7 @@ MATCHED := pair_p pair_n mirror_n mirror_p
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
-.PHONY: all venv lut study size choose bench layout netlist cells check-centroid check-lookup signoff pytest test clean
+.PHONY: all venv lut study size choose refine bench layout netlist cells check-centroid check-lookup signoff pytest test clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ size: lut
 # writes the chosen point of build/sizing/pareto.npz to designs/ota.toml, which is committed
 choose:
 	$(PYTHON) -m pamkit.cli size --choose
+
+# resizes the best points in ngspice, rewrites doc/refine.rst, and designs/ota.toml when a point met every margin
+refine: lut
+	$(PYTHON) -m pamkit.cli size --refine
 
 bench: lut
 	$(PYTHON) -m pamkit.cli lut bench

@@ -48,8 +48,8 @@ First review
      - covered
    * - 9. The sizing model left out the loads that the loop bench adds
      - high
-     - the model's output node carries cload, both cascode drains, the opposite input gate and one native gate; tests/test_sizing.py, test_output_load_holds_the_feedback_and_sense_gates and the hand calculation of the unity-gain frequency. The agreement test against ngspice is still to be built
-     - model covered; pamkit:sizing:agreement
+     - the model's output node carries cload, both cascode drains, the opposite input gate and one native gate; tests/test_sizing.py, test_output_load_holds_the_feedback_and_sense_gates and the hand calculation of the unity-gain frequency. tests/test_model_agreement.py runs the loop bench on the chosen point's schematic at tt and 27 C at 1.14 and 1.26 V and finds the model within 1 dB and 10 % (at 1.14 V: 52.83 against 53.11 dB, 24.03 against 24.09 MHz)
+     - covered
    * - 10. A planted open can void a run instead of failing a row
      - medium
      - ugf_mhz and pm_deg are in the may_fail of the loop and cmloop benches, and the fault half_tail (tests/faults/half_tail.patch) must fail spec:ugf; open_sense_lvs and open_sense_cmfb need the layout

@@ -180,4 +180,4 @@ Each full run of ``make size`` (10^6 points, the seed of the design space) so fa
 Proof
 -----
 
-tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file. It also checks that a mirror copied at its replica's own drain voltage carries the reference times its ratio of fingers (a hand calculation), that the settled currents do not move on another pass at three corners, that unsettled copies fail, that the design is centred, that a draw split over worker processes gives the same result, and that the common mode moves as the common-mode sigma's weights say when one copied current is moved and the model settles. tests/test_sizing_copies.py runs ngspice on the sink and tail mirrors of one kept point, with the model's node voltages held by sources, and finds the model's copied currents within 0.2 % (at that point the tail's copy at its replica's drain voltage differs by more than twice that).
+tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file. It also checks that a mirror copied at its replica's own drain voltage carries the reference times its ratio of fingers (a hand calculation), that the settled currents do not move on another pass at three corners, that unsettled copies fail, that the design is centred, that a draw split over worker processes gives the same result, and that the common mode moves as the common-mode sigma's weights say when one copied current is moved and the model settles. tests/test_model_agreement.py runs the loop bench on the schematic of the chosen point (designs/ota.toml) at tt and 27 C at both supplies and holds the model's DC gain within 1 dB and its unity-gain frequency within 10 % of ngspice's. tests/test_sizing_copies.py runs ngspice on the sink and tail mirrors of one kept point, with the model's node voltages held by sources, and finds the model's copied currents within 0.2 % (at that point the tail's copy at its replica's drain voltage differs by more than twice that).

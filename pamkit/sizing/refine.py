@@ -1,10 +1,11 @@
 """Refinement of the best points of the Pareto set with ngspice in the loop.
 
-Optuna resizes the fingers of five groups of roles of each point (KNOBS), with a seeded sampler and a budget counted in
-trials. Every trial writes the block's netlist, runs the loop, cmloop and supply benches at the corners
-where the model found the point weakest in each row, and takes the offset and the common-mode spread
-from the model at their own worst corners. A trial that misses the margin of any row, or whose bench
-gives no figure, is pruned; the others are scored by their supply current.
+Optuna resizes the fingers of five groups of roles of each point (KNOBS), with a seeded sampler and a
+budget counted in trials, the first of which is the point as it was sized. Every trial writes the
+block's netlist, runs the loop, cmloop and supply benches at the corners where the model found the
+point weakest in each row, and takes the offset and the common-mode spread from the model at their
+own worst corners. A trial that misses the margin of any row, or whose bench gives no figure, is
+pruned; the others are scored by their supply current.
 """
 
 import sys
@@ -184,6 +185,8 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
         print(f"refine: point {point.index}, trial {trial.number + 1} of {trials}, {best}", file=log, flush=True)
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
+    # the first trial is the point as the exploration sized it
+    study.enqueue_trial({knob: 1.0 for knob in KNOBS})
     study.optimize(objective, n_trials=trials, callbacks=[progress])
     met = [number for number, (_, _, _, _, least) in kept.items() if least >= 1]
     if met:

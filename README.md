@@ -2,7 +2,7 @@
 
 pamkit is a Python library of SKY130 analog layout primitives with a gm/ID lookup-table sizing engine. It is proved on a fully differential folded-cascode OTA with continuous-time common-mode feedback at 1.2 V, whose specification is signoff/ota.limits.toml.
 
-This release holds the layout primitives that the block is built from, their test cells, the centroid check, the device tables with their lookup, the forward half of the sizing engine, and the block's schematic with its four benches (doc/block.rst). The refinement in ngspice, the remaining primitives and the block's layout are not built yet, and each is listed in signoff/pending.
+This release holds the layout primitives that the block is built from, their test cells, the centroid check, the device tables with their lookup, the sizing engine with its refinement in ngspice, and the block's schematic with its four benches (doc/block.rst). The remaining primitives and the block's layout are not built yet, and each open item is listed in signoff/pending.
 
 ## Set-up and commands
 
@@ -14,7 +14,7 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 | `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores, doc/tables.rst) |
 | `make test` | builds the tables, runs pytest, the centroid check on every matched cell, the lookup check, and then the same build and the whole `signoff run` |
 
-`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, `make size` explores the design space of the OTA in one worker process a core and rewrites doc/sizing.rst, `make choose` writes the chosen point of that exploration to designs/ota.toml (then `make cells` writes cells/ota.spice from it), and `make bench` prints the times of the lookups and of the sizing model as ratios.
+`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, `make size` explores the design space of the OTA in one worker process a core and rewrites doc/sizing.rst, `make choose` writes the chosen point of that exploration to designs/ota.toml (then `make cells` writes cells/ota.spice from it), `make refine` resizes the best points of the exploration with ngspice and rewrites doc/refine.rst, and `make bench` prints the times of the lookups and of the sizing model as ratios.
 
 ## Tools
 
@@ -36,10 +36,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | pamkit/kit.py | kit paths, GDS layers, rule values by rule name, and the device table |
 | pamkit/spice.py | ngspice batch runner, one folder and one thread a run, and the raw-file reader |
 | pamkit/lut/ | the table builder, the table file, the lookup and the grid study |
-| pamkit/sizing/ | the half-circuit model of the OTA, the kit's matching constants and the exploration of the design space |
+| pamkit/sizing/ | the half-circuit model of the OTA, the kit's matching constants, the exploration of the design space, the choice of a point and its refinement in ngspice |
 | designs/ota-space.toml | the design space that `make size` draws from |
 | designs/ota.toml | the chosen point, written by `make choose` |
 | pamkit/block.py | the block's netlist out of the primitives |
+| pamkit/benchdeck.py | the benches as standalone ngspice decks, for the refinement and the tests |
 | benches/ | the block's ngspice benches and the fixture that each includes |
 | pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, and the test cells' builder |
 | pamkit/netlist.py | SPICE writer shared by the primitives |
@@ -50,4 +51,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | doc/ | reference pages and the design-review table, doc/design_review.rst |
 | tests/ | pytest suites, test inputs in tests/cases (with the script that writes the lookup points), planted faults in tests/faults |
 
-The primitives and their ports are described in doc/primitives.rst, the tables in doc/tables.rst, the lookup in doc/lookup.rst, the comparison of the lookups in doc/lookup-study.rst, the sizing model in doc/model.rst, the exploration in doc/sizing.rst, and the block, its benches and their results in doc/block.rst.
+The primitives and their ports are described in doc/primitives.rst, the tables in doc/tables.rst, the lookup in doc/lookup.rst, the comparison of the lookups in doc/lookup-study.rst, the sizing model in doc/model.rst, the exploration in doc/sizing.rst, the refinement in doc/refine.rst, and the block, its benches and their results in doc/block.rst.
