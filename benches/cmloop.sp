@@ -41,17 +41,22 @@ let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 meas ac dc_gain_db find gain_db at=10
+meas ac phase_low find phase_deg at=10
 meas ac ugf when gain_db=0 fall=1
 meas ac phase_at_ugf find phase_deg when gain_db=0 fall=1
 let ugf_mhz = ugf/1e6
 print dc_gain_db
 print ugf_mhz
 
-* the phase margin is withheld when the outputs sit over 20 mV from vcm
+* the phase margin is withheld when the outputs sit over 20 mV from vcm, or when the loop gain is not
+* near 0 deg at 10 Hz: a CMFB of the wrong sense can rest at its unstable balance from the nodeset
 let cm_off = abs(op1.cm_error_mv)
+let phase_off = abs(phase_low)
 if cm_off le 20
-  let pm_deg = 180 + phase_at_ugf
-  print pm_deg
+  if phase_off lt 90
+    let pm_deg = 180 + phase_at_ugf
+    print pm_deg
+  end
 end
 .endc
 .end

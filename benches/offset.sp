@@ -43,14 +43,18 @@ let d = (i(v.xfix.vfp) - i(v.xfix.vfn))/2
 let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
 let gain = mag(loopgain)
 let gain_db = db(gain)
+let sense = real(loopgain)
 print gain_db
 
-* the offset is withheld when the outputs sit over 20 mV from vcm or the gain is under 50 dB
+* the offset is withheld when the outputs sit over 20 mV from vcm, the gain is under 50 dB, or the
+* feedback is positive, where the balanced operating point would read a small offset
 let cm_off = abs(op1.cm_error_mv)
 if cm_off le 20
   if gain_db ge 50
-    let vos_mv = -1000*op1.vod*(1 + 1/gain)
-    print vos_mv
+    if sense gt 0
+      let vos_mv = -1000*op1.vod*(1 + 1/gain)
+      print vos_mv
+    end
   end
 end
 .endc

@@ -56,7 +56,7 @@ Every device is a whole number of 2 um fingers at one of the tables' lengths (de
 Benches
 -------
 
-Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota`` and includes benches/fixture.sp: the {cload} loads, the unity feedback (a DC source of shift = -0.37 V from each output to the opposite input, so the input common mode is vdd/2 - 0.37 V, 0.20 V at 1.14 V and 0.26 V at 1.26 V) and the probe sources of the differential loop.
+Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota`` and includes benches/fixture.sp: the {cload} loads, the unity feedback (a DC source of shift = -0.37 V from each output to the opposite input, so the input common mode is vdd/2 - 0.37 V, 0.20 V at 1.14 V and 0.26 V at 1.26 V) and the probe sources of the differential loop. Every figure holds at that input common mode only: with the inputs at the output common mode (shift = 0) the loop bench gave 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V, so the block is not a unity-gain buffer at vcm. The loop, cmloop and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp.
 
 .. list-table::
    :header-rows: 1
@@ -68,19 +68,19 @@ Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``
    * - loop
      - AC, Tian's double injection through the feedback sources, each quantity the differential half of the two sides
      - dc_gain_db (10 Hz), ugf_mhz, pm_deg, cm_error_mv
-     - ugf_mhz and pm_deg when the loop has no crossing
+     - ugf_mhz and pm_deg when the loop has no crossing; pm_deg when the loop gain's phase at 10 Hz is 90 deg or more from 0, as in a block whose feedback is positive
    * - cmloop
      - AC, Tian's double injection between cmfb_out and cmfb_in
      - dc_gain_db, ugf_mhz, pm_deg, cm_error_mv
-     - pm_deg when abs(cm_error_mv) > 20
+     - pm_deg when abs(cm_error_mv) > 20, or when the loop gain's phase at 10 Hz is 90 deg or more from 0
    * - supply
-     - transient: vdd ramps from 0 in 10 us, ibias (through a PMOS mirror from an ideal reference) and vcm from 20 to 30 us, read at 70 us, with no .nodeset or .ic
-     - idd_ua (the mirror's diode current included), cm_error_mv
-     - idd_ua when abs(cm_error_mv) > 20
+     - transient: vdd ramps from 0 in 10 us, ibias (through a PMOS mirror, pfet_01v8_lvt at L = 4 um and W = 8 um, from an ideal reference) and vcm from 20 to 30 us, read at 70 us, with no .nodeset or .ic
+     - idd_ua (the mirror's diode current included), ibias_ua, cm_error_mv, and the largest common-mode and differential output errors from 60 to 70 us (cm_worst_mv, dm_worst_mv)
+     - idd_ua when cm_worst_mv or dm_worst_mv > 20
    * - offset
      - DC in unity feedback, one mismatch sample a run, then the loop gain at 10 Hz by the loop bench's probe
      - vos_mv = -vod (1 + 1/A), cm_error_mv, gain_db
-     - vos_mv when abs(cm_error_mv) > 20 or gain_db < 50
+     - vos_mv when abs(cm_error_mv) > 20, gain_db < 50, or the loop gain at 10 Hz has a negative real part
 
 tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and reads +3.0 and -3.0 mV against 0.0 without it.
 

@@ -254,7 +254,7 @@ The figures of case 34 come from the run of ``make size`` at 83ca944 (doc/sizing
 Schematic and benches
 ---------------------
 
-Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml) and its benches were built. The figures come from tests/test_benches.py and from the signoff runs on the schematic named in doc/block.rst.
+Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml) and its benches were built. Cases 38 to 42 came from a reading of the benches, the block page and the specification by a reviewer who had no part in them, with ngspice runs of copies of the decks (faults planted in the copies) at up to three corners and six mismatch samples at tt. The figures come from tests/test_benches.py, from those runs and from the signoff runs on the schematic named in doc/block.rst.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +276,23 @@ Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml
      - medium
      - the netlist keeps the sizing's fingers, so every bench runs the sized devices, and mismatch enters through the kit's model; the common-centroid drawing of these pairs comes with the block's layout
      - open; pamkit:block:layout
+   * - 38. No bench checked the sense of the loop: with the inputs swapped the unity feedback is positive and the block latches, but its balanced operating point still solves, and the reviewer's loop bench read 53.6 dB, 24.3 MHz and 263 deg at tt, the offset bench a gain of 53.6 dB and an offset near zero
+     - high
+     - the loop and cmloop benches withhold pm_deg when the loop gain's phase at 10 Hz is 90 deg or more from 0, and the offset bench withholds vos_mv when the loop gain at 10 Hz has a negative real part; tests/test_benches.py, test_positive_feedback_withholds_the_figure
+     - covered
+   * - 39. The supply bench judged start-up by the output common mode at one instant: the latched block of case 38, clipped at the rails, ended 19.6 to 20.0 mV from vcm at -40 C and passed the supply row there
+     - high
+     - idd_ua is withheld when the largest common-mode or differential output error from 60 to 70 us is over 20 mV; tests/test_benches.py, test_latched_block_at_the_rails_withholds_the_supply_current (ss, -40 C, 1.14 V)
+     - covered
+   * - 40. The cmloop bench's nodeset can hold a CMFB of the wrong sense at its unstable balance: with the natives' drains exchanged it read 234 deg at tt and 232 deg at ss, 125 C, and without the nodeset the outputs sat 519 mV below vcm
+     - medium
+     - the phase check of case 38 in the cmloop bench; tests/test_benches.py, test_cmfb_of_the_wrong_sense_withholds_its_phase_margin. For the block as drawn, four different nodesets gave the same operating point at five corners (reviewer's runs), and the supply bench, which has none, starts it at every corner
+     - covered
+   * - 41. Every figure holds only at the benches' input common mode (0.37 V below vcm): with the inputs at vcm the loop bench read 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V
+     - medium
+     - the input common mode is stated with the benches (doc/block.rst, section Benches) and in the sizing report, and the datasheet must state it as a condition of use
+     - open; pamkit:view:datasheet
+   * - 42. The supply bench's mirror (pfet_01v8, L = 2 um, W = 4 um) delivered 2.463 uA at ss, -40 C, with the diode's gate pulled below ground by the ideal reference
+     - low
+     - the mirror is pfet_01v8_lvt at L = 4 um and W = 8 um, and the bench prints the copy's current (ibias_ua): 2.467 uA at ss, -40 C, 1.14 V and 2.526 uA at ff, 125 C, 1.26 V, the rest of the error coming from the copy's drain voltage
+     - covered; 1 to 1.3 % error left

@@ -1,6 +1,6 @@
 """Refinement of the best points of the Pareto set with ngspice in the loop.
 
-Optuna resizes the fingers of five groups of roles of each point (KNOBS), with a seeded sampler and a
+Optuna resizes the fingers of seven groups of roles of each point (KNOBS), with a seeded sampler and a
 budget counted in trials, the first of which is the point as it was sized. Every trial writes the
 block's netlist, runs the loop, cmloop and supply benches at the corners where the model found the
 point weakest in each row, and takes the offset and the common-mode spread from the model at their
@@ -30,6 +30,10 @@ KNOBS = {
     "sense": (("sense",), (0.75, 1.3)),
     "cmfb": (("correction", "cmfb_diode", "cmfb_cascode"), (0.75, 1.3)),
     "tail": (("tail",), (0.95, 1.08)),
+    # more current into the VB3 diode raises VB3, and fewer fingers in the VB4 diode lower VB4: both move
+    # headroom from the cascodes to the sinks and top sources, whose output resistance sets the gain when hot
+    "vb3": (("leg_bottom",), (0.8, 2.0)),
+    "vb4": (("top_bias",), (0.3, 1.0)),
 }
 # rows measured by a bench: the bench and the figure it prints
 BENCHED = {"dc_gain": ("loop", "dc_gain_db"), "ugf": ("loop", "ugf_mhz"), "pm": ("loop", "pm_deg"),
@@ -131,7 +135,10 @@ def modelled(space, tables, sizes, current, well_at_source, weak):
 
 
 def simulated(sizes, well_at_source, weak, folder, jobs=None):
-    """Each benched row's figure at its weak corner, NaN where a bench gave none; one ngspice run a core."""
+    """Each benched row's worst figure over the weak corners of the rows of its bench, with that corner.
+
+    A row is NaN where any run of its bench gave no figure. One ngspice run a core.
+    """
     netlist = "".join(part.text("pamkit size --refine") for part in block.block(sizes, well_at_source))
     wanted = {}
     for name, (bench, _) in BENCHED.items():
@@ -152,11 +159,14 @@ def simulated(sizes, well_at_source, weak, folder, jobs=None):
 
     with ThreadPoolExecutor(max_workers=jobs or spice.workers()) as pool:
         list(pool.map(one, runs))
-    found = {}
-    for (bench, corner), names in wanted.items():
-        for name in names:
-            found[name] = printed[(bench, corner)].get(BENCHED[name][1], float("nan"))
-    return found
+    # each row's worst over every corner its bench ran at, NaN where any run gave no figure
+    found, where = {}, {}
+    for name, (bench, figure) in BENCHED.items():
+        values = {key[1]: printed[key].get(figure, float("nan")) for key in runs if key[0] == bench}
+        pick = max if name == "supply_current" else min
+        where[name] = pick(values, key=values.get)
+        found[name] = float("nan") if any(np.isnan(list(values.values()))) else values[where[name]]
+    return found, where
 
 
 def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=None):
@@ -168,19 +178,20 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
     def objective(trial):
         scales = {knob: trial.suggest_float(knob, *bounds) for knob, (_, bounds) in KNOBS.items()}
         sizes, current = resized(point, scales)
-        figures = simulated(sizes, point.well_at_source, point.weak, Path(folder) / f"trial_{trial.number}", jobs)
+        figures, where = simulated(sizes, point.well_at_source, point.weak, Path(folder) / f"trial_{trial.number}", jobs)
         figures.update(modelled(space, tables, sizes, current, point.well_at_source, point.weak))
+        where.update({name: point.weak[name] for name in MODELLED})
         worst = {name: np.array([value]) for name, value in figures.items()}
         parts = {name: float(value[0]) for name, value in
                  choose.parts_of_margins(worst, limits, space.margins, space.cm_error).items()}
         least = min((value if np.isfinite(value) else -np.inf) for value in parts.values())
-        kept[trial.number] = (sizes, current, figures, parts, least)
+        kept[trial.number] = (sizes, current, figures, parts, least, where)
         if least < 1:
             raise optuna.TrialPruned()
         return figures["supply_current"]
 
     def progress(study, trial):
-        done = [number for number, (_, _, _, _, least) in kept.items() if least >= 1]
+        done = [number for number, entry in kept.items() if entry[4] >= 1]
         best = f"best so far {min(kept[number][2]['supply_current'] for number in done):.1f} uA" if done else "none met every row yet"
         print(f"refine: point {point.index}, trial {trial.number + 1} of {trials}, {best}", file=log, flush=True)
 
@@ -188,13 +199,13 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
     # the first trial is the point as the exploration sized it
     study.enqueue_trial({knob: 1.0 for knob in KNOBS})
     study.optimize(objective, n_trials=trials, callbacks=[progress])
-    met = [number for number, (_, _, _, _, least) in kept.items() if least >= 1]
+    met = [number for number, entry in kept.items() if entry[4] >= 1]
     if met:
         number = min(met, key=lambda number: kept[number][2]["supply_current"])
     else:
         number = max(kept, key=lambda number: kept[number][4])
-    sizes, current, figures, parts, _ = kept[number]
-    return Outcome(point, bool(met), sizes, current, figures, {name: point.weak[name] for name in figures}, parts, trials)
+    sizes, current, figures, parts, _, where = kept[number]
+    return Outcome(point, bool(met), sizes, current, figures, where, parts, trials)
 
 
 def refine(space, limits, tables, pareto, points=2, trials=32, seed=20261225, folder="build/sizing/refine",
@@ -223,8 +234,8 @@ def write(outcome, path, made_by, trials, seed):
         "[parts]",
     ]
     lines += [f"{name} = {value:.3f}" for name, value in outcome.parts.items()]
-    lines += ["", "# each row's figure at the corner where the model found the point weakest: ngspice for the benched",
-              "# rows, the model for the offset (3 sigma) and the common-mode spread", "[figures]"]
+    lines += ["", "# each row's worst figure over the corners where the model found the point weakest, and its corner:",
+              "# ngspice for the benched rows, the model for the offset (3 sigma) and the common-mode spread", "[figures]"]
     for name, value in outcome.figures.items():
         source = "ngspice" if name in BENCHED else "model"
         lines.append(f'{name} = {{value = {value:.6g}, corner = "{outcome.corners[name]}", by = "{source}"}}')
@@ -246,8 +257,8 @@ def report(outcomes, path, command, made_by, trials, seed):
         "",
         f"Every number on this page was made by ``{command}`` at commit {made_by}: Optuna's TPE sampler (seed {seed} and "
         f"the point's place after it) ran {trials} trials on each point, with ngspice on the schematic for the rows of "
-        "the loop, cmloop and supply benches, each at the corner where the model found the point weakest, and the model "
-        "for the offset (3 sigma) and the common-mode spread. A part of 1 meets the row with the margin of "
+        "the loop, cmloop and supply benches at the corners where the model found the point weakest in the rows of each "
+        "bench (each row's worst over them is shown), and the model for the offset (3 sigma) and the common-mode spread. A part of 1 meets the row with the margin of "
         "designs/ota-space.toml, 0 at its limit. A trial short of any margin is pruned.",
         "",
     ]
