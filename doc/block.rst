@@ -87,7 +87,7 @@ tests/test_benches.py puts 3 mV in series with either input of the offset bench,
 Results
 -------
 
-``signoff run signoff/ota.toml --only spec`` at commit fbb015e ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point. The model's worst figures are those of designs/ota.toml, from ``make size`` at 83ca944; the model's supply current leaves out the 2.5 uA of the bench mirror's diode.
+``signoff run signoff/ota.toml --only spec -v`` at commit 0f47893 ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point. The model's worst figures are those of designs/ota.toml, from ``make size`` at 83ca944; the model's supply current leaves out the 2.5 uA of the bench mirror's diode, and the bench's mirror delivers 2.47 to 2.53 uA into ibias (doc/design_review.rst, case 42).
 
 .. list-table::
    :header-rows: 1
@@ -124,17 +124,17 @@ Results
      - ss, 125 C, 1.14 V
    * - supply_current
      - at most 150 uA
-     - 136.4 uA
+     - 138.4 uA
      - ff, 125 C, 1.26 V
      - 135.0 uA
      - ff, 125 C, 1.26 V
    * - offset
      - -6 to 6 mV, mean and 3 sigma
-     - 4.59 mV
+     - 4.60 mV
      - ss, -40 C
      - 5.13 mV (3 sigma)
      - ff, -40 C, 1.26 V
 
-The output common mode of the 30 samples spreads by 3.95 to 4.33 mV (one sigma) over the nine corners and temperatures, against the model's common-mode sigma of 4.18 mV at ff, -40 C and 1.26 V, and its worst sample sits 16.9 mV from vcm (ss, 125 C), so no sample was withheld. The incremental gain of the samples is 50.7 to 54.9 dB. The supply bench started the block at all 18 points, and the outputs ended within 5.7 mV of vcm.
+In the same offset runs at fbb015e, whose figures the later benches did not change, the output common mode of the 30 samples spreads by 3.95 to 4.33 mV (one sigma) over the nine corners and temperatures, against the model's common-mode sigma of 4.18 mV at ff, -40 C and 1.26 V, and its worst sample sits 16.9 mV from vcm (ss, 125 C), so no sample was withheld. The incremental gain of the samples is 50.7 to 54.9 dB. The supply bench started the block at all 18 points (run at fbb015e, with the outputs ending within 5.7 mV of vcm).
 
-``signoff sim signoff/ota.toml BENCH --schematic`` prints each bench's figures at every point and leaves them in build/signoff/ota.sim.BENCH/spec/values.csv. The CMFB phase margin is 3 deg below the model's at its worst point, and the other rows are within 1.3 deg, 0.1 dB, 0.3 % and 1.4 uA of the model (the offset's 3 sigma of 30 samples is 10 % under the model's).
+``signoff sim signoff/ota.toml BENCH --schematic`` prints each bench's figures at every point and leaves them in build/signoff/ota.sim.BENCH/spec/values.csv. The CMFB phase margin is 3 deg below the model's at its worst point, and the other rows are within 1.3 deg, 0.1 dB, 0.3 % and 3.4 uA of the model (the offset's 3 sigma of 30 samples is 10 % under the model's).

@@ -86,7 +86,7 @@ Cases 12 and 13 were first judged by reading, and then run on the block at tt wi
 Third review
 ------------
 
-Four cases came from runs of a reference design outside the project. The supply bench that answers them was run on the block's schematic at fbb015e; the block's layout is not drawn yet.
+Four cases came from runs of a reference design outside the project. The supply bench that answers them was run on the block's schematic at fbb015e and 0f47893; the block's layout is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ Four cases came from runs of a reference design outside the project. The supply 
      - state
    * - 14. A bias with a current-free state passes every bench that starts from the operating point
      - high
-     - the supply bench (benches/supply.sp) ramps the supply from zero without .nodeset or .ic at every corner and withholds idd_ua when the outputs end more than 20 mV from vcm. The block's bias has no current-free state once ibias flows (doc/block.rst, section Circuit), so it carries no start-up path; at fbb015e the schematic started at all 18 points, 125.1 to 136.4 uA with the outputs within 5.7 mV of vcm
+     - the supply bench (benches/supply.sp) ramps the supply from zero without .nodeset or .ic at every corner and withholds idd_ua when the outputs end more than 20 mV from vcm. The block's bias has no current-free state once ibias flows (doc/block.rst, section Circuit), so it carries no start-up path; at fbb015e the schematic started at all 18 points, 125.1 to 136.4 uA with the outputs within 5.7 mV of vcm, and at 0f47893, with the bench's checks of cases 39 and 42, at 125.2 to 138.4 uA
      - covered on the schematic by signoff run, spec supply_current/schematic; layout open, ota:spec:supply_current
    * - 15. A ramp of all three sources together passes a block that stays dead when the reference comes late
      - high
@@ -268,7 +268,7 @@ Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml
      - high
      - the loop and offset benches take each of Tian's quantities as the differential half of the two sides, which reads 53.6 dB in all three cases; tests/test_benches.py, test_offset_bench_reads_a_known_offset, which also reads +3.0 and -3.0 mV for 3 mV on either input
      - covered
-   * - 36. The model's CMFB phase margin is 3 deg above the schematic's at the worst point (52.1 against 49.1 deg at ss, 125 C, 1.14 V); the other rows are within 1.3 deg, 0.1 dB, 0.3 % and 1.4 uA
+   * - 36. The model's CMFB phase margin is 3 deg above the schematic's at the worst point (52.1 against 49.1 deg at ss, 125 C, 1.14 V); the other rows are within 1.3 deg, 0.1 dB, 0.3 % and 3.4 uA
      - medium
      - none in the model yet; the 10 deg margin of cmfb_pm in designs/ota-space.toml covers it. The agreement test of the refinement compares gain and unity-gain frequency only
      - open; pamkit:sizing:agreement
