@@ -42,6 +42,8 @@ BENCHED = {"dc_gain": ("loop", "dc_gain_db"), "ugf": ("loop", "ugf_mhz"), "pm": 
 MODELLED = ("offset", "cm_spread")
 # mirrors whose current follows their fingers; the model settles every other current from these
 MIRRORED = ("tail", "sink", "source")
+# the report of a pruned trial with a row that gave no figure
+MISSING = 1e6
 
 
 class RefineError(RuntimeError):
@@ -187,6 +189,8 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
         least = min((value if np.isfinite(value) else -np.inf) for value in parts.values())
         kept[trial.number] = (sizes, current, figures, parts, least, where)
         if least < 1:
+            # the sampler ranks pruned trials by their last report, so a miss nearer every margin guides it
+            trial.report(-least if np.isfinite(least) else MISSING, 0)
             raise optuna.TrialPruned()
         return figures["supply_current"]
 
