@@ -296,3 +296,21 @@ Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml
      - low
      - the mirror is pfet_01v8_lvt at L = 4 um and W = 8 um, and the bench prints the copy's current (ibias_ua): 2.467 uA at ss, -40 C, 1.14 V and 2.526 uA at ff, 125 C, 1.26 V, the rest of the error coming from the copy's drain voltage
      - covered; 1 to 1.3 % error left
+
+Corner crossings
+----------------
+
+The loop, cmloop and supply benches were run once, outside CI, on the schematic of designs/ota.toml at 6162332, at the skewed process corners sf and fs at -40, 27 and 125 C and at 1.14 and 1.26 V (36 runs of ngspice on decks of pamkit/benchdeck.py; the script was not kept). The specification's corners are tt, ss and ff, so signoff judges none of these points. The crossing of passives against transistors waits for the extracted layout, since the schematic has no passive element.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 43. At fs, 125 C and 1.14 V the loop bench reads 49.92 dB, under the 50 dB of the dc_gain row; the other 11 points read 50.8 to 54.1 dB. Every other row holds at all 12 points: ugf 20.84 MHz at least (fs, 125 C, 1.14 V), pm 81.9 deg, cmfb_pm 47.7 deg (sf, 125 C, 1.14 V), supply current 143.0 uA at most (fs, 125 C, 1.26 V), and the outputs within 10.3 mV of vcm without mismatch (fs, -40 C, 1.26 V)
+     - medium
+     - not mended yet: the gain at the hot corners is set by the sinks and top sources, which keep only 49 to 63 mV above VDSAT while the cascodes keep 250 to 270 mV (model at ff, 125 C, 1.14 V); the refinement's VB3 and VB4 knobs move that headroom (doc/refine.rst)
+     - open; pamkit:study:crossings
