@@ -75,3 +75,11 @@ def test_points_go_in_order_of_their_least_part_in_either_order(tmp_path, least_
     assert [point.index for point in found] == ([1, 0] if least_first else [0, 1])
     assert found[0].sizes["tail"][1] == (8 if least_first else 4)
     assert found[0].weak["ugf"] == ("tt_27_1.14" if least_first else "ss_125_1.14")
+
+
+@pytest.mark.parametrize("scale, leg, replica", [(0.5, 2, 18), (0.75, 3, 28), (1.0, 4, 37)])
+def test_legs_keep_whole_fingers_and_their_replicas_follow(scale, leg, replica):
+    base = point()
+    base.sizes.update(leg_tail=(4.0, 4, 1), tail_replica=(3.0, 37, 1))
+    sizes, _ = refine.resized(base, {"legs": scale})
+    assert sizes["leg_tail"][1] == leg and sizes["tail_replica"][1] == replica

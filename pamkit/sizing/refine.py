@@ -1,6 +1,6 @@
 """Refinement of the best points of the Pareto set with ngspice in the loop.
 
-Optuna resizes the fingers of seven groups of roles of each point (KNOBS), with a seeded sampler and a
+Optuna resizes the fingers of eight groups of roles of each point (KNOBS and CHOICES), with a seeded sampler and a
 budget counted in trials, the first of which is the point as it was sized. Every trial writes the
 block's netlist, runs the loop, cmloop and supply benches at the corners where the model found the
 point weakest in each row, and takes the offset and the common-mode spread from the model at their
@@ -35,13 +35,19 @@ KNOBS = {
     "vb3": (("leg_bottom",), (0.8, 2.0)),
     "vb4": (("top_bias",), (0.3, 1.0)),
 }
+# knobs that take one of a few scales, so that a leg of a few fingers keeps a whole count: the legs into
+# the tail and source replicas with their replicas, so that the mirrored currents hold, for less bias
+# current and more mismatch of the copies, which the model's common-mode spread weighs
+CHOICES = {
+    "legs": (("leg_tail", "tail_replica", "leg_source", "source_replica"), (0.5, 0.75, 1.0)),
+}
 # rows measured by a bench: the bench and the figure it prints
 BENCHED = {"dc_gain": ("loop", "dc_gain_db"), "ugf": ("loop", "ugf_mhz"), "pm": ("loop", "pm_deg"),
            "cmfb_pm": ("cmloop", "pm_deg"), "supply_current": ("supply", "idd_ua")}
 # rows taken from the model: the offset (three sigma, mV) and the common-mode spread (mV)
 MODELLED = ("offset", "cm_spread")
 # mirrors whose current follows their fingers; the model settles every other current from these
-MIRRORED = ("tail", "sink", "source")
+MIRRORED = ("tail", "sink", "source", "leg_tail", "leg_source", "tail_replica", "source_replica")
 # the report of a pruned trial with a row that gave no figure
 MISSING = 1e6
 
@@ -106,7 +112,7 @@ def resized(point, scales):
     """Sizes and starting currents with the fingers of each knob's roles scaled and rounded to whole fingers."""
     sizes, current = dict(point.sizes), dict(point.current)
     for knob, scale in scales.items():
-        for role in KNOBS[knob][0]:
+        for role in {**KNOBS, **CHOICES}[knob][0]:
             length, fingers, series = sizes[role]
             new = max(1, int(round(fingers * scale)))
             sizes[role] = (length, new, series)
@@ -179,6 +185,7 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
 
     def objective(trial):
         scales = {knob: trial.suggest_float(knob, *bounds) for knob, (_, bounds) in KNOBS.items()}
+        scales.update({knob: trial.suggest_categorical(knob, values) for knob, (_, values) in CHOICES.items()})
         sizes, current = resized(point, scales)
         figures, where = simulated(sizes, point.well_at_source, point.weak, Path(folder) / f"trial_{trial.number}", jobs)
         figures.update(modelled(space, tables, sizes, current, point.well_at_source, point.weak))
@@ -201,7 +208,7 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     # the first trial is the point as the exploration sized it
-    study.enqueue_trial({knob: 1.0 for knob in KNOBS})
+    study.enqueue_trial({knob: 1.0 for knob in list(KNOBS) + list(CHOICES)})
     study.optimize(objective, n_trials=trials, callbacks=[progress])
     met = [number for number, entry in kept.items() if entry[4] >= 1]
     if met:
