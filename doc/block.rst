@@ -87,7 +87,7 @@ tests/test_benches.py puts 3 mV in series with either input of the offset bench,
 Results
 -------
 
-``signoff run signoff/ota.toml --only spec -v`` at commit 0f47893 ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point. The model's worst figures are those of designs/ota.toml, from ``make size`` at 83ca944; the model's supply current leaves out the 2.5 uA of the bench mirror's diode, and the bench's mirror delivers 2.47 to 2.53 uA into ibias (doc/design_review.rst, case 42).
+``signoff run signoff/ota.toml --only spec -v`` at commit 0f47893 ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point. A part of the margin of 1 meets the row with the margin of designs/ota-space.toml (3 dB, 5 %, 5 deg, 10 deg, 5 % and a quarter of the offset limit), and 0 at its limit. The model's worst figures are those of designs/ota.toml, from ``make size`` at 83ca944; the model's supply current leaves out the 2.5 uA of the bench mirror's diode, and the bench's mirror delivers 2.47 to 2.53 uA into ibias (doc/design_review.rst, case 42).
 
 .. list-table::
    :header-rows: 1
@@ -96,42 +96,49 @@ Results
      - limit
      - schematic, worst
      - at
+     - part of the margin
      - model, worst
      - at
    * - dc_gain
      - at least 50 dB
      - 51.16 dB
      - ff, 125 C, 1.14 V
+     - 0.39
      - 51.22 dB
      - ff, 125 C, 1.14 V
    * - ugf
      - at least 20 MHz
      - 21.00 MHz
      - ss, 125 C, 1.14 V
+     - 1.00
      - 20.94 MHz
      - ss, 125 C, 1.14 V
    * - pm
      - at least 60 deg
      - 82.2 deg
      - ss, -40 C, 1.14 V
+     - 4.44
      - 83.4 deg
      - ss, -40 C, 1.14 V
    * - cmfb_pm
      - at least 45 deg
      - 49.1 deg
      - ss, 125 C, 1.14 V
+     - 0.41
      - 52.1 deg
      - ss, 125 C, 1.14 V
    * - supply_current
      - at most 150 uA
      - 138.4 uA
      - ff, 125 C, 1.26 V
+     - 1.54
      - 135.0 uA
      - ff, 125 C, 1.26 V
    * - offset
      - -6 to 6 mV, mean and 3 sigma
      - 4.60 mV
      - ss, -40 C
+     - 0.94
      - 5.13 mV (3 sigma)
      - ff, -40 C, 1.26 V
 
