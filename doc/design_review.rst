@@ -326,7 +326,7 @@ Refinement in ngspice
      - severity
      - fix, and the test or run that covers it
      - state
-   * - 44. No trial of the refinement meets every row with its margin. In the run at 6162332 (the 2 best points of the set at the limits, 32 trials each, seven knobs) the nearest trial met dc_gain (53.15 dB) and ugf (21.25 MHz) with their margins and missed cmfb_pm (54.4 deg), the supply current (143.2 uA) and the model's offset (4.91 mV); with the legs knob added, 40 trials of the first point at 1e5ba28 came no nearer (least part 0.39). Pruned trials first reported nothing, so the sampler could not tell a near miss from a far one
+   * - 44. No trial of the refinement meets every row with its margin. In the run at 6162332 (the 2 best points of the set at the limits, 32 trials each, seven knobs) the nearest trial met dc_gain (53.15 dB) and ugf (21.25 MHz) with their margins and missed cmfb_pm (54.4 deg), the supply current (143.2 uA) and the model's offset (4.91 mV); with the legs knob added, 40 trials of the first point at 1e5ba28 came no nearer (least part 0.39), nor did 96 trials of it at 46f06be (least part 0.45, written outside the tree and not kept). Pruned trials first reported nothing, so the sampler could not tell a near miss from a far one
      - medium
      - pruned trials now report their least part of the margins; the first trial of each point is the point itself; tests/test_refine.py covers the knobs and the order of the points. A longer budget, a start from the nearest trial, and knobs for the lengths of the cascodes and current sources (with their bias diodes) are still to try
      - open; pamkit:sizing:optimiser
