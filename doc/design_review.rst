@@ -286,7 +286,7 @@ Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml
      - covered
    * - 40. The cmloop bench's nodeset can hold a CMFB of the wrong sense at its unstable balance: with the natives' drains exchanged it read 234 deg at tt and 232 deg at ss, 125 C, and without the nodeset the outputs sat 519 mV below vcm
      - medium
-     - the phase check of case 38 in the cmloop bench; tests/test_benches.py, test_cmfb_of_the_wrong_sense_withholds_its_phase_margin. For the block as drawn, four different nodesets gave the same operating point at five corners (reviewer's runs), and the supply bench, which has none, starts it at every corner
+     - the phase check of case 38 in the cmloop bench; tests/test_benches.py, test_cmfb_of_the_wrong_sense_withholds_its_phase_margin. For the block as drawn, four different nodesets gave the same operating point at five corners in the runs of the review, and the supply bench, which has none, starts it at every corner
      - covered
    * - 41. Every figure holds only at the benches' input common mode (0.37 V below vcm): with the inputs at vcm the loop bench read 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V
      - medium
