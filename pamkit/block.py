@@ -81,11 +81,10 @@ def single(name, device, length, fingers, series):
     """A row of fingers of one device: columns of series fingers, each column sharing its ends with the next."""
     diffusions, gates, internal = ["s"], [], 0
     for column in range(fingers):
-        ends = ("s", "d") if column % 2 == 0 else ("d", "s")
-        for step in range(series - 1):
+        for _ in range(series - 1):
             internal += 1
             diffusions.append(f"n{internal}")
-        diffusions.append(ends[1])
+        diffusions.append("d" if column % 2 == 0 else "s")
         gates += ["g"] * series
     rows, start = [], 0
     # at most MOST_ROWS rows, each of whole columns and an even count of them, so that every row starts on a source

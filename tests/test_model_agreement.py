@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pamkit.sizing import mismatch, model
+from pamkit import block
+from pamkit.sizing import mismatch, model, refine
 from tests.decks import bench_deck, figures
 
 ROOT = Path(__file__).parents[1]
@@ -17,15 +18,10 @@ UGF = 0.10
 
 
 def chosen_sizes():
+    sizes, well_at_source = block.load(ROOT / "designs" / "ota.toml")
     with open(ROOT / "designs" / "ota.toml", "rb") as handle:
-        design = tomllib.load(handle)
-    roles = design["role"]
-
-    def column(name, kind):
-        return {role: np.array([kind(roles[role][name])]) for role in model.ROLES}
-
-    return model.Sizes(column("length", float), column("fingers", float), column("current", float),
-                       np.array([bool(design["point"]["well_at_source"])]), {}, column("series", int))
+        current = {role: float(values["current"]) for role, values in tomllib.load(handle)["role"].items()}
+    return refine.model_sizes(sizes, current, well_at_source)
 
 
 @pytest.mark.parametrize("vdd", [1.14, 1.26])

@@ -20,28 +20,22 @@ def parts_of_margins(worst, limits, margins, cm_limit):
 
     A part of 1 meets the row with its whole margin, 0 meets it at the limit, and a negative part misses it.
     """
-    parts = {}
-    for name in explore.BINDING:
-        value, margin = np.asarray(worst[name], dtype=float), margins[name]
-        if name in limits.minimum:
-            floor = limits.minimum[name]
-            room = value / floor - 1 if name == "ugf" else value - floor
-        else:
-            ceiling = limits.maximum[name]
-            room = 1 - np.abs(value) / ceiling if name == "offset" else 1 - value / ceiling
-        parts[name] = room / margin
-    parts["cm_error"] = (cm_limit * 1e3 - np.asarray(worst["cm_spread"], dtype=float)) / (margins["cm_error"] * 1e3)
-    return parts
+    return {name: past / margins[name] for name, past in explore.room(worst, limits, cm_limit).items()}
 
 
-def pick(worst, limits, margins, cm_limit):
-    """Index of the point with the greatest least part of its margins; the lower supply current breaks a tie."""
+def ranked(worst, limits, margins, cm_limit):
+    """Indices of the points, greatest least part of their margins first, the lower supply current first on a tie."""
     parts = parts_of_margins(worst, limits, margins, cm_limit)
     least = np.min(np.array(list(parts.values())), axis=0)
     if not least.size or not np.any(np.isfinite(least)):
         raise ChooseError("no point of the set has every figure")
     least = np.where(np.isfinite(least), least, -np.inf)
-    order = np.lexsort((np.asarray(worst["supply_current"], dtype=float), -least))
+    return np.lexsort((np.asarray(worst["supply_current"], dtype=float), -least)), parts
+
+
+def pick(worst, limits, margins, cm_limit):
+    """Index of the point with the greatest least part of its margins, and its parts."""
+    order, parts = ranked(worst, limits, margins, cm_limit)
     return int(order[0]), {name: float(values[order[0]]) for name, values in parts.items()}
 
 
@@ -56,8 +50,8 @@ def load(path):
         raise ChooseError(f"{path}: not a readable Pareto file ({error})") from None
 
 
-def choose(data, limits, space):
-    """The set, the index in it and the parts of the margins of the chosen point."""
+def ranking(data, limits, space):
+    """The set (the one with the margins, else the one at the limits), its words, and its points ranked as by ranked()."""
     for prefix, words in SETS:
         key = f"{prefix}well_at_source"
         if key not in data:
@@ -68,9 +62,15 @@ def choose(data, limits, space):
                 if f"{prefix}worst_{name}" not in data:
                     raise ChooseError(f"the Pareto file has no {prefix}worst_{name}")
                 worst[name] = data[f"{prefix}worst_{name}"]
-            index, parts = pick(worst, limits, space.margins, space.cm_error)
-            return prefix, words, index, parts
+            order, parts = ranked(worst, limits, space.margins, space.cm_error)
+            return prefix, words, order, parts
     raise ChooseError("both Pareto sets are empty")
+
+
+def choose(data, limits, space):
+    """The set, the index in it and the parts of the margins of the chosen point."""
+    prefix, words, order, parts = ranking(data, limits, space)
+    return prefix, words, int(order[0]), {name: float(values[order[0]]) for name, values in parts.items()}
 
 
 def write(data, prefix, words, index, parts, path, made_by):

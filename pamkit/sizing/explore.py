@@ -113,21 +113,28 @@ def corner_figures(figures):
     return found
 
 
-def meets(worst_figures, limits, margins, cm_limit):
-    """Rows met with the margins of the design space: a boolean array for each binding row and the CMFB error."""
+def room(worst_figures, limits, cm_limit):
+    """How far each binding row's worst figure, and the common-mode spread, is past its limit, in the unit of its margin.
+
+    dc_gain, pm and cmfb_pm in their own units, ugf, supply_current and offset as fractions of the limit
+    (offset by its magnitude), and the common-mode spread in V.
+    """
     found = {}
     for name in BINDING:
-        value = worst_figures[name]
-        margin = margins[name]
+        value = np.asarray(worst_figures[name], dtype=float)
         if name in limits.minimum:
             floor = limits.minimum[name]
-            floor = floor * (1 + margin) if name == "ugf" else floor + margin
-            found[name] = value >= floor
+            found[name] = value / floor - 1 if name == "ugf" else value - floor
         else:
-            ceiling = limits.maximum[name] * (1 - margin)
-            found[name] = np.abs(value) <= ceiling if name == "offset" else value <= ceiling
-    found["cm_error"] = worst_figures["cm_spread"] <= (cm_limit - margins["cm_error"]) * 1e3
+            ceiling = limits.maximum[name]
+            found[name] = 1 - (np.abs(value) if name == "offset" else value) / ceiling
+    found["cm_error"] = cm_limit - np.asarray(worst_figures["cm_spread"], dtype=float) / 1e3
     return found
+
+
+def meets(worst_figures, limits, margins, cm_limit):
+    """Rows met with the margins of the design space: a boolean array for each binding row and the CMFB error."""
+    return {name: past >= margins[name] for name, past in room(worst_figures, limits, cm_limit).items()}
 
 
 def pareto(objectives):

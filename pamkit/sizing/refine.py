@@ -18,7 +18,7 @@ import optuna
 
 from pamkit import benchdeck, block, spice
 from pamkit.report import table_rows
-from pamkit.sizing import choose, explore, mismatch, model
+from pamkit.sizing import choose, mismatch, model
 
 COMMAND = "pamkit size --refine"
 # knob: the roles whose fingers it scales together, and its range. None of them moves the balance of
@@ -92,11 +92,7 @@ def corner_of(name):
 
 def points_of(data, limits, space, count):
     """The count points of the Pareto set (the one with the margins, else the one at the limits) with the greatest least part of their margins."""
-    prefix, _, _, _ = choose.choose(data, limits, space)
-    worst = {name: data[f"{prefix}worst_{name}"] for name in list(explore.BINDING) + ["cm_spread"]}
-    parts = choose.parts_of_margins(worst, limits, space.margins, space.cm_error)
-    least = np.min(np.array(list(parts.values())), axis=0)
-    order = np.lexsort((worst["supply_current"], -np.where(np.isfinite(least), least, -np.inf)))
+    prefix, _, order, _ = choose.ranking(data, limits, space)
     corners = [str(name) for name in data["corners"]]
     found = []
     for index in order[:count]:
