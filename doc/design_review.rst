@@ -36,8 +36,8 @@ First review
      - not built; pamkit:view:symbol, pamkit:view:lef, pamkit:view:verilog_a, pamkit:view:datasheet
    * - 6. An LVT CMFB input pair cannot sense vcm at ss, -40 C and 1.14 V
      - high
-     - native CMFB input devices, drawn and signed off as the test cell row_nvt, with tables from VGS = -0.6 V. The sizing model (doc/model.rst) evaluates the native pairs, their tails, the CMFB branch and every bias device on all nine corner tables at 1.14 V with vcm at VDD/2, and rejects a point where any of them loses VDSAT plus 25 mV; tests/test_sizing.py, test_point_just_past_the_saturation_limit_fails, holds the check for the native devices, their tails and the CMFB source. The block's benches are still to be built
-     - sizing covered; ota:spec:cmfb_pm*
+     - native CMFB input devices, drawn and signed off as the test cell row_nvt, with tables from VGS = -0.6 V. The sizing model (doc/model.rst) evaluates the native pairs, their tails, the CMFB branch and every bias device on all nine corner tables at 1.14 V with vcm at VDD/2, and rejects a point where any of them loses VDSAT plus 25 mV; tests/test_sizing.py, test_point_just_past_the_saturation_limit_fails, holds the check for the native devices, their tails and the CMFB source. On the schematic the cmloop bench met cmfb_pm at all 18 points, 49.1 deg at least (signoff run at 0f47893, doc/block.rst); at ss, -40 C and 1.14 V it read 50.7 deg with the outputs 0.1 mV from vcm, and at every point the outputs sat within 5.5 mV of vcm (signoff sim at fbb015e)
+     - covered on the schematic by signoff run, spec cmfb_pm/schematic; layout open, ota:spec:cmfb_pm
    * - 7. The table axes cut off regions that the block uses
      - medium
      - VSB runs to 1.0 V, the native VGS axis starts at -0.6 V and VDS starts at 50 mV; tests/test_table.py, test_grids_follow_the_plan. ``make lut`` writes all 27 tables through ``Table.save``, which refuses a NaN or a current that is not positive anywhere on the grid, and tests/test_table.py holds those refusals. The accuracy points cover VSB to 1.0 V and the native device's negative VGS, and a NaN counts as a miss (tests/test_lookup_check.py, test_point_outside_the_grid_is_a_miss)
@@ -129,7 +129,7 @@ One case came up while the sizing model was built. The model's first form reject
    * - 18. Native CMFB pairs loaded by PMOS diodes that drive the top sources have no headroom at ss, -40 C and 1.14 V
      - high
      - The diode's VSG, about 0.7 V there for pfet_01v8_lvt in moderate inversion, puts the pairs' drains near or below vcm = 0.57 V. The CMFB now folds the vcm-side current into an NMOS diode through a PMOS source and cascode at the top node's voltage, and the diode drives correction devices beside the sinks (doc/model.rst). The model checks the native devices, the CMFB branch and the correction devices at every corner; tests/test_sizing.py, test_point_just_past_the_saturation_limit_fails
-     - model covered; the block is not built
+     - model covered; on the schematic, signoff run, spec cmfb_pm/schematic
 
 Review of the sizing model's CMFB and bias
 ------------------------------------------
@@ -147,19 +147,19 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
    * - 19. The correction window can run out at ss, -40 C and 1.14 V, because the tail and top sources copy plain diodes at VDSAT plus 25 to 50 mV (0.70 to 0.94 of the diode's current in ngspice) and the NMOS legs carry 4 to 12 % more than their reference
      - high
      - Every device of the model now carries the current that its mirror copies at its own VDS, at every corner and at 1.14 and 1.26 V, and a point is rejected where the correction current or the CMFB source's surplus leaves its range (check "cmfb correction in range"). The sizing centres each design at tt, 27 C and 1.2 V, and the correction devices carry 0.25 of each sink's current. tests/test_sizing_copies.py compares the copied sink and tail currents with ngspice at one point (within 0.2 %). The drift of the tail's copy over the corners is case 26. A margin for mismatch of the copied currents is still to do
-     - model covered; open under pamkit:sizing:forward and ota:spec:cmfb_pm*
+     - model covered; open under pamkit:sizing:forward and ota:spec:cmfb_pm
    * - 20. The output common mode sits 17 to 45 mV from vcm for L = 0.5 um natives, because their output-side drains sit on vdd and their vcm-side drains on node Y; each 1 uA of current error at Y moves it by 13 to 22 mV
      - medium
      - The model now adds the natives' output conductance times the drain difference to the common-mode error, computed from the mirrors' own currents (check "cmfb common mode"). Still to do: return the output-side drains to a node that matches Y
-     - model covered; ota:spec:cmfb_pm*, ota:spec:offset*
+     - model covered; ota:spec:cmfb_pm, ota:spec:offset
    * - 21. The CMFB phase margin falls where the diode current is smallest, since the diode and Y poles scale with it and the loop's crossing does not
      - medium
      - cmfb_pm and every other figure now use the settled copied currents (doc/model.rst, section "Currents"); tests/test_sizing.py, test_settled_currents_are_a_fixed_point_of_the_copies. In ``make size`` at 77bb8fb the worst cmfb_pm of each of the 3 points of the limit set is at ss, -40 C and 1.14 V, where the diode current is smallest
-     - model covered; ota:spec:cmfb_pm*
+     - model covered; ota:spec:cmfb_pm
    * - 22. Mismatch of the natives (about 8.5 mV um, from 6 mV um times 1.37 and a width factor in the kit), the CMFB source and the sense tails gives about 6 mV of common-mode sigma, so some of 30 offset samples can be withheld at 20 mV
      - medium
      - the model's common-mode sigma and the check on the error plus three sigma (case 30); the natives are sized for 2.5 mV of threshold sigma each. In ``make size`` at 77bb8fb each of the 3 points at the limits is short of the 5 mV common-mode margin
-     - model covered; ota:spec:offset*, pamkit:sizing:forward
+     - model covered; ota:spec:offset, pamkit:sizing:forward
    * - 23. A series stack of n fingers needs 3 to 47 mV more gate voltage than one finger of 1/n width (ngspice, L = 2 and 4 um, worst at ff, 125 C), which comes off the cascodes' headroom
      - medium
      - tabulate the stacks as built, or carry the error as margin; not built
@@ -167,7 +167,7 @@ The CMFB and bias of the sizing model (doc/model.rst) were read against the spec
    * - 24. The supply current at 1.26 V is not evaluated; the tail's VSD grows by 0.12 V and its current by 7 to 12 %, so a design near 145 uA can pass 150 uA
      - medium
      - every corner is now evaluated at 1.14 and 1.26 V with the copied currents. In ``make size`` at 77bb8fb the worst supply current of each of the 3 points of the limit set is at ff, 125 C and 1.26 V. The benches run both supplies
-     - model covered; ota:spec:supply_current*
+     - model covered; ota:spec:supply_current
    * - 25. At 0.2 V on each output the natives' common-mode gain falls to 1 to 24 % of its value at rest (1 to 3 % at -40 C), so the CMFB loses hold inside a 0.8 V swing
      - medium
      - degenerate the pairs or lower their gm/ID, and take the CMFB's input range into the swing figure; not built
@@ -189,7 +189,7 @@ Four cases came up while the model was moved to the copied currents. The figures
    * - 26. The tail and top sources copy plain PMOS diodes at VSD = VSG, so in the study the median correction current moves over the corners from 0.66 (ss, -40 C) to 1.4 (ff, 125 C) of its value at tt, and the supply current at ff, 125 C and 1.26 V is 4 to 9 % (5th to 95th percentile) above its value at tt and 1.2 V
      - medium
      - Three replicas that copy at their members' VSD were tried and backed out. An input-pair replica on inp and inn under the tail replica has no room at 1.14 V, because its VSD is VSG of the input plus VSG of the tail less 0.94 V, and 84 % of the points failed its saturation at tt, 27 C. A top-cascode replica on VB4 under the source replica, with NMOS legs cascoded on VB3, cut the points kept by every corner from about 5000 to 800 a draw, since the replicas lose saturation at 125 C. With the tail's copy made exact in the study the correction current stays within 0.8 to 1.2 of its tt value, but the common-mode error at ff, 125 C moves from -1 to -14 mV (median), so the tail alone is not the fix
-     - open; pamkit:sizing:forward, ota:spec:supply_current*
+     - open; pamkit:sizing:forward, ota:spec:supply_current
    * - 27. The first guesses of the node voltages could leave the tables (VB4 within 0.45 V of vdd gave the top cascode a negative VSB), and the NaN failed the first saturation check in the list: 13615 of 42911 points kept by the design corner were rejected as "source saturation" at tt, 27 C in a draw of 5 x 10^4
      - high
      - every node and every lookup is held inside the tables' VDS range while the nodes settle, so a device with no room fails its own saturation check; tests/test_sizing.py, test_node_without_room_fails_its_saturation_check
@@ -201,7 +201,7 @@ Four cases came up while the model was moved to the copied currents. The figures
    * - 29. With the correction devices and the CMFB diode at the sinks' length (1 to 4 um), their gate capacitance puts the diode node's pole near the CMFB crossing, and the median cmfb_pm of the kept points is 20 deg
      - high
      - the CMFB's NMOS length is drawn from 0.5, 0.75 and 1 um (median cmfb_pm 45 deg in the study). A shorter correction device adds conductance at the folding node and mismatch, which the model counts in the DC gain and the offset
-     - covered by ``make size``; ota:spec:cmfb_pm*
+     - covered by ``make size``; ota:spec:cmfb_pm
 
 Review of the copied-current model
 ----------------------------------
@@ -219,7 +219,7 @@ The model of doc/model.rst at 5a48646, with the design space and the specificati
    * - 30. The common-mode check had no mismatch term. Over 60 samples of the reviewer's point the output common mode spread by 36 mV (one sigma), and 29 of 60 samples were past 20 mV, so the offset bench would withhold vos_mv. The one-finger tail replica and leg_tail dominate, with the CMFB cascode and diode next
      - high
      - The model now computes the common-mode sigma from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, and the check "cmfb common mode" and the row cm_error take the error plus three sigma (``cm_spread``). The legs into the tail and source replicas carry 2 times the reference (family_leg_ratio), which gives the replicas four times the area, and each native device has at least the area of 2.5 mV of threshold sigma (sense_sigma), because the natives were the largest term. tests/test_sizing.py, test_point_just_past_the_common_mode_limit_fails, and test_common_mode_moves_as_the_sigma_assumes, which moves one copied current at a time, lets the model settle and finds the common mode moved by the sigma's weight within 10 %, sign included (that check first found the weights 1.4 times too small, because a change of the diode's current also moves node Y and with it the CMFB source). On the schematic of the chosen point (designs/ota.toml), the offset bench's 30 mismatch samples at each of the nine corners and temperatures spread the output common mode by 3.95 to 4.33 mV (one sigma), against the model's 4.18 mV, and no sample sat over 16.9 mV from vcm (signoff run at fbb015e, doc/block.rst). In the study, a CMFB diode of 1/8 of the correction devices (correction_mirror 8) halves the error that the correction current carries into the common mode and lets four times as many points pass the check, but the median cmfb_pm falls to 10 deg, because the diode node's pole falls with the ratio. A CMFB error amplifier with gain ahead of its mirrors, and its own compensation, is the next form to model
-     - model covered; ota:spec:offset*, pamkit:sizing:forward
+     - model covered; ota:spec:offset, pamkit:sizing:forward
    * - 31. The PMOS matching constant was said to be 13.89 mV um, the value of the 2 um-wide bins, against the model's 10.89
      - none here
      - The binned constants belong to libs.tech/ngspice. In libs.tech/combined the only mismatch term of pfet_01v8_lvt is delvto with 10.89 mV um over sqrt(l w mult), and its deltox term is commented out. 300 fingers of 2 um in the combined library's tt_mm corner give 10.4 mV um at L = 0.5 um and 9.3 mV um at L = 2 um, gate-referred (decks in /tmp, not kept). No change
