@@ -7,11 +7,12 @@ export PYTHONPATH := $(CURDIR)
 SOURCES := $(wildcard pamkit/*.py pamkit/*/*.py)
 DESIGN := designs/cells.toml
 BLOCK := designs/ota.toml
-MATCHED := pair_p pair_n mirror_n mirror_p
+MATCHED := pair_p pair_n mirror_n mirror_p cap_array
+RINGED := guard_nmos guard_pmos guard_dnw
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
-.PHONY: all venv lut study size choose refine bench layout netlist cells check-centroid check-lookup signoff pytest test clean
+.PHONY: all venv lut study size choose refine bench layout netlist cells check-centroid check-ring check-lookup signoff pytest test clean
 
 all: signoff
 
@@ -75,6 +76,11 @@ check-centroid: layout
 		$(PYTHON) -m pamkit.cli check centroid build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
+check-ring: layout
+	@status=0; for cell in $(RINGED); do \
+		$(PYTHON) -m pamkit.cli check ring build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
 # the tables are built only when missing, never remade for a newer source, so that a
 # fault planted in the lookup is checked against the tables of the clean copy
 check-lookup: $(if $(wildcard build/lut/.done),,lut) | $(VENV)/.done
@@ -88,7 +94,7 @@ signoff: layout netlist
 pytest: lut | $(VENV)/.done
 	$(PYTHON) -m pytest -q
 
-test: pytest check-centroid check-lookup signoff
+test: pytest check-centroid check-ring check-lookup signoff
 
 clean:
 	rm -rf build

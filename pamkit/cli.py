@@ -35,6 +35,9 @@ def main(argv=None):
     centroid = checks.add_parser("centroid", help="common centroid of the matched devices in a cell")
     centroid.add_argument("gds")
     centroid.add_argument("cell")
+    ring = checks.add_parser("ring", help="every MOS gate of a cell inside a closed guard ring of its tap type")
+    ring.add_argument("gds")
+    ring.add_argument("cell")
     accuracy = checks.add_parser("lookup", help="table lookups against the ngspice operating points of tests/cases")
     accuracy.add_argument("--tables", default="build/lut")
     accuracy.add_argument("--points", default="tests/cases/lookup_points.csv")
@@ -93,6 +96,10 @@ def main(argv=None):
         return 0
     if args.command == "check" and args.check == "centroid":
         from pamkit.checks import centroid as module
+
+        return module.main(args.gds, args.cell)
+    if args.command == "check" and args.check == "ring":
+        from pamkit.checks import ring as module
 
         return module.main(args.gds, args.cell)
     if args.command == "check" and args.check == "lookup":

@@ -1,13 +1,15 @@
 import tomllib
 from pathlib import Path
 
-from pamkit.layout import primitives
+from pamkit.layout import caps, primitives, ring
 
 GENERATORS = {
     "pair": primitives.pair,
     "mirror": primitives.mirror,
     "finger_row": primitives.finger_row,
     "device_row": primitives.device_row,
+    "cap_array": caps.cap_array,
+    "guarded_row": ring.guarded_row,
 }
 
 
