@@ -330,3 +330,19 @@ Refinement in ngspice
      - medium
      - pruned trials now report their least part of the margins; the first trial of each point is the point itself; tests/test_refine.py covers the knobs and the order of the points. A longer budget, a start from the nearest trial, and knobs for the lengths of the cascodes and current sources (with their bias diodes) are still to try
      - open; pamkit:sizing:optimiser
+
+Guard rings
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 45. signoff's drc and lvs pass a guarded cell whose ring is deleted, because the row's own tap rails still tap the body: with tests/faults/no_guard_ring.patch applied to a copy, guard_nmos, guard_pmos and guard_dnw were clean in drc and matched in lvs (signoff run --only drc,lvs on the copy at 8630597)
+     - medium
+     - the project's guard-ring rule (``make check-ring``) requires every gate inside a closed ring of its tap type, and the isolated p-well inside an n-well ring over the deep n-well's edge; the fault no_guard_ring must give its fail line; tests/test_ring.py holds the gap, the wrong tap type, the gate past the hole and the deep n-well cases
+     - covered by signoff run, faults (no_guard_ring)

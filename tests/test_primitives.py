@@ -33,7 +33,8 @@ def test_test_cells_on_grid_with_every_port_labelled(entry):
     assert set(drawn.pins) == set(drawn.subckt.ports)
 
 
-@pytest.mark.parametrize("entry", cells.load("designs/cells.toml"), ids=lambda entry: entry["name"])
+@pytest.mark.parametrize("entry", [entry for entry in cells.load("designs/cells.toml") if "device" in entry],
+                         ids=lambda entry: entry["name"])
 def test_test_cells_keep_to_the_kit_lengths(entry):
     drawn = cells.draw(entry)
     device = kit.device(entry["device"])

@@ -2,7 +2,7 @@
 
 pamkit is a Python library of SKY130 analog layout primitives with a gm/ID lookup-table sizing engine. It is proved on a fully differential folded-cascode OTA with continuous-time common-mode feedback at 1.2 V, whose specification is signoff/ota.limits.toml.
 
-This release holds the layout primitives that the block is built from, their test cells, the centroid check, the device tables with their lookup, the sizing engine with its refinement in ngspice, and the block's schematic with its four benches (doc/block.rst). The remaining primitives and the block's layout are not built yet, and each open item is listed in signoff/pending.
+This release holds every layout primitive that the block is built from (finger rows, common-centroid pairs, interdigitated mirrors, the MIM capacitor array and the guard ring with its deep n-well option), their test cells, the centroid check and the guard-ring rule, the device tables with their lookup, the sizing engine with its refinement in ngspice, and the block's schematic with its four benches (doc/block.rst). The block's layout is not built yet, and each open item is listed in signoff/pending.
 
 ## Set-up and commands
 
@@ -12,9 +12,9 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 |---|---|
 | `make` | draws every test cell into build/gds, writes its netlist into build/cells, and runs `signoff run signoff/ota.toml` |
 | `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores, doc/tables.rst) |
-| `make test` | builds the tables, runs pytest, the centroid check on every matched cell, the lookup check, and then the same build and the whole `signoff run` |
+| `make test` | builds the tables, runs pytest, the centroid check on every matched cell, the guard-ring rule on every guarded cell, the lookup check, and then the same build and the whole `signoff run` |
 
-`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, `make size` explores the design space of the OTA in one worker process a core and rewrites doc/sizing.rst, `make choose` writes the chosen point of that exploration to designs/ota.toml (then `make cells` writes cells/ota.spice from it), `make refine` resizes the best points of the exploration with ngspice and rewrites doc/refine.rst, and `make bench` prints the times of the lookups and of the sizing model as ratios.
+`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-ring`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, `make size` explores the design space of the OTA in one worker process a core and rewrites doc/sizing.rst, `make choose` writes the chosen point of that exploration to designs/ota.toml (then `make cells` writes cells/ota.spice from it), `make refine` resizes the best points of the exploration with ngspice and rewrites doc/refine.rst, and `make bench` prints the times of the lookups and of the sizing model as ratios.
 
 ## Tools
 
@@ -42,9 +42,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | pamkit/block.py | the block's netlist out of the primitives |
 | pamkit/benchdeck.py | the benches as standalone ngspice decks, for the refinement and the tests |
 | benches/ | the block's ngspice benches and the fixture that each includes |
-| pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, and the test cells' builder |
+| pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, capacitor array, guard ring, and the test cells' builder |
 | pamkit/netlist.py | SPICE writer shared by the primitives |
-| pamkit/checks/ | the centroid check and the lookup check |
+| pamkit/checks/ | the centroid check, the guard-ring rule and the lookup check |
 | designs/cells.toml | the test cells and their sizes |
 | cells/ | netlists written by `pamkit netlist`, committed |
 | signoff/ | ota.toml, the locked ota.limits.toml, and pending |
