@@ -162,6 +162,10 @@ RULES = {
     "nwell_dnwell_enclosure": Rule(400, "nwell.5"),
     "dnwell_nwell_enclosure": Rule(1030, "nwell.6"),
     "dnwell_nwell_space": Rule(4500, "nwell.7"),
+    "met3_via3_enclosure_adjacent": Rule(90, "via3.5"),
+    "met4_wide_space": Rule(400, "m4.5ab"),
+    # Magic's full rules ask 1.34 um where the KLayout deck asks 0.5 um
+    "capm_unrelated_met3_space": Rule(1340, "capm.11"),
 }
 
 

@@ -28,6 +28,22 @@ class Mos:
 
 
 @dataclass
+class Capacitor:
+    top: str
+    bottom: str
+    model: str
+    width: int
+    length: int
+
+    @property
+    def nets(self):
+        return [self.top, self.bottom]
+
+    def line(self, name):
+        return f"X{name} {self.top} {self.bottom} {self.model} W={um(self.width)} L={um(self.length)}"
+
+
+@dataclass
 class Instance:
     cell: str
     nets: list
@@ -45,6 +61,9 @@ class Subckt:
     def mos(self, **values):
         self.elements.append(Mos(**values))
 
+    def capacitor(self, **values):
+        self.elements.append(Capacitor(**values))
+
     def nets(self):
         found = set(self.ports)
         for element in self.elements:
@@ -61,7 +80,7 @@ class Subckt:
         lines.append(f".subckt {self.name} {' '.join(self.ports)}")
         counts = {}
         for element in self.elements:
-            prefix = "M" if isinstance(element, Mos) else "I"
+            prefix = "M" if isinstance(element, Mos) else "C" if isinstance(element, Capacitor) else "I"
             counts[prefix] = counts.get(prefix, 0) + 1
             lines.append(element.line(f"{prefix}{counts[prefix]}"))
         lines.append(f".ends {self.name}")

@@ -1,7 +1,9 @@
 import pytest
 
 from pamkit.checks import centroid
-from pamkit.layout import primitives
+from pamkit.layout import caps, primitives
+from tests.cases.cap_layouts import PITCH as UNIT_PITCH
+from tests.cases.cap_layouts import SIDE, exchanged, units
 from tests.cases.centroid_layouts import LENGTH, PITCH, WIDTH, fingers
 
 
@@ -110,3 +112,75 @@ def test_single_device_is_no_pass(tmp_path):
     gds = fingers(tmp_path / "single.gds", [("A", 0, 0), ("A", PITCH, 0)])
     status, text = run(gds)
     assert status == 2 and "no centroids to compare" in text
+
+
+def test_cap_units_against_hand_calculation(tmp_path):
+    placements = [("A", 0, 0), ("B", UNIT_PITCH, 0), ("A", 2 * UNIT_PITCH, 0), ("B", 3 * UNIT_PITCH, 0)]
+    gds = units(tmp_path / "abab.gds", placements)
+    groups, _ = centroid.extract(gds, "top")
+    found = {group.gate: group for group in groups}
+
+    # hand calculation: A units at x = 0 and 2 pitches, B at 1 and 3, each SIDE square
+    assert found["ta"].centroid == (UNIT_PITCH + SIDE / 2, SIDE / 2)
+    assert found["tb"].centroid == (2 * UNIT_PITCH + SIDE / 2, SIDE / 2)
+    assert found["ta"].area == 2 * SIDE * SIDE
+    assert found["ta"].diffusions == ("b",)
+    status, text = run(gds)
+    assert status == 1 and "centroid: fail" in text
+
+
+def test_cap_units_in_common_centroid_pass_and_dummies_are_left_out(tmp_path):
+    placements = [("D", -UNIT_PITCH, 0), ("A", 0, 0), ("B", UNIT_PITCH, 0), ("B", 2 * UNIT_PITCH, 0),
+                  ("A", 3 * UNIT_PITCH, 0), ("D", 4 * UNIT_PITCH, 0)]
+    status, text = run(units(tmp_path / "abba.gds", placements))
+    assert status == 0, text
+    assert "mim top ta bottom b: 2 units, 8.000 um2" in text
+    assert "mim top b" not in text
+
+
+@pytest.mark.parametrize("shift, status", [(10, 0), (12, 1)])
+def test_cap_units_tolerance_edge(tmp_path, shift, status):
+    # one B unit moved by shift nm moves B's centroid by shift/2: 5 nm passes, 6 nm fails
+    placements = [("A", 0, 0), ("B", UNIT_PITCH + shift, 0), ("B", 2 * UNIT_PITCH, 0), ("A", 3 * UNIT_PITCH, 0)]
+    found, text = run(units(tmp_path / "edge.gds", placements))
+    assert found == status, text
+
+
+def test_cap_units_tolerance_edge_vertical(tmp_path):
+    placements = [("A", 0, 0), ("B", UNIT_PITCH, 12), ("B", 2 * UNIT_PITCH, 0), ("A", 3 * UNIT_PITCH, 0)]
+    status, text = run(units(tmp_path / "vertical.gds", placements))
+    assert status == 1, text
+
+
+def test_generated_cap_array_passes_and_one_exchange_fails(tmp_path):
+    drawn = caps.cap_array("caps", [8, 8], 2.0, 2.0, columns=4)
+    path = tmp_path / "caps.gds"
+    drawn.canvas.write(path)
+    status, text = run(path, "caps")
+    assert status == 0, text
+    assert text.count("8 units") == 2
+
+    swapped = caps.CapArray("swapped", 2.0, 2.0, ["t1", "t2"], "b").build(exchanged(drawn.pattern))
+    swapped.canvas.write(tmp_path / "swapped.gds")
+    status, text = run(tmp_path / "swapped.gds", "swapped")
+    assert status == 1 and "centroid: fail" in text
+
+
+def test_capm_over_no_metal3_fails(tmp_path):
+    gds = units(tmp_path / "bare.gds", [("A", 0, 0), ("B", UNIT_PITCH, 0)], plate=False)
+    status, text = run(gds)
+    assert status == 2 and "lies over no metal 3" in text
+
+
+def test_single_capacitor_is_no_pass(tmp_path):
+    gds = units(tmp_path / "one.gds", [("D", -UNIT_PITCH, 0), ("A", 0, 0), ("A", UNIT_PITCH, 0)])
+    status, text = run(gds)
+    assert status == 2 and "no centroids to compare" in text
+
+
+def test_truncated_cap_array_fails(tmp_path):
+    whole = caps.cap_array("caps", [2, 2], 2.0, 2.0)
+    whole.canvas.write(tmp_path / "whole.gds")
+    (tmp_path / "cut.gds").write_bytes((tmp_path / "whole.gds").read_bytes()[:2000])
+    status, text = run(tmp_path / "cut.gds", "caps")
+    assert status == 2, text

@@ -53,6 +53,9 @@ class Group:
 
     def describe(self, dbu):
         x, y = self.centroid
+        if self.kind == "mim":
+            return (f"mim top {self.gate} bottom {self.diffusions[0]}: {self.fingers} units, "
+                    f"{self.area * dbu * dbu:.3f} um2, centroid ({x * dbu:.4f}, {y * dbu:.4f}) um")
         return (f"{self.kind} gate {self.gate} diffusions {','.join(self.diffusions)}: "
                 f"{self.fingers} fingers, {self.area * dbu * dbu:.3f} um2, "
                 f"centroid ({x * dbu:.4f}, {y * dbu:.4f}) um")
@@ -85,7 +88,8 @@ def _read(path, cell_name):
 
 
 def extract(path, cell_name):
-    """Groups of MOS fingers that share a gate and a pair of diffusion nets, dummies left out."""
+    """Groups of MOS fingers that share a gate and a pair of diffusion nets, and groups of MIM units
+    that share a top and a bottom net, dummies left out."""
     layout, cell = _read(path, cell_name)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
@@ -93,6 +97,13 @@ def extract(path, cell_name):
         number, datatype = kit.LAYERS[name]
         layers[name] = l2n.make_polygon_layer(layout.layer(number, datatype), name)
     texts = {name: l2n.make_text_layer(layout.layer(*spec), f"{name}_text") for name, spec in TEXTS.items()}
+
+    # via3 on a capm joins the top plate to metal 4, not metal 3
+    capm = l2n.make_polygon_layer(layout.layer(*kit.LAYERS["capm"]), "capm")
+    plate_contact = layers["via3"] & capm
+    layers["via3"] = layers["via3"] - capm
+    l2n.register(plate_contact, "via3_capm")
+    l2n.register(layers["via3"], "via3_met3")
 
     diff, poly = layers["diff"], layers["poly"]
     gate = diff & poly
@@ -115,6 +126,10 @@ def extract(path, cell_name):
         l2n.connect(layers[upper])
         l2n.connect(layers[lower], layers[cut])
         l2n.connect(layers[cut], layers[upper])
+    l2n.connect(capm)
+    l2n.connect(plate_contact)
+    l2n.connect(capm, plate_contact)
+    l2n.connect(plate_contact, layers["met4"])
     l2n.connect(texts["poly"], poly)
     for name in CONDUCTORS[1:]:
         l2n.connect(texts[name], layers[name])
@@ -125,11 +140,11 @@ def extract(path, cell_name):
     except RuntimeError as error:
         raise CheckError(f"{path}: extraction failed ({str(error).splitlines()[0]})") from None
 
+    groups = _plate_groups(l2n, layout, cell, capm, layers["met3"], path)
     circuit = l2n.netlist().circuit_by_name(cell_name)
-    if circuit is None:
+    if circuit is None and not groups:
         raise CheckError(f"{path}: cell {cell_name} holds no devices")
-    groups = {}
-    for device in circuit.each_device():
+    for device in circuit.each_device() if circuit else ():
         nets = {}
         for terminal in ("S", "G", "D"):
             net = device.net_for_terminal(terminal)
@@ -143,6 +158,24 @@ def extract(path, cell_name):
         region = _terminal_region(l2n, device, gate_net)
         group.add(region)
     return list(groups.values()), layout.dbu
+
+
+def _plate_groups(l2n, layout, cell, capm, met3, path):
+    """MIM units by their top net (the capm's) and bottom net (the metal 3 under it)."""
+    groups = {}
+    drawn = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["capm"])))
+    for polygon in drawn.each_merged():
+        inside = polygon.decompose_trapezoids()[0].bbox().center()
+        top, bottom = l2n.probe_net(capm, inside), l2n.probe_net(met3, inside)
+        if bottom is None:
+            raise CheckError(f"{path}: capm at ({inside.x * layout.dbu:.3f}, {inside.y * layout.dbu:.3f}) um "
+                             "lies over no metal 3")
+        top, bottom = top.expanded_name(), bottom.expanded_name()
+        if top == bottom:
+            continue
+        key = ("mim", top, (bottom,))
+        groups.setdefault(key, Group("mim", top, (bottom,))).add(db.Region(polygon))
+    return groups
 
 
 def _terminal_region(l2n, device, gate_net):
@@ -175,8 +208,15 @@ def compare(groups, tolerance=TOLERANCE):
 
 
 def check(path, cell_name, tolerance=TOLERANCE):
+    """MOS groups are compared among themselves and MIM groups among themselves."""
     groups, dbu = extract(path, cell_name)
-    distance, first, second = compare(groups, tolerance)
+    families = {}
+    for group in groups:
+        families.setdefault(group.kind == "mim", []).append(group)
+    matched = [family for family in families.values() if len(family) > 1]
+    if not matched:
+        compare(max(families.values(), key=len, default=[]), tolerance)
+    distance, first, second = max((compare(family, tolerance) for family in matched), key=lambda worst: worst[0])
     return distance * dbu * 1000 <= tolerance, distance * dbu, first, second, groups, dbu
 
 
