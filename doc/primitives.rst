@@ -157,19 +157,69 @@ exit result
 Test cells
 ----------
 
-========= ================= ============= ====== ============ =============================================
-cell      primitive         device        L (um) fingers      gate or capm area per device (um\ :sup:`2`)
-========= ================= ============= ====== ============ =============================================
-pair_p    pair, 4 rows      pfet_01v8_lvt 4      16 per side  128
-pair_n    pair, 2 rows      nfet_01v8_lvt 1      8 per side   16
-mirror_n  mirror 1:2        nfet_01v8_lvt 1      4 and 8      8 and 16
-mirror_p  mirror 1:1        pfet_01v8_lvt 2      4 and 4      16 and 16
-row_nvt   device row        nfet_03v3_nvt 0.6    4            4.8
-cap_array cap array, 4 x 4  cap_mim_m3_1  5      8 units each 200 and 200, 5 um by 5 um units
-guard_nmos guarded row      nfet_01v8_lvt 0.5    4            4, in a p-tap ring
-guard_pmos guarded row      pfet_01v8_lvt 0.5    4            4, in an n-tap ring in the n-well
-guard_dnw  guarded row      nfet_01v8_lvt 0.5    4            4, in an isolated p-well in deep n-well
-========= ================= ============= ====== ============ =============================================
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - primitive
+     - device
+     - L (um)
+     - fingers or units
+     - gate or capm area per device (um\ :sup:`2`)
+   * - pair_p
+     - pair, 4 rows
+     - pfet_01v8_lvt
+     - 4
+     - 16 per side
+     - 128
+   * - pair_n
+     - pair, 2 rows
+     - nfet_01v8_lvt
+     - 1
+     - 8 per side
+     - 16
+   * - mirror_n
+     - mirror 1:2
+     - nfet_01v8_lvt
+     - 1
+     - 4 and 8
+     - 8 and 16
+   * - mirror_p
+     - mirror 1:1
+     - pfet_01v8_lvt
+     - 2
+     - 4 and 4
+     - 16 and 16
+   * - row_nvt
+     - device row
+     - nfet_03v3_nvt
+     - 0.6
+     - 4
+     - 4.8
+   * - cap_array
+     - capacitor array, 4 x 4
+     - cap_mim_m3_1
+     - 5
+     - 8 units each
+     - 200 and 200 (5 um by 5 um units)
+   * - guard_nmos
+     - guarded row, p-tap ring
+     - nfet_01v8_lvt
+     - 0.5
+     - 4
+     - 4
+   * - guard_pmos
+     - guarded row, n-tap ring in the n-well
+     - pfet_01v8_lvt
+     - 0.5
+     - 4
+     - 4
+   * - guard_dnw
+     - guarded row in an isolated p-well in deep n-well
+     - nfet_01v8_lvt
+     - 0.5
+     - 4
+     - 4
 
 The capacitor array holds its 16 units in 4 rows of 4 inside a ring of 20 dummy units, 36 units in all, and covers 39.48 um by 38.21 um (1508.5 um\ :sup:`2`).
 
