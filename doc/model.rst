@@ -1,7 +1,7 @@
 Sizing model
 ============
 
-pamkit/sizing/model.py holds the half-circuit model of the fully differential folded cascode with its CMFB and its bias. It sizes a design point from the lengths and gm/ID of seven drawn devices, the length of the CMFB's NMOS devices, a supply current and the choice of the input pair's well, and it evaluates the point on any corner table and at any supply with its widths held. Every device is a whole number of 2 um fingers, and every VGS comes from the VGS lookup of doc/lookup.rst at the device's own VDS and VSB. All arithmetic is on arrays of design points.
+pamkit/sizing/model.py holds the half-circuit model of the fully differential folded cascode with its CMFB and its bias. It sizes a design point from the lengths and gm/ID of seven drawn devices, the length of the CMFB's NMOS devices, a supply current, the current of each cascode branch as a fraction of one input device's (from 0.25 to 1) and the choice of the input pair's well, and it evaluates the point on any corner table and at any supply with its widths held. Every device is a whole number of 2 um fingers, and every VGS comes from the VGS lookup of doc/lookup.rst at the device's own VDS and VSB. All arithmetic is on arrays of design points.
 
 Circuit
 -------
@@ -29,7 +29,7 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - sink
      - nfet_01v8_lvt
      - 2
-     - drawn; 1 - correction of the sink current, mirrored from sink_replica
+     - drawn; 1 - correction of the input current plus the branch current, mirrored from sink_replica
    * - correction
      - nfet_01v8_lvt
      - 2
@@ -41,7 +41,7 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - source
      - pfet_01v8_lvt
      - 2
-     - drawn; one input device's current, mirrored from source_replica
+     - drawn; the branch current, a drawn fraction of one input device's current, mirrored from source_replica
    * - sense
      - nfet_03v3_nvt
      - 4

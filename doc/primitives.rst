@@ -81,7 +81,7 @@ Units are assigned in pairs placed opposite each other about the centre of the a
 
 A ring of dummy units surrounds the array. The metal 4 plate of each dummy reaches 0.405 um past the outer edge of its capm onto a row of via3 down to the bottom plate, which extends 0.43 um past the outer capm. Both plates of a dummy are therefore on the bottom net, and the netlist carries every dummy as a unit with both terminals on that net, so LVS sees the same shorted units in both views.
 
-Each track over the plate adds to its capacitor. When the routing gives one capacitor fewer tracks than another, it gets half tracks beside the dummy rows, from its left spines in the bottom channel and from its right spines in the top channel. The spines are ordered outwards by capacitor on the left and in the reverse order on the right, so every full track has the same length. Magic's extraction in ``signoff run signoff/ota.toml --only drc,lvs,pex`` gives the test cell 42.06 fF of wiring from ta to b and 42.20 fF from tb to b.
+Each track over the plate adds to its capacitor. When the routing gives one capacitor fewer tracks than another, it gets half tracks beside the dummy rows, from its left spines in the bottom channel and from its right spines in the top channel. The spines are ordered outwards by capacitor on the left and in the reverse order on the right, so every full track has the same length. Magic's extraction in ``signoff run signoff/ota.toml --only drc,lvs,pex`` on the tree of a501060 gives the test cell 42.06 fF of wiring from ta to b and 42.20 fF from tb to b.
 
 Because the capacitors share one plate, they must share one bottom net, and the generator refuses different bottom nets. It also refuses a unit under 1 um wide or long (capm.1), an odd number of units for a capacitor, a column count that leaves a row unfilled and a size off the 5 nm grid. The top nets are pins on metal 4 at the left end of a track, and the bottom net is a pin on the metal 3 plate at its lower left corner. The subcircuit has one line for each unit, top plate first, for example ``XC8 ta b sky130_fd_pr__cap_mim_m3_1 W=5 L=5``.
 

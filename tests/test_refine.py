@@ -83,3 +83,16 @@ def test_legs_keep_whole_fingers_and_their_replicas_follow(scale, leg, replica):
     base.sizes.update(leg_tail=(4.0, 4, 1), tail_replica=(3.0, 37, 1))
     sizes, _ = refine.resized(base, {"legs": scale})
     assert sizes["leg_tail"][1] == leg and sizes["tail_replica"][1] == replica
+
+
+def test_branch_knob_keeps_the_correction_part_of_the_folded_current():
+    base = point()
+    base.sizes.update(source=(3.0, 40, 1), sink=(3.0, 60, 1), correction=(0.75, 20, 1))
+    base.current.update(input=20e-6, source=10e-6, sink=22.5e-6, correction=7.5e-6)
+    sizes, current = refine.resized(base, {"branch": 0.5})
+
+    # hand calculation: the branch falls from 10 to 5 uA, the folded current from 30 to 25 uA, by 5/6
+    assert sizes["source"][1] == 20 and current["source"] == pytest.approx(5e-6)
+    assert sizes["sink"][1] == 50 and current["sink"] == pytest.approx(22.5e-6 * 50 / 60)
+    assert sizes["correction"][1] == round(20 * 25 / 30)
+    assert sizes["input"] == base.sizes["input"] and sizes["bottom"] == base.sizes["bottom"]

@@ -398,3 +398,37 @@ def test_common_mode_moves_as_the_sigma_assumes(space, corner, kept, monkeypatch
     k = device["cmfb_diode"]["gm"] / device["correction"]["gm"] * through
     wanted = weight(k, device["sense"]["gm"]) * step
     assert np.allclose(after["cm_error"] - before["cm_error"], wanted, rtol=0.1, atol=1e-5), role
+
+
+@pytest.mark.parametrize("fraction", [0.25, 0.6, 1.0])
+def test_branch_carries_its_fraction_of_the_input_current(space, corner, fraction):
+    rng = np.random.default_rng(5)
+    length, gm_id, current, well, _ = explore.draw(space, corner, 400, rng)
+    with np.errstate(all="ignore"):
+        sizes = model.design(space, corner, length, gm_id, current, well, np.full(current.size, fraction))
+    sized = np.all(list(model.design_checks(sizes).values()), axis=0)
+    assert sized.sum() >= 20
+    found = {role: sizes.current[role][sized] for role in ("input", "source", "bottom", "top", "sink", "correction")}
+
+    # whole fingers set the copies, so the fraction holds to a few per cent
+    assert np.median(found["source"] / found["input"]) == pytest.approx(fraction, rel=0.03)
+    assert np.all(found["bottom"] == found["source"]) and np.all(found["top"] == found["source"])
+    folded = found["sink"] + found["correction"]
+    assert np.allclose(folded, found["input"] + found["source"], rtol=1e-9)
+    assert np.median(found["correction"] / folded) == pytest.approx(space.correction, rel=0.15)
+
+
+def test_design_space_without_a_branch_range_fails(tmp_path):
+    text = SPACE.read_text().replace("branch = [0.25, 1.0]", "")
+    broken = tmp_path / "space.toml"
+    broken.write_text(text)
+    with pytest.raises(model.SizingError, match="branch"):
+        model.load_space(broken)
+
+
+@pytest.mark.parametrize("bounds", ["[0.0, 1.0]", "[0.5, 1.05]", "[0.8, 0.5]"])
+def test_branch_range_past_its_bounds_fails(tmp_path, bounds):
+    broken = tmp_path / "space.toml"
+    broken.write_text(SPACE.read_text().replace("branch = [0.25, 1.0]", f"branch = {bounds}"))
+    with pytest.raises(model.SizingError, match="branch"):
+        model.load_space(broken)

@@ -103,7 +103,8 @@ def draw(space, corner, count, rng):
     low, high = np.log(space.supply_current[0]), np.log(space.supply_current[1])
     current = np.exp(rng.uniform(low, high, count))
     well_at_source = rng.random(count) < 0.5
-    return length, gm_id, current, well_at_source
+    branch = rng.uniform(space.branch[0], space.branch[1], count)
+    return length, gm_id, current, well_at_source, branch
 
 
 def corner_figures(figures):
@@ -235,7 +236,7 @@ def corners_of(space, tables):
 
 def run_batch(space, tables, drawn):
     """Size one batch at the design corner, evaluate it at every corner, and keep the points that all can bias."""
-    length, gm_id, current, well = drawn
+    length, gm_id, current, well, branch = drawn
     corners = corners_of(space, tables)
     coefficients = mismatch.coefficients()
     count = current.size
@@ -250,7 +251,7 @@ def run_batch(space, tables, drawn):
         return alive
 
     with np.errstate(all="ignore"):
-        sizes = model.design(space, corners[0][0], length, gm_id, current, well)
+        sizes = model.design(space, corners[0][0], length, gm_id, current, well, branch)
         alive = reject("design", model.design_checks(sizes), np.ones(count, dtype=bool))
         sizes = sizes.take(alive)
 
@@ -362,7 +363,8 @@ def report(result, space, path, command, made_by, figures_folder):
         f".. This page and its plots are written by ``{command}`` (pamkit/sizing/explore.py); edit the generator, not the page.",
         "",
         "The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the "
-        "design space in designs/ota-space.toml. Each point is sized and centred at tt and 27 C and then evaluated on all "
+        "design space in designs/ota-space.toml. Each cascode branch carries a drawn fraction of the current of one input "
+        f"device, from {space.branch[0]:g} to {space.branch[1]:g}. Each point is sized and centred at tt and 27 C and then evaluated on all "
         f"nine corner tables at {' and '.join(f'{vdd:g}' for vdd in space.supplies)} V with its widths held, every device "
         "at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2 and the input "
         f"common mode at {space.input_common_mode:g} V at {space.vdd:g} V, because the benches set it by a series source of "

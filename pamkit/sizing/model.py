@@ -68,6 +68,7 @@ class Space:
     seed: int
     gm_id: tuple
     supply_current: tuple
+    branch: tuple
     vdd: float
     supplies: tuple
     input_common_mode: float
@@ -98,11 +99,12 @@ def load_space(path):
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
-        return Space(
+        space = Space(
             points=int(data["draw"]["points"]),
             seed=int(data["draw"]["seed"]),
             gm_id=tuple(float(value) for value in data["draw"]["gm_id"]),
             supply_current=tuple(float(value) for value in data["draw"]["supply_current"]),
+            branch=tuple(float(value) for value in data["draw"]["branch"]),
             vdd=float(data["supply"]["vdd"]),
             supplies=tuple(float(value) for value in data["supply"]["supplies"]),
             input_common_mode=float(data["supply"]["input_common_mode"]),
@@ -127,6 +129,10 @@ def load_space(path):
         raise SizingError(f"{path}: no such design space file") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path}: not a readable design space ({type(error).__name__}: {error})") from None
+    low, high = space.branch
+    if not 0 < low <= high <= 1:
+        raise SizingError(f"{path}: branch = [{low:g}, {high:g}] is no range of fractions of the input current in (0, 1]")
+    return space
 
 
 class Corner:
@@ -261,18 +267,20 @@ def whole_fingers(width, key):
     return np.maximum(1, np.rint(width / (kit.device(key).finger_width * 1e-9)))
 
 
-def design(space, corner, length, gm_id, supply_current, well_at_source):
-    """Fingers and currents of every role from the drawn lengths, gm/ID and supply current.
+def design(space, corner, length, gm_id, supply_current, well_at_source, branch):
+    """Fingers and currents of every role from the drawn lengths, gm/ID, supply current and branch fraction.
 
-    Node voltages are set at the design corner: each current source gets VDSAT plus the
-    saturation margin and the cascodes take the rest. Mirrors are sized from their reference
-    replicas, so a mirrored current is the reference current times a ratio of whole fingers.
+    Each cascode branch carries branch times the current of one input device, and each sink the
+    input current plus its branch's, less the correction device's part. Node voltages are set at
+    the design corner: each current source gets VDSAT plus the saturation margin and the cascodes
+    take the rest. Mirrors are sized from their reference replicas, so a mirrored current is the
+    reference current times a ratio of whole fingers.
     """
     vdd, vcm, vicm, margin = space.vdd, space.output_common_mode, space.input_common_mode, space.saturation
     reference, ratio, part, mirror = space.reference, space.cmfb_ratio, space.correction, space.correction_mirror
     count = supply_current.size
     bias = 1 + space.leg_ratio * (space.legs - 2) + 2 * space.family_leg_ratio
-    target = (supply_current - bias * reference) / (4 + 2 * ratio + 2 * part / mirror)
+    target = (supply_current - bias * reference) / (2 + 2 * branch + 2 * ratio + part * (1 + branch) / mirror)
     target = np.where(target > 0, target, np.nan)
 
     def efficiency(role, vds, vsb):
@@ -331,9 +339,9 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
         current[role] = unit[family] * fingers[role]
 
     mirrored("tail", "tail", 2 * target)
-    mirrored("sink", "sink", (1 - part) * 2 * target)
+    mirrored("sink", "sink", (1 - part) * (1 + branch) * target)
     mirrored("sense_tail", "sink", ratio * target)
-    mirrored("source", "source", target)
+    mirrored("source", "source", branch * target)
     current["input"] = current["tail"] / 2
     current["bottom"] = current["top"] = current["source"]
     current["sense"] = current["sense_tail"] / 2
@@ -380,8 +388,8 @@ def design(space, corner, length, gm_id, supply_current, well_at_source):
     for role, key, leg in (("bottom_bias", NMOS, "leg_bottom"), ("top_bias", PMOS, "leg_cascode")):
         lengths[role], fingers[role], sizes.series[role] = diode_for(corner, key, wanted_gates[role], copied[leg],
                                                                      space.bias_stacks)
-    centre(space, sizes, corner, {"tail": 2 * target, "sink": (1 - part) * 2 * target, "sense_tail": ratio * target,
-                                  "source": target})
+    centre(space, sizes, corner, {"tail": 2 * target, "sink": (1 - part) * (1 + branch) * target,
+                                  "sense_tail": ratio * target, "source": branch * target})
     return sizes
 
 

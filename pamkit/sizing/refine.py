@@ -34,6 +34,9 @@ KNOBS = {
     # headroom from the cascodes to the sinks and top sources, whose output resistance sets the gain when hot
     "vb3": (("leg_bottom",), (0.8, 2.0)),
     "vb4": (("top_bias",), (0.3, 1.0)),
+    # the branch current: the top sources scale by the knob, and the sinks and correction devices by the
+    # change of the current they fold, so that the correction device keeps its part of it
+    "branch": (("source", "sink", "correction"), (0.6, 1.4)),
 }
 # knobs that take one of a few scales, so that a leg of a few fingers keeps a whole count: the legs into
 # the tail and source replicas with their replicas, so that the mirrored currents hold, for less bias
@@ -110,7 +113,11 @@ def resized(point, scales):
     for knob, scale in scales.items():
         for role in {**KNOBS, **CHOICES}[knob][0]:
             length, fingers, series = sizes[role]
-            new = max(1, int(round(fingers * scale)))
+            factor = scale
+            if knob == "branch" and role != "source":
+                folded = point.current["input"] + point.current["source"]
+                factor = (point.current["input"] + scale * point.current["source"]) / folded
+            new = max(1, int(round(fingers * factor)))
             sizes[role] = (length, new, series)
             if role in MIRRORED:
                 current[role] = current[role] * new / fingers
