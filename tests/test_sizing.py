@@ -432,3 +432,27 @@ def test_branch_range_past_its_bounds_fails(tmp_path, bounds):
     broken.write_text(SPACE.read_text().replace("branch = [0.25, 1.0]", f"branch = {bounds}"))
     with pytest.raises(model.SizingError, match="branch"):
         model.load_space(broken)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('reason = "matching and the output resistance of the folding node"\n', ""),
+    ('reason = "matching and the output resistance of the folding node"', 'reason = " "'),
+    ("[lengths.sink]", "[lengths.sinks]"),
+    ("[lengths.sink]\nvalues = [3.0, 4.0]", "[lengths.sink]\nvalues = []"),
+])
+def test_narrowed_lengths_without_a_reason_or_a_role_fail(tmp_path, old, new):
+    text = SPACE.read_text()
+    assert old in text
+    broken = tmp_path / "space.toml"
+    broken.write_text(text.replace(old, new))
+    with pytest.raises(model.SizingError, match=r"lengths\.sinks? (gives no reason|names no role|holds no length)"):
+        model.load_space(broken)
+
+
+def test_narrowed_lengths_in_the_old_list_form_fail(tmp_path):
+    text = SPACE.read_text()
+    start, stop = text.index("[lengths.input]"), text.index("[supply]")
+    broken = tmp_path / "space.toml"
+    broken.write_text(text[:start] + "[lengths]\ninput = [0.5, 0.75]\n\n" + text[stop:])
+    with pytest.raises(model.SizingError, match=r"lengths\.input is no table"):
+        model.load_space(broken)

@@ -94,6 +94,23 @@ class Space:
         return self.vdd / 2
 
 
+def narrowed_lengths(entries):
+    """The lengths that the design space narrows, each with its written reason."""
+    lengths = {}
+    for role, entry in entries.items():
+        if role not in ROLES:
+            raise ValueError(f"lengths.{role} names no role")
+        if not isinstance(entry, dict):
+            raise ValueError(f"lengths.{role} is no table of values and a reason")
+        reason = entry.get("reason")
+        if not isinstance(reason, str) or not reason.strip():
+            raise ValueError(f"lengths.{role} gives no reason")
+        lengths[role] = tuple(float(value) for value in entry.get("values", ()))
+        if not lengths[role]:
+            raise ValueError(f"lengths.{role} holds no length")
+    return lengths
+
+
 def load_space(path):
     path = Path(path)
     try:
@@ -123,7 +140,7 @@ def load_space(path):
             cm_error=float(data["rules"]["cm_error"]),
             area_overhead=float(data["rules"]["area_overhead"]),
             margins={name: float(value) for name, value in data["margins"].items()},
-            lengths={role: tuple(float(value) for value in values) for role, values in data.get("lengths", {}).items()},
+            lengths=narrowed_lengths(data.get("lengths", {})),
         )
     except FileNotFoundError:
         raise SizingError(f"{path}: no such design space file") from None
