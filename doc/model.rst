@@ -83,7 +83,7 @@ The sizing first sets each mirror to the reference current times a ratio of whol
 Node voltages
 -------------
 
-The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. The output common mode must lie within 20 mV of vcm with three sigma of its mismatch added, because the offset bench withholds each sample whose common mode is further off. Its error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y.
+The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
 
 Figures
 -------
@@ -108,6 +108,8 @@ Figures
      - input-referred density at 1 MHz from gamma and kf of the input, sink, correction and top source devices; it never rejects a point
    * - offset
      - three times the input-referred sigma of the threshold mismatch of the input, sink, correction and top source pairs, each pair with sqrt(2) times the kit's matching constant over sqrt(W L)
+   * - cmfb_gain
+     - the magnitude of the CMFB loop gain at 10 Hz, broken at the gates of the correction devices
    * - cm_sigma, cm_spread
      - the sigma of the output common mode from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, each through its first-order effect on the CMFB's balance; cm_spread is the error plus three sigma
    * - supply_current

@@ -96,19 +96,19 @@ def test_missing_or_garbled_design_fails(tmp_path, change):
 
 
 def rows(**values):
-    base = {"dc_gain": 51.5, "ugf": 20.5, "pm": 62.5, "cmfb_pm": 50.0, "supply_current": 146.25, "offset": 5.25,
-            "cm_spread": 17.5}
+    base = {"dc_gain": 51.5, "ugf": 21.0, "pm": 62.5, "cmfb_pm": 50.0, "supply_current": 146.25, "offset": 5.25,
+            "cm_error": -17.5, "cmfb_gain": 23.0}
     base.update(values)
     return {name: np.array([value], dtype=float) for name, value in base.items()}
 
 
 def test_parts_of_the_margins_against_a_hand_calculation():
     space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
-    parts = choose.parts_of_margins(rows(), limits, space.margins, space.cm_error)
+    parts = choose.parts_of_margins(rows(), limits, space.margins, space)
     # every row of rows() sits half a margin past its limit
     for name, value in parts.items():
         assert value[0] == pytest.approx(0.5), name
-    at_limit = choose.parts_of_margins(rows(dc_gain=50.0, offset=-6.0), limits, space.margins, space.cm_error)
+    at_limit = choose.parts_of_margins(rows(dc_gain=50.0, offset=-6.0), limits, space.margins, space)
     assert at_limit["dc_gain"][0] == pytest.approx(0.0) and at_limit["offset"][0] == pytest.approx(0.0)
 
 
@@ -119,7 +119,7 @@ def test_pick_takes_the_greatest_least_part_in_either_order(order):
     a, b = rows(), rows(dc_gain=55.0, pm=70.0, ugf=20.0, supply_current=130.0)
     points = [a, b]
     worst = {name: np.concatenate([points[index][name] for index in order]) for name in a}
-    index, parts = choose.pick(worst, limits, space.margins, space.cm_error)
+    index, parts = choose.pick(worst, limits, space.margins, space)
     assert order[index] == 0
     assert min(parts.values()) == pytest.approx(0.5)
 
@@ -128,7 +128,7 @@ def test_pick_breaks_a_tie_by_the_lower_supply_current():
     space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
     worst = {name: np.concatenate([rows(supply_current=146.0)[name], rows(supply_current=140.0)[name]]) for name in rows()}
     # both have 0.5 as their least part (dc_gain), so the second, with less current, is taken
-    assert choose.pick(worst, limits, space.margins, space.cm_error)[0] == 1
+    assert choose.pick(worst, limits, space.margins, space)[0] == 1
 
 
 @pytest.mark.parametrize("change", ["missing", "garbled", "empty"])

@@ -50,7 +50,7 @@ def test_no_knob_scales_below_one_finger():
 def pareto(tmp_path, least_first):
     """A Pareto file at the limits with two points, the one with the greater least part first or second."""
     space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
-    good = {"dc_gain": 52.0, "ugf": 21.0, "pm": 70.0, "cmfb_pm": 52.0, "supply_current": 140.0, "offset": 5.0, "cm_spread": 17.0}
+    good = {"dc_gain": 52.0, "ugf": 21.0, "pm": 70.0, "cmfb_pm": 52.0, "supply_current": 140.0, "offset": 5.0, "cm_error": 17.0, "cmfb_gain": 30.0}
     poor = dict(good, dc_gain=50.5)
     order = [poor, good] if least_first else [good, poor]
     arrays = {"corners": np.array(["tt_27_1.14", "ss_125_1.14"]), "well_at_source": np.zeros(0, dtype=bool),

@@ -121,18 +121,19 @@ def test_rows_just_past_each_limit_fail(space):
     inside = {"dc_gain": 50 + margins["dc_gain"] + 0.01, "ugf": 20 * (1 + margins["ugf"]) + 0.01,
               "pm": 60 + margins["pm"] + 0.01, "cmfb_pm": 45 + margins["cmfb_pm"] + 0.01,
               "supply_current": 150 * (1 - margins["supply_current"]) - 0.01,
-              "offset": 6 * (1 - margins["offset"]) - 0.01, "cm_spread": (space.cm_error - margins["cm_error"]) * 1e3 - 0.01}
-    past = {"dc_gain": -0.02, "ugf": -0.02, "pm": -0.02, "cmfb_pm": -0.02, "supply_current": 0.02, "offset": 0.02, "cm_spread": 0.02}
+              "offset": 6 * (1 - margins["offset"]) - 0.01, "cm_error": (space.cm_error - margins["cm_error"]) * 1e3 - 0.01,
+              "cmfb_gain": space.cmfb_gain + margins["cmfb_gain"] + 0.01}
+    past = {"dc_gain": -0.02, "ugf": -0.02, "pm": -0.02, "cmfb_pm": -0.02, "supply_current": 0.02, "offset": 0.02,
+            "cm_error": 0.02, "cmfb_gain": -0.02}
     figures = {name: np.array([value]) for name, value in inside.items()}
-    assert all(np.all(met) for met in explore.meets(figures, limits, margins, space.cm_error).values())
+    assert all(np.all(met) for met in explore.meets(figures, limits, margins, space).values())
     for name, step in past.items():
-        row = "cm_error" if name == "cm_spread" else name
         moved = dict(figures, **{name: figures[name] + step})
-        met = explore.meets(moved, limits, margins, space.cm_error)
-        assert not met[row][0], name
-        if name == "offset":
+        met = explore.meets(moved, limits, margins, space)
+        assert not met[name][0], name
+        if name in ("offset", "cm_error"):
             mirrored = dict(figures, **{name: -(figures[name] + step)})
-            assert not explore.meets(mirrored, limits, margins, space.cm_error)[row][0], name
+            assert not explore.meets(mirrored, limits, margins, space)[name][0], name
 
 
 @pytest.mark.parametrize("role", ["sink", "source", "tail", "input", "bottom", "top", "sense", "sense_tail", "cmfb_source",
@@ -150,13 +151,24 @@ def test_point_just_past_the_saturation_limit_fails(space, corner, kept, role):
 
 def test_point_just_past_the_common_mode_limit_fails(space, corner, kept):
     sizes, figures, _ = kept
-    spread = figures["cm_spread"][0]
-    assert spread == pytest.approx(abs(figures["cm_error"][0]) + 3 * figures["cm_sigma"][0])
-    for limit, passes in ((spread + 1e-5, True), (spread - 1e-5, False)):
+    assert figures["cm_spread"][0] == pytest.approx(abs(figures["cm_error"][0]) + 3 * figures["cm_sigma"][0])
+    error = abs(figures["cm_error"][0])
+    for limit, passes in ((error + 1e-5, True), (error - 1e-5, False)):
         with np.errstate(all="ignore"):
             _, checks, _ = model.evaluate(dataclasses.replace(space, cm_error=limit), sizes.take(np.array([0])), corner,
                                           mismatch.coefficients())
         assert bool(checks["cmfb common mode"][0]) is passes
+
+
+def test_point_just_past_the_cmfb_loop_gain_limit_fails(space, corner, kept):
+    sizes, figures, _ = kept
+    gain = figures["cmfb_gain"][0]
+    assert gain == pytest.approx(figures["cmfb_dc_gain"][0], abs=0.1)
+    for limit, passes in ((gain - 0.01, True), (gain + 0.01, False)):
+        with np.errstate(all="ignore"):
+            _, checks, _ = model.evaluate(dataclasses.replace(space, cmfb_gain=limit), sizes.take(np.array([0])), corner,
+                                          mismatch.coefficients())
+        assert bool(checks["cmfb loop gain"][0]) is passes
 
 
 def test_rejection_counts_add_up(space):
@@ -188,8 +200,9 @@ def test_points_by_part_of_the_margins(space):
     assert list(counts.values()) == sorted(counts.values(), reverse=True)
 
 
-HALF_MARGINS = {"dc_gain": (50.0 + 1.5, 1), "ugf": (20.0 * 1.025, 1), "pm": (60.0 + 2.5, 1), "cmfb_pm": (45.0 + 5.0, 1),
-                "supply_current": (150.0 * 0.975, -1), "offset": (6.0 * 0.875, -1), "cm_spread": (20.0 - 2.5, -1)}
+HALF_MARGINS = {"dc_gain": (50.0 + 1.5, 1), "ugf": (20.0 * 1.05, 1), "pm": (60.0 + 2.5, 1), "cmfb_pm": (45.0 + 5.0, 1),
+                "supply_current": (150.0 * 0.975, -1), "offset": (6.0 * 0.875, -1), "cm_error": (20.0 - 2.5, -1),
+                "cmfb_gain": (20.0 + 3.0, 1)}
 
 
 @pytest.mark.parametrize("row", [None] + list(HALF_MARGINS))

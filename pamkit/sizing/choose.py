@@ -15,17 +15,17 @@ class ChooseError(RuntimeError):
     pass
 
 
-def parts_of_margins(worst, limits, margins, cm_limit):
-    """For each binding row and the common-mode spread, how many of the row's margins each point is past its limit.
+def parts_of_margins(worst, limits, margins, space):
+    """For each binding row and each working-state rule, how many of the row's margins each point is past its limit.
 
     A part of 1 meets the row with its whole margin, 0 meets it at the limit, and a negative part misses it.
     """
-    return {name: past / margins[name] for name, past in explore.room(worst, limits, cm_limit).items()}
+    return {name: past / margins[name] for name, past in explore.room(worst, limits, space).items()}
 
 
-def ranked(worst, limits, margins, cm_limit):
+def ranked(worst, limits, margins, space):
     """Indices of the points, greatest least part of their margins first, the lower supply current first on a tie."""
-    parts = parts_of_margins(worst, limits, margins, cm_limit)
+    parts = parts_of_margins(worst, limits, margins, space)
     least = np.min(np.array(list(parts.values())), axis=0)
     if not least.size or not np.any(np.isfinite(least)):
         raise ChooseError("no point of the set has every figure")
@@ -33,9 +33,9 @@ def ranked(worst, limits, margins, cm_limit):
     return np.lexsort((np.asarray(worst["supply_current"], dtype=float), -least)), parts
 
 
-def pick(worst, limits, margins, cm_limit):
+def pick(worst, limits, margins, space):
     """Index of the point with the greatest least part of its margins, and its parts."""
-    order, parts = ranked(worst, limits, margins, cm_limit)
+    order, parts = ranked(worst, limits, margins, space)
     return int(order[0]), {name: float(values[order[0]]) for name, values in parts.items()}
 
 
@@ -58,11 +58,11 @@ def ranking(data, limits, space):
             raise ChooseError(f"the Pareto file has no {key}")
         if data[key].size:
             worst = {}
-            for name in list(explore.BINDING) + ["cm_spread"]:
+            for name in explore.RANKED:
                 if f"{prefix}worst_{name}" not in data:
                     raise ChooseError(f"the Pareto file has no {prefix}worst_{name}")
                 worst[name] = data[f"{prefix}worst_{name}"]
-            order, parts = ranked(worst, limits, space.margins, space.cm_error)
+            order, parts = ranked(worst, limits, space.margins, space)
             return prefix, words, order, parts
     raise ChooseError("both Pareto sets are empty")
 

@@ -27,6 +27,7 @@ FIGURES = {
     "offset": ("greatest", 1e3),
     "cm_error": ("farthest", 1e3),
     "cm_spread": ("greatest", 1e3),
+    "cmfb_gain": ("least", 1.0),
     "swing": ("least", 1.0),
     "noise": ("greatest", 1e9),
     "area": ("greatest", 1.0),
@@ -34,8 +35,10 @@ FIGURES = {
     "fold_pole": ("least", 1e-6),
 }
 UNITS = {"dc_gain": "dB", "ugf": "MHz", "pm": "deg", "cmfb_pm": "deg", "supply_current": "uA", "offset": "mV",
-         "cm_error": "mV", "cm_spread": "mV", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz"}
+         "cm_error": "mV", "cm_spread": "mV", "cmfb_gain": "dB", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz"}
 BINDING = ("dc_gain", "ugf", "pm", "cmfb_pm", "supply_current", "offset")
+# the figures that the margins rank: the binding rows and the working-state rules
+RANKED = BINDING + ("cm_error", "cmfb_gain")
 
 
 class ExploreError(RuntimeError):
@@ -114,11 +117,11 @@ def corner_figures(figures):
     return found
 
 
-def room(worst_figures, limits, cm_limit):
-    """How far each binding row's worst figure, and the common-mode spread, is past its limit, in the unit of its margin.
+def room(worst_figures, limits, space):
+    """How far each binding row's worst figure, and each working-state rule, is past its limit, in the unit of its margin.
 
     dc_gain, pm and cmfb_pm in their own units, ugf, supply_current and offset as fractions of the limit
-    (offset by its magnitude), and the common-mode spread in V.
+    (offset by its magnitude), the common-mode error without mismatch in V and the CMFB loop gain in dB.
     """
     found = {}
     for name in BINDING:
@@ -129,13 +132,14 @@ def room(worst_figures, limits, cm_limit):
         else:
             ceiling = limits.maximum[name]
             found[name] = 1 - (np.abs(value) if name == "offset" else value) / ceiling
-    found["cm_error"] = cm_limit - np.asarray(worst_figures["cm_spread"], dtype=float) / 1e3
+    found["cm_error"] = space.cm_error - np.abs(np.asarray(worst_figures["cm_error"], dtype=float)) / 1e3
+    found["cmfb_gain"] = np.asarray(worst_figures["cmfb_gain"], dtype=float) - space.cmfb_gain
     return found
 
 
-def meets(worst_figures, limits, margins, cm_limit):
-    """Rows met with the margins of the design space: a boolean array for each binding row and the CMFB error."""
-    return {name: past >= margins[name] for name, past in room(worst_figures, limits, cm_limit).items()}
+def meets(worst_figures, limits, margins, space):
+    """Rows met with the margins: a boolean array for each binding row and each working-state rule."""
+    return {name: past >= margins[name] for name, past in room(worst_figures, limits, space).items()}
 
 
 def pareto(objectives):
@@ -203,8 +207,8 @@ def explore(space, tables, limits, points=None, seed=None, log=sys.stderr, jobs=
     worst_figures, worst_corner = {}, {}
     for name, (sense, _) in FIGURES.items():
         worst_figures[name], worst_corner[name] = worst(stacked[name], sense)
-    met = meets(worst_figures, limits, space.margins, space.cm_error)
-    at_limit = meets(worst_figures, limits, {name: 0.0 for name in space.margins}, space.cm_error)
+    met = meets(worst_figures, limits, space.margins, space)
+    at_limit = meets(worst_figures, limits, {name: 0.0 for name in space.margins}, space)
     return Result(points, rejected, names, sizes, worst_figures, worst_corner, met,
                   front_of(met, worst_figures), time.perf_counter() - start, at_limit, front_of(at_limit, worst_figures),
                   meeting_by_fraction(worst_figures, limits, space))
@@ -214,7 +218,7 @@ def meeting_by_fraction(worst_figures, limits, space, fractions=FRACTIONS):
     """Points that meet every row with each fraction of every margin of the design space, the fraction first."""
     found = {}
     for fraction in fractions:
-        met = meets(worst_figures, limits, {name: fraction * value for name, value in space.margins.items()}, space.cm_error)
+        met = meets(worst_figures, limits, {name: fraction * value for name, value in space.margins.items()}, space)
         found[fraction] = int(np.count_nonzero(np.all(list(met.values()), axis=0))) if worst_figures["pm"].size else 0
     return found
 
@@ -320,7 +324,7 @@ def save(result, path):
 def categories(result):
     """A label for each kept point: every row met with margin, or the first binding row it misses."""
     labels = np.full(result.sizes.well_at_source.size, "every binding row with margin", dtype=object)
-    for name in ("cm_error",) + BINDING[::-1]:
+    for name in ("cmfb_gain", "cm_error") + BINDING[::-1]:
         labels = np.where(result.met[name], labels, f"{name} short")
     return labels
 
@@ -391,8 +395,10 @@ def report(result, space, path, command, made_by, figures_folder):
         lines += [f"   * - {len(rows) - 26} other checks", f"     - {rest}"]
     lines += ["", "Rows met", "--------", "",
               "Points among the kept ones whose worst figure meets each row, with the margin of the design space and at the "
-              "row's limit. The row cm_error holds the common-mode error plus three sigma of its mismatch (``cm_spread``), "
-              "and its margin is taken off the 20 mV at which the benches withhold a figure.", "",
+              "row's limit. The row cm_error holds the output common-mode error without mismatch, whose margin is taken off the "
+              "20 mV at which the benches at rest withhold a figure, and the row cmfb_gain the CMFB loop gain at 10 Hz, whose "
+              "margin is over the 20 dB that tells a working sample under mismatch. The common-mode error plus three sigma of "
+              "its mismatch (``cm_spread``) is given with the sets and bounds nothing.", "",
               ".. list-table::", "   :header-rows: 1", ""]
     lines += table_rows([["row", "margin", "with the margin", "at the limit"]] + [
         [f"``{name}``", f"{space.margins[name]:g}", str(int(np.count_nonzero(result.met[name]))), str(int(np.count_nonzero(result.at_limit[name])))]
@@ -423,7 +429,7 @@ def report(result, space, path, command, made_by, figures_folder):
         if not front.size:
             continue
         lines += [".. list-table::", "   :header-rows: 1", ""]
-        names = ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error", "cm_spread")
+        names = ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error", "cmfb_gain", "cm_spread")
         body = [[str(number)] + [f"{result.figures[name][index]:.3g} (``{result.corners[result.worst_corner[name][index]]}``)" for name in names]
                 for number, index in enumerate(front[:12], start=1)]
         lines += table_rows([["point"] + [f"``{name}`` ({UNITS[name]})" for name in names]] + body) + [""]

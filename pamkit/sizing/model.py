@@ -14,6 +14,7 @@ from pamkit.sizing import mismatch
 
 BOLTZMANN = 1.380649e-23
 NOISE_FREQUENCY = 1e6
+WORKING_FREQUENCY = 10.0
 ITERATIONS = 3
 NODE_ITERATIONS = 4
 COPY_PASSES = 7
@@ -85,6 +86,7 @@ class Space:
     saturation: float
     saturation_check: float
     cm_error: float
+    cmfb_gain: float
     area_overhead: float
     margins: dict
     lengths: dict = field(default_factory=dict)
@@ -138,6 +140,7 @@ def load_space(path):
             saturation=float(data["rules"]["saturation"]),
             saturation_check=float(data["rules"]["saturation_check"]),
             cm_error=float(data["rules"]["cm_error"]),
+            cmfb_gain=float(data["rules"]["cmfb_gain"]),
             area_overhead=float(data["rules"]["area_overhead"]),
             margins={name: float(value) for name, value in data["margins"].items()},
             lengths=narrowed_lengths(data.get("lengths", {})),
@@ -685,7 +688,8 @@ def evaluate(space, sizes, corner, mismatch, vdd=None):
     figures["offset_sigma"] = offset_sigma(sizes, device, mismatch)
     figures["cm_sigma"] = common_mode_sigma(sizes, device, current, mismatch)
     figures["cm_spread"] = np.abs(figures["cm_error"]) + 3 * figures["cm_sigma"]
-    checks["cmfb common mode"] = figures["cm_spread"] <= space.cm_error
+    checks["cmfb common mode"] = np.abs(figures["cm_error"]) <= space.cm_error
+    checks["cmfb loop gain"] = figures["cmfb_gain"] >= space.cmfb_gain
     figures["noise"] = input_noise(sizes, device, corner)
     fold, drain_top = nodes["fold"], nodes["drain_top"]
     figures["swing"] = 4 * np.minimum(drain_top - device["top"]["vdsat"] - vcm, vcm - fold - device["bottom"]["vdsat"])
@@ -804,6 +808,7 @@ def small_signal(space, sizes, device):
     cm_ugf, cm_pm = crossing(common, cm_start)
     figures.update(cmfb_ugf=cm_ugf / (2 * np.pi), cmfb_pm=cm_pm)
     figures["cmfb_dc_gain"] = 20 * np.log10(np.abs(common(np.zeros(c_out.shape))))
+    figures["cmfb_gain"] = 20 * np.log10(np.abs(common(np.full(c_out.shape, 2 * np.pi * WORKING_FREQUENCY))))
     figures["fold_pole"] = (bottom["gm"] + bottom["gmb"]) / c_fold / (2 * np.pi)
     figures["c_out"] = c_out
     return figures

@@ -47,8 +47,11 @@ CHOICES = {
 # rows measured by a bench: the bench and the figure it prints
 BENCHED = {"dc_gain": ("loop", "dc_gain_db"), "ugf": ("loop", "ugf_mhz"), "pm": ("loop", "pm_deg"),
            "cmfb_pm": ("cmloop", "pm_deg"), "supply_current": ("supply", "idd_ua")}
-# rows taken from the model: the offset (three sigma, mV) and the common-mode spread (mV)
-MODELLED = ("offset", "cm_spread")
+# rows taken from the model: the offset (three sigma, mV), the common-mode error (mV) and the CMFB loop gain (dB)
+MODELLED = ("offset", "cm_error", "cmfb_gain")
+MODEL_FIGURES = {"offset": lambda figures: 3e3 * figures["offset_sigma"][0],
+                 "cm_error": lambda figures: 1e3 * figures["cm_error"][0],
+                 "cmfb_gain": lambda figures: figures["cmfb_gain"][0]}
 # mirrors whose current follows their fingers; the model settles every other current from these
 MIRRORED = ("tail", "sink", "source", "leg_tail", "leg_source", "tail_replica", "source_replica")
 # the report of a pruned trial with a row that gave no figure
@@ -132,7 +135,7 @@ def model_sizes(sizes, current, well_at_source):
 
 
 def modelled(space, tables, sizes, current, well_at_source, weak):
-    """The model's offset (3 sigma, mV) and common-mode spread (mV), each at its worst corner of the exploration."""
+    """The model's offset (3 sigma, mV), common-mode error (mV) and CMFB loop gain (dB), each at its worst corner of the exploration."""
     found = {}
     built = model_sizes(sizes, current, well_at_source)
     for name in MODELLED:
@@ -140,7 +143,7 @@ def modelled(space, tables, sizes, current, well_at_source, weak):
         with np.errstate(all="ignore"):
             figures, checks, _ = model.evaluate(space, built, model.Corner(tables, process, temperature),
                                                 mismatch.coefficients(), vdd)
-        value = 3e3 * figures["offset_sigma"][0] if name == "offset" else 1e3 * figures["cm_spread"][0]
+        value = MODEL_FIGURES[name](figures)
         found[name] = float(value) if all(bool(passed[0]) for passed in checks.values()) else float("nan")
     return found
 
@@ -195,7 +198,7 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
         where.update({name: point.weak[name] for name in MODELLED})
         worst = {name: np.array([value]) for name, value in figures.items()}
         parts = {name: float(value[0]) for name, value in
-                 choose.parts_of_margins(worst, limits, space.margins, space.cm_error).items()}
+                 choose.parts_of_margins(worst, limits, space.margins, space).items()}
         least = min((value if np.isfinite(value) else -np.inf) for value in parts.values())
         kept[trial.number] = (sizes, current, figures, parts, least, where)
         if least < 1:
@@ -284,7 +287,7 @@ def report(outcomes, path, command, made_by, trials, seed):
                   ".. list-table::", "   :header-rows: 1", ""]
         rows = [["row", "figure", "corner", "by", "part of the margin"]]
         for name, value in outcome.figures.items():
-            part = outcome.parts["cm_error" if name == "cm_spread" else name]
+            part = outcome.parts[name]
             rows.append([f"``{name}``", f"{value:.4g}", f"``{outcome.corners[name]}``",
                          "ngspice" if name in BENCHED else "model", f"{part:.2f}"])
         lines += table_rows(rows) + [""]
