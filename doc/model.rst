@@ -1,7 +1,7 @@
 Sizing model
 ============
 
-pamkit/sizing/model.py holds the half-circuit model of the fully differential folded cascode with its CMFB and its bias. It sizes a design point from the lengths and gm/ID of seven drawn devices, the length of the CMFB's NMOS devices, a supply current, the current of each cascode branch as a fraction of one input device's (from 0.25 to 1) and the choice of the input pair's well, and it evaluates the point on any corner table and at any supply with its widths held. Every device is a whole number of 2 um fingers, and every VGS comes from the VGS lookup of doc/lookup.rst at the device's own VDS and VSB. All arithmetic is on arrays of design points.
+pamkit/sizing/model.py holds the half-circuit model of the fully differential folded cascode with its CMFB and its bias. It sizes a design point from the lengths and gm/ID of seven drawn devices, the length of the CMFB's NMOS devices, a supply current, the current of each cascode branch as a fraction of one input device's (from 0.25 to 1) and the choice of the input pair's well, and it evaluates the point on any corner table and at any supply with its widths held. Every device is a whole number of 2 um fingers, and every device of a matched set (input pair, sinks, correction devices, top sources, native pairs and sense tails) a multiple of four, rounded up where the sizing sets it and kept to multiples of four where the centring trims it, because the common-centroid pair draws units of two fingers in two rows. Every VGS comes from the VGS lookup of doc/lookup.rst at the device's own VDS and VSB. A point that every corner keeps is last checked against the layout generators' own refusals (fingers, rows and tap distance, ``primitives.fits``), so that no kept point is refused by the layout. All arithmetic is on arrays of design points.
 
 Circuit
 -------

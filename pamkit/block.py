@@ -15,8 +15,6 @@ from pamkit.netlist import Instance, Subckt
 from pamkit.sizing import model
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "cmfb_out", "cmfb_in")
-ROW_FINGERS = 48
-MOST_ROWS = 4
 
 # pairs with a shared source: role, nets of (d1, d2, g1, g2, s, b); a PMOS body is vdd unless the input well sits at its source
 PAIRS = (
@@ -77,26 +75,6 @@ def load(path):
     return sizes, well_at_source
 
 
-def single(name, device, length, fingers, series):
-    """A row of fingers of one device: columns of series fingers, each column sharing its ends with the next."""
-    diffusions, gates, internal = ["s"], [], 0
-    for column in range(fingers):
-        for _ in range(series - 1):
-            internal += 1
-            diffusions.append(f"n{internal}")
-        diffusions.append("d" if column % 2 == 0 else "s")
-        gates += ["g"] * series
-    rows, start = [], 0
-    # at most MOST_ROWS rows, each of whole columns and an even count of them, so that every row starts on a source
-    columns = max(ROW_FINGERS // series, -(-fingers // MOST_ROWS))
-    per_row = series * max(2, columns + columns % 2)
-    while start < len(gates):
-        stop = min(start + per_row, len(gates))
-        rows.append(primitives.Row(diffusions[start:stop + 1], gates[start:stop]))
-        start = stop
-    return primitives.FingerArray(name, device, length, rows, ("d", "g", "s", "b"), "b").build()
-
-
 def block(sizes, well_at_source):
     """The primitives' subcircuits and the block's own, in the order they are written."""
     parts, top = [], Subckt("ota", list(PORTS))
@@ -111,7 +89,7 @@ def block(sizes, well_at_source):
             top.elements.append(Instance(made[role].name, list(nets)))
             return
         if role not in made:
-            made[role] = single(f"ota_{role}", key, length, fingers, 1).subckt
+            made[role] = primitives.columns(f"ota_{role}", key, length, fingers).subckt
             parts.append(made[role])
         drain_a, drain_b, gate_a, gate_b, source, body = nets
         for drain, gate in ((drain_a, gate_a), (drain_b, gate_b)):
@@ -125,7 +103,7 @@ def block(sizes, well_at_source):
     for _, role, nets in SINGLES:
         if role not in made:
             length, fingers, series = sizes[role]
-            made[role] = single(f"ota_{role}", model.ROLES[role][0], length, fingers, series).subckt
+            made[role] = primitives.columns(f"ota_{role}", model.ROLES[role][0], length, fingers, series).subckt
             parts.append(made[role])
         top.elements.append(Instance(made[role].name, list(nets)))
     return parts + [top]

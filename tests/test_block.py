@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from pamkit import block, kit
+from pamkit.layout import primitives
 from pamkit.sizing import choose, explore, model
 
 ROOT = Path(__file__).parents[1]
@@ -76,7 +77,7 @@ def test_every_role_has_the_fingers_of_the_design(written):
 
 
 def test_series_stack_is_columns_of_fingers_in_series():
-    drawn = block.single("stack", "nfet_01v8_lvt", 4.0, 3, 4).subckt.text()
+    drawn = primitives.columns("stack", "nfet_01v8_lvt", 4.0, 3, 4).subckt.text()
     lines = [line for line in drawn.splitlines() if line.startswith("XM")]
     assert active_fingers(lines) == 12
     # three columns between s and d, with three inner nodes each

@@ -40,11 +40,12 @@ def test_cmfb_knob_keeps_the_diode_ratio_and_the_tail_its_current_per_finger():
     assert all(sizes[role] == point().sizes[role] for role in untouched)
 
 
-def test_no_knob_scales_below_one_finger():
+def test_no_knob_scales_below_one_finger_or_a_matched_set_below_four():
     base = point()
-    base.sizes["sense"] = (0.9, 1, 1)
-    sizes, _ = refine.resized(base, {"sense": 0.75})
-    assert sizes["sense"][1] == 1
+    base.sizes.update(sense=(0.9, 4, 1), bottom=(1.0, 1, 1), top=(1.0, 1, 1))
+    sizes, _ = refine.resized(base, {"sense": 0.4, "cascodes": 0.75})
+    assert sizes["sense"][1] == 4
+    assert sizes["bottom"][1] == sizes["top"][1] == 1
 
 
 def pareto(tmp_path, least_first):
@@ -87,12 +88,21 @@ def test_legs_keep_whole_fingers_and_their_replicas_follow(scale, leg, replica):
 
 def test_branch_knob_keeps_the_correction_part_of_the_folded_current():
     base = point()
-    base.sizes.update(source=(3.0, 40, 1), sink=(3.0, 60, 1), correction=(0.75, 20, 1))
+    base.sizes.update(source=(3.0, 40, 1), sink=(3.0, 72, 1), correction=(0.75, 24, 1))
     base.current.update(input=20e-6, source=10e-6, sink=22.5e-6, correction=7.5e-6)
     sizes, current = refine.resized(base, {"branch": 0.5})
 
     # hand calculation: the branch falls from 10 to 5 uA, the folded current from 30 to 25 uA, by 5/6
     assert sizes["source"][1] == 20 and current["source"] == pytest.approx(5e-6)
-    assert sizes["sink"][1] == 50 and current["sink"] == pytest.approx(22.5e-6 * 50 / 60)
-    assert sizes["correction"][1] == round(20 * 25 / 30)
+    assert sizes["sink"][1] == 60 and current["sink"] == pytest.approx(22.5e-6 * 60 / 72)
+    assert sizes["correction"][1] == 20
     assert sizes["input"] == base.sizes["input"] and sizes["bottom"] == base.sizes["bottom"]
+
+
+@pytest.mark.parametrize("scale, fingers", [(1.1, 48), (1.15, 52), (1.3, 56)])
+def test_matched_sets_keep_a_multiple_of_four_fingers(scale, fingers):
+    base = point()
+    base.sizes["input"] = (0.5, 44, 1)
+    sizes, _ = refine.resized(base, {"input": scale})
+    # 44 x 1.1 = 48.4, 44 x 1.15 = 50.6 and 44 x 1.3 = 57.2, each to the nearest multiple of four
+    assert sizes["input"][1] == fingers

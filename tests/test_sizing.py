@@ -9,6 +9,8 @@ import numpy as np
 import pytest
 
 from pamkit import kit
+from pamkit.layout import primitives
+from pamkit.layout.canvas import LayoutError
 from pamkit.sizing import explore, mismatch, model
 from tests.draws import kept_draw
 
@@ -176,7 +178,7 @@ def test_rejection_counts_add_up(space):
     result = explore.explore(space, TABLES, limits, points=2000, seed=3, log=open(os.devnull, "w"))
     assert sum(result.rejected.values()) + result.sizes.well_at_source.size == 2000
     assert result.rejected["design: input sized"] > 0
-    assert all(key.split(":")[0] in ["design"] + result.corners for key in result.rejected)
+    assert all(key.split(":")[0] in ["design", "layout"] + result.corners for key in result.rejected)
     again = explore.explore(space, TABLES, limits, points=2000, seed=3, log=open(os.devnull, "w"))
     assert again.rejected == result.rejected
 
@@ -469,3 +471,25 @@ def test_narrowed_lengths_in_the_old_list_form_fail(tmp_path):
     broken.write_text(text[:start] + "[lengths]\ninput = [0.5, 0.75]\n\n" + text[stop:])
     with pytest.raises(model.SizingError, match=r"lengths\.input is no table"):
         model.load_space(broken)
+
+
+def test_matched_sets_have_a_multiple_of_four_fingers(kept):
+    sizes, _, _ = kept
+    for role in model.MATCHED:
+        assert np.all(sizes.fingers[role] % 4 == 0), role
+
+
+@pytest.mark.parametrize("fingers, fits", [(8, True), (9, False)])
+def test_point_just_past_a_layout_limit_fails(kept, fingers, fits):
+    # eight-finger stacks fill one row up to 8 columns; a ninth starts a second row, whose diffusion is then
+    # farther from both tap rails than the latch-up rule allows
+    sizes, _, _ = kept
+    one = sizes.take(np.array([0]))
+    one.length["top_bias"][0], one.fingers["top_bias"][0] = 4.0, fingers
+    one.series["top_bias"] = np.array([8])
+    checks = model.layout_checks(one)
+    assert bool(checks["top_bias fits the layout"][0]) is fits
+    assert all(bool(passed[0]) for name, passed in checks.items() if name != "top_bias fits the layout")
+    if not fits:
+        with pytest.raises(LayoutError, match="from a tap"):
+            primitives.columns("stack", "pfet_01v8_lvt", 4.0, fingers, 8)

@@ -94,10 +94,12 @@ class FingerArray:
         return dict(licons=licons, li_bottom=li_bottom, li_top=li_top, mcons=mcons,
                     pad_bottom=pad_bottom, gate_licon=gate_licon, pad_top=pad_top)
 
-    def build(self):
+    def plan(self):
+        """Rows placed between the tap rails: the geometry, each row with its trunk centres, and the rails.
+
+        Raises LayoutError where the generator cannot draw the rows, before anything is drawn.
+        """
         geometry = self.geometry()
-        columns = max(len(row.diffusions) for row in self.rows) + 2
-        row_length = (columns - 1) * self.pitch + SD
         y = 0
         placed = []
         rail_bottom = y
@@ -116,6 +118,12 @@ class FingerArray:
             placed.append((row, row_y, sd_centres, gate_centres))
         rail_top = y + 200
         self.check_tap_distance(placed, rail_bottom + TAP_HEIGHT, rail_top)
+        return geometry, placed, rail_bottom, rail_top
+
+    def build(self):
+        geometry, placed, rail_bottom, rail_top = self.plan()
+        columns = max(len(row.diffusions) for row in self.rows) + 2
+        row_length = (columns - 1) * self.pitch + SD
 
         self.straps = self.strap_plan(placed)
         left_edge = -len(self.straps) * STRAP_PITCH - 400

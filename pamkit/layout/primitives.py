@@ -1,5 +1,10 @@
+import functools
+
 from pamkit.layout.array import FingerArray, Row
 from pamkit.layout.canvas import LayoutError
+
+ROW_FINGERS = 48
+MOST_ROWS = 4
 
 
 def unit_row(pattern, nets):
@@ -45,9 +50,9 @@ def device_row(name, device, length, fingers, width=None, ports=("d", "g", "s", 
     return FingerArray(name, device, length, [row], ports, body, width).build()
 
 
-def pair(name, device, length, fingers, rows=2, width=None, ports=("d1", "d2", "g1", "g2", "s", "b")):
-    """Common-centroid pair: ABBA and BAAB rows of two-finger units."""
-    drain_a, drain_b, gate_a, gate_b, source, body = ports
+def pair_rows(fingers, rows, ports):
+    """ABBA and BAAB rows of two-finger units of a common-centroid pair."""
+    drain_a, drain_b, gate_a, gate_b, source, _ = ports
     units = fingers // 2
     if fingers % 2 or rows % 2 or units % rows:
         raise LayoutError("a pair needs an even number of rows and two-finger units spread evenly over them")
@@ -55,8 +60,60 @@ def pair(name, device, length, fingers, rows=2, width=None, ports=("d1", "d2", "
     base = "ABBA" * (per_row // 2) + "AB" * (per_row % 2)
     swapped = base.translate(str.maketrans("AB", "BA"))
     nets = {"A": (source, drain_a, gate_a), "B": (source, drain_b, gate_b)}
-    layout_rows = [unit_row(base if index % 2 == 0 else swapped, nets) for index in range(rows)]
-    return FingerArray(name, device, length, layout_rows, ports, body, width).build()
+    return [unit_row(base if index % 2 == 0 else swapped, nets) for index in range(rows)]
+
+
+def pair(name, device, length, fingers, rows=2, width=None, ports=("d1", "d2", "g1", "g2", "s", "b")):
+    """Common-centroid pair: ABBA and BAAB rows of two-finger units."""
+    return FingerArray(name, device, length, pair_rows(fingers, rows, ports), ports, ports[5], width).build()
+
+
+def column_rows(fingers, series):
+    """Rows of a device drawn as columns of series fingers, each column sharing its ends with the next.
+
+    At most MOST_ROWS rows, each of whole columns and an even count of them, so that every row starts on a source.
+    """
+    if fingers < 1 or series < 1:
+        raise LayoutError(f"{fingers} columns of {series} fingers in series is no device")
+    diffusions, gates, internal = ["s"], [], 0
+    for column in range(fingers):
+        for _ in range(series - 1):
+            internal += 1
+            diffusions.append(f"n{internal}")
+        diffusions.append("d" if column % 2 == 0 else "s")
+        gates += ["g"] * series
+    rows, start = [], 0
+    columns = max(ROW_FINGERS // series, -(-fingers // MOST_ROWS))
+    per_row = series * max(2, columns + columns % 2)
+    while start < len(gates):
+        stop = min(start + per_row, len(gates))
+        rows.append(Row(diffusions[start:stop + 1], gates[start:stop]))
+        start = stop
+    return rows
+
+
+def columns(name, device, length, fingers, series=1, width=None, ports=("d", "g", "s", "b")):
+    """One device as rows of columns of series fingers."""
+    return FingerArray(name, device, length, column_rows(fingers, series), ports, ports[3], width).build()
+
+
+@functools.lru_cache(maxsize=None)
+def fits(device, length, fingers, series=1, matched=False):
+    """True where the generators draw the device, as a common-centroid pair of fingers a side when matched.
+
+    The checks are the generators' own, made before anything is drawn: fingers, rows and tap distance.
+    """
+    try:
+        if matched:
+            ports = ("d1", "d2", "g1", "g2", "s", "b")
+            rows = pair_rows(fingers, 2, ports)
+        else:
+            ports = ("d", "g", "s", "b")
+            rows = column_rows(fingers, series)
+        FingerArray("fits", device, length, rows, ports, "b").plan()
+    except LayoutError:
+        return False
+    return True
 
 
 def mirror(name, device, length, reference, output, width=None, ports=("ref", "out", "s", "b")):

@@ -267,6 +267,10 @@ def run_batch(space, tables, drawn):
             per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
             per_corner.append({name: values[alive] for name, values in corner_figures(figures).items()})
             sizes = sizes.take(alive)
+
+        alive = reject("layout", model.layout_checks(sizes), np.ones(sizes.well_at_source.size, dtype=bool))
+        per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
+        sizes = sizes.take(alive)
     return rejected, sizes, {name: np.array([found[name] for found in per_corner]) for name in FIGURES}, count
 
 
@@ -382,7 +386,7 @@ def report(result, space, path, command, made_by, figures_folder):
         "----------",
         "",
         "A point is counted under the first check it fails: at the design corner while it is sized, then at each corner in "
-        "the order of the table.",
+        "the order of the table, and last where a layout generator would refuse one of its devices.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

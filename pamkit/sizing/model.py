@@ -7,6 +7,7 @@ import numpy as np
 import sympy
 
 from pamkit import kit
+from pamkit.layout import primitives
 from pamkit.lut import lookup
 from pamkit.lut.build import table_path
 from pamkit.lut.table import Table, TableError
@@ -53,6 +54,9 @@ ROLES = {
     "top_bias": (PMOS, 1, False),
 }
 DRAWN = tuple(role for role, (_, _, drawn) in ROLES.items() if drawn)
+# devices of matched sets, each drawn in a common-centroid primitive that needs a multiple of four fingers
+MATCHED = ("input", "sink", "correction", "source", "sense_tail", "sense")
+CENTROID_FINGERS = 4
 # roles whose length alone is drawn: the CMFB's NMOS (correction devices and diode), whose gate
 # capacitance sets the CMFB diode node's pole
 LENGTH_DRAWN = ("correction",)
@@ -287,6 +291,11 @@ def whole_fingers(width, key):
     return np.maximum(1, np.rint(width / (kit.device(key).finger_width * 1e-9)))
 
 
+def centroid_fingers(fingers):
+    """Fingers rounded up to the next multiple that a common-centroid primitive can share."""
+    return CENTROID_FINGERS * np.maximum(1, np.ceil(np.asarray(fingers) / CENTROID_FINGERS - 1e-9))
+
+
 def design(space, corner, length, gm_id, supply_current, well_at_source, branch):
     """Fingers and currents of every role from the drawn lengths, gm/ID, supply current and branch fraction.
 
@@ -356,6 +365,8 @@ def design(space, corner, length, gm_id, supply_current, well_at_source, branch)
 
     def mirrored(role, family, wanted):
         fingers[role] = np.maximum(1, np.rint(wanted / unit[family]))
+        if role in MATCHED:
+            fingers[role] = centroid_fingers(fingers[role])
         current[role] = unit[family] * fingers[role]
 
     mirrored("tail", "tail", 2 * target)
@@ -370,16 +381,18 @@ def design(space, corner, length, gm_id, supply_current, well_at_source, branch)
     wanted = current["input"] + current["source"] - current["sink"]
     wanted = np.where(wanted > 0, wanted, np.nan)
     fingers["cmfb_diode"] = whole_fingers(wanted / mirror / densities["sink"], NMOS)
-    fingers["correction"] = mirror * fingers["cmfb_diode"]
+    fingers["correction"] = centroid_fingers(mirror * fingers["cmfb_diode"])
     current["correction"] = wanted
     current["cmfb_diode"] = wanted / mirror
     mirrored("cmfb_source", "source", current["sense_tail"] + current["cmfb_diode"])
     for role in ("input", "bottom", "top", "sense"):
         fingers[role] = whole_fingers(current[role] / densities[role], ROLES[role][0])
+    fingers["input"] = centroid_fingers(fingers["input"])
 
     # the natives' own offset is the CMFB's, so each gets the area of sense_sigma at least
     area = (matching()[NATIVE] / space.sense_sigma) ** 2
     fingers["sense"] = np.maximum(fingers["sense"], np.ceil(area / (finger_width[NATIVE] * 1e6 * length["sense"]) - 1e-9))
+    fingers["sense"] = centroid_fingers(fingers["sense"])
     top_density = current["top"] / (fingers["top"] * finger_width[PMOS])
     fingers["cmfb_cascode"] = whole_fingers(current["cmfb_diode"] / top_density, PMOS)
     current["cmfb_cascode"] = current["cmfb_diode"]
@@ -430,6 +443,9 @@ def centre(space, sizes, corner, targets):
         if step < 2:
             for role, wanted in targets.items():
                 trimmed = np.maximum(1, np.rint(wanted * fingers[role] / current[role]))
+                if role in MATCHED:
+                    step = CENTROID_FINGERS
+                    trimmed = step * np.maximum(1, np.rint(wanted * fingers[role] / current[role] / step))
                 current[role] = current[role] * trimmed / fingers[role]
                 fingers[role] = trimmed
             continue
@@ -448,7 +464,7 @@ def centre(space, sizes, corner, targets):
         fewest = np.ceil(current["correction"] / (current["sink"] / fingers["sink"]) - 1e-9)
         best, best_error = (fingers["cmfb_diode"], fingers["correction"]), np.full(wanted_ratio.shape, np.inf)
         for count in range(1, DIODE_FINGERS + 1):
-            partner = np.maximum(1, np.rint(count / wanted_ratio))
+            partner = CENTROID_FINGERS * np.maximum(1, np.rint(count / wanted_ratio / CENTROID_FINGERS))
             error = np.abs(count / partner / wanted_ratio - 1)
             usable = (partner >= fewest) & (partner >= count * mirror / 2) & (partner <= count * mirror * 2)
             better = usable & (error < best_error - 0.002)
@@ -470,6 +486,33 @@ def matching():
 def design_checks(sizes):
     """Roles that the design corner could size: a gm/ID or a node outside the tables leaves no fingers."""
     return {f"{role} sized": np.isfinite(sizes.fingers[role]) & np.isfinite(sizes.current[role]) for role in ROLES}
+
+
+def layout_checks(sizes):
+    """Roles whose device the layout generators draw with its fingers, a common-centroid pair for a matched set.
+
+    The generators' own checks are slow on the largest devices, so these run on the points that every
+    corner keeps, last.
+    """
+    checks = {}
+    for role in ROLES:
+        sized = np.isfinite(sizes.fingers[role]) & np.isfinite(sizes.current[role])
+        checks[f"{role} fits the layout"] = layout_fits(role, sizes, sized)
+    return checks
+
+
+def layout_fits(role, sizes, sized):
+    """True where the generator that draws the role's device in the block accepts its fingers."""
+    count = sizes.well_at_source.size
+    length = np.broadcast_to(sizes.length[role], (count,))
+    series = np.broadcast_to(sizes.stacked(role), (count,))
+    fingers = np.where(sized, sizes.fingers[role], 1)
+    found = np.zeros(count, dtype=bool)
+    combos, where = np.unique(np.stack([length, fingers, series]), axis=1, return_inverse=True)
+    for index, (value, number, stack) in enumerate(combos.T):
+        found[where.ravel() == index] = primitives.fits(ROLES[role][0], float(value), int(number), int(stack),
+                                                        role in MATCHED)
+    return found & sized
 
 
 def diode_for(corner, key, wanted, current, stacks):

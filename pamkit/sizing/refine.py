@@ -111,7 +111,8 @@ def points_of(data, limits, space, count):
 
 
 def resized(point, scales):
-    """Sizes and starting currents with the fingers of each knob's roles scaled and rounded to whole fingers."""
+    """Sizes and starting currents with the fingers of each knob's roles scaled and rounded to whole fingers,
+    those of a matched set to a multiple of four."""
     sizes, current = dict(point.sizes), dict(point.current)
     for knob, scale in scales.items():
         for role in {**KNOBS, **CHOICES}[knob][0]:
@@ -120,7 +121,8 @@ def resized(point, scales):
             if knob == "branch" and role != "source":
                 folded = point.current["input"] + point.current["source"]
                 factor = (point.current["input"] + scale * point.current["source"]) / folded
-            new = max(1, int(round(fingers * factor)))
+            step = model.CENTROID_FINGERS if role in model.MATCHED else 1
+            new = step * max(1, int(round(fingers * factor / step)))
             sizes[role] = (length, new, series)
             if role in MIRRORED:
                 current[role] = current[role] * new / fingers
