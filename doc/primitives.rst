@@ -81,7 +81,7 @@ Units are assigned in pairs placed opposite each other about the centre of the a
 
 A ring of dummy units surrounds the array. The metal 4 plate of each dummy reaches 0.405 um past the outer edge of its capm onto a row of via3 down to the bottom plate, which extends 0.43 um past the outer capm. Both plates of a dummy are therefore on the bottom net, and the netlist carries every dummy as a unit with both terminals on that net, so LVS sees the same shorted units in both views.
 
-Each track over the plate adds to its capacitor. When the routing gives one capacitor fewer tracks than another, it gets half tracks beside the dummy rows, from its left spines in the bottom channel and from its right spines in the top channel. The spines are ordered outwards by capacitor on the left and in the reverse order on the right, so every full track has the same length. Magic's extraction in ``signoff run signoff/ota.toml --only drc,lvs,pex`` on the tree of a501060 gives the test cell 42.06 fF of wiring from ta to b and 42.20 fF from tb to b.
+Each track over the plate adds to its capacitor. When the routing gives one capacitor fewer tracks than another, it gets half tracks beside the dummy rows, from its left spines in the bottom channel and from its right spines in the top channel. The spines are ordered outwards by capacitor on the left and in the reverse order on the right, so every full track has the same length. Magic's extraction in the signoff run of ``.ci/run`` on a clean clone at 2f1c475 gives the test cell 42.06 fF of wiring from ta to b, 42.20 fF from tb to b and 20.05 fF from ta to tb.
 
 Because the capacitors share one plate, they must share one bottom net, and the generator refuses different bottom nets. It also refuses a unit under 1 um wide or long (capm.1), an odd number of units for a capacitor, a column count that leaves a row unfilled and a size off the 5 nm grid. The top nets are pins on metal 4 at the left end of a track, and the bottom net is a pin on the metal 3 plate at its lower left corner. The subcircuit has one line for each unit, top plate first, for example ``XC8 ta b sky130_fd_pr__cap_mim_m3_1 W=5 L=5``.
 
@@ -130,6 +130,8 @@ With the deep n-well option the p-tap ring taps an isolated p-well. Deep n-well 
 
 ``guarded_row`` draws a device row and closes a ring around it on the row's body net, a p-tap ring for NMOS and an n-tap ring for PMOS. The row keeps its own tap rails, which are joined to the ring on metal 1 at both ends. With ``deep = true`` an NMOS row sits in an isolated p-well whose net is the body port b, and the n-well ring is the port w. A PMOS row in deep n-well is refused.
 
+In guard_dnw Magic extracts the isolated p-well as net b and the deep n-well with its ring as net w, with 15.4 fF between them. The substrate outside the ring, which the test cell does not tap, is extracted as its own net, which signoff ties to ground, with 25.6 fF to w (signoff run of ``.ci/run`` on a clean clone at 2f1c475).
+
 Centroid check
 --------------
 
@@ -166,61 +168,71 @@ Test cells
      - L (um)
      - fingers or units
      - gate or capm area per device (um\ :sup:`2`)
+     - cell area (um\ :sup:`2`)
    * - pair_p
      - pair, 4 rows
      - pfet_01v8_lvt
      - 4
      - 16 per side
      - 128
+     - 1251.2
    * - pair_n
      - pair, 2 rows
      - nfet_01v8_lvt
      - 1
      - 8 per side
      - 16
+     - 288.43
    * - mirror_n
      - mirror 1:2
      - nfet_01v8_lvt
      - 1
      - 4 and 8
      - 8 and 16
+     - 152.4
    * - mirror_p
      - mirror 1:1
      - pfet_01v8_lvt
      - 2
      - 4 and 4
      - 16 and 16
+     - 189.37
    * - row_nvt
      - device row
      - nfet_03v3_nvt
      - 0.6
      - 4
      - 4.8
+     - 53.522
    * - cap_array
      - capacitor array, 4 x 4
      - cap_mim_m3_1
      - 5
      - 8 units each
      - 200 and 200 (5 um by 5 um units)
+     - 1508.5
    * - guard_nmos
      - guarded row, p-tap ring
      - nfet_01v8_lvt
      - 0.5
      - 4
      - 4
+     - 84.776
    * - guard_pmos
      - guarded row, n-tap ring in the n-well
      - pfet_01v8_lvt
      - 0.5
      - 4
      - 4
+     - 88.883
    * - guard_dnw
      - guarded row in an isolated p-well in deep n-well
      - nfet_01v8_lvt
      - 0.5
      - 4
      - 4
+     - 189.4
 
-The capacitor array holds its 16 units in 4 rows of 4 inside a ring of 20 dummy units, 36 units in all, and covers 39.48 um by 38.21 um (1508.5 um\ :sup:`2`).
+The capacitor array holds its 16 units in 4 rows of 4 inside a ring of 20 dummy units, 36 units in all, and covers 39.48 um by 38.21 um.
 
-Each test cell is listed in signoff/ota.toml and is judged by signoff's DRC (KLayout and Magic's full rules), LVS and extraction on its own. The committed netlists in cells/ are compared with freshly written ones by signoff's rebuilt check.
+Each test cell is listed in signoff/ota.toml and is judged by signoff's DRC (KLayout and Magic's full rules), LVS and extraction on its own. The cell areas are signoff's figures (area_um2) from ``.ci/run`` on a clean clone at 2f1c475. The committed netlists in cells/ are compared with freshly written ones by signoff's rebuilt check.
