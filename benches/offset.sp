@@ -10,12 +10,16 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vdd/2}
 iref vdd ibias dc 2.5u
-xdut vdd vss inp inn outp outn vcm ibias cmfb cmfb ota
+xdut vdd vss inp inn outp outn vcm ibias cmfb_out cmfb_in ota
 xfix outp outn inp inn fixture
 * The nodeset starts the operating point near the working state (23 Newton iterations against 599
 * from zero with mismatch) and changes no answer; the supply bench, which has none, shows that the
 * block reaches that state by itself from a supply ramp.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ibias)=0.6 v(cmfb)=0.5
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ibias)=0.6 v(cmfb_out)=0.5 v(cmfb_in)=0.5
+
+* cmfb probe, as in the cmloop bench
+vprobe cmfb_in cmfb_out dc 0 ac 0
+iprobe 0 cmfb_in dc 0 ac 0
 
 .control
 set num_threads=1
@@ -46,14 +50,38 @@ let gain_db = db(gain)
 let sense = real(loopgain)
 print gain_db
 
-* the offset is withheld when the outputs sit over 20 mV from vcm, the gain is under 50 dB, or the
-* feedback is positive, where the balanced operating point would read a small offset
-let cm_off = abs(op1.cm_error_mv)
-if cm_off le 20
-  if gain_db ge 50
-    if sense gt 0
-      let vos_mv = -1000*op1.vod*(1 + 1/gain)
-      print vos_mv
+* cmfb loop gain at 10 Hz
+alter @i.xfix.ifp[acmag]=0
+alter @i.xfix.ifn[acmag]=0
+alter vprobe acmag=1
+ac lin 1 10 10
+let a = v(cmfb_in)
+let b = i(vprobe)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac lin 1 10 10
+let c = v(cmfb_in)
+let d = i(vprobe)
+let cmfb_loopgain = -1/(1 - 1/(2*(ac3.b*c - ac3.a*d) + ac3.a + d))
+let cmfb_gain_db = db(cmfb_loopgain)
+let cmfb_sense = real(cmfb_loopgain)
+print cmfb_gain_db
+
+* The offset is withheld unless the CMFB loop gain at 10 Hz is 20 dB or more with a positive real
+* part. A CMFB of the wrong sense can rest at its unstable balance from the nodeset, and its loop
+* gain then sits near 180 deg. The common-mode error withholds nothing here, because mismatch moves
+* the output common mode of a sound sample by more than 20 mV.
+* The offset is also withheld when the differential gain is under 50 dB or that feedback is
+* positive, where the balanced operating point would read a small offset.
+let differential_db = ac2.gain_db
+let differential_sense = ac2.sense
+if cmfb_gain_db ge 20
+  if cmfb_sense gt 0
+    if differential_db ge 50
+      if differential_sense gt 0
+        let vos_mv = -1000*op1.vod*(1 + 1/ac2.gain)
+        print vos_mv
+      end
     end
   end
 end

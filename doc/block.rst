@@ -78,9 +78,9 @@ Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``
      - idd_ua (the mirror's diode current included), ibias_ua, cm_error_mv, and the largest common-mode and differential output errors from 60 to 70 us (cm_worst_mv, dm_worst_mv)
      - idd_ua when cm_worst_mv or dm_worst_mv > 20
    * - offset
-     - DC in unity feedback, one mismatch sample a run, then the loop gain at 10 Hz by the loop bench's probe
-     - vos_mv = -vod (1 + 1/A), cm_error_mv, gain_db
-     - vos_mv when abs(cm_error_mv) > 20, gain_db < 50, or the loop gain at 10 Hz has a negative real part
+     - DC in unity feedback, one mismatch sample a run, then the loop gain and the CMFB loop gain at 10 Hz by the probes of the loop and cmloop benches
+     - vos_mv = -vod (1 + 1/A), cm_error_mv, gain_db, cmfb_gain_db
+     - vos_mv when cmfb_gain_db < 20, gain_db < 50, or either loop gain at 10 Hz has a negative real part. cm_error_mv withholds nothing, because mismatch moves the output common mode of a sound sample by more than 20 mV.
 
 tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and reads +3.0 and -3.0 mV against 0.0 without it.
 

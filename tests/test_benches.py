@@ -1,4 +1,4 @@
-"""The offset bench's reading against a hand calculation: an offset put in series with one input, no mismatch."""
+"""The benches' rules against planted faults, and the offset bench's reading against a hand calculation, without mismatch."""
 
 import pytest
 
@@ -17,6 +17,31 @@ def figures(tmp_path, name, delta, side):
     return printed(tmp_path, name, offset_deck(delta, side))
 
 
+PROBE = "iprobe 0 cmfb_in dc 0 ac 0\n"
+
+
+def planted(deck, old, new):
+    assert old in deck
+    return deck.replace(old, new, 1)
+
+
+def closed_break(deck):
+    """The offset deck as before the CMFB probe, with cmfb_out and cmfb_in joined at the block and the probe moved onto an ideal loop of 40 dB."""
+    deck = planted(deck, "vcm ibias cmfb_out cmfb_in ota", "vcm ibias cmfb cmfb ota")
+    return planted(deck, PROBE, PROBE + "estandin cmfb_out 0 cmfb_in 0 -100\n.nodeset v(cmfb)=0.5\n")
+
+
+def loaded_break(deck, ohms):
+    # chold holds cmfb_in at its own operating point, so rload lowers the CMFB gain and moves nothing at DC
+    return planted(deck, PROBE, PROBE + f"rload cmfb_in hold {ohms}\nchold hold 0 1\n")
+
+
+def shifted_reference(deck, volts):
+    # the CMFB compares the outputs with vcm + volts, and cm_error_mv is still read against vcm
+    deck = planted(deck, "xdut vdd vss inp inn outp outn vcm ibias", "xdut vdd vss inp inn outp outn reference ibias")
+    return planted(deck, PROBE, PROBE + f"vshift reference vcm dc {volts}\n")
+
+
 @pytest.mark.parametrize("side, sign", [("p", 1), ("n", -1)])
 def test_offset_bench_reads_a_known_offset(tmp_path, side, sign):
     # with inn held delta above outp the amplifier needs vos = delta; on the other side, -delta
@@ -26,6 +51,29 @@ def test_offset_bench_reads_a_known_offset(tmp_path, side, sign):
     assert abs(rest) < 0.05
     assert found["gain_db"] >= 50
     assert found["vos_mv"] - rest == pytest.approx(sign * 3.0, abs=0.03)
+
+    # the CMFB probe leaves the reading alone
+    closed = printed(tmp_path, f"closed_{side}", closed_break(offset_deck(0.003, side)))
+    assert closed["cmfb_gain_db"] == pytest.approx(40, abs=0.01)
+    assert found["vos_mv"] == pytest.approx(closed["vos_mv"], abs=1e-4)
+
+
+@pytest.mark.parametrize("ohms, reported", [("1.7k", False), ("2.25k", True)])
+def test_cmfb_gain_under_20_db_withholds_the_offset(tmp_path, ohms, reported):
+    found = printed(tmp_path, f"load_{ohms}", loaded_break(bench_deck("offset", "tt", 27, 1.2), ohms))
+    assert abs(found["cmfb_gain_db"] - 20) < 1.5
+    assert (found["cmfb_gain_db"] >= 20) == reported
+    assert abs(found["cm_error_mv"]) < 20
+    assert found["gain_db"] >= 50
+    assert ("vos_mv" in found) == reported
+
+
+def test_common_mode_error_withholds_nothing(tmp_path):
+    found = printed(tmp_path, "shifted", shifted_reference(bench_deck("offset", "tt", 27, 1.2), 0.03))
+    assert found["cm_error_mv"] > 20
+    assert found["cmfb_gain_db"] >= 20
+    assert found["gain_db"] >= 50
+    assert abs(found["vos_mv"]) < 0.05
 
 
 def swapped_inputs(deck):
@@ -48,13 +96,16 @@ def test_latched_block_at_the_rails_withholds_the_supply_current(tmp_path):
     assert "idd_ua" not in found
 
 
-def test_cmfb_of_the_wrong_sense_withholds_its_phase_margin(tmp_path):
+@pytest.mark.parametrize("bench, gain, withheld", [("cmloop", "dc_gain_db", "pm_deg"), ("offset", "cmfb_gain_db", "vos_mv")])
+def test_cmfb_of_the_wrong_sense_withholds_the_figure(tmp_path, bench, gain, withheld):
     # the natives' drains exchanged: the vcm side on vdd and the output side on node Y
-    deck = bench_deck("cmloop", "tt", 27, 1.2)
+    # the loop then rests at its balance with over 20 dB at 180 deg, so the sense check alone withholds
+    deck = bench_deck(bench, "tt", 27, 1.2)
     for side in ("p", "n"):
         deck = deck.replace(f" vdd out{side} sense{side} vss ota_sense", f" y out{side} sense{side} vss ota_sense", 1)
         deck = deck.replace(f" y vcm sense{side} vss ota_sense", f" vdd vcm sense{side} vss ota_sense", 1)
     assert deck.count(" y out") == 2 and deck.count(" vdd vcm") == 2
-    found = printed(tmp_path, "cmloop", deck)
-    assert "dc_gain_db" in found
-    assert "pm_deg" not in found
+    found = printed(tmp_path, bench, deck)
+    assert found[gain] >= 20
+    assert abs(found["cm_error_mv"]) < 20
+    assert withheld not in found
