@@ -40,11 +40,15 @@ The other quantities, and every quantity under ``method="pchip"``, are interpola
 VGS tables
 ----------
 
-Two further tables give VGS against gm/ID and against ln JD at every length, VDS and VSB of the table. They are built with the table, from its own ln ID interpolant, with no simulation. Along each line of VGS the interpolant is inverted by Newton's method kept inside a bracket, so a VGS lookup followed by an ID lookup returns the same current. The slopes of VGS are ID/gm along ln JD, -gds/gm along VDS and gmb/gm along VSB. Along gm/ID they are the inverse of the slope of gm/ID, and along VDS and VSB the ratio of the cross derivatives to that slope.
+Two further tables give VGS against gm/ID and against ln JD at every length, VDS and VSB of the table. They are built with the table, from its own ln ID interpolant, with no simulation. Along each line of VGS the interpolant is inverted by Newton's method kept inside a bracket, so the tables hold exact inverses of the ID lookup on the knots of VDS and VSB. The slopes of VGS are ID/gm along ln JD, -gds/gm along VDS and gmb/gm along VSB. Along gm/ID they are the inverse of the slope of gm/ID, and along VDS and VSB the ratio of the cross derivatives to that slope.
 
 gm/ID is monotonic only above its weak-inversion peak. Each line of the gm/ID table is trimmed to the run in which gm/ID falls without a break up to the top of the VGS axis. Close to the peak the interpolant of gm/ID can have two small maxima on either side of a knot, so the run starts at the upper one. A query above the peak, or below the gm/ID at VGS = 1.3 V, is outside.
 
-A VGS lookup interpolates its table by the same Hermite scheme. A point is outside when any of the eight corners of its cell has no solution. Near the ends of the VGS axis, and near the gm/ID peak, this removes a part of a cell of the VGS table wherever a neighbouring VDS or VSB line does not reach the same current or gm/ID.
+A VGS lookup interpolates its table by the same Hermite scheme, which gives an estimate. Between the knots of VDS and VSB the interpolated VGS table is not the inverse of the interpolated ln ID, so the estimate is refined by at most 8 Newton steps on the ln ID interpolant at the point's own length, VDS and VSB. A JD lookup solves for ln ID with gm/ID as the slope, and a gm/ID lookup solves for gm/ID, the first derivative of the interpolant along VGS, with the second derivative as the slope. Each step is limited to 50 mV and kept on the VGS axis. A point is solved when, at the returned VGS, the ID lookup's ln ID is within 1e-9 of ln JD, or its gm/ID within a relative 1e-9 of the target, and ln ID rises or gm/ID falls there.
+
+A point is outside when any of the eight corners of its cell in the VGS table has no solution, or when it is not solved within the 8 steps. Such a point raises ValueError, which names the target and the bias, or gives NaN with ``outside="nan"``. Near the ends of the VGS axis, and near the gm/ID peak, the first rule removes a part of a cell of the VGS table wherever a neighbouring VDS or VSB line does not reach the same current or gm/ID.
+
+The refinement makes a gm/ID lookup take about twice as long as the interpolation of the VGS table alone, and a JD lookup about 1.6 to 1.8 times as long (10\ :sup:`5` lookups at random points of nfet_01v8_lvt at tt and 27 C, each way timed 15 times in one run). No test asserts a time.
 
 Accuracy
 --------
@@ -53,7 +57,7 @@ Accuracy
 
 The check fails when the ID error of a point exceeds 0.1 % and the point is not listed in tests/cases/lookup_misses.txt. A NaN counts as a miss. It prints every miss, listed or not, and the largest error of ID, gm, gds, gmb and both VGS lookups with the point where it occurs. It exits 0 on a pass, 1 on a miss and 2 when it cannot run (a missing or garbled points file, list of misses or table).
 
-The figures below are from ``make check-lookup`` at commit fcfd2e7 on the tables of ``make lut``. No point is listed as a miss.
+The rows of ID, gm, gds and gmb are from ``make check-lookup`` at commit fcfd2e7 on the tables of ``make lut``. The two VGS rows are from ``pamkit check lookup`` on the same tables, run on an uncommitted tree that holds the refinement of the VGS lookup, and that run gave the same figures for the other four rows. No point is listed as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -75,14 +79,38 @@ The figures below are from ``make check-lookup`` at commit fcfd2e7 on the tables
      - 0.22 %
      - nfet_03v3_nvt, ss, -40 C, L = 0.5 um
    * - VGS from JD
-     - 0.030 mV
-     - nfet_03v3_nvt, ss, -40 C, L = 0.5 um; 3 points outside, all within 10 mV of the bottom of the VGS axis
+     - 0.034 mV
+     - nfet_03v3_nvt, ss, -40 C, L = 0.5 um, VGS = 0.129 V; 3 points outside, all within 10 mV of the bottom of the VGS axis
    * - VGS from gm/ID
-     - 1.8 mV
-     - pfet_01v8_lvt, ss, -40 C, L = 1.5 um, VGS = 0.722 V, in the shoulder of gm/ID described in doc/tables.rst; 13 points outside, all within 0.6 S/A of the largest gm/ID along their own VDS and VSB
+     - 1.0 mV
+     - pfet_01v8_lvt, ss, -40 C, L = 4 um, VGS = 0.613 V, where the lookup's gm/ID is 0.06 % above ngspice's and falls by 12.6 S/A a volt; 13 points outside, all within 0.6 S/A of the largest gm/ID along their own VDS and VSB
 
 Four of the 13 points outside the gm/ID table are of pfet_01v8_lvt at ff and 125 C with VGS below 25 mV. That device conducts at VGS = 0 there, and its largest gm/ID lies at the start of the VGS axis.
 
-The errors of gds are the largest because gds is the derivative of the ID interpolant along VDS, on a 50 mV grid where gds changes fastest near the edge of saturation, and because the stored gds leaves out the slope of the substrate current. The error of VGS from gm/ID is set by the slope of gm/ID against VGS, which is small near the peak and in the shoulder of the PMOS device at ss and -40 C. The corner evaluations of sizing are planned to set VGS by JD, whose lookup stays within 0.03 mV.
+The errors of gds are the largest because gds is the derivative of the ID interpolant along VDS, on a 50 mV grid where gds changes fastest near the edge of saturation, and because the stored gds leaves out the slope of the substrate current. A VGS lookup meets the ID lookup to within its tolerance, so its error is the error of the ID lookup's ln ID or gm/ID divided by the slope of that quantity against VGS. The slope of gm/ID is small near the peak and in the shoulder of the PMOS device at ss and -40 C described in doc/tables.rst, and there a gm/ID error of a few hundredths of a percent moves VGS by millivolts. The corner evaluations of sizing are planned to set VGS by JD, whose lookup stays within 0.034 mV.
+
+tests/test_lookup_vgs.py holds the four points of tests/cases/vgs_points.csv, which tests/cases/vgs_points.py writes from ngspice operating points of the reference finger. They lie between knots of VDS and VSB, where the estimate of the VGS table alone is 3.8 to 21 mV from ngspice's VGS. At each point the ID lookup at the returned VGS must give the target gm/ID within 1e-6, and the VGS must lie within the 1.0 mV given above, and within 0.034 mV for a JD lookup at the first point. The table gives the distance from ngspice's VGS of a gm/ID lookup and of the estimate alone, from a run on the same uncommitted tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - point
+     - estimate alone
+     - VGS lookup
+   * - nfet_01v8_lvt, ss, 125 C, L = 0.5 um, VDS = 0.3649 V, VSB = 0.6601 V, VGS = 0.3254 V
+     - 21.2 mV
+     - 0.004 mV
+   * - nfet_01v8_lvt, tt, 125 C, L = 0.35 um, VDS = 0.6029 V, VSB = 0.0105 V, VGS = 0.2067 V
+     - 7.2 mV
+     - 0.011 mV
+   * - pfet_01v8_lvt, ff, -40 C, L = 4 um, VDS = 0.4546 V, VSB = 0.7603 V, VGS = 0.5564 V
+     - 6.2 mV
+     - 2.4 mV
+   * - pfet_01v8_lvt, ss, -40 C, L = 2 um, VDS = 0.2720 V, VSB = 0.8557 V, VGS = 0.7494 V
+     - 3.8 mV
+     - 0.064 mV
+
+The third point is an expected failure of the test. The ID lookup's gm/ID there is 0.07 % above ngspice's, and ngspice's gm/ID falls by only 7.7 S/A a volt, so the ID lookup itself gives the target gm/ID 2.4 mV above ngspice's VGS.
 
 The planted fault zero_slopes (tests/faults/zero_slopes.patch) sets the slopes of the ln ID interpolant to zero. signoff's faults check runs ``make check-lookup`` on the patched copy, which then reports 887 of the 900 points past 0.1 %.

@@ -14,6 +14,11 @@ LN_JD_STEP = 0.25
 SAMPLES = 16
 NEWTON_STEPS = 40
 
+# newton steps of a VGS lookup on the ln ID interpolant, each at most 50 mV
+REFINE_STEPS = 8
+REFINE_LIMIT = 0.05
+REFINE_TOLERANCE = 1e-9
+
 CORNERS = tuple(itertools.product((0, 1), repeat=3))
 CHUNK = 1 << 16
 TOLERANCE = 1e-9
@@ -31,15 +36,20 @@ class Cell:
     step: np.ndarray
     beyond: np.ndarray
 
+    def take(self, index):
+        return Cell(self.lower[index], self.upper[index], self.position[index], self.step[index], self.beyond[index])
 
-def hermite(t, h):
-    """Cubic Hermite weights of (y0, d0, y1, d1), of the first and of the second derivative."""
+
+def hermite(t, h, order=2):
+    """Cubic Hermite weights of (y0, d0, y1, d1), then of the derivatives up to the given order (at most 2)."""
     t2 = t * t
     t3 = t2 * t
-    value = np.stack([2 * t3 - 3 * t2 + 1, h * (t3 - 2 * t2 + t), 3 * t2 - 2 * t3, h * (t3 - t2)])
-    slope = np.stack([(6 * t2 - 6 * t) / h, 3 * t2 - 4 * t + 1, (6 * t - 6 * t2) / h, 3 * t2 - 2 * t])
-    curve = np.stack([(12 * t - 6) / h**2, (6 * t - 4) / h, (6 - 12 * t) / h**2, (6 * t - 2) / h])
-    return value, slope, curve
+    weights = [np.stack([2 * t3 - 3 * t2 + 1, h * (t3 - 2 * t2 + t), 3 * t2 - 2 * t3, h * (t3 - t2)])]
+    if order > 0:
+        weights.append(np.stack([(6 * t2 - 6 * t) / h, 3 * t2 - 4 * t + 1, (6 * t - 6 * t2) / h, 3 * t2 - 2 * t]))
+    if order > 1:
+        weights.append(np.stack([(12 * t - 6) / h**2, (6 * t - 4) / h, (6 - 12 * t) / h**2, (6 * t - 2) / h]))
+    return tuple(weights)
 
 
 def locate(knots, values, axis, outside, unit=""):
@@ -137,6 +147,16 @@ def orders_first(stack):
     return stack.shape[:4], np.ascontiguousarray(stack.reshape(-1, 8).T)
 
 
+def gather(ordered, row, located, part):
+    """The eight corners of each point's cell, indexed [orders along gate, drain and body, sides of the cell, point]."""
+    (lengths, gates, drains, bodies), flat = ordered
+    corners = []
+    for side in CORNERS:
+        index = [cell.upper[part] if up else cell.lower[part] for cell, up in zip(located, side)]
+        corners.append(((row[part] * gates + index[0]) * drains + index[1]) * bodies + index[2])
+    return np.take(flat, np.stack(corners), axis=1).reshape(2, 2, 2, 2, 2, 2, -1)
+
+
 def tensor_hermite(ordered, row, located):
     """Value and the three first derivatives of the tricubic Hermite interpolant at scattered points.
 
@@ -144,20 +164,13 @@ def tensor_hermite(ordered, row, located):
     one axis at a time, VSB first, each axis with its stored slopes. Points go in chunks to bound
     the memory that the gathered corners take.
     """
-    (lengths, gates, drains, bodies), flat = ordered
     value = np.empty(row.shape)
     slopes = [np.empty(row.shape) for _ in range(3)]
     for start in range(0, row.size, CHUNK):
         part = slice(start, start + CHUNK)
-        corners = []
-        for side in CORNERS:
-            index = [cell.upper[part] if up else cell.lower[part] for cell, up in zip(located, side)]
-            corners.append(((row[part] * gates + index[0]) * drains + index[1]) * bodies + index[2])
-
-        # orders of derivative along gate, drain and body, then the sides of the cell, then the points
-        block = np.take(flat, np.stack(corners), axis=1).reshape(2, 2, 2, 2, 2, 2, -1)
+        block = gather(ordered, row, located, part)
         (gate, gate_turn), (drain, drain_turn), (body, body_turn) = (
-            hermite(cell.position[part], cell.step[part])[:2] for cell in located
+            hermite(cell.position[part], cell.step[part], 1) for cell in located
         )
         along_body = contract(block, body, 2, 5)
         body_slope = contract(block, body_turn, 2, 5)
@@ -169,6 +182,24 @@ def tensor_hermite(ordered, row, located):
         slopes[1][part] = contract(drain_slope, gate, 0, 1)
         slopes[2][part] = contract(body_slope, gate, 0, 1)
     return value, slopes
+
+
+def gate_cubics(ordered, row, lower, step, drain, body):
+    """The interpolant at each point's VDS and VSB along one cell of VGS, as a cubic in the cell's position.
+
+    The coefficients, lowest power first, are indexed [power, point]. The cubic is the one that
+    tensor_hermite takes last, so a point can move within its cell without a new gather.
+    """
+    gate = Cell(lower, lower + 1, np.zeros(row.shape), np.ones(row.shape), np.zeros(row.shape, dtype=bool))
+    ends = np.empty((2, 2) + row.shape)
+    for start in range(0, row.size, CHUNK):
+        part = slice(start, start + CHUNK)
+        block = gather(ordered, row, (gate, drain, body), part)
+        (across,), (up,) = (hermite(cell.position[part], cell.step[part], 0) for cell in (drain, body))
+        ends[..., part] = contract(contract(block, up, 2, 5), across, 1, 3)
+    (low, high), (low_slope, high_slope) = ends[0], ends[1] * step
+    rise = high - low
+    return np.stack([low, low_slope, 3 * rise - 2 * low_slope - high_slope, low_slope + high_slope - 2 * rise])
 
 
 def bilinear(array, row, gate, drain, body):
@@ -215,7 +246,7 @@ def pchip(array, row, located):
     last = gate.upper == count - 1
     slope0 = np.where(first, pchip_edge(secants[1], secants[2]), pchip_inner(secants[0], secants[1]))
     slope1 = np.where(last, pchip_edge(secants[1], secants[0]), pchip_inner(secants[1], secants[2]))
-    weights = hermite(gate.position, step)[0]
+    weights = hermite(gate.position, step, 0)[0]
     return sum(weight * term for weight, term in zip(weights, (knots[1], slope0, knots[2], slope1)))
 
 
@@ -235,6 +266,10 @@ def log_current_stack(table):
     slopes = [table["gm"] / current, table["gds"] / current, -table["gmb"] / current]
     steps = [axis_step(table.grid[axis]) for axis in VOLTAGES]
     return mixed_stack(np.log(current), slopes, steps)
+
+
+def forward(table):
+    return table.derived("ln_id_ordered", lambda _: orders_first(table.derived("ln_id", log_current_stack)))
 
 
 def axis_step(knots):
@@ -258,8 +293,7 @@ def lookup_many(table, quantities, l, vgs, vds, vsb, method="hermite", outside="
     outside_points = located[0].beyond | located[1].beyond | located[2].beyond
     results = {}
     if method == "hermite" and any(quantity in CONDUCTANCES for quantity in quantities):
-        ordered = table.derived("ln_id_ordered", lambda _: orders_first(table.derived("ln_id", log_current_stack)))
-        value, slopes = tensor_hermite(ordered, row, located)
+        value, slopes = tensor_hermite(forward(table), row, located)
         current = np.exp(value)
         found = {"id": current, "gm": current * slopes[0], "gds": current * slopes[1], "gmb": -current * slopes[2]}
         results.update({quantity: found[quantity] for quantity in quantities if quantity in found})
@@ -298,8 +332,8 @@ def line_terms(lines, line, gate_value, gate, step, wanted=None):
 def inverse_tables(table):
     """VGS against gm/ID and against ln JD at every length, VDS and VSB of the table.
 
-    Each line of ln ID along VGS is inverted on its own Hermite interpolant, so a VGS lookup and
-    an ID lookup at the same point agree. The ln JD table keeps the part of each line where ln ID
+    Each line of ln ID along VGS is inverted on its own Hermite interpolant, so on the knots of VDS
+    and VSB the tables agree with an ID lookup. The ln JD table keeps the part of each line where ln ID
     rises, and the gm/ID table the part where gm/ID falls, from its peak in weak inversion upwards.
     The last axis holds VGS and its slopes along the gm/ID or ln JD axis, VDS and VSB. A point with
     no solution holds NaN.
@@ -384,6 +418,56 @@ def solve(lines, line, targets, low, high, gate, step, order):
     return x
 
 
+def refine(table, row, estimate, drain, body, target, order):
+    """VGS where the ln ID interpolant (order 0) or its slope along VGS, gm/ID (order 1), meets each target.
+
+    Newton's method starts from the estimate of the VGS table, and each step is held to REFINE_LIMIT
+    and to the VGS axis. A point is solved once its error is within tolerance where ln ID rises or
+    gm/ID falls. Any other point, including one that starts as NaN, comes back NaN after REFINE_STEPS
+    steps.
+    """
+    gate = table.grid["vgs"]
+    sense = -1.0 if order else 1.0
+    found = np.clip(estimate, gate[0], gate[-1])
+    solved = np.zeros(found.shape, dtype=bool)
+    lower = np.full(found.shape, -1)
+    cubics = np.empty((4,) + found.shape)
+    pending = np.flatnonzero(np.isfinite(found) & ~drain.beyond & ~body.beyond)
+    for _ in range(REFINE_STEPS + 1):
+        if pending.size == 0:
+            break
+        x = found[pending]
+
+        # gather again only the points that entered another cell of VGS
+        cell = np.clip(np.searchsorted(gate, x, side="right") - 1, 0, gate.size - 2)
+        step = gate[cell + 1] - gate[cell]
+        entered = cell != lower[pending]
+        if np.any(entered):
+            entering = pending[entered]
+            lower[entering] = cell[entered]
+            cubics[:, entering] = gate_cubics(forward(table), row[entering], cell[entered], step[entered],
+                                              drain.take(entering), body.take(entering))
+
+        a, b, c, d = cubics[:, pending]
+        t = (x - gate[cell]) / step
+        value = a + t * (b + t * (c + t * d))
+        slope = (b + t * (2 * c + 3 * t * d)) / step
+        curve = (2 * c + 6 * t * d) / step**2
+        error = (slope if order else value) - target[pending]
+        turn = curve if order else slope
+        done = (np.abs(error) <= REFINE_TOLERANCE * (np.abs(target[pending]) if order else 1.0)) & (sense * turn > 0)
+        solved[pending[done]] = True
+
+        # where the slope has the wrong sign, a newton step would head for the other side, so a whole
+        # step is taken the way the expected slope points
+        with np.errstate(divide="ignore", invalid="ignore"):
+            newton = np.where(sense * turn > 0, -error / turn, -sense * np.sign(error) * REFINE_LIMIT)
+        moved = np.clip(x + np.clip(newton, -REFINE_LIMIT, REFINE_LIMIT), gate[0], gate[-1])
+        found[pending] = np.where(done, x, moved)
+        pending = pending[~done & np.isfinite(moved)]
+    return np.where(solved, found, np.nan)
+
+
 def vgs(table, l, vds, vsb, gm_id=None, jd=None, outside="raise"):
     check_choice("outside", outside, OUTSIDE)
     if (gm_id is None) == (jd is None):
@@ -400,12 +484,21 @@ def vgs(table, l, vds, vsb, gm_id=None, jd=None, outside="raise"):
     located += [locate(table.grid[voltage], array, voltage, outside, " V") for voltage, array in (("vds", drain), ("vsb", body))]
     steps = [axis_step(axis), axis_step(table.grid["vds"]), axis_step(table.grid["vsb"])]
     ordered = table.derived(kind, lambda _: orders_first(mixed_stack(values[..., 0], [values[..., i] for i in (1, 2, 3)], steps)))
-    result = tensor_hermite(ordered, row, located)[0]
+    estimate = tensor_hermite(ordered, row, located)[0]
 
     # a value past the axis, or in a cell with a corner that has no solution, is outside
-    unsolved = located[0].beyond | ~np.isfinite(result)
+    unsolved = located[0].beyond | ~np.isfinite(estimate)
     if outside == "raise" and np.any(unsolved):
         place = np.flatnonzero(unsolved)[0]
         raise QueryError(f"{name} = {given[place]:g}{unit} is outside the VGS table at l = {length[place]:g} um, "
                           f"vds = {drain[place]:g} V, vsb = {body[place]:g} V")
-    return np.where(unsolved | located[1].beyond | located[2].beyond, np.nan, result).reshape(shape)
+
+    # the VGS tables are exact only on the knots of VDS and VSB, so the estimate is refined on the ID lookup
+    order = 1 if kind == "gm_id" else 0
+    result = refine(table, row, np.where(unsolved, np.nan, estimate), located[1], located[2], key, order)
+    missed = ~unsolved & ~located[1].beyond & ~located[2].beyond & ~np.isfinite(result)
+    if outside == "raise" and np.any(missed):
+        place = np.flatnonzero(missed)[0]
+        raise QueryError(f"{name} = {given[place]:g}{unit} has no VGS on the ID lookup within {REFINE_STEPS} newton "
+                          f"steps at l = {length[place]:g} um, vds = {drain[place]:g} V, vsb = {body[place]:g} V")
+    return result.reshape(shape)
