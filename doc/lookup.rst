@@ -57,7 +57,7 @@ Accuracy
 
 The check fails when the ID error of a point exceeds 0.1 % and the point is not listed in tests/cases/lookup_misses.txt. A NaN counts as a miss. It prints every miss, listed or not, and the largest error of ID, gm, gds, gmb and both VGS lookups with the point where it occurs. It exits 0 on a pass, 1 on a miss and 2 when it cannot run (a missing or garbled points file, list of misses or table).
 
-The rows of ID, gm, gds and gmb are from ``make check-lookup`` at commit fcfd2e7 on the tables of ``make lut``. The two VGS rows are from ``pamkit check lookup`` on the same tables, run on an uncommitted tree that holds the refinement of the VGS lookup, and that run gave the same figures for the other four rows. No point is listed as a miss.
+The rows of ID, gm, gds and gmb are from ``make check-lookup`` at commit fcfd2e7 on the tables of ``make lut``. The two VGS rows are from ``pamkit check lookup`` at commit cfa8198 on the same tables, which gave the same figures for the other four rows. No point is listed as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ Four of the 13 points outside the gm/ID table are of pfet_01v8_lvt at ff and 125
 
 The errors of gds are the largest because gds is the derivative of the ID interpolant along VDS, on a 50 mV grid where gds changes fastest near the edge of saturation, and because the stored gds leaves out the slope of the substrate current. A VGS lookup meets the ID lookup to within its tolerance, so its error is the error of the ID lookup's ln ID or gm/ID divided by the slope of that quantity against VGS. The slope of gm/ID is small near the peak and in the shoulder of the PMOS device at ss and -40 C described in doc/tables.rst, and there a gm/ID error of a few hundredths of a percent moves VGS by millivolts. The corner evaluations of sizing are planned to set VGS by JD, whose lookup stays within 0.034 mV.
 
-tests/test_lookup_vgs.py holds the four points of tests/cases/vgs_points.csv, which tests/cases/vgs_points.py writes from ngspice operating points of the reference finger. They lie between knots of VDS and VSB, where the estimate of the VGS table alone is 3.8 to 21 mV from ngspice's VGS. At each point the ID lookup at the returned VGS must give the target gm/ID within 1e-6, and the VGS must lie within the 1.0 mV given above, and within 0.034 mV for a JD lookup at the first point. The table gives the distance from ngspice's VGS of a gm/ID lookup and of the estimate alone, from a run on the same uncommitted tree.
+tests/test_lookup_vgs.py holds the four points of tests/cases/vgs_points.csv, which tests/cases/vgs_points.py writes from ngspice operating points of the reference finger. They lie between knots of VDS and VSB, where the estimate of the VGS table alone is 3.8 to 21 mV from ngspice's VGS. At each point the ID lookup at the returned VGS must give the target gm/ID within 1e-6, and the VGS must lie within the 1.0 mV given above, and within 0.034 mV for a JD lookup at the first point. The table gives the distance from ngspice's VGS of a gm/ID lookup and of the estimate alone, from tests/test_lookup_vgs.py on the tree of cfa8198.
 
 .. list-table::
    :header-rows: 1

@@ -493,3 +493,135 @@ def test_point_just_past_a_layout_limit_fails(kept, fingers, fits):
     if not fits:
         with pytest.raises(LayoutError, match="from a tap"):
             primitives.columns("stack", "pfet_01v8_lvt", 4.0, fingers, 8)
+
+
+STRETCH_FIGURES = ("noise_share_input", "noise_share_sink", "noise_share_correction", "noise_share_source", "cmfb_range",
+                   "allowed_swing", "slew_rate", "settling")
+
+
+def test_stretch_figures_are_present_and_finite_on_every_kept_point(kept):
+    _, figures, _ = kept
+    found = explore.corner_figures(figures)
+    for name in STRETCH_FIGURES + ("noise", "swing", "area"):
+        assert name in explore.FIGURES and name in explore.UNITS, name
+        assert np.all(np.isfinite(figures[name])) and np.all(np.isfinite(found[name])), name
+    assert np.all(figures["cmfb_range"] > 0) and np.all(figures["settling"] > 0) and np.all(figures["slew_rate"] > 0)
+
+
+def test_noise_shares_sum_to_one_and_the_input_share_by_hand(corner, kept):
+    _, figures, device = kept
+    shares = np.array([figures[f"noise_share_{role}"] for role in model.NOISE_ROLES])
+    assert np.allclose(shares.sum(axis=0), 1, rtol=0, atol=1e-12)
+    assert np.all((shares > 0) & (shares < 1))
+
+    # the input pair's share: twice its drain current noise over gm squared, over the total
+    sizes = kept[0]
+    one = {name: value[0] for name, value in device["input"].items()}
+    gamma = corner.noise(model.PMOS, "gamma", sizes.length["input"][:1], one["vgs"], one["vds"])[0]
+    flicker = corner.noise(model.PMOS, "kf", sizes.length["input"][:1], one["vgs"], one["vds"])[0]
+    width, frequency = sizes.fingers["input"][0] * 2e-6, 1e6
+    density = 4 * 1.380649e-23 * 300.15 * gamma / one["gm"] + flicker / (width * frequency)
+    assert figures["noise_share_input"][0] == pytest.approx(2 * density / figures["noise"][0] ** 2, rel=1e-9)
+
+
+def test_cmfb_range_against_the_pair_transfer_at_the_found_excursion(space, corner, kept):
+    """The found excursion, put back on the natives' gates, steers 0.95 of the tail in one direction and less in the other.
+
+    The common source is solved here on the forward ID lookup, where the model inverts the VGS lookup.
+    """
+    from scipy.optimize import brentq
+
+    sizes, figures, device = kept
+    vdd, vcm = space.vdd, space.vdd / 2
+    excursion, drain = figures["cmfb_range"][0], figures["cmfb_drain"][0]
+    tail, length, width = device["sense_tail"]["id"][0], sizes.length["sense"][:1], sizes.width("sense")[0]
+
+    def current(gate, common, vds):
+        return corner.values(model.NATIVE, ("id",), length, np.array([gate - common]), np.array([vds]),
+                             np.array([common]))["id"][0] * width
+
+    def vcm_share(output):
+        def balance(common):
+            return current(output, common, vdd - common) + current(vcm, common, drain - common) - tail
+        common = brentq(balance, 0.05, drain - 0.06, xtol=1e-12)
+        return current(vcm, common, drain - common) / tail
+
+    rising, falling = vcm_share(vcm + excursion), vcm_share(vcm - excursion)
+    low, high = (1 - model.STEERED) / 2, (1 + model.STEERED) / 2
+    assert min(abs(rising - low), abs(falling - high)) < 1e-3, (rising, falling)
+    assert rising > low - 1e-3 and falling < high + 1e-3, (rising, falling)
+    assert np.array_equal(figures["allowed_swing"], np.minimum(figures["swing"], 4 * figures["cmfb_range"]))
+
+
+def settling_by_hand(crossing, margin, target):
+    """The decay time of the model's two-pole bound, in scalar arithmetic and a root finder."""
+    from scipy.optimize import brentq
+
+    phi = np.radians(margin)
+    second, product = crossing * np.tan(phi), crossing**2 / np.cos(phi)
+    sigma = second / 2
+    square = sigma**2 - product
+    gain = abs(sigma - crossing)
+    if square >= 0:
+        beta = np.sqrt(square)
+        bound = lambda t: np.exp(-sigma * t) * (np.cosh(beta * t) + gain * np.sinh(beta * t) / beta)
+    else:
+        beta = np.sqrt(-square)
+        bound = lambda t: np.exp(-sigma * t) * (1 + gain * min(t, 1 / beta))
+    return brentq(lambda t: bound(t) - target, 0, 200 / crossing, xtol=1e-15, rtol=1e-12)
+
+
+def exact_error(crossing, margin, time):
+    """The error of the two-pole closed loop from 1 at the rate crossing, from its poles."""
+    phi = np.radians(margin)
+    poles = np.roots([1, crossing * np.tan(phi), crossing**2 / np.cos(phi)])
+    weights = np.linalg.solve(np.array([[1, 1], poles], dtype=complex), np.array([1, -crossing], dtype=complex))
+    return np.real(weights[0] * np.exp(poles[0] * time) + weights[1] * np.exp(poles[1] * time))
+
+
+def test_slew_rate_and_settling_against_a_hand_calculation(kept):
+    _, figures, device = kept
+    ringing = int(np.flatnonzero(figures["pm"] < 75)[0])
+    damped = int(np.flatnonzero((figures["pm"] > 77) & (figures["pm"] < 89))[0])
+    for index in (ringing, damped):
+        tail, source, c_out = device["tail"]["id"][index], device["source"]["id"][index], figures["c_out"][index]
+        slew = 2 * min(tail / 2, source) / c_out
+        assert figures["slew_rate"][index] == pytest.approx(slew, rel=1e-6)
+
+        crossing, margin = 2 * np.pi * figures["ugf"][index], figures["pm"][index]
+        edge = min(slew / crossing, 0.4)
+        linear = settling_by_hand(crossing, margin, 1e-3 * 0.4 / edge)
+        assert figures["settling"][index] == pytest.approx((0.4 - edge) / slew + linear, rel=1e-6)
+
+        # the two-pole error past the settling time stays inside 0.1 %, and the bound is no more than
+        # the ringing's envelope above the last time it leaves
+        time = np.linspace(0, 4 * linear, 40001)
+        outside = np.abs(edge * exact_error(crossing, margin, time)) > 1e-3 * 0.4
+        last = time[np.flatnonzero(outside)[-1]]
+        assert last <= linear * (1 + 1e-4)
+        assert linear <= last * (1.3 if index == ringing else 1 + 1e-3), (margin, linear, last)
+
+
+def test_stretch_figures_never_reject_a_point(space, corner, kept, monkeypatch):
+    sizes = kept[0].take(np.arange(5))
+    coefficients = mismatch.coefficients()
+    with np.errstate(all="ignore"):
+        _, before, _ = model.evaluate(space, sizes, corner, coefficients)
+        monkeypatch.setattr(model, "cmfb_range", lambda *arguments: np.full(5, np.nan))
+        monkeypatch.setattr(model, "decay_time", lambda *arguments: np.full(5, np.nan))
+        figures, after, _ = model.evaluate(space, sizes, corner, coefficients)
+    assert np.all(np.isnan(figures["allowed_swing"])) and np.all(np.isnan(figures["settling"]))
+    assert {name: list(values) for name, values in before.items()} == {name: list(values) for name, values in after.items()}
+
+
+def test_report_gives_the_stretch_figures_of_each_set(space, kept, tmp_path):
+    sizes, figures, _ = kept
+    one = sizes.take(np.array([0]))
+    worst = {name: values[:1] for name, values in explore.corner_figures(figures).items()}
+    rows = {name: np.array([True]) for name in explore.RANKED}
+    result = explore.Result(1, {}, ["tt_27_1.14"], one, worst, {name: np.array([0]) for name in worst}, rows,
+                            np.array([0]), 1.0, rows, np.array([0]), {0.0: 1})
+    text = explore.report(result, space, tmp_path / "sizing.rst", "pamkit size --explore", "abc1234", "sizing").read_text()
+    for name in explore.STRETCH:
+        assert f"``{name}`` ({explore.UNITS[name]})" in text, name
+    assert f"{worst['settling'][0]:.3g} (``tt_27_1.14``)" in text

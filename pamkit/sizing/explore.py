@@ -33,10 +33,23 @@ FIGURES = {
     "area": ("greatest", 1.0),
     "cmfb_ugf": ("least", 1e-6),
     "fold_pole": ("least", 1e-6),
+    "noise_share_input": ("least", 100.0),
+    "noise_share_sink": ("greatest", 100.0),
+    "noise_share_correction": ("greatest", 100.0),
+    "noise_share_source": ("greatest", 100.0),
+    "cmfb_range": ("least", 1e3),
+    "allowed_swing": ("least", 1.0),
+    "slew_rate": ("least", 1e-6),
+    "settling": ("greatest", 1e9),
 }
 UNITS = {"dc_gain": "dB", "ugf": "MHz", "pm": "deg", "cmfb_pm": "deg", "supply_current": "uA", "offset": "mV",
-         "cm_error": "mV", "cm_spread": "mV", "cmfb_gain": "dB", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz"}
+         "cm_error": "mV", "cm_spread": "mV", "cmfb_gain": "dB", "swing": "V", "noise": "nV/rtHz", "area": "um2", "cmfb_ugf": "MHz", "fold_pole": "MHz",
+         "noise_share_input": "%", "noise_share_sink": "%", "noise_share_correction": "%", "noise_share_source": "%",
+         "cmfb_range": "mV", "allowed_swing": "V", "slew_rate": "V/us", "settling": "ns"}
 BINDING = ("dc_gain", "ugf", "pm", "cmfb_pm", "supply_current", "offset")
+# the figures of the stretch rows, which bound nothing, with the noise shares and the CMFB range behind them
+STRETCH = ("swing", "cmfb_range", "allowed_swing", "noise", "noise_share_input", "noise_share_sink",
+           "noise_share_correction", "noise_share_source", "slew_rate", "settling", "area")
 # the figures that the margins rank: the binding rows and the working-state rules
 RANKED = BINDING + ("cm_error", "cmfb_gain")
 
@@ -427,16 +440,22 @@ def report(result, space, path, command, made_by, figures_folder):
               "The Pareto set holds the points that meet every row with the margin and that no other such point beats in supply "
               "current, offset, area and phase margin together. The same set is also taken over the points that meet every row "
               "at its limit, for the refinement in ngspice when the first is empty. build/sizing/pareto.npz holds both, the "
-              "second under names that start with ``limit_``. Each figure below is the worst over the corners, with its corner.", ""]
+              "second under names that start with ``limit_``. Each figure below is the worst over the corners, with its corner. "
+              "The second table of each set holds the figures of the stretch rows, which reject no point: the swing that the "
+              "headroom and the CMFB's linear range allow, the input noise at 1 MHz with each pair's share of it (the input "
+              "pair's least share and the others' greatest), the differential slew rate and the settling time to 0.1 % of a "
+              "0.4 V differential step (doc/model.rst).", ""]
     for title, front in (("with the margins", result.front), ("at the limits", result.limit_front)):
         lines += [f"Set {title}: {front.size} {'point' if front.size == 1 else 'points'}.", ""]
         if not front.size:
             continue
-        lines += [".. list-table::", "   :header-rows: 1", ""]
-        names = ("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error", "cmfb_gain", "cm_spread")
-        body = [[str(number)] + [f"{result.figures[name][index]:.3g} (``{result.corners[result.worst_corner[name][index]]}``)" for name in names]
-                for number, index in enumerate(front[:12], start=1)]
-        lines += table_rows([["point"] + [f"``{name}`` ({UNITS[name]})" for name in names]] + body) + [""]
+        for names in (("supply_current", "offset", "area", "pm", "ugf", "dc_gain", "cmfb_pm", "cm_error", "cmfb_gain", "cm_spread"),
+                      STRETCH):
+            lines += [".. list-table::", "   :header-rows: 1", ""]
+            body = [[str(number)] + [f"{result.figures[name][index]:.3g} (``{result.corners[result.worst_corner[name][index]]}``)"
+                                     for name in names]
+                    for number, index in enumerate(front[:12], start=1)]
+            lines += table_rows([["point"] + [f"``{name}`` ({UNITS[name]})" for name in names]] + body) + [""]
     lines += ["", "Design charts", "-------------", "",
               "Each kept point is drawn at its worst unity-gain frequency and its worst DC gain or supply current, coloured by "
               "the first binding row it misses.", ""]

@@ -25,6 +25,13 @@ CENTRE_ROUNDS = 6
 DIODE_FINGERS = 16
 STACK_LENGTH = 2.0
 SWEEP = 48
+STEERED = 0.9
+RANGE_PASSES = 12
+STEP = 0.4
+SETTLED_ERROR = 1e-3
+DOUBLINGS = 30
+BISECTIONS = 40
+NOISE_ROLES = ("input", "sink", "correction", "source")
 
 NMOS, PMOS, NATIVE = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
 
@@ -733,9 +740,16 @@ def evaluate(space, sizes, corner, mismatch, vdd=None):
     figures["cm_spread"] = np.abs(figures["cm_error"]) + 3 * figures["cm_sigma"]
     checks["cmfb common mode"] = np.abs(figures["cm_error"]) <= space.cm_error
     checks["cmfb loop gain"] = figures["cmfb_gain"] >= space.cmfb_gain
-    figures["noise"] = input_noise(sizes, device, corner)
+    powers = noise_powers(sizes, device, corner)
+    total = sum(powers.values())
+    figures["noise"] = np.sqrt(total)
+    for role, power in powers.items():
+        figures[f"noise_share_{role}"] = power / total
     fold, drain_top = nodes["fold"], nodes["drain_top"]
     figures["swing"] = 4 * np.minimum(drain_top - device["top"]["vdsat"] - vcm, vcm - fold - device["bottom"]["vdsat"])
+    figures["cmfb_range"] = cmfb_range(sizes, corner, current, nodes, place["sense"][1], vcm)
+    figures["allowed_swing"] = np.minimum(figures["swing"], 4 * figures["cmfb_range"])
+    figures.update(step_response(current, figures))
     figures["area"] = area(space, sizes)
     for name in ("fold", "tail_node", "drain_top", "cmfb_drain"):
         figures[name] = nodes[name]
@@ -869,18 +883,115 @@ def offset_sigma(sizes, device, mismatch):
     return np.sqrt(total)
 
 
-def input_noise(sizes, device, corner):
-    """Input-referred noise density at 1 MHz (V/sqrt(Hz)) of both halves from the input, sink and top source."""
+def noise_powers(sizes, device, corner):
+    """Input-referred noise power at 1 MHz (V2/Hz) of each role's pair, both halves.
+
+    The cascodes are left out: the impedance of the node below each one degenerates its source, so
+    its channel noise reaches the output divided by about gm times that impedance.
+    """
     thermal = 4 * BOLTZMANN * (corner.temperature + 273.15)
     gm1 = device["input"]["gm"]
-    total = np.zeros(gm1.shape)
-    for role in ("input", "sink", "correction", "source"):
+    powers = {}
+    for role in NOISE_ROLES:
         key, values = ROLES[role][0], device[role]
         gamma = corner.noise(key, "gamma", sizes.length[role], values["vgs"], values["vds"])
         flicker = corner.noise(key, "kf", sizes.length[role], values["vgs"], values["vds"])
         current_noise = thermal * gamma * values["gm"] + flicker * values["gm"] ** 2 / (sizes.width(role) * NOISE_FREQUENCY)
-        total += 2 * current_noise / gm1**2
-    return np.sqrt(total)
+        powers[role] = 2 * current_noise / gm1**2
+    return powers
+
+
+def input_noise(sizes, device, corner):
+    """Input-referred noise density at 1 MHz (V/sqrt(Hz)) of both halves from the input, sink, correction and top source."""
+    return np.sqrt(sum(noise_powers(sizes, device, corner).values()))
+
+
+def cmfb_range(sizes, corner, current, nodes, source, vcm):
+    """Output excursion from vcm (V, single-ended) at which one native pair steers STEERED of its tail.
+
+    The output-side device then carries (1 + STEERED) / 2 of the tail current and the vcm-side device
+    the rest, or the other way round when the output falls. The common source follows from the
+    vcm-side device, whose gate is on vcm and drain on node Y, at its VSB; the output-side device,
+    drain on vdd, gives the output's gate voltage. Node Y and the tail current are held, because
+    the vcm-side currents of the two pairs sum to the same total when the outputs move apart. The
+    smaller excursion of the two directions is returned.
+
+    A vcm-side device whose source rises to node Y is held on the edge of the tables' VDS range, as
+    the node voltages are, so that it gives a figure and no NaN.
+    """
+    key, length, width = NATIVE, sizes.length["sense"], sizes.width("sense")
+    tail, drain, vdd = current["sense_tail"], nodes["cmfb_drain"], nodes["vdd"]
+    floor = corner.tables[key].grid["vds"][0]
+    found = []
+    for share in ((1 + STEERED) / 2, (1 - STEERED) / 2):
+        common = np.array(source, dtype=float)
+        for _ in range(RANGE_PASSES):
+            common = vcm - corner.vgs(key, length, (1 - share) * tail / width, np.maximum(drain - common, floor), common)
+        gate = common + corner.vgs(key, length, share * tail / width, vdd - common, common)
+        found.append(np.abs(gate - vcm))
+    return np.minimum(*found)
+
+
+def step_response(current, figures):
+    """Differential slew rate (V/s) and settling time (s) to SETTLED_ERROR of a STEP differential step in unity feedback.
+
+    Each output slews with the lesser of half the tail and the top source's current, since the rising
+    side's bottom cascode turns off once the input device takes the whole tail, and the CMFB holds
+    the common mode. Slewing ends at the error where the linear rate, 2 pi ugf times the error, meets
+    the slew rate, and the error then decays as the closed loop of decay_time.
+    """
+    slewing = np.minimum(current["tail"] / 2, current["source"])
+    slew = 2 * slewing / figures["c_out"]
+    crossing = 2 * np.pi * figures["ugf"]
+    edge = np.minimum(slew / crossing, STEP)
+    linear = decay_time(crossing, figures["pm"], SETTLED_ERROR * STEP / edge)
+    return {"slew_rate": slew, "settling": (STEP - edge) / slew + linear}
+
+
+def decay_time(crossing, margin, target):
+    """Time (s) for an error that starts at 1 and falls at the rate crossing (rad/s) to fall to target.
+
+    The loop is taken as omega_u / (s (1 + s / omega_2)) with the model's crossing and phase margin,
+    so omega_2 = crossing tan(margin) and omega_u omega_2 = crossing**2 / cos(margin). In unity
+    feedback the error is exp(-sigma t) (cosh(beta t) + (sigma - crossing) sinh(beta t) / beta) with
+    sigma = omega_2 / 2 and beta**2 = sigma**2 - omega_u omega_2. Complex poles are bounded by
+    exp(-sigma t) (1 + |sigma - crossing| min(t, 1 / |beta|)), which stays finite as the poles meet.
+    Either form falls past target once, and bisection finds where. A margin of 90 deg or more is
+    taken as one pole at the crossing.
+    """
+    one_pole = ~(margin < 90)
+    phi = np.radians(np.where(one_pole, 45.0, margin))
+    sigma = np.where(one_pole, crossing, crossing * np.tan(phi) / 2)
+    product = np.where(one_pole, crossing**2, crossing**2 / np.cos(phi))
+    square = sigma**2 - product
+    real = square >= 0
+    beta = np.sqrt(np.abs(square))
+    gain = np.abs(sigma - crossing)
+    slowest = np.where(real, product / (sigma + beta), sigma)
+
+    def bound(time):
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            slow, fast = np.exp(-slowest * time), np.exp(-(sigma + beta) * time)
+            small = beta * time < 1e-3
+            hyperbolic = np.where(small, time * np.exp(-sigma * time) * (1 + (beta * time) ** 2 / 6), (slow - fast) / (2 * beta))
+            settled = (slow + fast) / 2 + gain * hyperbolic
+            ringing = np.exp(-sigma * time) * (1 + gain * np.minimum(time, 1 / beta))
+        return np.where(real, settled, ringing)
+
+    with np.errstate(divide="ignore", invalid="ignore"):
+        high = np.maximum(-np.log(target), 0.0) / slowest
+    for _ in range(DOUBLINGS):
+        short = bound(high) > target
+        if not np.any(short):
+            break
+        high = np.where(short, 2 * high, high)
+    low = np.zeros(np.shape(high))
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        above = bound(middle) > target
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    return high
+
 
 
 def area(space, sizes):
