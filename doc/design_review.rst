@@ -346,3 +346,57 @@ Guard rings
      - medium
      - the project's guard-ring rule (``make check-ring``) requires every gate inside a closed ring of its tap type, and the isolated p-well inside an n-well ring over the deep n-well's edge; the fault no_guard_ring must give its fail line; tests/test_ring.py holds the gap, the wrong tap type, the gate past the hole and the deep n-well cases
      - covered by signoff run, faults (no_guard_ring)
+
+Fourth and fifth reviews
+------------------------
+
+The cases of the design review of the architecture, sections Fourth review and Fifth review. The engine changes named here are built and tested, and none has yet been run to a new design point, so the schematic of designs/ota.toml is still the point chosen at 12be0f5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 45 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 18. The 20 mV common-mode threshold withholds figures from working blocks under mismatch
+     - high
+     - the offset bench reads each sample's CMFB loop gain at 10 Hz by a one-frequency Tian probe between cmfb_out and cmfb_in and withholds vos_mv under 20 dB or at the wrong sense, while cm_error_mv withholds nothing (benches/offset.sp at 5d3e79d); tests/test_benches.py plants a load that gives 18.9 and 21.0 dB (withheld, reported) and a common mode 29.5 mV off with 36.8 dB (reported). The model bounds the nominal common-mode error by 20 mV less its margin and the CMFB loop gain by 20 dB plus 6 dB, and cm_spread bounds nothing (2092382); tests/test_sizing.py holds a point just past each
+     - built; the point is not yet resized under it, pamkit:sizing:forward
+   * - 19. A fixed current split leaves no point with the margins
+     - high
+     - each cascode branch carries a drawn fraction of an input device's current from 0.25 to 1 (ad5a711), every narrowed length list carries its reason (b371443), and a kept point must pass the layout generators' own refusals (94476ac); tests/test_sizing.py and tests/test_refine.py hold the fraction, the branch knob and a point just past a layout limit. The input common mode is still fixed at 0.20 V, because the chosen value must go into designs/ota.toml, which only a new choice writes
+     - open; pamkit:sizing:forward
+   * - 20. The CMFB's sense pairs limit the swing
+     - medium
+     - the model's CMFB linear range and the swing it allows; the swing bench
+     - open; pamkit:bench:swing
+   * - 21. Thirty mismatch samples give a noisy 3 sigma
+     - medium
+     - the model's offset keeps a quarter of the limit as margin; the 300-sample run outside CI is not made yet
+     - open; pamkit:sizing:forward
+   * - 22. Five per cent of UGF is less than the wiring adds
+     - high
+     - the UGF margin of designs/ota-space.toml is 10 % (b371443); the wiring table fed back from the extraction waits for the block's layout
+     - open; pamkit:block:layout
+   * - 23. A common-mode bound of 100 mV passes a CMFB with no gain
+     - high
+     - 20 mV at rest without mismatch (loop, cmloop and supply benches, unchanged), and with mismatch the CMFB loop gain of case 18; the planted open sense gate needs the layout
+     - open; pamkit:fault:open_sense_lvs, pamkit:fault:open_sense_cmfb
+   * - 24. The 10 % UGF margin may leave no point to lay out
+     - medium
+     - the point with the greatest least part of its margins is laid out where no point has the margins
+     - open; pamkit:sizing:forward
+   * - 25. Odd finger counts cannot share a centroid
+     - high
+     - every device of a matched set has a multiple of four fingers in the sizing, the centring and the refinement (94476ac); tests/test_sizing.py, test_matched_sets_have_a_multiple_of_four_fingers, and tests/test_refine.py. designs/ota.toml still holds the point of 12be0f5 with 85 input and 43 correction fingers
+     - open until the point is chosen again; pamkit:sizing:forward
+   * - 26. The wiring fed back into the model can alternate
+     - medium
+     - a wiring table that scales with the point's size, at most three rounds
+     - not built; pamkit:block:layout
+   * - 27. CI time on the extracted block
+     - medium
+     - the offset bench's CMFB probe adds two AC runs of one frequency and makes a run about 1.26 times longer (standalone deck at tt, 27 C, 1.2 V, 10 runs each way); ``.ci/run`` on a clean clone pinned to 2 cores took 1803 s at 2f1c475, before that change; the extracted benches are not timed yet
+     - open; pamkit:block:layout
