@@ -50,6 +50,33 @@ A point is outside when any of the eight corners of its cell in the VGS table ha
 
 The refinement makes a gm/ID lookup take about twice as long as the interpolation of the VGS table alone, and a JD lookup about 1.6 to 1.8 times as long (10\ :sup:`5` lookups at random points of nfet_01v8_lvt at tt and 27 C, each way timed 15 times in one run). No test asserts a time.
 
+Time in the sizing
+------------------
+
+The exploration of doc/model.rst spends about nine tenths of its time in lookups, most of them VGS lookups in the settling of the currents and nodes at each corner. A VGS lookup takes only the value of its VGS table's interpolant, and an ID lookup that asks for none of gm, gds and gmb takes only the value of the ln ID interpolant. ``pamkit size --bench`` times the exploration of its points against one call that looks up ID and gm at as many scattered points of nfet_01v8_lvt at tt and 27 C (the least of 5 calls), and prints the ratio. The design-corner row sizes every point and evaluates it at tt, 27 C and 1.14 V without the layout checks. The every-corner row is the exploration's own batch run at the 18 pairs of corner and supply.
+
+The table gives one run of ``pamkit size --bench --points 100000`` on the tables of ``make lut``, and one run of the same bench on the lookups and model of commit 74d36d8, made at the same time on another core. Both kept 4945 points. A bench of the full 10\ :sup:`6` points was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - code
+     - ID and gm, 10\ :sup:`5` points (s)
+     - design corner (s)
+     - every corner (s)
+     - every corner over ID and gm
+   * - 74d36d8
+     - 0.066
+     - 93.9
+     - 234.6
+     - 3562
+   * - value-only interpolation, saturation checks first
+     - 0.072
+     - 60.4
+     - 189.2
+     - 2613
+
 Accuracy
 --------
 

@@ -85,6 +85,8 @@ Node voltages
 
 The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
 
+The exploration sizes every drawn point at the design corner and drops the points that the sizing cannot complete. It then takes the pairs of corner and supply in a fixed order, the design corner at 1.14 V first, and a point reaches a pair only when every earlier pair has kept it. At each pair the currents and nodes are settled first, and each device's VGS and VDSAT are looked up at its settled bias. The saturation checks need nothing more, so they are made first, and the small-signal lookups, the figures and the other checks are taken only for the points at which every device is in saturation. The layout checks are made last, on the points that every pair keeps. A rejected point is counted under the first check it fails in this order, which is also the order of the checks that ``model.evaluate`` returns, so the staging moves no point from one count to another. tests/test_sizing.py holds the rejection counts, the sizes and the figures at every pair of a fixed draw of 600 points (seed 11) to those of tests/cases/kept_points.json, written by tests/cases/kept_points.py, within a relative 1e-9.
+
 Figures
 -------
 
@@ -116,8 +118,37 @@ Figures
      - tail, both top sources, the CMFB source and the output-side native current, the four legs and the reference, all as copied at the corner
    * - area
      - the finger rows with a dummy at each end, times area_overhead (3)
+   * - noise_share_input, noise_share_sink, noise_share_correction, noise_share_source
+     - each pair's part of the noise power at 1 MHz; over the corners the input pair's least part and the others' greatest is kept
+   * - cmfb_range
+     - the output excursion from vcm, single-ended, at which one native pair steers 0.9 of its tail current to one side
+   * - allowed_swing
+     - the lesser of swing and four times cmfb_range
+   * - slew_rate
+     - the differential slew rate, 2 min(I_tail / 2, I_source) / c_out
+   * - settling
+     - the slewing time of a 0.4 V differential step in unity feedback plus the time the linear part takes to reach 0.1 % of the step
 
 The matching constants are read from the kit's model library (libs.tech/combined, the one that the tables and signoff use): 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt and 9.07 mV um for nfet_03v3_nvt at a 2 um finger, whose threshold term grows at narrow widths. The reader checks that each device's threshold term scales as one over sqrt(l w). Current-factor mismatch is not in the kit's models, so it is in neither figure.
+
+Stretch figures
+---------------
+
+The stretch rows of signoff/ota.limits.toml reject no point. The model gives a figure for each of them but the CMRR, and the exploration keeps each figure's worst over the corners and supplies. The exploration's report gives them in a second table for each Pareto set.
+
+The input-referred noise density at 1 MHz is the sum over the input, sink, correction and top-source pairs of 2 (4 k T gamma gm + kf gm\ :sup:`2` / (W f)) / gm1\ :sup:`2`, with gamma and kf read at each device's VGS and VDS, and a pair's share is its term over that sum. The tail, the CMFB and the bias reach both sides alike and leave the differential output. The cascodes are left out, because the node below each one degenerates its source: its channel noise reaches the output divided by 1 + (gm + gmb + gds) Z, where Z is the impedance of the folding node or of node P. In the .noise run of the chosen point's schematic in unity feedback at tt and 27 C, the four cascodes carry 0.2 % of the output noise at 1 MHz.
+
+The CMFB's linear range (cmfb_range) is the excursion of one output from vcm at which its native pair steers 0.9 of its tail current, so that one device carries 0.95 of the current and the other 0.05. The vcm-side device has its gate on vcm and its drain on node Y, and its VGS at its share of the tail, from the native's table at its own VDS and VSB, sets the common source (12 passes from the balanced source). The output-side device, drain on vdd, then gives the output's gate voltage at its share. Node Y and the sense tail's current are held at their balanced values, because the vcm-side currents of the two pairs keep their sum when the outputs move apart. The excursion is found for a rising and for a falling output, and the smaller one is kept. A vcm-side device whose source rises to node Y is held on the edge of the tables' VDS range, as in the node voltages. Past this range the natives' gm, and with it the CMFB loop gain, falls towards zero. Each output of a fully differential stage moves by a quarter of the peak-to-peak differential swing, so the natives allow a swing of 4 cmfb_range, and allowed_swing is the lesser of this and the headroom figure swing.
+
+In a large step the input device of one side takes the whole tail. The output of the other side falls with half the tail current, and the rising output rises with the lesser of half the tail and the top source's current, because its bottom cascode turns off once the input device brings the whole tail to its folding node. The model takes the common mode as held by the CMFB, so both outputs move at the slower rate, and the differential slew rate is::
+
+    slew_rate = 2 min(I_tail / 2, I_source) / c_out
+
+with the settled currents and the output load of the loop gain. Slewing ends where the linear rate, omega_c e with omega_c = 2 pi ugf, meets the slew rate, at the differential error e_L = slew_rate / omega_c. A step V = 0.4 V therefore slews for (V - e_L) / slew_rate, and its linear part starts from e_0 = min(V, e_L) falling at omega_c e_0. The loop is taken as the two-pole loop omega_u / (s (1 + s / omega_2)) with the model's crossing omega_c and phase margin phi, so omega_2 = omega_c tan(phi) and omega_u omega_2 = omega_c\ :sup:`2` / cos(phi). In unity feedback the error is then::
+
+    e(t) = e_0 exp(-sigma t) (cosh(beta t) + (sigma - omega_c) sinh(beta t) / beta),  sigma = omega_2 / 2,  beta\ :sup:`2` = sigma\ :sup:`2` - omega_u omega_2
+
+The poles are real for phi of 76.3 deg and more, and e(t) is then used as it stands. Complex poles are bounded by e_0 exp(-sigma t) (1 + abs(sigma - omega_c) min(t, 1 / abs(beta))), which stays finite as the poles meet. settling is the slewing time plus the time at which e(t), or its bound, falls to 0.1 % of V (40 bisections). A phase margin of 90 deg or more is taken as one pole at omega_c, so that a step without slewing settles in ln(1000) / omega_c. With real poles the time is exact for the two-pole loop. With complex poles the bound follows the envelope of the ringing, so it is late where the exact error's last overshoot stays just inside the band: over margins from 20 to 90 deg and end errors from 0.001 to 0.01 of e_0, the linear part came out up to 66 % longer than the exact one (at a margin of 72 deg) and never shorter.
 
 Limits of the model
 -------------------
@@ -126,6 +157,9 @@ Limits of the model
 * Mismatch enters the offset and the common-mode spread, but not the range of the correction (case 19).
 * A series stack is taken as one device of 1/n of the width (case 23).
 * The common-mode input of the input pair, the poles of the native pairs' common sources and the well capacitance of the input pair are left out of both loops.
+* At a native length of 0.5 um the native's VGS at its current is negative (down to -0.25 V at tt and 27 C), and the node voltages hold the natives' common source at vcm, the upper bound of that node. In a draw of 3000 points (seed 11) this holds at every one of the 358 kept points with that length. cmfb_range starts from that source and solves it afresh.
+* allowed_swing takes the natives' linear range as a bound of the output swing. The swing row of the specification is read from the differential gain, which the natives do not carry, so the row's figure and allowed_swing need not agree.
+* The slew rate holds the output common mode, and the slewing ends at a sharp edge. The input pair's own nonlinearity and the recovery of a folding node whose cascode has turned off are left out.
 
 The result of the exploration is on doc/sizing.rst. The unity-gain frequency is worst at ff or ss and 125 C, where the input pair's gm/ID at its held current density is lowest, and the supply current at ff, 125 C and 1.26 V.
 
@@ -183,3 +217,44 @@ Proof
 -----
 
 tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file. It also checks that a mirror copied at its replica's own drain voltage carries the reference times its ratio of fingers (a hand calculation), that the settled currents do not move on another pass at three corners, that unsettled copies fail, that the design is centred, that a draw split over worker processes gives the same result, and that the common mode moves as the common-mode sigma's weights say when one copied current is moved and the model settles. tests/test_model_agreement.py runs the loop bench on the schematic of the chosen point (designs/ota.toml) at tt and 27 C at both supplies and holds the model's DC gain within 1 dB and its unity-gain frequency within 10 % of ngspice's. tests/test_sizing_copies.py runs ngspice on the sink and tail mirrors of one kept point, with the model's node voltages held by sources, and finds the model's copied currents within 0.2 % (at that point the tail's copy at its replica's drain voltage differs by more than twice that).
+
+For the stretch figures, tests/test_sizing.py checks on every kept point of the small draw that each figure is finite, that the noise shares sum to one and that allowed_swing is the lesser of its two bounds. At one kept point it compares the input pair's share with a hand calculation from the noise factors, and puts the found CMFB excursion back on the natives' gates, solving the common source on the forward ID lookup: one direction then steers 0.95 of the tail to within 0.001 and the other no more. At one point with complex poles and one with real poles it compares the slew rate with the looked-up tail and top-source currents over c_out and the settling time with a scalar calculation of its formula (both within 1e-6), and checks that the exact two-pole error stays within 0.1 % past the settling time. A test with every CMFB range and decay time made NaN finds the same checks.
+
+tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of tests/test_sizing_copies.py (400 points, seed 11, tt, 27 C and 1.14 V) and on the schematic of the chosen point at the same corner, one run folder each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 14 16
+
+   * - comparison
+     - ngspice deck
+     - model
+     - ngspice
+     - required
+   * - cmfb_range (mV), kept point
+     - DC sweep of one native pair, tail current, vcm and node Y held
+     - 94.31
+     - 94.31
+     - within 3 %
+   * - noise (nV/rtHz), kept point
+     - .noise of one half's input, sink, correction and top-source fingers, every gate and drain held
+     - 24.01
+     - 23.75
+     - within 10 %
+   * - noise (nV/rtHz), chosen point
+     - .noise of the schematic in the loop bench's unity feedback
+     - 19.14
+     - 18.62
+     - within 10 %
+   * - slew_rate (V/us), chosen point
+     - transient of a 0.4 V differential step, between a quarter and a half of the step
+     - 20.28
+     - 19.23
+     - within 15 %
+   * - settling (ns), chosen point
+     - the same transient, to 0.1 % of the step
+     - 47.2
+     - 42.8
+     - within 25 %
+
+Both .noise runs also give each pair's share within 0.05 of the model's, and in the schematic's run the cascodes carry less than 1 % of the output noise.

@@ -1,5 +1,6 @@
 import dataclasses
 import io
+import json
 import os
 import re
 import shutil
@@ -12,6 +13,7 @@ from pamkit import kit
 from pamkit.layout import primitives
 from pamkit.layout.canvas import LayoutError
 from pamkit.sizing import explore, mismatch, model
+from tests.cases import kept_points
 from tests.draws import kept_draw
 
 ROOT = Path(__file__).parents[1]
@@ -593,13 +595,13 @@ def test_slew_rate_and_settling_against_a_hand_calculation(kept):
         linear = settling_by_hand(crossing, margin, 1e-3 * 0.4 / edge)
         assert figures["settling"][index] == pytest.approx((0.4 - edge) / slew + linear, rel=1e-6)
 
-        # the two-pole error past the settling time stays inside 0.1 %, and the bound is no more than
-        # the ringing's envelope above the last time it leaves
+        # the two-pole error stays inside 0.1 % past the settling time; the envelope of complex poles
+        # can be up to 66 % late, where the last overshoot stays just inside the band
         time = np.linspace(0, 4 * linear, 40001)
         outside = np.abs(edge * exact_error(crossing, margin, time)) > 1e-3 * 0.4
         last = time[np.flatnonzero(outside)[-1]]
         assert last <= linear * (1 + 1e-4)
-        assert linear <= last * (1.3 if index == ringing else 1 + 1e-3), (margin, linear, last)
+        assert linear <= last * (1.7 if index == ringing else 1 + 1e-3), (margin, linear, last)
 
 
 def test_stretch_figures_never_reject_a_point(space, corner, kept, monkeypatch):
@@ -625,3 +627,24 @@ def test_report_gives_the_stretch_figures_of_each_set(space, kept, tmp_path):
     for name in explore.STRETCH:
         assert f"``{name}`` ({explore.UNITS[name]})" in text, name
     assert f"{worst['settling'][0]:.3g} (``tt_27_1.14``)" in text
+
+
+def test_kept_points_of_a_fixed_draw_are_unchanged():
+    """The case file was written by tests/cases/kept_points.py.
+
+    The crossing's Newton loop stops once every point of its set has converged, and run_batch takes the figures on the
+    points in saturation alone, so cmfb_ugf and cmfb_pm can differ from those of the whole set by parts in 1e10.
+    """
+    expected = json.loads(kept_points.OUTPUT.read_text())
+    assert expected["points"] == kept_points.POINTS and expected["seed"] == kept_points.SEED
+    with np.errstate(all="ignore"):
+        rejected, sizes, figures = kept_points.batch()
+    assert dict(sorted(rejected.items())) == expected["rejected"]
+    assert sizes.well_at_source.tolist() == expected["well_at_source"]
+    for part in ("length", "fingers", "current", "drawn_gm_id"):
+        for role, values in expected[part].items():
+            np.testing.assert_allclose(getattr(sizes, part)[role], values, rtol=1e-9, atol=0, err_msg=f"{part} of {role}")
+    for role, values in expected["series"].items():
+        assert np.broadcast_to(sizes.stacked(role), sizes.well_at_source.shape).tolist() == values, role
+    for name, rows in expected["figures"].items():
+        np.testing.assert_allclose(figures[name], rows, rtol=1e-9, atol=0, equal_nan=True, err_msg=name)

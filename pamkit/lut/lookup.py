@@ -20,7 +20,8 @@ REFINE_LIMIT = 0.05
 REFINE_TOLERANCE = 1e-9
 
 CORNERS = tuple(itertools.product((0, 1), repeat=3))
-CHUNK = 1 << 16
+# points gathered at once
+CHUNK = 1 << 13
 TOLERANCE = 1e-9
 
 
@@ -44,28 +45,51 @@ def hermite(t, h, order=2):
     """Cubic Hermite weights of (y0, d0, y1, d1), then of the derivatives up to the given order (at most 2)."""
     t2 = t * t
     t3 = t2 * t
-    weights = [np.stack([2 * t3 - 3 * t2 + 1, h * (t3 - 2 * t2 + t), 3 * t2 - 2 * t3, h * (t3 - t2)])]
+    weights = [[2 * t3 - 3 * t2 + 1, h * (t3 - 2 * t2 + t), 3 * t2 - 2 * t3, h * (t3 - t2)]]
     if order > 0:
-        weights.append(np.stack([(6 * t2 - 6 * t) / h, 3 * t2 - 4 * t + 1, (6 * t - 6 * t2) / h, 3 * t2 - 2 * t]))
+        weights.append([(6 * t2 - 6 * t) / h, 3 * t2 - 4 * t + 1, (6 * t - 6 * t2) / h, 3 * t2 - 2 * t])
     if order > 1:
-        weights.append(np.stack([(12 * t - 6) / h**2, (6 * t - 4) / h, (6 - 12 * t) / h**2, (6 * t - 2) / h]))
+        weights.append([(12 * t - 6) / h**2, (6 * t - 4) / h, (6 - 12 * t) / h**2, (6 * t - 2) / h])
     return tuple(weights)
 
 
 def locate(knots, values, axis, outside, unit=""):
     """The cell of every value along one axis, with the points outside the axis marked."""
     low, high = knots[0], knots[-1]
-    beyond = (values < low - TOLERANCE) | (values > high + TOLERANCE) | ~np.isfinite(values)
+    beyond = ~((values >= low - TOLERANCE) & (values <= high + TOLERANCE))
     if outside == "raise" and np.any(beyond):
         bad = values[np.flatnonzero(beyond)[0]]
         raise QueryError(f"{axis} = {bad:g}{unit} is outside the table's {low:g} to {high:g}{unit}")
     if knots.size == 1:
         zero = np.zeros(values.shape, dtype=int)
         return Cell(zero, zero, np.zeros(values.shape), np.ones(values.shape), beyond)
-    lower = np.clip(np.searchsorted(knots, values, side="right") - 1, 0, knots.size - 2)
-    step = knots[lower + 1] - knots[lower]
-    position = np.clip((np.where(beyond, low, values) - knots[lower]) / step, 0.0, 1.0)
-    return Cell(lower, lower + 1, position, step, beyond)
+    lower = cells(knots, values)
+    upper = lower + 1
+    base = knots[lower]
+    step = knots[upper] - base
+    position = np.clip((np.where(beyond, low, values) - base) / step, 0.0, 1.0)
+    return Cell(lower, upper, position, step, beyond)
+
+
+def cells(knots, values):
+    """Index of the knot at or below each value, held to the cells of the axis, as searchsorted gives it.
+
+    On an evenly spaced axis with many values the index is found from the spacing and corrected by one
+    comparison each way, which is faster. A NaN then gets the first cell in place of the last, and
+    every caller masks it.
+    """
+    count = knots.size
+    spacing = np.diff(knots)
+    if values.size < 4096 or count < 3 or np.ptp(spacing) > 1e-9 * spacing[0]:
+        return np.clip(np.searchsorted(knots, values, side="right") - 1, 0, count - 2)
+    guess = (values - knots[0]) * (1.0 / spacing[0])
+    with np.errstate(invalid="ignore"):
+        np.clip(guess, 0, count - 1, out=guess)
+        index = guess.astype(np.intp)
+    np.clip(index, 0, count - 1, out=index)
+    index -= knots[index] > values
+    index += np.append(knots, np.inf)[index + 1] <= values
+    return np.clip(index, 0, count - 2, out=index)
 
 
 def length_rows(lengths, values):
@@ -73,7 +97,7 @@ def length_rows(lengths, values):
     if not np.all(np.isfinite(values)):
         raise QueryError("l holds a value that is not a number")
     row = np.clip(np.searchsorted(lengths, values - 1e-6), 0, lengths.size - 1)
-    missed = ~np.isclose(lengths[row], values, rtol=0, atol=1e-6)
+    missed = ~(np.abs(lengths[row] - values) <= 1e-6)
     if np.any(missed):
         bad = values[np.flatnonzero(missed)[0]]
         listed = ", ".join(f"{length:g}" for length in lengths)
@@ -150,21 +174,30 @@ def orders_first(stack):
 def gather(ordered, row, located, part):
     """The eight corners of each point's cell, indexed [orders along gate, drain and body, sides of the cell, point]."""
     (lengths, gates, drains, bodies), flat = ordered
-    corners = []
-    for side in CORNERS:
-        index = [cell.upper[part] if up else cell.lower[part] for cell, up in zip(located, side)]
-        corners.append(((row[part] * gates + index[0]) * drains + index[1]) * bodies + index[2])
-    return np.take(flat, np.stack(corners), axis=1).reshape(2, 2, 2, 2, 2, 2, -1)
+    gate, drain, body = located
+    lower = ((row[part] * gates + gate.lower[part]) * drains + drain.lower[part]) * bodies + body.lower[part]
+    # an axis of one knot has its upper corner on its lower one
+    offsets = np.array([((up_gate * (gates > 1)) * drains + up_drain * (drains > 1)) * bodies + up_body * (bodies > 1)
+                        for up_gate, up_drain, up_body in CORNERS])
+    return np.take(flat, lower + offsets[:, None], axis=1).reshape(2, 2, 2, 2, 2, 2, -1)
 
 
-def tensor_hermite(ordered, row, located):
+def tensor_hermite(ordered, row, located, derivatives=True):
     """Value and the three first derivatives of the tricubic Hermite interpolant at scattered points.
 
     The eight corners of each point's cell are gathered at once, and the interpolant is then taken
     one axis at a time, VSB first, each axis with its stored slopes. Points go in chunks to bound
-    the memory that the gathered corners take.
+    the memory that the gathered corners take. With derivatives false only the value is taken, and
+    the slopes come back as None.
     """
     value = np.empty(row.shape)
+    if not derivatives:
+        for start in range(0, row.size, CHUNK):
+            part = slice(start, start + CHUNK)
+            block = gather(ordered, row, located, part)
+            (gate,), (drain,), (body,) = (hermite(cell.position[part], cell.step[part], 0) for cell in located)
+            value[part] = contract(contract(contract(block, body, 2, 5), drain, 1, 3), gate, 0, 1)
+        return value, None
     slopes = [np.empty(row.shape) for _ in range(3)]
     for start in range(0, row.size, CHUNK):
         part = slice(start, start + CHUNK)
@@ -293,9 +326,12 @@ def lookup_many(table, quantities, l, vgs, vds, vsb, method="hermite", outside="
     outside_points = located[0].beyond | located[1].beyond | located[2].beyond
     results = {}
     if method == "hermite" and any(quantity in CONDUCTANCES for quantity in quantities):
-        value, slopes = tensor_hermite(forward(table), row, located)
+        wanted = any(quantity in ("gm", "gds", "gmb") for quantity in quantities)
+        value, slopes = tensor_hermite(forward(table), row, located, wanted)
         current = np.exp(value)
-        found = {"id": current, "gm": current * slopes[0], "gds": current * slopes[1], "gmb": -current * slopes[2]}
+        found = {"id": current}
+        if slopes is not None:
+            found.update(gm=current * slopes[0], gds=current * slopes[1], gmb=-current * slopes[2])
         results.update({quantity: found[quantity] for quantity in quantities if quantity in found})
     for quantity in quantities:
         if quantity in results:
@@ -439,8 +475,9 @@ def refine(table, row, estimate, drain, body, target, order):
         x = found[pending]
 
         # gather again only the points that entered another cell of VGS
-        cell = np.clip(np.searchsorted(gate, x, side="right") - 1, 0, gate.size - 2)
-        step = gate[cell + 1] - gate[cell]
+        cell = cells(gate, x)
+        base = gate[cell]
+        step = gate[cell + 1] - base
         entered = cell != lower[pending]
         if np.any(entered):
             entering = pending[entered]
@@ -449,19 +486,23 @@ def refine(table, row, estimate, drain, body, target, order):
                                               drain.take(entering), body.take(entering))
 
         a, b, c, d = cubics[:, pending]
-        t = (x - gate[cell]) / step
-        value = a + t * (b + t * (c + t * d))
+        t = (x - base) / step
+        wanted = target[pending]
         slope = (b + t * (2 * c + 3 * t * d)) / step
-        curve = (2 * c + 6 * t * d) / step**2
-        error = (slope if order else value) - target[pending]
-        turn = curve if order else slope
-        done = (np.abs(error) <= REFINE_TOLERANCE * (np.abs(target[pending]) if order else 1.0)) & (sense * turn > 0)
+        if order:
+            error = slope - wanted
+            turn = (2 * c + 6 * t * d) / step**2
+        else:
+            error = a + t * (b + t * (c + t * d)) - wanted
+            turn = slope
+        rising = turn < 0 if order else turn > 0
+        done = (np.abs(error) <= REFINE_TOLERANCE * (np.abs(wanted) if order else 1.0)) & rising
         solved[pending[done]] = True
 
         # where the slope has the wrong sign, a newton step would head for the other side, so a whole
         # step is taken the way the expected slope points
         with np.errstate(divide="ignore", invalid="ignore"):
-            newton = np.where(sense * turn > 0, -error / turn, -sense * np.sign(error) * REFINE_LIMIT)
+            newton = np.where(rising, -error / turn, -sense * np.sign(error) * REFINE_LIMIT)
         moved = np.clip(x + np.clip(newton, -REFINE_LIMIT, REFINE_LIMIT), gate[0], gate[-1])
         found[pending] = np.where(done, x, moved)
         pending = pending[~done & np.isfinite(moved)]
@@ -484,7 +525,7 @@ def vgs(table, l, vds, vsb, gm_id=None, jd=None, outside="raise"):
     located += [locate(table.grid[voltage], array, voltage, outside, " V") for voltage, array in (("vds", drain), ("vsb", body))]
     steps = [axis_step(axis), axis_step(table.grid["vds"]), axis_step(table.grid["vsb"])]
     ordered = table.derived(kind, lambda _: orders_first(mixed_stack(values[..., 0], [values[..., i] for i in (1, 2, 3)], steps)))
-    estimate = tensor_hermite(ordered, row, located)[0]
+    estimate = tensor_hermite(ordered, row, located, derivatives=False)[0]
 
     # a value past the axis, or in a cell with a corner that has no solution, is outside
     unsolved = located[0].beyond | ~np.isfinite(estimate)

@@ -272,10 +272,16 @@ def run_batch(space, tables, drawn):
         alive = reject("design", model.design_checks(sizes), np.ones(count, dtype=bool))
         sizes = sizes.take(alive)
 
-        # the other corners see only the points that the design corner keeps
+        # the other corners see only the points that the design corner keeps, and at each corner the
+        # figures are taken only where every device is in saturation
         per_corner = []
         for corner, vdd in corners:
-            figures, checks, _ = model.evaluate(space, sizes, corner, coefficients, vdd)
+            bias = model.operate(space, sizes, corner, vdd)
+            alive = reject(corner_name(corner, vdd), model.saturation_checks(space, bias),
+                           np.ones(sizes.well_at_source.size, dtype=bool))
+            per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
+            sizes, bias = sizes.take(alive), bias.take(alive)
+            figures, checks, _ = model.evaluate(space, sizes, corner, coefficients, vdd, bias)
             alive = reject(corner_name(corner, vdd), checks, np.ones(sizes.well_at_source.size, dtype=bool))
             per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
             per_corner.append({name: values[alive] for name, values in corner_figures(figures).items()})

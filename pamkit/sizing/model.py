@@ -709,28 +709,65 @@ def settled(space, sizes, corner, current, nodes, place):
     return moved <= SETTLED
 
 
-def evaluate(space, sizes, corner, mismatch, vdd=None):
+@dataclass
+class Bias:
+    """Settled currents and nodes of the design points at one corner and supply, with every device's VGS and VDSAT."""
+
+    current: dict
+    nodes: dict
+    place: dict
+    gate: dict
+    vdsat: dict
+
+    def take(self, chosen):
+        pick = lambda values: values[chosen] if np.ndim(values) else values
+        return Bias({role: pick(values) for role, values in self.current.items()},
+                    {name: pick(values) for name, values in self.nodes.items()},
+                    {role: tuple(pick(values) for values in pair) for role, pair in self.place.items()},
+                    {role: pick(values) for role, values in self.gate.items()},
+                    {role: pick(values) for role, values in self.vdsat.items()})
+
+
+def operate(space, sizes, corner, vdd=None):
+    """The bias of every design point at one corner and supply, which the saturation checks need and nothing more."""
+    vdd = space.vdd if vdd is None else vdd
+    current, nodes, place = settle(space, sizes, corner, vdd)
+    gate, vdsat = {}, {}
+    for role, (vds, vsb) in place.items():
+        key = ROLES[role][0]
+        density = current[role] / sizes.width(role)
+        gate[role] = nodes["correction_gate"] if role == "cmfb_diode" else corner.vgs(key, sizes.length[role], density, vds, vsb)
+        vdsat[role] = corner.values(key, ("vdsat",), sizes.length[role], gate[role], vds, vsb)["vdsat"]
+    return Bias(current, nodes, place, gate, vdsat)
+
+
+def saturation_checks(space, bias):
+    return {f"{role} saturation": vds >= bias.vdsat[role] + space.saturation_check for role, (vds, _) in bias.place.items()}
+
+
+def evaluate(space, sizes, corner, mismatch, vdd=None, bias=None):
     """Node voltages, checks and figures of every design point at one corner and supply, with the widths of the sizing.
 
     Every device carries the current that its mirror copies at this corner (settle), and the
-    small-signal figures, the CMFB balance and the supply current all use those currents.
+    small-signal figures, the CMFB balance and the supply current all use those currents. bias,
+    when given, is the result of operate for the same points, corner and supply.
     """
     vdd = space.vdd if vdd is None else vdd
     vcm = vdd / 2
     count = sizes.well_at_source.size
-    current, nodes, place = settle(space, sizes, corner, vdd)
-    device, checks = {}, {}
+    bias = operate(space, sizes, corner, vdd) if bias is None else bias
+    current, nodes, place = bias.current, bias.nodes, bias.place
+    device, checks = {}, saturation_checks(space, bias)
+    names = tuple(name for name in SMALL_SIGNAL if name != "vdsat")
     for role, (vds, vsb) in place.items():
         key = ROLES[role][0]
-        density = current[role] / sizes.width(role)
-        gate = nodes["correction_gate"] if role == "cmfb_diode" else corner.vgs(key, sizes.length[role], density, vds, vsb)
-        values = corner.values(key, SMALL_SIGNAL, sizes.length[role], gate, vds, vsb)
+        gate = bias.gate[role]
+        values = corner.values(key, names, sizes.length[role], gate, vds, vsb)
         width = sizes.width(role)
         for name in ("id", "gm", "gds", "gmb", "cgg", "cdd", "css"):
             values[name] = values[name] * width
-        values.update(vgs=gate, vds=vds, vsb=vsb)
+        values.update(vdsat=bias.vdsat[role], vgs=gate, vds=vds, vsb=vsb)
         device[role] = values
-        checks[f"{role} saturation"] = vds >= values["vdsat"] + space.saturation_check
 
     checks["mirror copies settle"] = settled(space, sizes, corner, current, nodes, place)
     figures = small_signal(space, sizes, device)

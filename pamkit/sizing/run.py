@@ -15,6 +15,7 @@ from pamkit.spice import SpiceError
 ERRORS = (model.SizingError, exploration.ExploreError, mismatch.MismatchError, report.ReportError, chosen.ChooseError,
           refinement.RefineError, SpiceError)
 COMMAND = "pamkit size --explore"
+REPEATS = 5
 
 
 def explore(args):
@@ -58,12 +59,34 @@ def refine(args):
 
 
 def bench(args, out=sys.stdout):
-    """Seconds for the model at one corner and at nine, each against the seconds its lookups took."""
+    """Seconds for the exploration at the design corner and at every corner and supply, against ID and gm lookups.
+
+    The lookups of ID and gm are made in one call at as many scattered points of the nfet_01v8_lvt table at
+    tt and 27 C as the exploration draws, in the same run, and the least of REPEATS calls is kept. The
+    design-corner row sizes every point and evaluates the sized ones at the design corner and the lowest
+    supply, without the layout checks, which the exploration leaves to the points that every corner keeps.
+    """
     space = model.load_space(args.space)
     points = args.points or space.points
-    corners = [model.Corner(args.tables, process, temperature) for process in ("tt", "ss", "ff") for temperature in (27, -40, 125)]
-    coefficients = mismatch.coefficients()
+    tables = str(args.tables)
+    pairs = exploration.corners_of(space, tables)
+    design_corner = pairs[0][0]
+    mismatch.coefficients()
     model.equations()
+
+    # id and gm at scattered points of one table
+    table = design_corner.tables[model.NMOS]
+    grid = table.grid
+    rng = np.random.default_rng(space.seed)
+    scattered = (rng.choice(grid["l"], points), rng.uniform(grid["vgs"][0], grid["vgs"][-1], points),
+                 rng.uniform(grid["vds"][0], grid["vds"][-1], points), rng.uniform(grid["vsb"][0], grid["vsb"][-1], points))
+    table.lookup_many(("id", "gm"), *(values[:10] for values in scattered))
+    reference = np.inf
+    for _ in range(REPEATS):
+        start = time.perf_counter()
+        table.lookup_many(("id", "gm"), *scattered)
+        reference = min(reference, time.perf_counter() - start)
+
     spent = [0.0]
     timed = {}
     for name in ("lookup_many", "vgs"):
@@ -78,22 +101,33 @@ def bench(args, out=sys.stdout):
 
         timed[name] = original
         setattr(Table, name, wrapper)
+
+    def design_corner_only(drawn):
+        with np.errstate(all="ignore"):
+            sizes = model.design(space, design_corner, *drawn)
+            sizes = sizes.take(np.all(list(model.design_checks(sizes).values()), axis=0))
+            _, checks, _ = model.evaluate(space, sizes, design_corner, mismatch.coefficients(), pairs[0][1])
+        return int(np.count_nonzero(np.all(list(checks.values()), axis=0)))
+
+    def every_corner(drawn):
+        return exploration.run_batch(space, tables, drawn)[1].well_at_source.size
+
+    results = []
     try:
-        rng = np.random.default_rng(space.seed)
-        results = []
-        for label, chosen in (("one corner", corners[:1]), ("nine corners", corners)):
+        for label, count, run in (("design corner", 1, design_corner_only), ("every corner", len(pairs), every_corner)):
+            rng = np.random.default_rng(space.seed)
+            batches = [exploration.draw(space, design_corner, min(exploration.BATCH, points - first), rng)
+                       for first in range(0, points, exploration.BATCH)]
             spent[0] = 0.0
             start = time.perf_counter()
-            for first in range(0, points, exploration.BATCH):
-                count = min(exploration.BATCH, points - first)
-                with np.errstate(all="ignore"):
-                    sizes = model.design(space, corners[0], *exploration.draw(space, corners[0], count, rng))
-                    for corner in chosen:
-                        model.evaluate(space, sizes, corner, coefficients)
-            results.append((label, time.perf_counter() - start, spent[0]))
+            kept = sum(run(drawn) for drawn in batches)
+            results.append((label, count, kept, time.perf_counter() - start, spent[0]))
     finally:
         for name, original in timed.items():
             setattr(Table, name, original)
-    print(f"{'points':>8} {'corners':>13} {'model s':>9} {'lookups s':>10} {'model / lookups':>16}", file=out)
-    for label, total, lookups in results:
-        print(f"{points:>8} {label:>13} {total:>9.1f} {lookups:>10.1f} {total / lookups:>16.2f}", file=out)
+    print(f"{points} lookups of id and gm on {table.describe()} in one call: {reference:.3f} s, the least of {REPEATS}", file=out)
+    print(f"{'points':>8} {'corners':>14} {'pairs':>6} {'kept':>7} {'model s':>9} {'lookups s':>10} {'model / lookups':>16} "
+          f"{'model / id and gm':>18}", file=out)
+    for label, count, kept, total, lookups in results:
+        print(f"{points:>8} {label:>14} {count:>6} {kept:>7} {total:>9.1f} {lookups:>10.1f} {total / lookups:>16.2f} "
+              f"{total / reference:>18.0f}", file=out)
