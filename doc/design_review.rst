@@ -370,7 +370,7 @@ The cases of the design review of the architecture, sections Fourth review and F
      - open; pamkit:sizing:forward
    * - 20. The CMFB's sense pairs limit the swing
      - medium
-     - the model's CMFB linear range and the swing it allows; the swing bench
+     - the model gives the CMFB's linear range (the excursion at which a native pair steers 0.9 of its tail) and the swing it allows, four times that range where it is less than the headroom swing; tests/test_sizing_stretch.py holds the range against an ngspice DC sweep of one native pair (94.31 mV both) and the noise, slew and settling against ngspice within 11 %. On the kept points of a 3000-point draw at tt, 27 C the CMFB range sets the swing at 98.8 % of them, with a median of 0.40 V against the 0.8 V of the swing row, and 0.42 V at the chosen point. The swing bench is not built
      - open; pamkit:bench:swing
    * - 21. Thirty mismatch samples give a noisy 3 sigma
      - medium
@@ -400,3 +400,7 @@ The cases of the design review of the architecture, sections Fourth review and F
      - medium
      - the offset bench's CMFB probe adds two AC runs of one frequency and makes a run about 1.26 times longer (standalone deck at tt, 27 C, 1.2 V, 10 runs each way); ``.ci/run`` on a clean clone pinned to 2 cores took 1803 s at 2f1c475, before that change; the extracted benches are not timed yet
      - open; pamkit:block:layout
+   * - 46. The model held the natives' common source at vcm or below, while at L = 0.5 um their VGS is negative (down to -0.25 V): at all 358 kept points of a 3000-point draw at tt, 27 C with that length, the source sat on the bound, so cm_error and its output-conductance lift used a held node voltage (found while the CMFB's linear range was built, which solves the source again)
+     - medium
+     - the natives' source may now rise above vcm up to their own drain; tests/test_sizing.py, test_native_source_follows_a_negative_vgs_above_vcm, finds the source within 15 mV of vcm less the native's VGS at every kept point of the small draw and above vcm wherever that VGS is negative. The fixed draw of tests/cases/kept_points.json was written again, since the sizing of such points moved (24 of its 600 points are kept, against 28)
+     - covered by pytest; the exploration is not run again yet, pamkit:sizing:forward

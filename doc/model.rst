@@ -83,7 +83,7 @@ The sizing first sets each mirror to the reference current times a ratio of whol
 Node voltages
 -------------
 
-The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
+The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. The natives' common source may rise above vcm up to their own drain, because at 0.5 um a native's VGS at its current is negative (down to -0.25 V at tt and 27 C). Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
 
 The exploration sizes every drawn point at the design corner and drops the points that the sizing cannot complete. It then takes the pairs of corner and supply in a fixed order, the design corner at 1.14 V first, and a point reaches a pair only when every earlier pair has kept it. At each pair the currents and nodes are settled first, and each device's VGS and VDSAT are looked up at its settled bias. The saturation checks need nothing more, so they are made first, and the small-signal lookups, the figures and the other checks are taken only for the points at which every device is in saturation. The layout checks are made last, on the points that every pair keeps. A rejected point is counted under the first check it fails in this order, which is also the order of the checks that ``model.evaluate`` returns, so the staging moves no point from one count to another. tests/test_sizing.py holds the rejection counts, the sizes and the figures at every pair of a fixed draw of 600 points (seed 11) to those of tests/cases/kept_points.json, written by tests/cases/kept_points.py, within a relative 1e-9.
 
@@ -157,7 +157,6 @@ Limits of the model
 * Mismatch enters the offset and the common-mode spread, but not the range of the correction (case 19).
 * A series stack is taken as one device of 1/n of the width (case 23).
 * The common-mode input of the input pair, the poles of the native pairs' common sources and the well capacitance of the input pair are left out of both loops.
-* At a native length of 0.5 um the native's VGS at its current is negative (down to -0.25 V at tt and 27 C), and the node voltages hold the natives' common source at vcm, the upper bound of that node. In a draw of 3000 points (seed 11) this holds at every one of the 358 kept points with that length. cmfb_range starts from that source and solves it afresh.
 * allowed_swing takes the natives' linear range as a bound of the output swing. The swing row of the specification is read from the differential gain, which the natives do not carry, so the row's figure and allowed_swing need not agree.
 * The slew rate holds the output common mode, and the slewing ends at a sharp edge. The input pair's own nonlinearity and the recovery of a folding node whose cascode has turned off are left out.
 
@@ -220,7 +219,7 @@ tests/test_sizing.py compares, at the fastest point of a fixed small draw, the m
 
 For the stretch figures, tests/test_sizing.py checks on every kept point of the small draw that each figure is finite, that the noise shares sum to one and that allowed_swing is the lesser of its two bounds. At one kept point it compares the input pair's share with a hand calculation from the noise factors, and puts the found CMFB excursion back on the natives' gates, solving the common source on the forward ID lookup: one direction then steers 0.95 of the tail to within 0.001 and the other no more. At one point with complex poles and one with real poles it compares the slew rate with the looked-up tail and top-source currents over c_out and the settling time with a scalar calculation of its formula (both within 1e-6), and checks that the exact two-pole error stays within 0.1 % past the settling time. A test with every CMFB range and decay time made NaN finds the same checks.
 
-tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of tests/test_sizing_copies.py (400 points, seed 11, tt, 27 C and 1.14 V) and on the schematic of the chosen point at the same corner, one run folder each.
+tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of tests/test_sizing_copies.py (400 points, seed 11, tt, 27 C and 1.14 V) and on the schematic of the chosen point at the same corner, one run folder each. The figures below are from its run on the tree of ac040b5.
 
 .. list-table::
    :header-rows: 1

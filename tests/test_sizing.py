@@ -648,3 +648,14 @@ def test_kept_points_of_a_fixed_draw_are_unchanged():
         assert np.broadcast_to(sizes.stacked(role), sizes.well_at_source.shape).tolist() == values, role
     for name, rows in expected["figures"].items():
         np.testing.assert_allclose(figures[name], rows, rtol=1e-9, atol=0, equal_nan=True, err_msg=name)
+
+
+def test_native_source_follows_a_negative_vgs_above_vcm(space, kept):
+    sizes, _, device = kept
+    sense = device["sense"]
+    vcm = space.vdd / 2
+    # the source sits at vcm less the native's own VGS, above vcm where that VGS is negative; the node
+    # passes leave up to about 10 mV, against the 0.18 V that a source held at vcm misses by
+    assert np.allclose(sense["vsb"], vcm - sense["vgs"], atol=0.015)
+    negative = sense["vgs"] < 0
+    assert np.any(negative) and np.all(sense["vsb"][negative] > vcm)

@@ -600,7 +600,9 @@ def operating_point(space, sizes, corner, vdd, current, diodes=None):
         replica_gate = vgs("sink_replica", replica_drain, 0.0)
         replica_drain = hold(bottom_gate - vgs("bottom_replica", replica_gate - replica_drain, replica_drain),
                              replica_drain, floor, replica_gate - floor)
-        sense_source = hold(vcm - vgs("sense", cmfb_drain - sense_source, sense_source), sense_source, floor, vcm)
+        # a native at 0.5 um has a negative VGS, so its source may sit above vcm, up to its own drain
+        sense_source = hold(vcm - vgs("sense", cmfb_drain - sense_source, sense_source), sense_source, floor,
+                            cmfb_drain - floor)
         correction_gate = vgs("correction", fold, 0.0)
         cmfb_drain = hold(top_gate + vgs("cmfb_cascode", cmfb_drain - correction_gate, vdd - cmfb_drain),
                           cmfb_drain, correction_gate + floor, vdd - floor)
