@@ -404,3 +404,7 @@ The cases of the design review of the architecture, sections Fourth review and F
      - medium
      - the natives' source may now rise above vcm up to their own drain; tests/test_sizing.py, test_native_source_follows_a_negative_vgs_above_vcm, finds the source within 15 mV of vcm less the native's VGS at every kept point of the small draw and above vcm wherever that VGS is negative. The fixed draw of tests/cases/kept_points.json was written again, since the sizing of such points moved (24 of its 600 points are kept, against 28)
      - covered by pytest; the exploration is not run again yet, pamkit:sizing:forward
+   * - 47. The exploration is far slower than the plan's target: at every corner it takes 2613 times the ID-and-gm lookups of as many points (``pamkit size --bench --points 100000`` on the tree of ac040b5), against at most 100, and 3562 times before the saturation checks were moved ahead of the figures (doc/lookup.rst, section Time in the sizing)
+     - medium
+     - not mended: the settling passes hold nine tenths of the time, and fewer of them, or corners in another order, change the kept points and their figures; a bench of the full 10\ :sup:`6` points was not run
+     - open; signoff/pending may add no row of its own, so the miss is listed here

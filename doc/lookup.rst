@@ -71,11 +71,13 @@ The table gives one run of ``pamkit size --bench --points 100000`` on the tables
      - 93.9
      - 234.6
      - 3562
-   * - value-only interpolation, saturation checks first
+   * - ac040b5 (value-only interpolation, saturation checks first)
      - 0.072
      - 60.4
      - 189.2
      - 2613
+
+The exploration at every corner must take at most 100 times the ID-and-gm lookups, so the ratio of 2613 misses it. Most of the time is in the seven settling passes of the currents and the four passes of the node voltages at each corner and supply, about 420 VGS lookups a point at each, and fewer passes move the figures by more than the kept-points test of tests/test_sizing.py allows.
 
 Accuracy
 --------
