@@ -179,7 +179,7 @@ def test_truncated_gds_fails(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     status, lines = run(cases.ringed(tmp_path / "cell.gds"), "other")
-    assert status == 2 and lines[-1].startswith("ring: error: other:") and lines[-1].endswith("no such cell"), lines
+    assert status == 2 and lines[-1].startswith("ring: error: other:") and lines[-1].endswith("no cell other"), lines
 
 
 def test_cell_without_gate_fails(tmp_path):

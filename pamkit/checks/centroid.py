@@ -1,10 +1,10 @@
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from pamkit import kit
+from pamkit.checks.gds import CheckError, read
 
 TOLERANCE = kit.GRID
 
@@ -13,10 +13,6 @@ CUTS = [("poly", "licon", "li"), ("li", "mcon", "met1"), ("met1", "via", "met2")
         ("met2", "via2", "met3"), ("met3", "via3", "met4")]
 TEXTS = {"diff": (65, 6), "poly": (66, 5), "li": (67, 5), "met1": (68, 5),
          "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -72,25 +68,10 @@ def _polygon_centroid(polygon):
     return moment_x / (3 * twice_area), moment_y / (3 * twice_area)
 
 
-def _read(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"{path}: no cell {cell_name}")
-    return layout, cell
-
-
 def extract(path, cell_name):
     """Groups of MOS fingers that share a gate and a pair of diffusion nets, and groups of MIM units
     that share a top and a bottom net, dummies left out."""
-    layout, cell = _read(path, cell_name)
+    layout, cell = read(path, cell_name)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
     for name in ["diff", "poly", "nsdm", "psdm", "licon"] + CONDUCTORS[1:] + [cut for _, cut, _ in CUTS[1:]]:

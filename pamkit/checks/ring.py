@@ -1,17 +1,13 @@
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from pamkit import kit
+from pamkit.checks.gds import CheckError, read
 
 LAYERS = ["diff", "poly", "tap", "nsdm", "psdm", "nwell", "dnwell"]
 TAPS = {"nmos": "p-tap", "pmos": "n-tap"}
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -33,21 +29,6 @@ class Gate:
         box = self.polygon.bbox()
         corners = ", ".join(f"{value * dbu:.3f}" for value in (box.left, box.bottom, box.right, box.top))
         return f"{self.kind or 'mos'} gate ({corners}) um: {self.miss}"
-
-
-def _read(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"{path}: no such cell")
-    return layout, cell
 
 
 def _regions(layout, cell):
@@ -129,7 +110,7 @@ def _isolated(gate, rings, regions, dbu):
 
 
 def check(path, cell_name):
-    layout, cell = _read(path, cell_name)
+    layout, cell = read(path, cell_name)
     regions = _regions(layout, cell)
     gates = [Gate(polygon) for polygon in (regions["diff"] & regions["poly"]).each_merged()]
     if not gates:
