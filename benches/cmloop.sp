@@ -1,8 +1,9 @@
 cmloop: common-mode feedback loop of the ota, broken between cmfb_out and cmfb_in, by Tian's double injection
 
 * vprobe's plus side and the injected current are both on cmfb_in, the gates of the correction
-* devices; the CMFB diode drives cmfb_out. The input common mode is vdd/2 + shift.
-.param shift=-0.37
+* devices; the CMFB diode drives cmfb_out. The input common mode is vdd/2 + shift,
+* with shift from the chosen point (cells/ota_bench.spice).
+.include $ROOT/cells/ota_bench.spice
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 loop: differential loop gain of the ota in unity feedback, by Tian's double injection
 
-* The input common mode is vdd/2 + shift: 0.20 V at 1.14 V and 0.26 V at 1.26 V.
-.param shift=-0.37
+* The input common mode is vdd/2 + shift, with shift from the chosen point (cells/ota_bench.spice).
+.include $ROOT/cells/ota_bench.spice
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}

@@ -2,8 +2,9 @@ offset: input-referred offset of the ota in unity feedback, one mismatch sample 
 
 * vos_mv is the differential input that the block needs for zero differential output: in unity
 * feedback the outputs settle at vod = -vos A/(1 + A), so vos = -vod (1 + 1/A), with A the loop
-* gain at 10 Hz from a Tian probe in the feedback (gain_db). The input common mode is vdd/2 + shift.
-.param shift=-0.37
+* gain at 10 Hz from a Tian probe in the feedback (gain_db). The input common mode is vdd/2 + shift,
+* with shift from the chosen point (cells/ota_bench.spice).
+.include $ROOT/cells/ota_bench.spice
 .include $ROOT/benches/fixture.sp
 
 vdd vdd 0 {vdd}

@@ -4,7 +4,8 @@ supply: start-up and supply current of the ota from a supply ramp, with no .node
 * ibias comes through a PMOS mirror from an ideal reference into the mirror's diode, so the pin of a
 * block that has not started stays below vdd. idd_ua counts the mirror's diode current too, and
 * ibias_ua is the current that the copy delivers.
-.param shift=-0.37
+* The input common mode is vdd/2 + shift, with shift from the chosen point (cells/ota_bench.spice).
+.include $ROOT/cells/ota_bench.spice
 .param reference=2.5u
 .include $ROOT/benches/fixture.sp
 

@@ -366,8 +366,8 @@ The cases of the design review of the architecture, sections Fourth review and F
      - built; the point is not yet resized under it, pamkit:sizing:forward
    * - 19. A fixed current split leaves no point with the margins
      - high
-     - each cascode branch carries a drawn fraction of an input device's current from 0.25 to 1 (ad5a711), every narrowed length list carries its reason (b371443), and a kept point must pass the layout generators' own refusals (94476ac); tests/test_sizing.py and tests/test_refine.py hold the fraction, the branch knob and a point just past a layout limit. The input common mode is still fixed at 0.20 V, because the chosen value must go into designs/ota.toml, which only a new choice writes
-     - open; pamkit:sizing:forward
+     - each cascode branch carries a drawn fraction of an input device's current from 0.25 to 1 (ad5a711), every narrowed length list carries its reason (b371443), and a kept point must pass the layout generators' own refusals (94476ac); tests/test_sizing.py and tests/test_refine.py hold the fraction, the branch knob and a point just past a layout limit. The input common mode is drawn from 0 to 0.6 V at 1.14 V, and a point whose tail it leaves short of VDSAT plus 50 mV at the design corner fails ``design: tail headroom``; tests/test_sizing.py holds a point 2 mV either side of that edge and a missing or garbled range. The choice and the refinement write the point's value into designs/ota.toml, ``pamkit netlist`` writes the fixture's shift from it into cells/ota_bench.spice, and every bench includes that file in place of a typed shift; tests/test_block.py holds the file against the design and a missing or garbled value. The present point keeps the 0.20 V it was sized at, added to designs/ota.toml by hand
+     - built; the point is not chosen again under it yet, pamkit:sizing:forward
    * - 20. The CMFB's sense pairs limit the swing
      - medium
      - the model gives the CMFB's linear range (the excursion at which a native pair steers 0.9 of its tail) and the swing it allows, four times that range where it is less than the headroom swing; tests/test_sizing_stretch.py holds the range against an ngspice DC sweep of one native pair (94.31 mV both) and the noise, slew and settling against ngspice within 11 %. On the kept points of a 3000-point draw at tt, 27 C the CMFB range sets the swing at 98.8 % of them, with a median of 0.40 V against the 0.8 V of the swing row, and 0.42 V at the chosen point. The swing bench is not built

@@ -83,9 +83,9 @@ The sizing first sets each mirror to the reference current times a ratio of whol
 Node voltages
 -------------
 
-The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the input common mode of the design space. At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. The natives' common source may rise above vcm up to their own drain, because at 0.5 um a native's VGS at its current is negative (down to -0.25 V at tt and 27 C). Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
+The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the point's input common mode, drawn uniformly over the range of the design space (0 to 0.6 V at 1.14 V). A point whose input common mode leaves the tail less than its VDSAT plus the saturation margin at the design corner fails the design check ``tail headroom``, so the points that stay span the range where the tail keeps its headroom at 1.14 V. The chosen point's value goes into designs/ota.toml, and every bench takes its fixture's shift from it (Block, section Benches). At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. The natives' common source may rise above vcm up to their own drain, because at 0.5 um a native's VGS at its current is negative (down to -0.25 V at tt and 27 C). Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
 
-The exploration sizes every drawn point at the design corner and drops the points that the sizing cannot complete. It then takes the pairs of corner and supply in a fixed order, the design corner at 1.14 V first, and a point reaches a pair only when every earlier pair has kept it. At each pair the currents and nodes are settled first, and each device's VGS and VDSAT are looked up at its settled bias. The saturation checks need nothing more, so they are made first, and the small-signal lookups, the figures and the other checks are taken only for the points at which every device is in saturation. The layout checks are made last, on the points that every pair keeps. A rejected point is counted under the first check it fails in this order, which is also the order of the checks that ``model.evaluate`` returns, so the staging moves no point from one count to another. tests/test_sizing.py holds the rejection counts, the sizes and the figures at every pair of a fixed draw of 600 points (seed 11) to those of tests/cases/kept_points.json, written by tests/cases/kept_points.py, within a relative 1e-9.
+The exploration sizes every drawn point at the design corner and drops the points that the sizing cannot complete. It then takes the pairs of corner and supply in a fixed order, and a point reaches a pair only when every earlier pair has kept it. The four pairs that reject the most go first: ff, 125 C and 1.14 V, then ss, -40 C and 1.14 V, ss, 125 C and 1.14 V, and ff, 125 C and 1.26 V (in a draw of 8000 points, seed 1, of the points that the design corner sized, the first kept 8 % alone and the four together 4.8 %); the other pairs follow in the order of the table, and each point's figures are kept in that order whatever the order of evaluation. At each pair the currents and nodes are settled first, and each device's VGS and VDSAT are looked up at its settled bias. The saturation checks need nothing more, so they are made first, and the small-signal lookups, the figures and the other checks are taken only for the points at which every device is in saturation. The layout checks are made last, on the points that every pair keeps. A rejected point is counted under the first check it fails in this order, and at each pair in the order of the checks that ``model.evaluate`` returns. Evaluating the four pairs first moved rejections from one count to another and left the kept points of the fixed draw below, with their sizes and figures, equal to within a relative 2e-12, and cmfb_pm to within 5e-10. tests/test_sizing.py holds the rejection counts, the sizes and the figures at every pair of a fixed draw of 600 points (seed 11) to those of tests/cases/kept_points.json, written by tests/cases/kept_points.py, within a relative 1e-9.
 
 Figures
 -------

@@ -10,10 +10,24 @@ BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def bench_deck(bench, process, temperature, vdd, netlist, fixture=None):
-    """The bench with the kit's models, the block's netlist text and the fixture inlined; fixture replaces benches/fixture.sp."""
+PARAMETERS = ".include $ROOT/cells/ota_bench.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def bench_deck(bench, process, temperature, vdd, netlist, parameters, fixture=None):
+    """The bench with the kit's models, the block's netlist text, its bench parameters and the fixture inlined.
+
+    parameters is the text of the point's bench parameter file (block.bench_parameters), which takes the
+    place of the bench's include of cells/ota_bench.spice; fixture replaces benches/fixture.sp.
+    """
     fixture = (BENCHES / "fixture.sp").read_text() if fixture is None else fixture
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    if body.count(PARAMETERS) != 1:
+        raise BenchError(f"benches/{bench}.sp does not include the bench parameters once ({PARAMETERS})")
+    body = body.replace(PARAMETERS, parameters.rstrip("\n"))
     body = body.replace(".include $ROOT/benches/fixture.sp", fixture)
     lines = build.header_lines(f"{bench} bench at {process}, {temperature} C, {vdd} V", process, temperature)
     lines += [f".param vdd={vdd}", ".param cload=2p", netlist, body]

@@ -75,6 +75,44 @@ def load(path):
     return sizes, well_at_source
 
 
+def load_bench(path):
+    """The input common mode of the chosen point and the supply at which it holds, from its design file."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            point = tomllib.load(handle)["point"]
+        input_common_mode, supply = float(point["input_common_mode"]), float(point["supply"])
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no such design file") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BlockError(f"{path}: no input common mode of the chosen point ({type(error).__name__}: {error})") from None
+    if not 0 <= input_common_mode < supply:
+        raise BlockError(f"{path}: input_common_mode = {input_common_mode:g} V is not from 0 V to below the supply, {supply:g} V")
+    return input_common_mode, supply
+
+
+def bench_parameters(input_common_mode, supply, generator):
+    """The parameter file that every bench includes: the fixture's shift from each output to the opposite input.
+
+    The benches hold the output common mode at vdd/2, so the input common mode is vdd/2 + shift and
+    rises by half of any rise of the supply.
+    """
+    shift = input_common_mode - supply / 2
+    return "\n".join([
+        f"* ota_bench: parameters of the benches from the chosen point, written by {generator}, do not edit",
+        f"* The input common mode is vdd/2 + shift: {input_common_mode:.4g} V at {supply:g} V.",
+        f".param shift={shift:.6g}",
+    ]) + "\n"
+
+
+def write_bench(design, path):
+    input_common_mode, supply = load_bench(design)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(bench_parameters(input_common_mode, supply, f"pamkit netlist from {Path(design).as_posix()}"))
+    return path
+
+
 def block(sizes, well_at_source):
     """The primitives' subcircuits and the block's own, in the order they are written."""
     parts, top = [], Subckt("ota", list(PORTS))

@@ -83,6 +83,7 @@ def main(argv=None):
 
         try:
             print(block.write(args.design, os.path.join(args.out, "ota.spice")))
+            print(block.write_bench(args.design, os.path.join(args.out, "ota_bench.spice")))
         except block.BlockError as error:
             print(f"pamkit netlist: {error}", file=sys.stderr)
             return 1

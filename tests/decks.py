@@ -11,7 +11,8 @@ __all__ = ["BENCHES", "bench_deck", "figures"]
 
 def bench_deck(bench, process, temperature, vdd, fixture=None):
     netlist = (ROOT / "cells" / "ota.spice").read_text()
-    return benchdeck.bench_deck(bench, process, temperature, vdd, netlist, fixture)
+    parameters = (ROOT / "cells" / "ota_bench.spice").read_text()
+    return benchdeck.bench_deck(bench, process, temperature, vdd, netlist, parameters, fixture)
 
 
 def figures(folder, name, deck):

@@ -96,6 +96,56 @@ def test_missing_or_garbled_design_fails(tmp_path, change):
         block.write(path, tmp_path / "ota.spice")
 
 
+def test_bench_parameters_hold_the_chosen_input_common_mode(tmp_path):
+    """The fixture's shift is the point's input common mode less vdd/2 at the supply it was drawn for: 0.20 V at
+    1.14 V is 0.37 V below vcm; the committed file equals the one written from designs/ota.toml."""
+    assert block.load_bench(DESIGN) == (0.2, 1.14)
+    text = block.bench_parameters(0.2, 1.14, "a test")
+    assert re.search(r"^\.param shift=-0\.37$", text, re.M)
+    written = block.write_bench(DESIGN, tmp_path / "ota_bench.spice")
+    committed = (ROOT / "cells" / "ota_bench.spice").read_text()
+    assert written.read_text().replace(f"{ROOT.as_posix()}/", "") == committed
+    assert re.findall(r"^\.param shift=(\S+)$", committed, re.M) == ["-0.37"]
+
+
+@pytest.mark.parametrize("change", ["missing", "no_line", "garbled", "past_supply", "negative"])
+def test_missing_or_garbled_input_common_mode_fails(tmp_path, change):
+    path = tmp_path / "ota.toml"
+    text = DESIGN.read_text()
+    assert "input_common_mode = 0.2\n" in text
+    replaced = {"no_line": "", "garbled": 'input_common_mode = "low"\n', "past_supply": "input_common_mode = 1.14\n",
+                "negative": "input_common_mode = -0.01\n"}
+    if change != "missing":
+        path.write_text(text.replace("input_common_mode = 0.2\n", replaced[change]))
+    with pytest.raises(block.BlockError):
+        block.write_bench(path, tmp_path / "ota_bench.spice")
+
+
+def test_every_bench_takes_the_shift_from_the_parameter_file():
+    from pamkit import benchdeck
+
+    decks = sorted(path for path in benchdeck.BENCHES.glob("*.sp") if path.name != "fixture.sp")
+    assert len(decks) >= 4
+    for path in decks:
+        text = path.read_text()
+        assert text.count(benchdeck.PARAMETERS) == 1, path.name
+        assert not re.search(r"^\.param\s+shift\b", text, re.M), path.name
+
+
+def test_bench_without_its_parameter_include_fails(tmp_path, monkeypatch):
+    from pamkit import benchdeck
+
+    folder = tmp_path / "benches"
+    shutil.copytree(benchdeck.BENCHES, folder)
+    deck = folder / "loop.sp"
+    deck.write_text(deck.read_text().replace(benchdeck.PARAMETERS, ".param shift=-0.37"))
+    monkeypatch.setattr(benchdeck, "BENCHES", folder)
+    with pytest.raises(benchdeck.BenchError):
+        benchdeck.bench_deck("loop", "tt", 27, 1.14, "", ".param shift=-0.37\n")
+    made = benchdeck.bench_deck("cmloop", "tt", 27, 1.14, "", ".param shift=-0.3\n")
+    assert ".param shift=-0.3\n" in made and benchdeck.PARAMETERS not in made
+
+
 def rows(**values):
     base = {"dc_gain": 51.5, "ugf": 21.0, "pm": 62.5, "cmfb_pm": 50.0, "supply_current": 146.25, "offset": 5.25,
             "cm_error": -17.5, "cmfb_gain": 23.0}

@@ -19,9 +19,10 @@ UGF = 0.10
 
 def chosen_sizes():
     sizes, well_at_source = block.load(ROOT / "designs" / "ota.toml")
+    input_common_mode, _ = block.load_bench(ROOT / "designs" / "ota.toml")
     with open(ROOT / "designs" / "ota.toml", "rb") as handle:
         current = {role: float(values["current"]) for role, values in tomllib.load(handle)["role"].items()}
-    return refine.model_sizes(sizes, current, well_at_source)
+    return refine.model_sizes(sizes, current, well_at_source, input_common_mode)
 
 
 @pytest.mark.parametrize("vdd", [1.14, 1.26])

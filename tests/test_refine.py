@@ -15,7 +15,7 @@ def point():
     sizes.update(correction=(0.75, 43, 1), cmfb_diode=(0.75, 11, 1), cmfb_cascode=(1.0, 22, 1), tail=(3.0, 350, 1))
     current = {role: 1e-6 for role in model.ROLES}
     current["tail"] = 50e-6
-    return refine.Point(0, sizes, current, False, {})
+    return refine.Point(0, sizes, current, False, 0.2, {})
 
 
 @pytest.mark.parametrize("name, found", [("ss_125_1.14", ("ss", 125, 1.14)), ("ff_-40_1.26", ("ff", -40, 1.26))])
@@ -55,7 +55,7 @@ def pareto(tmp_path, least_first):
     poor = dict(good, dc_gain=50.5)
     order = [poor, good] if least_first else [good, poor]
     arrays = {"corners": np.array(["tt_27_1.14", "ss_125_1.14"]), "well_at_source": np.zeros(0, dtype=bool),
-              "limit_well_at_source": np.zeros(2, dtype=bool)}
+              "limit_well_at_source": np.zeros(2, dtype=bool), "limit_input_common_mode": np.array([0.3, 0.2])}
     for name in explore.FIGURES:
         arrays[f"limit_worst_{name}"] = np.array([values.get(name, 0.0) for values in order])
         arrays[f"limit_corner_{name}"] = np.array([1, 0])
@@ -76,6 +76,14 @@ def test_points_go_in_order_of_their_least_part_in_either_order(tmp_path, least_
     assert [point.index for point in found] == ([1, 0] if least_first else [0, 1])
     assert found[0].sizes["tail"][1] == (8 if least_first else 4)
     assert found[0].weak["ugf"] == ("tt_27_1.14" if least_first else "ss_125_1.14")
+    assert found[0].input_common_mode == (0.2 if least_first else 0.3)
+
+
+def test_pareto_file_without_the_input_common_mode_fails(tmp_path):
+    data, limits, space = pareto(tmp_path, True)
+    del data["limit_input_common_mode"]
+    with pytest.raises(choose.ChooseError, match="input common mode"):
+        refine.points_of(data, limits, space, 2)
 
 
 @pytest.mark.parametrize("scale, leg, replica", [(0.5, 2, 18), (0.75, 3, 28), (1.0, 4, 37)])
@@ -106,3 +114,15 @@ def test_matched_sets_keep_a_multiple_of_four_fingers(scale, fingers):
     sizes, _ = refine.resized(base, {"input": scale})
     # 44 x 1.1 = 48.4, 44 x 1.15 = 50.6 and 44 x 1.3 = 57.2, each to the nearest multiple of four
     assert sizes["input"][1] == fingers
+
+
+@pytest.mark.parametrize("least_first", [True, False])
+def test_chosen_input_common_mode_reaches_the_benches(tmp_path, least_first):
+    """The choice writes the point's input common mode with the supply it holds at, and the bench parameters follow."""
+    from pamkit import block
+
+    data, limits, space = pareto(tmp_path, least_first)
+    path = choose.write(data, *choose.choose(data, limits, space), tmp_path / "ota.toml", "test", space)
+    assert block.load_bench(path) == ((0.2, 1.14) if least_first else (0.3, 1.14))
+    text = block.write_bench(path, tmp_path / "ota_bench.spice").read_text()
+    assert f".param shift={-0.37 if least_first else -0.27:g}\n" in text

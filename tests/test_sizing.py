@@ -359,9 +359,73 @@ def test_natives_have_the_area_of_their_sigma(space, kept):
     assert np.any(fewer > space.sense_sigma)
 
 
-def test_input_common_mode_follows_the_supply(space):
-    assert model.input_common_mode(space, space.vdd) == pytest.approx(space.input_common_mode)
-    assert model.input_common_mode(space, space.vdd + 0.12) == pytest.approx(space.input_common_mode + 0.06)
+def test_input_common_mode_follows_the_supply(space, kept):
+    sizes = kept[0]
+    assert np.all(model.input_common_mode(space, sizes, space.vdd) == sizes.input_common_mode)
+    assert model.input_common_mode(space, sizes, space.vdd + 0.12) == pytest.approx(sizes.input_common_mode + 0.06)
+
+
+def test_input_common_mode_is_drawn_over_its_range(space, corner):
+    drawn = explore.draw(space, corner, 2000, np.random.default_rng(3))[-1]
+    low, high = space.input_common_mode
+    assert np.all((drawn >= low) & (drawn <= high))
+    assert drawn.min() < low + 0.02 * (high - low) and drawn.max() > high - 0.02 * (high - low)
+
+
+def headroom_edge(space, corner, drawn, index):
+    """The greatest input common mode at which the point keeps its tail headroom, by bisection on the design check."""
+    one = [values[index:index + 1] if not isinstance(values, dict) else {role: value[index:index + 1]
+                                                                        for role, value in values.items()}
+           for values in drawn[:-1]]
+
+    def kept(vicm):
+        with np.errstate(all="ignore"):
+            sizes = model.design(space, corner, *one, np.array([vicm]))
+        return bool(model.design_checks(sizes)["tail headroom"][0]), sizes
+
+    low, high = 0.1, space.vdd - 0.1
+    assert kept(low)[0] and not kept(high)[0]
+    for _ in range(20):
+        middle = (low + high) / 2
+        low, high = (middle, high) if kept(middle)[0] else (low, middle)
+    return low, kept
+
+
+def test_input_common_mode_just_past_the_tails_headroom_is_rejected(space, corner):
+    """Just below the edge the check passes and just above it fails; at the edge the tail, biased at the design
+    corner, keeps about its VDSAT plus the saturation margin.
+
+    The point has an input device of 40 fingers or more, so that the rounding of its fingers, which lowers its
+    VGS, moves the tail's room by little.
+    """
+    drawn = explore.draw(space, corner, 200, np.random.default_rng(4))
+    with np.errstate(all="ignore"):
+        sizes = model.design(space, corner, *drawn[:-1], np.full(200, 0.1))
+    sized = np.all(list(model.design_checks(sizes).values()), axis=0) & (sizes.fingers["input"] >= 40)
+    index = int(np.flatnonzero(sized)[0])
+    edge, kept = headroom_edge(space, corner, drawn, index)
+    assert kept(edge - 0.002)[0] and not kept(edge + 0.002)[0]
+    with np.errstate(all="ignore"):
+        bias = model.operate(space, kept(edge - 0.002)[1], corner, space.vdd)
+    room = bias.place["tail"][0] - bias.vdsat["tail"]
+    assert room[0] == pytest.approx(space.saturation, abs=0.02)
+
+
+@pytest.mark.parametrize("bounds", ["[-0.05, 0.6]", "[0.4, 0.2]", "[0.0, 1.14]", "[0.0, 0.3, 0.6]", "0.2"])
+def test_input_common_mode_range_past_its_bounds_fails(tmp_path, bounds):
+    broken = tmp_path / "space.toml"
+    text = SPACE.read_text()
+    assert "input_common_mode = [0.0, 0.6]" in text
+    broken.write_text(text.replace("input_common_mode = [0.0, 0.6]", f"input_common_mode = {bounds}"))
+    with pytest.raises(model.SizingError, match="input_common_mode"):
+        model.load_space(broken)
+
+
+def test_design_space_without_an_input_common_mode_range_fails(tmp_path):
+    broken = tmp_path / "space.toml"
+    broken.write_text(SPACE.read_text().replace("input_common_mode = [0.0, 0.6]", ""))
+    with pytest.raises(model.SizingError, match="input_common_mode"):
+        model.load_space(broken)
 
 
 def test_node_without_room_fails_its_saturation_check(space, corner, kept):
@@ -420,9 +484,10 @@ def test_common_mode_moves_as_the_sigma_assumes(space, corner, kept, monkeypatch
 @pytest.mark.parametrize("fraction", [0.25, 0.6, 1.0])
 def test_branch_carries_its_fraction_of_the_input_current(space, corner, fraction):
     rng = np.random.default_rng(5)
-    length, gm_id, current, well, _ = explore.draw(space, corner, 400, rng)
+    length, gm_id, current, well, _, _ = explore.draw(space, corner, 400, rng)
     with np.errstate(all="ignore"):
-        sizes = model.design(space, corner, length, gm_id, current, well, np.full(current.size, fraction))
+        sizes = model.design(space, corner, length, gm_id, current, well, np.full(current.size, fraction),
+                             np.full(current.size, 0.2))
     sized = np.all(list(model.design_checks(sizes).values()), axis=0)
     assert sized.sum() >= 20
     found = {role: sizes.current[role][sized] for role in ("input", "source", "bottom", "top", "sink", "correction")}

@@ -50,6 +50,14 @@ def load(path):
         raise ChooseError(f"{path}: not a readable Pareto file ({error})") from None
 
 
+def input_common_mode(data, prefix):
+    """The input common mode (V at the lowest supply) of each point of a set."""
+    key = f"{prefix}input_common_mode"
+    if key not in data:
+        raise ChooseError(f"the Pareto file has no {key}; it was written before the input common mode was drawn")
+    return data[key]
+
+
 def ranking(data, limits, space):
     """The set (the one with the margins, else the one at the limits), its words, and its points ranked as by ranked()."""
     for prefix, words in SETS:
@@ -73,7 +81,7 @@ def choose(data, limits, space):
     return prefix, words, int(order[0]), {name: float(values[order[0]]) for name, values in parts.items()}
 
 
-def write(data, prefix, words, index, parts, path, made_by):
+def write(data, prefix, words, index, parts, path, made_by, space):
     corners = [str(name) for name in data["corners"]]
     lines = [
         f"# written by {COMMAND} from build/sizing/pareto.npz at commit {made_by}, do not edit",
@@ -86,6 +94,8 @@ def write(data, prefix, words, index, parts, path, made_by):
         f'set = "{"margins" if not prefix else "limits"}"',
         f"index = {index}",
         f"well_at_source = {'true' if bool(data[prefix + 'well_at_source'][index]) else 'false'}",
+        f"input_common_mode = {float(input_common_mode(data, prefix)[index]):.4g}",
+        f"supply = {space.vdd:g}",
         "",
         "# part of each margin by which the model's worst figure is past the row's limit",
         "[parts]",

@@ -13,8 +13,14 @@ from pamkit.report import table_rows
 from pamkit.sizing import mismatch, model
 
 DESIGN_CORNER = ("tt", 27)
-BATCH = 50000
+# points sized and evaluated together; every corner after the first sees only a few per cent of them, and a larger
+# batch spreads the fixed cost of each call over more points
+BATCH = 100000
 FRACTIONS = (0.0, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0)
+# corners evaluated first, the one that rejects the most points of the design corner's survivors first: in a
+# draw of 8000 points (seed 1) ff_125_1.14 alone kept 8 % of them, and these four together 4.8 %; the other
+# corners follow in the order of corners_of, and the figures are kept in that order
+FIRST_CORNERS = ("ff_125_1.14", "ss_-40_1.14", "ss_125_1.14", "ff_125_1.26")
 LOADED = {}
 
 # figure: how the worst corner is picked, and the scale to its unit
@@ -120,7 +126,8 @@ def draw(space, corner, count, rng):
     current = np.exp(rng.uniform(low, high, count))
     well_at_source = rng.random(count) < 0.5
     branch = rng.uniform(space.branch[0], space.branch[1], count)
-    return length, gm_id, current, well_at_source, branch
+    input_common_mode = rng.uniform(space.input_common_mode[0], space.input_common_mode[1], count)
+    return length, gm_id, current, well_at_source, branch, input_common_mode
 
 
 def corner_figures(figures):
@@ -253,7 +260,7 @@ def corners_of(space, tables):
 
 def run_batch(space, tables, drawn):
     """Size one batch at the design corner, evaluate it at every corner, and keep the points that all can bias."""
-    length, gm_id, current, well, branch = drawn
+    length, gm_id, current, well, branch, input_common_mode = drawn
     corners = corners_of(space, tables)
     coefficients = mismatch.coefficients()
     count = current.size
@@ -268,29 +275,37 @@ def run_batch(space, tables, drawn):
         return alive
 
     with np.errstate(all="ignore"):
-        sizes = model.design(space, corners[0][0], length, gm_id, current, well, branch)
+        sizes = model.design(space, corners[0][0], length, gm_id, current, well, branch, input_common_mode)
         alive = reject("design", model.design_checks(sizes), np.ones(count, dtype=bool))
         sizes = sizes.take(alive)
 
         # the other corners see only the points that the design corner keeps, and at each corner the
         # figures are taken only where every device is in saturation
-        per_corner = []
-        for corner, vdd in corners:
+        per_corner = {}
+        for place in evaluation_order(corners):
+            corner, vdd = corners[place]
             bias = model.operate(space, sizes, corner, vdd)
             alive = reject(corner_name(corner, vdd), model.saturation_checks(space, bias),
                            np.ones(sizes.well_at_source.size, dtype=bool))
-            per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
+            per_corner = {key: {name: values[alive] for name, values in found.items()} for key, found in per_corner.items()}
             sizes, bias = sizes.take(alive), bias.take(alive)
             figures, checks, _ = model.evaluate(space, sizes, corner, coefficients, vdd, bias)
             alive = reject(corner_name(corner, vdd), checks, np.ones(sizes.well_at_source.size, dtype=bool))
-            per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
-            per_corner.append({name: values[alive] for name, values in corner_figures(figures).items()})
+            per_corner = {key: {name: values[alive] for name, values in found.items()} for key, found in per_corner.items()}
+            per_corner[place] = {name: values[alive] for name, values in corner_figures(figures).items()}
             sizes = sizes.take(alive)
 
         alive = reject("layout", model.layout_checks(sizes), np.ones(sizes.well_at_source.size, dtype=bool))
-        per_corner = [{name: values[alive] for name, values in found.items()} for found in per_corner]
+        per_corner = {key: {name: values[alive] for name, values in found.items()} for key, found in per_corner.items()}
         sizes = sizes.take(alive)
-    return rejected, sizes, {name: np.array([found[name] for found in per_corner]) for name in FIGURES}, count
+    return rejected, sizes, {name: np.array([per_corner[place][name] for place in range(len(corners))]) for name in FIGURES}, count
+
+
+def evaluation_order(corners):
+    """Places in corners_of at which run_batch evaluates: FIRST_CORNERS that exist, in their order, then the rest."""
+    names = [corner_name(corner, vdd) for corner, vdd in corners]
+    first = [names.index(name) for name in FIRST_CORNERS if name in names]
+    return first + [place for place in range(len(names)) if place not in first]
 
 
 def corner_name(corner, vdd):
@@ -315,7 +330,8 @@ def join_sizes(parts):
     series = {role: np.concatenate([np.broadcast_to(part.stacked(role), part.well_at_source.shape) for part in parts])
               for role in parts[0].series}
     return model.Sizes(join("length"), join("fingers"), join("current"),
-                       np.concatenate([part.well_at_source for part in parts]), join("drawn_gm_id"), series)
+                       np.concatenate([part.well_at_source for part in parts]),
+                       np.concatenate([part.input_common_mode for part in parts]), join("drawn_gm_id"), series, join("checks"))
 
 
 def save(result, path):
@@ -334,6 +350,7 @@ def save(result, path):
         for role in model.DRAWN:
             arrays[f"{prefix}gm_id_{role}"] = result.sizes.drawn_gm_id[role][front]
         arrays[f"{prefix}well_at_source"] = result.sizes.well_at_source[front]
+        arrays[f"{prefix}input_common_mode"] = result.sizes.input_common_mode[front]
         for name in FIGURES:
             arrays[f"{prefix}worst_{name}"] = result.figures[name][front]
             arrays[f"{prefix}corner_{name}"] = result.worst_corner[name][front]
@@ -393,10 +410,11 @@ def report(result, space, path, command, made_by, figures_folder):
         "design space in designs/ota-space.toml. Each cascode branch carries a drawn fraction of the current of one input "
         f"device, from {space.branch[0]:g} to {space.branch[1]:g}. Each point is sized and centred at tt and 27 C and then evaluated on all "
         f"nine corner tables at {' and '.join(f'{vdd:g}' for vdd in space.supplies)} V with its widths held, every device "
-        "at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2 and the input "
-        f"common mode at {space.input_common_mode:g} V at {space.vdd:g} V, because the benches set it by a series source of "
-        f"{space.input_common_mode - space.output_common_mode:+.2f} V from each output to the opposite input. A point's "
-        "figure is its worst over the corners and supplies.",
+        "at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2. The input "
+        f"common mode is drawn from {space.input_common_mode[0]:g} to {space.input_common_mode[1]:g} V at {space.vdd:g} V, "
+        "and a point whose tail it leaves less than VDSAT plus the saturation margin at the design corner is rejected "
+        "(``design: tail headroom``). The benches hold it by a series source from each output to the opposite input, "
+        "so it rises by half of any rise of the supply. A point's figure is its worst over the corners and supplies.",
         "",
         f"Every number on this page was made by ``{command}`` at commit {made_by}. It drew {result.drawn} points in "
         f"{result.seconds:.0f} s and kept {kept} that every corner could bias.",
@@ -405,7 +423,8 @@ def report(result, space, path, command, made_by, figures_folder):
         "----------",
         "",
         "A point is counted under the first check it fails: at the design corner while it is sized, then at each corner in "
-        "the order of the table, and last where a layout generator would refuse one of its devices.",
+        f"the order in which they are evaluated ({', '.join(f'``{name}``' for name in FIRST_CORNERS)} first, as those that "
+        "reject the most, then the rest), and last where a layout generator would refuse one of its devices.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -24,6 +24,7 @@ SETTLED = 0.003
 CENTRE_ROUNDS = 6
 DIODE_FINGERS = 16
 STACK_LENGTH = 2.0
+STACK_GAIN = 0.002
 SWEEP = 48
 STEERED = 0.9
 RANGE_PASSES = 12
@@ -83,7 +84,7 @@ class Space:
     branch: tuple
     vdd: float
     supplies: tuple
-    input_common_mode: float
+    input_common_mode: tuple
     reference: float
     legs: int
     bias_stacks: int
@@ -124,6 +125,14 @@ def narrowed_lengths(entries):
     return lengths
 
 
+def drawn_range(data, name):
+    """A range of the [draw] table: two numbers."""
+    values = data["draw"][name]
+    if not isinstance(values, list) or len(values) != 2:
+        raise ValueError(f"draw.{name} is no range of two values")
+    return tuple(float(value) for value in values)
+
+
 def load_space(path):
     path = Path(path)
     try:
@@ -132,12 +141,12 @@ def load_space(path):
         space = Space(
             points=int(data["draw"]["points"]),
             seed=int(data["draw"]["seed"]),
-            gm_id=tuple(float(value) for value in data["draw"]["gm_id"]),
-            supply_current=tuple(float(value) for value in data["draw"]["supply_current"]),
-            branch=tuple(float(value) for value in data["draw"]["branch"]),
+            gm_id=drawn_range(data, "gm_id"),
+            supply_current=drawn_range(data, "supply_current"),
+            branch=drawn_range(data, "branch"),
             vdd=float(data["supply"]["vdd"]),
             supplies=tuple(float(value) for value in data["supply"]["supplies"]),
-            input_common_mode=float(data["supply"]["input_common_mode"]),
+            input_common_mode=drawn_range(data, "input_common_mode"),
             reference=float(data["bias"]["reference"]),
             legs=int(data["bias"]["legs"]),
             bias_stacks=int(data["bias"]["bias_stacks"]),
@@ -163,6 +172,10 @@ def load_space(path):
     low, high = space.branch
     if not 0 < low <= high <= 1:
         raise SizingError(f"{path}: branch = [{low:g}, {high:g}] is no range of fractions of the input current in (0, 1]")
+    low, high = space.input_common_mode
+    if not 0 <= low <= high < space.vdd:
+        raise SizingError(f"{path}: input_common_mode = [{low:g}, {high:g}] is no range of voltages from 0 V to below "
+                          f"the lowest supply, {space.vdd:g} V")
     return space
 
 
@@ -275,8 +288,10 @@ class Sizes:
     fingers: dict
     current: dict
     well_at_source: np.ndarray
+    input_common_mode: np.ndarray
     drawn_gm_id: dict = field(default_factory=dict)
     series: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
 
     def stacked(self, role):
         return self.series.get(role, 1)
@@ -291,7 +306,7 @@ class Sizes:
     def take(self, chosen):
         pick = lambda table: {role: values[chosen] for role, values in table.items()}
         return Sizes(pick(self.length), pick(self.fingers), pick(self.current), self.well_at_source[chosen],
-                     pick(self.drawn_gm_id), pick(self.series))
+                     self.input_common_mode[chosen], pick(self.drawn_gm_id), pick(self.series), pick(self.checks))
 
 
 def whole_fingers(width, key):
@@ -303,16 +318,18 @@ def centroid_fingers(fingers):
     return CENTROID_FINGERS * np.maximum(1, np.ceil(np.asarray(fingers) / CENTROID_FINGERS - 1e-9))
 
 
-def design(space, corner, length, gm_id, supply_current, well_at_source, branch):
-    """Fingers and currents of every role from the drawn lengths, gm/ID, supply current and branch fraction.
+def design(space, corner, length, gm_id, supply_current, well_at_source, branch, input_common_mode):
+    """Fingers and currents of every role from the drawn lengths, gm/ID, supply current, branch fraction and input common mode.
 
     Each cascode branch carries branch times the current of one input device, and each sink the
     input current plus its branch's, less the correction device's part. Node voltages are set at
-    the design corner: each current source gets VDSAT plus the saturation margin and the cascodes
-    take the rest. Mirrors are sized from their reference replicas, so a mirrored current is the
-    reference current times a ratio of whole fingers.
+    the design corner and the lowest supply, with the input common mode drawn for that supply: each
+    current source gets VDSAT plus the saturation margin and the cascodes take the rest. A point
+    whose tail is left less than its VDSAT plus the margin fails the check "tail headroom". Mirrors
+    are sized from their reference replicas, so a mirrored current is the reference current times a
+    ratio of whole fingers.
     """
-    vdd, vcm, vicm, margin = space.vdd, space.output_common_mode, space.input_common_mode, space.saturation
+    vdd, vcm, vicm, margin = space.vdd, space.output_common_mode, input_common_mode, space.saturation
     reference, ratio, part, mirror = space.reference, space.cmfb_ratio, space.correction, space.correction_mirror
     count = supply_current.size
     bias = 1 + space.leg_ratio * (space.legs - 2) + 2 * space.family_leg_ratio
@@ -350,9 +367,11 @@ def design(space, corner, length, gm_id, supply_current, well_at_source, branch)
         "source": (source_vgs, vdd - drain_top, 0.0),
         "sense": (sense_vgs, drain_top - sense_source, sense_source),
     }
-    densities = {}
+    densities, gates = {}, {}
     for role, (vgs, vds, vsb) in bias.items():
-        densities[role] = density(role, efficiency(role, vds, vsb) if vgs is None else vgs, vds, vsb)
+        gates[role] = efficiency(role, vds, vsb) if vgs is None else vgs
+        densities[role] = density(role, gates[role], vds, vsb)
+    headroom = vdd - tail_node >= saturation("tail", gates["tail"], vdd - tail_node, 0.0) + margin
 
     # mirror families from the reference replicas; a mirrored current is a ratio of whole fingers
     fingers, current = {}, {}
@@ -419,7 +438,8 @@ def design(space, corner, length, gm_id, supply_current, well_at_source, branch)
 
     # cascode gate generators: diodes whose length and fingers come nearest to the wanted gate voltage
     # at the current that their legs copy with the cascode gates held at the wanted voltages
-    sizes = Sizes(lengths, fingers, current, well_at_source, dict(gm_id))
+    sizes = Sizes(lengths, fingers, current, well_at_source, input_common_mode, dict(gm_id),
+                  checks={"tail headroom": headroom})
     bottom_vgs = corner.vgs(NMOS, length["bottom"], sizes.density("bottom"), vcm - fold, fold)
     top_vgs = corner.vgs(PMOS, length["top"], sizes.density("top"), drain_top - vcm, vdd - drain_top)
     wanted_gates = {"bottom_bias": fold + bottom_vgs, "top_bias": vdd - drain_top + top_vgs}
@@ -491,8 +511,10 @@ def matching():
 
 
 def design_checks(sizes):
-    """Roles that the design corner could size: a gm/ID or a node outside the tables leaves no fingers."""
-    return {f"{role} sized": np.isfinite(sizes.fingers[role]) & np.isfinite(sizes.current[role]) for role in ROLES}
+    """Roles that the design corner could size (a gm/ID or a node outside the tables leaves no fingers), and the tail's headroom."""
+    checks = {f"{role} sized": np.isfinite(sizes.fingers[role]) & np.isfinite(sizes.current[role]) for role in ROLES}
+    checks.update(sizes.checks)
+    return checks
 
 
 def layout_checks(sizes):
@@ -533,20 +555,27 @@ def diode_for(corner, key, wanted, current, stacks):
     # a point with no solution keeps a table length and no fingers, so its lookups give NaN
     best = [np.full(wanted.shape, table.grid["l"][0]), np.full(wanted.shape, np.nan), np.ones(wanted.shape)]
     best_error = np.full(wanted.shape, np.inf)
+    every = np.arange(wanted.size)
     for stack in range(1, stacks + 1):
+        # a longer stack must gain at least STACK_GAIN to be worth its area, so a point already nearer
+        # than that is not tried with one
+        gain = STACK_GAIN if stack > 1 else 0.0
+        tried = every if stack == 1 else every[~(best_error < gain)]
+        if not tried.size:
+            break
         for length in table.grid["l"]:
             if stack > 1 and length < STACK_LENGTH:
                 continue
-            density = table.lookup("id", length, wanted, wanted, 0.0, outside="nan")
-            fingers = whole_fingers(stack * current / density, key)
-            vgs = diode_vgs(corner, key, np.full(wanted.shape, length), stack * current / (fingers * finger), wanted)
-            error = np.abs(vgs - wanted)
-
-            # a longer stack must gain at least 2 mV to be worth its area
-            better = error < best_error - (0.002 if stack > 1 else 0.0)
-            for place, value in enumerate((length, fingers, stack)):
-                best[place] = np.where(better, value, best[place])
-            best_error = np.where(better, error, best_error)
+            goal, flow = wanted[tried], current[tried]
+            density = table.lookup("id", length, goal, goal, 0.0, outside="nan")
+            fingers = whole_fingers(stack * flow / density, key)
+            vgs = diode_vgs(corner, key, np.full(goal.shape, length), stack * flow / (fingers * finger), goal)
+            error = np.abs(vgs - goal)
+            better = error < best_error[tried] - gain
+            chosen = tried[better]
+            for place, value in enumerate((length, fingers[better], stack)):
+                best[place][chosen] = value
+            best_error[chosen] = error[better]
     return best
 
 
@@ -557,9 +586,9 @@ def diode_vgs(corner, key, length, density, start):
     return vgs
 
 
-def input_common_mode(space, vdd):
-    """The input common mode at a supply: the benches' series sources hold it a fixed step below vcm = vdd / 2."""
-    return space.input_common_mode + (vdd - space.vdd) / 2
+def input_common_mode(space, sizes, vdd):
+    """The input common mode of each point at a supply: the benches' series sources hold it a fixed step below vcm = vdd / 2."""
+    return sizes.input_common_mode + (vdd - space.vdd) / 2
 
 
 def operating_point(space, sizes, corner, vdd, current, diodes=None):
@@ -569,7 +598,7 @@ def operating_point(space, sizes, corner, vdd, current, diodes=None):
     from the JD lookup at the role's own VDS and VSB. diodes, when given, holds the gate-source
     voltages of bottom_bias and top_bias in place of their diodes, for sizing them.
     """
-    vcm, vicm = vdd / 2, input_common_mode(space, vdd)
+    vcm, vicm = vdd / 2, input_common_mode(space, sizes, vdd)
     count = sizes.well_at_source.size
 
     # each node and each lookup is held inside the tables' VDS range while the nodes settle, so a device

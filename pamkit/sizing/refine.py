@@ -70,6 +70,7 @@ class Point:
     sizes: dict
     current: dict
     well_at_source: bool
+    input_common_mode: float
     weak: dict
 
 
@@ -106,7 +107,8 @@ def points_of(data, limits, space, count):
                         int(data[f"{prefix}series_{role}"][index])) for role in model.ROLES}
         current = {role: float(data[f"{prefix}current_{role}"][index]) for role in model.ROLES}
         weak = {name: corners[int(data[f"{prefix}corner_{name}"][index])] for name in list(BENCHED) + list(MODELLED)}
-        found.append(Point(int(index), sizes, current, bool(data[f"{prefix}well_at_source"][index]), weak))
+        found.append(Point(int(index), sizes, current, bool(data[f"{prefix}well_at_source"][index]),
+                           float(choose.input_common_mode(data, prefix)[index]), weak))
     return found
 
 
@@ -129,17 +131,17 @@ def resized(point, scales):
     return sizes, current
 
 
-def model_sizes(sizes, current, well_at_source):
+def model_sizes(sizes, current, well_at_source, input_common_mode):
     column = lambda pick: {role: np.array([pick(role)]) for role in model.ROLES}
     return model.Sizes(column(lambda role: sizes[role][0]), column(lambda role: float(sizes[role][1])),
-                       column(lambda role: current[role]), np.array([well_at_source]), {},
+                       column(lambda role: current[role]), np.array([well_at_source]), np.array([input_common_mode]), {},
                        column(lambda role: sizes[role][2]))
 
 
-def modelled(space, tables, sizes, current, well_at_source, weak):
+def modelled(space, tables, sizes, current, well_at_source, input_common_mode, weak):
     """The model's offset (3 sigma, mV), common-mode error (mV) and CMFB loop gain (dB), each at its worst corner of the exploration."""
     found = {}
-    built = model_sizes(sizes, current, well_at_source)
+    built = model_sizes(sizes, current, well_at_source, input_common_mode)
     for name in MODELLED:
         process, temperature, vdd = corner_of(weak[name])
         with np.errstate(all="ignore"):
@@ -150,10 +152,11 @@ def modelled(space, tables, sizes, current, well_at_source, weak):
     return found
 
 
-def simulated(sizes, well_at_source, weak, folder, jobs=None):
+def simulated(sizes, well_at_source, parameters, weak, folder, jobs=None):
     """Each benched row's worst figure over the weak corners of the rows of its bench, with that corner.
 
-    A row is NaN where any run of its bench gave no figure. One ngspice run a core.
+    parameters is the text of the point's bench parameter file. A row is NaN where any run of its bench
+    gave no figure. One ngspice run a core.
     """
     netlist = "".join(part.text("pamkit size --refine") for part in block.block(sizes, well_at_source))
     wanted = {}
@@ -162,7 +165,7 @@ def simulated(sizes, well_at_source, weak, folder, jobs=None):
     runs = {}
     for bench, corner in wanted:
         process, temperature, vdd = corner_of(corner)
-        deck = benchdeck.bench_deck(bench, process, temperature, vdd, netlist)
+        deck = benchdeck.bench_deck(bench, process, temperature, vdd, netlist, parameters)
         runs[(bench, corner)] = spice.Run(bench, deck, Path(folder) / f"{bench}_{corner}")
     printed = {}
 
@@ -188,6 +191,7 @@ def simulated(sizes, well_at_source, weak, folder, jobs=None):
 def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=None):
     """Optuna over the knobs of one point; the best trial that met every row with its margin, or the nearest miss."""
     sampler = optuna.samplers.TPESampler(seed=seed)
+    parameters = block.bench_parameters(point.input_common_mode, space.vdd, COMMAND)
     study = optuna.create_study(direction="minimize", sampler=sampler)
     kept = {}
 
@@ -195,8 +199,9 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
         scales = {knob: trial.suggest_float(knob, *bounds) for knob, (_, bounds) in KNOBS.items()}
         scales.update({knob: trial.suggest_categorical(knob, values) for knob, (_, values) in CHOICES.items()})
         sizes, current = resized(point, scales)
-        figures, where = simulated(sizes, point.well_at_source, point.weak, Path(folder) / f"trial_{trial.number}", jobs)
-        figures.update(modelled(space, tables, sizes, current, point.well_at_source, point.weak))
+        figures, where = simulated(sizes, point.well_at_source, parameters, point.weak,
+                                   Path(folder) / f"trial_{trial.number}", jobs)
+        figures.update(modelled(space, tables, sizes, current, point.well_at_source, point.input_common_mode, point.weak))
         where.update({name: point.weak[name] for name in MODELLED})
         worst = {name: np.array([value]) for name, value in figures.items()}
         parts = {name: float(value[0]) for name, value in
@@ -234,7 +239,7 @@ def refine(space, limits, tables, pareto, points=2, trials=32, seed=20261225, fo
             for number, point in enumerate(points_of(data, limits, space, points))]
 
 
-def write(outcome, path, made_by, trials, seed):
+def write(outcome, path, made_by, trials, seed, supply):
     """designs/ota.toml from a refined point, with the figures that ngspice and the model gave for it."""
     point = outcome.point
     lines = [
@@ -248,6 +253,8 @@ def write(outcome, path, made_by, trials, seed):
         'set = "refined"',
         f"index = {point.index}",
         f"well_at_source = {'true' if point.well_at_source else 'false'}",
+        f"input_common_mode = {point.input_common_mode:.4g}",
+        f"supply = {supply:g}",
         "",
         "# part of each margin by which the figure is past the row's limit",
         "[parts]",

@@ -36,7 +36,7 @@ def choose(args):
     space = model.load_space(args.space)
     limits = exploration.read_limits(args.limits)
     data = chosen.load(Path(args.out) / "pareto.npz")
-    return chosen.write(data, *chosen.choose(data, limits, space), args.design, made_by)
+    return chosen.write(data, *chosen.choose(data, limits, space), args.design, made_by, space)
 
 
 def refine(args):
@@ -51,7 +51,7 @@ def refine(args):
     complete = [outcome for outcome in outcomes if outcome.complete]
     if complete:
         best = min(complete, key=lambda outcome: outcome.figures["supply_current"])
-        written.append(refinement.write(best, args.design, made_by, args.trials, space.seed))
+        written.append(refinement.write(best, args.design, made_by, args.trials, space.seed, space.vdd))
     else:
         print("pamkit size: no refined point met every row with its margin, so the design file is left as it is",
               file=sys.stderr)
