@@ -403,8 +403,12 @@ The cases of the design review of the architecture, sections Fourth review and F
    * - 46. The model held the natives' common source at vcm or below, while at L = 0.5 um their VGS is negative (down to -0.25 V): at all 358 kept points of a 3000-point draw at tt, 27 C with that length, the source sat on the bound, so cm_error and its output-conductance lift used a held node voltage (found while the CMFB's linear range was built, which solves the source again)
      - medium
      - the natives' source may now rise above vcm up to their own drain; tests/test_sizing.py, test_native_source_follows_a_negative_vgs_above_vcm, finds the source within 15 mV of vcm less the native's VGS at every kept point of the small draw and above vcm wherever that VGS is negative. The fixed draw of tests/cases/kept_points.json was written again, since the sizing of such points moved (24 of its 600 points are kept, against 28)
-     - covered by pytest; the exploration is not run again yet, pamkit:sizing:forward
-   * - 47. The exploration is far slower than the plan's target: at every corner it takes 2613 times the ID-and-gm lookups of as many points (``pamkit size --bench --points 100000`` on the tree of ac040b5), against at most 100, and 3562 times before the saturation checks were moved ahead of the figures (doc/lookup.rst, section Time in the sizing)
+     - covered by pytest; the exploration at 7d08f2f was run with it (doc/sizing.rst)
+   * - 47. The exploration is far slower than the plan's target: at every corner it took 2613 times the ID-and-gm lookups of as many points (``pamkit size --bench --points 100000`` on the tree of ac040b5), against at most 100
      - medium
-     - not mended: the settling passes hold nine tenths of the time, and fewer of them, or corners in another order, change the kept points and their figures; a bench of the full 10\ :sup:`6` points was not run
-     - open; signoff/pending may add no row of its own, so the miss is listed here
+     - the four pairs of corner and supply that reject the most are evaluated first, the diode search skips stacks that cannot gain 2 mV, and batches hold 10\ :sup:`5` points (7d08f2f); the first two left the kept points of tests/cases/kept_points.json and their figures within a relative 5e-10, and a point's sizing does not depend on its batch; ``make bench`` at 7d08f2f gives 961 over all 10\ :sup:`6` points (doc/lookup.rst, section Time in the sizing). Not mended further: the sizing alone takes 785 times the lookups, and fewer settling or centring passes move the figures past the kept-points test
+     - open; pamkit:sizing:forward names the ratio
+   * - 48. The planted fault off_centroid no longer applied once the pair's rows were drawn by pair_rows (94476ac), so signoff's fault run ended in an error and ``.ci/run`` failed on a clean clone at 68d2f0c
+     - high
+     - the patch swaps the first two units of the first row in pair_rows (242e986); planted in a copy it makes pair_p and pair_n fail the centroid check (2145 and 1290 nm apart) while the mirrors and the capacitor array pass
+     - mended; signoff's fault run in ``.ci/run``

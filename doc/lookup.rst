@@ -55,29 +55,44 @@ Time in the sizing
 
 The exploration of doc/model.rst spends about nine tenths of its time in lookups, most of them VGS lookups in the settling of the currents and nodes at each corner. A VGS lookup takes only the value of its VGS table's interpolant, and an ID lookup that asks for none of gm, gds and gmb takes only the value of the ln ID interpolant. ``pamkit size --bench`` times the exploration of its points against one call that looks up ID and gm at as many scattered points of nfet_01v8_lvt at tt and 27 C (the least of 5 calls), and prints the ratio. The design-corner row sizes every point and evaluates it at tt, 27 C and 1.14 V without the layout checks. The every-corner row is the exploration's own batch run at the 18 pairs of corner and supply.
 
-The table gives one run of ``pamkit size --bench --points 100000`` on the tables of ``make lut``, and one run of the same bench on the lookups and model of commit 74d36d8, made at the same time on another core. Both kept 4945 points. A bench of the full 10\ :sup:`6` points was not run.
+The first two rows of the table are one run each of ``pamkit size --bench --points 100000`` on the tables of ``make lut``, made at the same time on two cores, and both kept 4945 points. The third is the same bench on the tree of 68d2f0c with the corner order and the cut diode search of 7d08f2f, before the input common mode was drawn; it kept 3952 of the same draw, since the model changed between ac040b5 and 68d2f0c (the natives' source of b830e29 among others), and the corner order alone left the kept points of the fixed draw of tests/cases/kept_points.json and their figures unchanged. The last row is ``make bench`` (all 10\ :sup:`6` points of the design space) at 7d08f2f, which draws the input common mode and kept 19326 points, as ``make size`` did.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 28 10 15 15 15 17
 
    * - code
-     - ID and gm, 10\ :sup:`5` points (s)
+     - points
+     - ID and gm (s)
      - design corner (s)
      - every corner (s)
      - every corner over ID and gm
    * - 74d36d8
+     - 10\ :sup:`5`
      - 0.066
      - 93.9
      - 234.6
      - 3562
    * - ac040b5 (value-only interpolation, saturation checks first)
+     - 10\ :sup:`5`
      - 0.072
      - 60.4
      - 189.2
      - 2613
+   * - 68d2f0c with the corner order and the diode search of 7d08f2f
+     - 10\ :sup:`5`
+     - 0.075
+     - 58.7
+     - 87.6
+     - 1176
+   * - 7d08f2f (input common mode drawn, batches of 10\ :sup:`5` points)
+     - 10\ :sup:`6`
+     - 0.649
+     - 509.5
+     - 624.0
+     - 961
 
-The exploration at every corner must take at most 100 times the ID-and-gm lookups, so the ratio of 2613 misses it. Most of the time is in the seven settling passes of the currents and the four passes of the node voltages at each corner and supply, about 420 VGS lookups a point at each, and fewer passes move the figures by more than the kept-points test of tests/test_sizing.py allows.
+The exploration at every corner must take at most 100 times the ID-and-gm lookups, so the ratio of 961 misses it. Evaluating first the four pairs of corner and supply that reject the most (doc/model.rst, section Node voltages) leaves the other fourteen about 5 % of the points that the design corner sizes, and halved the time at every corner. What is left is the sizing itself, which alone takes 785 times the lookups (the design-corner row holds it and one evaluation), and the first pair, ff, 125 C and 1.14 V, which sees every sized point: the sizing centres each point in six rounds of the node voltages and copies, and each pair settles the currents in seven passes of four node passes, each pass about 40 VGS lookups a point. Fewer passes, or a start from the last pass's nodes, move the figures by more than the kept-points test of tests/test_sizing.py allows (a relative 1e-9), and a target of 100 leaves about 100 lookups a point for all of it.
 
 Accuracy
 --------

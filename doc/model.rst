@@ -165,7 +165,7 @@ The result of the exploration is on doc/sizing.rst. The unity-gain frequency is 
 Explorations
 ------------
 
-Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the runs at 06ea706 and 77bb8fb are on the doc/sizing.rst of the commit after each. In the run at 83ca944, 1 point meets every row with 0.3 of each margin and none with 0.5 (doc/sizing.rst).
+Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the runs at 06ea706 and 77bb8fb are on the doc/sizing.rst of the commit after each. In the run at 83ca944, 1 point met every row with 0.3 of each margin and none with 0.5 (the doc/sizing.rst of that commit). The run at 7d08f2f is the first with points that meet every row with its whole margin in the model: 15 of them, and 104 with half of each margin (doc/sizing.rst). None of them has been simulated yet.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +211,11 @@ Each full run of ``make size`` (10^6 points, the seed of the design space) so fa
      - 21
      - 0
      - 8
+   * - 7d08f2f
+     - branch current drawn from 0.25 to 1 of an input device's, input common mode drawn from 0 to 0.6 V, the working-state rule in place of the common-mode spread, 10 % of UGF, matched sets in multiples of four fingers, the layout limits, the natives' source free to rise above vcm; 195 s on 4 worker processes
+     - 405
+     - 15
+     - 70 (9 with the margins)
 
 Proof
 -----
