@@ -92,7 +92,7 @@ The first two rows of the table are one run each of ``pamkit size --bench --poin
      - 624.0
      - 961
 
-The exploration at every corner must take at most 100 times the ID-and-gm lookups, so the ratio of 961 misses it. Evaluating first the four pairs of corner and supply that reject the most (doc/model.rst, section Node voltages) leaves the other fourteen about 5 % of the points that the design corner sizes, and halved the time at every corner. What is left is the sizing itself, which alone takes 785 times the lookups (the design-corner row holds it and one evaluation), and the first pair, ff, 125 C and 1.14 V, which sees every sized point: the sizing centres each point in six rounds of the node voltages and copies, and each pair settles the currents in seven passes of four node passes, each pass about 40 VGS lookups a point. Fewer passes, or a start from the last pass's nodes, move the figures by more than the kept-points test of tests/test_sizing.py allows (a relative 1e-9), and a target of 100 leaves about 100 lookups a point for all of it.
+The exploration at every corner must take at most 100 times the ID-and-gm lookups, so the ratio of 961 misses it. Evaluating first the four pairs of corner and supply that reject the most (doc/model.rst, section Node voltages) leaves the other fourteen about 5 % of the points that the design corner sizes, and halved the time at every corner. What is left is the sizing itself, which alone takes 785 times the lookups (the design-corner row holds it and one evaluation), and the first pair, ff, 125 C and 1.14 V, which sees every sized point: the sizing centres each point in six rounds of the node voltages and copies, and each pair settles the currents in seven passes of four node passes, each pass about 40 VGS lookups a point. Fewer passes, or a start from the last pass's nodes, move the figures by more than the kept-points test of tests/test_sizing.py allows (a relative 1e-9), and a target of 100 leaves about 100 lookups a point for all of it. A third attempt kept each knot's eight derivative orders together in memory, so that the gather of a cell reads eight runs and not 64 scattered values: on 10\ :sup:`5` scattered points of nfet_01v8_lvt at tt and 27 C it gave the same values to the last bit, and VGS from ln JD took 0.106 s against 0.123 s, but ID and gm took 0.076 s against 0.059 s (the least of 3 calls for VGS and of 5 for ID and gm, one run each way on one core), because the contractions then run on strided views; it was not kept. The row pamkit:sizing:forward of signoff/pending holds the ratio of 961 as unmet.
 
 Accuracy
 --------
