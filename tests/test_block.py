@@ -192,3 +192,44 @@ def test_missing_garbled_or_empty_pareto_file_fails(tmp_path, change):
         np.savez(path, well_at_source=np.zeros(0, dtype=bool), limit_well_at_source=np.zeros(0, dtype=bool))
     with pytest.raises(choose.ChooseError):
         choose.choose(choose.load(path), limits, space)
+
+
+@pytest.mark.parametrize("figure, met, missed", [("allowed_swing", 0.8, 0.799), ("noise", 20.0, 20.01),
+                                                 ("settling", 100.0, 100.1), ("area", 5000.0, 5001.0)])
+def test_stretch_rows_met_just_at_and_just_past_each_limit(figure, met, missed):
+    limits = explore.read_limits(LIMITS)
+    base = {"allowed_swing": 0.9, "noise": 15.0, "settling": 50.0, "area": 4000.0}
+    worst = {name: np.array([value, value, value]) for name, value in base.items()}
+    worst[figure] = np.array([met, missed, np.nan])
+    assert choose.stretch_met(worst, limits).tolist() == [4, 3, 3]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choice_prefers_the_point_that_meets_more_stretch_rows_in_either_order(tmp_path, order):
+    """Both points meet every row with its margin; b has the greater least part, a meets the noise row and b does not."""
+    space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
+    a = dict(dc_gain=54.0, ugf=23.0, pm=66.0, cmfb_pm=66.0, supply_current=130.0, offset=4.0, cm_error=10.0,
+             cmfb_gain=30.0, allowed_swing=0.4, noise=19.0, settling=60.0, area=20000.0)
+    b = dict(a, dc_gain=56.0, ugf=25.0, pm=70.0, cmfb_pm=70.0, supply_current=120.0, offset=3.0, cm_error=5.0,
+             cmfb_gain=40.0, noise=21.0)
+    points = [a, b]
+    arrays = {"corners": np.array(["tt_27_1.14"]), "limit_well_at_source": np.zeros(0, dtype=bool),
+              "well_at_source": np.zeros(2, dtype=bool), "input_common_mode": np.array([0.2, 0.3])}
+    for name in explore.FIGURES:
+        arrays[f"worst_{name}"] = np.array([points[index].get(name, 0.0) for index in order])
+        arrays[f"corner_{name}"] = np.zeros(2, dtype=int)
+    path = tmp_path / "pareto.npz"
+    np.savez(path, **arrays)
+    prefix, _, index, parts = choose.choose(choose.load(path), limits, space)
+    assert prefix == "" and order[index] == 0
+    assert min(parts.values()) >= 1
+
+
+def test_limits_without_a_stretch_row_fail(tmp_path):
+    text = LIMITS.read_text()
+    start = text.index('[[spec]]\nname = "noise"')
+    stop = text.index("[[spec]]", start + 1)
+    path = tmp_path / "ota.limits.toml"
+    path.write_text(text[:start] + text[stop:])
+    with pytest.raises(explore.ExploreError, match="noise"):
+        explore.read_limits(path)

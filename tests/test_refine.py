@@ -122,7 +122,7 @@ def test_chosen_input_common_mode_reaches_the_benches(tmp_path, least_first):
     from pamkit import block
 
     data, limits, space = pareto(tmp_path, least_first)
-    path = choose.write(data, *choose.choose(data, limits, space), tmp_path / "ota.toml", "test", space)
+    path = choose.write(data, *choose.choose(data, limits, space), tmp_path / "ota.toml", "test", space, limits)
     assert block.load_bench(path) == ((0.2, 1.14) if least_first else (0.3, 1.14))
     text = block.write_bench(path, tmp_path / "ota_bench.spice").read_text()
     assert f".param shift={-0.37 if least_first else -0.27:g}\n" in text

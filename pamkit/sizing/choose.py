@@ -33,6 +33,15 @@ def ranked(worst, limits, margins, space):
     return np.lexsort((np.asarray(worst["supply_current"], dtype=float), -least)), parts
 
 
+def stretch_met(worst, limits):
+    """How many of the stretch rows with a model figure each point meets in the model; a missing figure meets none."""
+    count = 0
+    for figure, side, limit in limits.stretch.values():
+        values = np.asarray(worst[figure], dtype=float)
+        count = count + ((values >= limit) if side == "min" else (values <= limit))
+    return np.asarray(count, dtype=int)
+
+
 def pick(worst, limits, margins, space):
     """Index of the point with the greatest least part of its margins, and its parts."""
     order, parts = ranked(worst, limits, margins, space)
@@ -71,6 +80,14 @@ def ranking(data, limits, space):
                     raise ChooseError(f"the Pareto file has no {prefix}worst_{name}")
                 worst[name] = data[f"{prefix}worst_{name}"]
             order, parts = ranked(worst, limits, space.margins, space)
+            if not prefix:
+                # among the points with the margins, those that meet more stretch rows in the model come first
+                for figure, _, _ in limits.stretch.values():
+                    if f"worst_{figure}" not in data:
+                        raise ChooseError(f"the Pareto file has no worst_{figure}")
+                    worst[figure] = data[f"worst_{figure}"]
+                met = stretch_met(worst, limits)
+                order = order[np.argsort(-met[order], kind="stable")]
             return prefix, words, order, parts
     raise ChooseError("both Pareto sets are empty")
 
@@ -81,12 +98,13 @@ def choose(data, limits, space):
     return prefix, words, int(order[0]), {name: float(values[order[0]]) for name, values in parts.items()}
 
 
-def write(data, prefix, words, index, parts, path, made_by, space):
+def write(data, prefix, words, index, parts, path, made_by, space, limits):
     corners = [str(name) for name in data["corners"]]
     lines = [
         f"# written by {COMMAND} from build/sizing/pareto.npz at commit {made_by}, do not edit",
         "# The point of the Pareto set with the greatest least part of its margins over the binding rows and the",
-        f"# common-mode spread, taken from {words}.",
+        f"# working-state rules, taken from {words}; in the set with the margins, the points that meet more of the",
+        f"# stretch rows {', '.join(limits.stretch)} in the model come first ({int(stretch_met({figure: data[prefix + 'worst_' + figure][index:index + 1] for figure, _, _ in limits.stretch.values()}, limits)[0])} met here).",
         "# Lengths in um, currents in A as the model sized them at tt and 27 C. fingers counts the parallel",
         "# columns of each device, and series the fingers in series in each column.",
         "",

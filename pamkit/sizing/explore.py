@@ -58,6 +58,8 @@ STRETCH = ("swing", "cmfb_range", "allowed_swing", "noise", "noise_share_input",
            "noise_share_correction", "noise_share_source", "slew_rate", "settling", "area")
 # the figures that the margins rank: the binding rows and the working-state rules
 RANKED = BINDING + ("cm_error", "cmfb_gain")
+# stretch rows of the specification with a figure of the model: the row and the model's figure
+STRETCH_ROWS = {"swing": "allowed_swing", "noise": "noise", "settling": "settling", "area": "area"}
 
 
 class ExploreError(RuntimeError):
@@ -66,10 +68,14 @@ class ExploreError(RuntimeError):
 
 @dataclass
 class Limits:
-    """The binding rows of the specification, in the units of FIGURES."""
+    """The binding rows of the specification, in the units of FIGURES, and the stretch rows that the model has a figure for.
+
+    stretch maps each such row to its model figure, "min" or "max", and its limit.
+    """
 
     minimum: dict
     maximum: dict
+    stretch: dict = None
 
 
 def read_limits(path):
@@ -85,6 +91,16 @@ def read_limits(path):
     missing = [name for name in BINDING if name not in found]
     if missing:
         raise ExploreError(f"{path}: no binding row {', '.join(missing)}")
+    stretch = {}
+    for row in rows:
+        if row.get("stretch") and row.get("name") in STRETCH_ROWS:
+            sides = [side for side in ("min", "max") if side in row]
+            if len(sides) != 1:
+                raise ExploreError(f"{path}: stretch row {row['name']} has no single min or max")
+            stretch[row["name"]] = (STRETCH_ROWS[row["name"]], sides[0], float(row[sides[0]]))
+    missing = [name for name in STRETCH_ROWS if name not in stretch]
+    if missing:
+        raise ExploreError(f"{path}: no stretch row {', '.join(missing)}")
     minimum, maximum = {}, {}
     for name in BINDING:
         row = found[name]
@@ -94,7 +110,7 @@ def read_limits(path):
             minimum[name] = float(row["min"])
         else:
             maximum[name] = float(row["max"])
-    return Limits(minimum, maximum)
+    return Limits(minimum, maximum, stretch)
 
 
 def worst(values, sense):

@@ -36,7 +36,7 @@ def choose(args):
     space = model.load_space(args.space)
     limits = exploration.read_limits(args.limits)
     data = chosen.load(Path(args.out) / "pareto.npz")
-    return chosen.write(data, *chosen.choose(data, limits, space), args.design, made_by, space)
+    return chosen.write(data, *chosen.choose(data, limits, space), args.design, made_by, space, limits)
 
 
 def refine(args):
