@@ -12,7 +12,7 @@ RINGED := guard_nmos guard_pmos guard_dnw
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
-.PHONY: all venv lut study size choose refine bench layout netlist cells check-centroid check-ring check-lookup signoff pytest test clean
+.PHONY: all venv lut study size choose refine crossings bench layout netlist cells check-centroid check-ring check-lookup signoff pytest test clean
 
 all: signoff
 
@@ -57,6 +57,10 @@ choose:
 # resizes the best points in ngspice, rewrites doc/refine.rst, and designs/ota.toml when a point met every margin
 refine: lut
 	$(PYTHON) -m pamkit.cli size --refine
+
+# the loop, cmloop and supply benches on the schematic at sf and fs, outside CI
+crossings: | $(VENV)/.done
+	$(PYTHON) benches/crossings.py
 
 bench: lut
 	$(PYTHON) -m pamkit.cli lut bench

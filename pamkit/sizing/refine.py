@@ -3,7 +3,7 @@
 Optuna resizes the fingers of eight groups of roles of each point (KNOBS and CHOICES), with a seeded sampler and a
 budget counted in trials, the first of which is the point as it was sized. Every trial writes the
 block's netlist, runs the loop, cmloop and supply benches at the corners where the model found the
-point weakest in each row, and takes the offset and the common-mode spread from the model at their
+point weakest in each row, at both supplies, and takes the offset and the common-mode spread from the model at their
 own worst corners. A trial that misses the margin of any row, or whose bench gives no figure, is
 pruned; the others are scored by their supply current.
 """
@@ -152,16 +152,19 @@ def modelled(space, tables, sizes, current, well_at_source, input_common_mode, w
     return found
 
 
-def simulated(sizes, well_at_source, parameters, weak, folder, jobs=None):
+def simulated(sizes, well_at_source, parameters, weak, folder, jobs=None, supplies=None):
     """Each benched row's worst figure over the weak corners of the rows of its bench, with that corner.
 
-    parameters is the text of the point's bench parameter file. A row is NaN where any run of its bench
-    gave no figure. One ngspice run a core.
+    parameters is the text of the point's bench parameter file. Each weak corner is run at every one of
+    supplies as well as its own, because the benches' worst supply at a corner need not be the model's.
+    A row is NaN where any run of its bench gave no figure. One ngspice run a core.
     """
     netlist = "".join(part.text("pamkit size --refine") for part in block.block(sizes, well_at_source))
     wanted = {}
     for name, (bench, _) in BENCHED.items():
-        wanted.setdefault((bench, weak[name]), []).append(name)
+        process, temperature, vdd = corner_of(weak[name])
+        for supply in sorted({vdd, *(supplies or ())}):
+            wanted.setdefault((bench, f"{process}_{temperature}_{supply:g}"), []).append(name)
     runs = {}
     for bench, corner in wanted:
         process, temperature, vdd = corner_of(corner)
@@ -200,7 +203,7 @@ def refine_point(point, space, limits, tables, trials, seed, folder, log, jobs=N
         scales.update({knob: trial.suggest_categorical(knob, values) for knob, (_, values) in CHOICES.items()})
         sizes, current = resized(point, scales)
         figures, where = simulated(sizes, point.well_at_source, parameters, point.weak,
-                                   Path(folder) / f"trial_{trial.number}", jobs)
+                                   Path(folder) / f"trial_{trial.number}", jobs, space.supplies)
         figures.update(modelled(space, tables, sizes, current, point.well_at_source, point.input_common_mode, point.weak))
         where.update({name: point.weak[name] for name in MODELLED})
         worst = {name: np.array([value]) for name, value in figures.items()}
@@ -284,7 +287,8 @@ def report(outcomes, path, command, made_by, trials, seed):
         f"Every number on this page was made by ``{command}`` at commit {made_by}: Optuna's TPE sampler (seed {seed} and "
         f"the point's place after it) ran {trials} trials on each point, with ngspice on the schematic for the rows of "
         "the loop, cmloop and supply benches at the corners where the model found the point weakest in the rows of each "
-        "bench (each row's worst over them is shown), and the model for the offset (3 sigma) and the common-mode spread. A part of 1 meets the row with the margin of "
+        "bench, each at both supplies (each row's worst over them is shown), and the model for the offset (3 sigma), the "
+        "common-mode error and the CMFB loop gain. A part of 1 meets the row with the margin of "
         "designs/ota-space.toml, 0 at its limit. A trial short of any margin is pruned.",
         "",
     ]
