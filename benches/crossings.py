@@ -6,7 +6,10 @@ judges those. This script runs the three benches on cells/ota.spice with its ben
 ngspice run a core, and prints each bench's figures at each point with the worst of each binding row. A run
 that prints no figure is listed as such and counts as a miss.
 
-    python benches/crossings.py [--out build/crossings]
+With --processes tt ss ff and --input-common-mode V it runs the specification's own points at another input
+common mode (V at 1.14 V) in place of the chosen point's, which finds the range over which the rows hold.
+
+    python benches/crossings.py [--out build/crossings] [--processes sf fs] [--input-common-mode V]
 """
 
 import argparse
@@ -15,7 +18,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from pamkit import benchdeck, spice
+from pamkit import benchdeck, block, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 PROCESSES = ("sf", "fs")
@@ -38,12 +41,15 @@ def limits():
     return found
 
 
-def runs(folder):
+def runs(folder, processes=PROCESSES, input_common_mode=None):
     netlist = (ROOT / "cells" / "ota.spice").read_text()
-    parameters = (ROOT / "cells" / "ota_bench.spice").read_text()
+    if input_common_mode is None:
+        parameters = (ROOT / "cells" / "ota_bench.spice").read_text()
+    else:
+        parameters = block.bench_parameters(input_common_mode, min(SUPPLIES), "benches/crossings.py")
     found = {}
     for bench in BENCHES:
-        for process in PROCESSES:
+        for process in processes:
             for temperature in TEMPERATURES:
                 for vdd in SUPPLIES:
                     key = (bench, process, temperature, vdd)
@@ -70,8 +76,10 @@ def judge(printed, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--processes", nargs="+", default=list(PROCESSES))
+    parser.add_argument("--input-common-mode", type=float, help="V at 1.14 V, in place of the chosen point's")
     args = parser.parse_args(argv)
-    planned = runs(args.out)
+    planned = runs(args.out, args.processes, args.input_common_mode)
     printed = {}
 
     def one(key):

@@ -68,6 +68,7 @@ def main(argv=None):
                       help="resize the best points of the Pareto set with ngspice and write the best to --design")
     size.add_argument("--refine-points", type=int, default=2, help="points of the Pareto set to refine")
     size.add_argument("--trials", type=int, default=24, help="Optuna trials for each point")
+    size.add_argument("--seed", type=int, help="seed of the refinement's sampler, by default the design space's")
     size.add_argument("--points", type=int, help="points to draw, by default those of the design space file")
     size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="worker processes for the batches, by default one a core; the result does not depend on it")

@@ -44,14 +44,15 @@ def refine(args):
     made_by = report.commit(".")
     space = model.load_space(args.space)
     limits = exploration.read_limits(args.limits)
+    seed = space.seed if args.seed is None else args.seed
     outcomes = refinement.refine(space, limits, args.tables, Path(args.out) / "pareto.npz", points=args.refine_points,
-                                 trials=args.trials, seed=space.seed, folder=Path(args.out) / "refine", jobs=args.jobs)
-    command = f"{refinement.COMMAND} --refine-points {args.refine_points} --trials {args.trials}"
-    written = [refinement.report(outcomes, Path(args.doc) / "refine.rst", command, made_by, args.trials, space.seed)]
+                                 trials=args.trials, seed=seed, folder=Path(args.out) / "refine", jobs=args.jobs)
+    command = f"{refinement.COMMAND} --refine-points {args.refine_points} --trials {args.trials} --seed {seed}"
+    written = [refinement.report(outcomes, Path(args.doc) / "refine.rst", command, made_by, args.trials, seed)]
     complete = [outcome for outcome in outcomes if outcome.complete]
     if complete:
         best = min(complete, key=lambda outcome: outcome.figures["supply_current"])
-        written.append(refinement.write(best, args.design, made_by, args.trials, space.seed, space.vdd))
+        written.append(refinement.write(best, args.design, made_by, args.trials, seed, space.vdd))
     else:
         print("pamkit size: no refined point met every row with its margin, so the design file is left as it is",
               file=sys.stderr)
