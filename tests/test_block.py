@@ -99,24 +99,26 @@ def test_missing_or_garbled_design_fails(tmp_path, change):
 def test_bench_parameters_hold_the_chosen_input_common_mode(tmp_path):
     """The fixture's shift is the point's input common mode less vdd/2 at the supply it was drawn for: 0.20 V at
     1.14 V is 0.37 V below vcm; the committed file equals the one written from designs/ota.toml."""
-    assert block.load_bench(DESIGN) == (0.2, 1.14)
     text = block.bench_parameters(0.2, 1.14, "a test")
     assert re.search(r"^\.param shift=-0\.37$", text, re.M)
+    chosen, supply = block.load_bench(DESIGN)
+    assert supply == 1.14 and f"input_common_mode = {chosen:g}\n" in DESIGN.read_text()
     written = block.write_bench(DESIGN, tmp_path / "ota_bench.spice")
     committed = (ROOT / "cells" / "ota_bench.spice").read_text()
     assert written.read_text().replace(f"{ROOT.as_posix()}/", "") == committed
-    assert re.findall(r"^\.param shift=(\S+)$", committed, re.M) == ["-0.37"]
+    assert [float(value) for value in re.findall(r"^\.param shift=(\S+)$", committed, re.M)] == \
+        [pytest.approx(chosen - supply / 2, abs=1e-9)]
 
 
 @pytest.mark.parametrize("change", ["missing", "no_line", "garbled", "past_supply", "negative"])
 def test_missing_or_garbled_input_common_mode_fails(tmp_path, change):
     path = tmp_path / "ota.toml"
     text = DESIGN.read_text()
-    assert "input_common_mode = 0.2\n" in text
+    line = re.search(r"^input_common_mode = \S+\n", text, re.M).group(0)
     replaced = {"no_line": "", "garbled": 'input_common_mode = "low"\n', "past_supply": "input_common_mode = 1.14\n",
                 "negative": "input_common_mode = -0.01\n"}
     if change != "missing":
-        path.write_text(text.replace("input_common_mode = 0.2\n", replaced[change]))
+        path.write_text(text.replace(line, replaced[change]))
     with pytest.raises(block.BlockError):
         block.write_bench(path, tmp_path / "ota_bench.spice")
 
@@ -223,6 +225,31 @@ def test_choice_prefers_the_point_that_meets_more_stretch_rows_in_either_order(t
     prefix, _, index, parts = choose.choose(choose.load(path), limits, space)
     assert prefix == "" and order[index] == 0
     assert min(parts.values()) >= 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choice_prefers_the_smaller_area_among_equal_stretch_rows_in_either_order(tmp_path, order):
+    """Both points meet every margin and the same stretch rows; a has the smaller area and the smaller least part."""
+    space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
+    b = dict(dc_gain=56.0, ugf=25.0, pm=70.0, cmfb_pm=70.0, supply_current=120.0, offset=3.0, cm_error=5.0,
+             cmfb_gain=40.0, allowed_swing=0.4, noise=15.0, settling=60.0, area=20000.0)
+    a = dict(b, dc_gain=54.0, area=12000.0)
+    points = [a, b]
+    arrays = {"corners": np.array(["tt_27_1.14"]), "limit_well_at_source": np.zeros(0, dtype=bool),
+              "well_at_source": np.zeros(2, dtype=bool), "input_common_mode": np.array([0.2, 0.3])}
+    for name in explore.FIGURES:
+        arrays[f"worst_{name}"] = np.array([points[index].get(name, 0.0) for index in order])
+        arrays[f"corner_{name}"] = np.zeros(2, dtype=int)
+    for role in model.ROLES:
+        for part, value in (("length", 1.0), ("fingers", 4), ("series", 1), ("current", 1e-6)):
+            arrays[f"{part}_{role}"] = np.full(2, value)
+    path = tmp_path / "pareto.npz"
+    np.savez(path, **arrays)
+    data = choose.load(path)
+    prefix, words, index, parts = choose.choose(data, limits, space)
+    assert order[index] == 0
+    text = choose.write(data, prefix, words, index, parts, tmp_path / "ota.toml", "test", space, limits).read_text()
+    assert "meets the most stretch rows" in text and "smallest model area" in text
 
 
 def test_limits_without_a_stretch_row_fail(tmp_path):

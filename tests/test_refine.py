@@ -126,3 +126,15 @@ def test_chosen_input_common_mode_reaches_the_benches(tmp_path, least_first):
     assert block.load_bench(path) == ((0.2, 1.14) if least_first else (0.3, 1.14))
     text = block.write_bench(path, tmp_path / "ota_bench.spice").read_text()
     assert f".param shift={-0.37 if least_first else -0.27:g}\n" in text
+
+
+@pytest.mark.parametrize("least_first", [True, False])
+def test_refined_point_names_its_set(tmp_path, least_first):
+    data, limits, space = pareto(tmp_path, least_first)
+    found = refine.points_of(data, limits, space, 1)[0]
+    assert found.from_set == "the Pareto set at the limits"
+    outcome = refine.Outcome(found, True, found.sizes, found.current, {"dc_gain": 55.0}, {"dc_gain": "ss_125_1.14"},
+                             {"dc_gain": 1.2}, 4)
+    text = refine.write(outcome, tmp_path / "ota.toml", "test", 4, 1, 1.14).read_text()
+    assert f"# Point {found.index} of the Pareto set at the limits, resized" in text
+    assert "common-mode spread" not in text

@@ -1,4 +1,9 @@
-"""The point of the Pareto set that goes to the schematic, written to designs/ota.toml."""
+"""The point of the Pareto set that goes to the schematic, written to designs/ota.toml.
+
+In the set with the margins every point has them all, so the points that meet more of the stretch rows in the
+model come first, and then the smaller model area. In the set at the limits, the greatest least part of the
+margins comes first, and the lower supply current on a tie.
+"""
 
 import zipfile
 from pathlib import Path
@@ -81,13 +86,15 @@ def ranking(data, limits, space):
                 worst[name] = data[f"{prefix}worst_{name}"]
             order, parts = ranked(worst, limits, space.margins, space)
             if not prefix:
-                # among the points with the margins, those that meet more stretch rows in the model come first
+                # every point of this set has the margins: those that meet more stretch rows in the model come
+                # first, and then the smaller area, which sets the layout and the time of every bench run
                 for figure, _, _ in limits.stretch.values():
                     if f"worst_{figure}" not in data:
                         raise ChooseError(f"the Pareto file has no worst_{figure}")
                     worst[figure] = data[f"worst_{figure}"]
                 met = stretch_met(worst, limits)
-                order = order[np.argsort(-met[order], kind="stable")]
+                area = np.where(np.isfinite(worst["area"]), worst["area"], np.inf)
+                order = np.lexsort((area, -met))
             return prefix, words, order, parts
     raise ChooseError("both Pareto sets are empty")
 
@@ -102,9 +109,16 @@ def write(data, prefix, words, index, parts, path, made_by, space, limits):
     corners = [str(name) for name in data["corners"]]
     lines = [
         f"# written by {COMMAND} from build/sizing/pareto.npz at commit {made_by}, do not edit",
-        "# The point of the Pareto set with the greatest least part of its margins over the binding rows and the",
-        f"# working-state rules, taken from {words}; in the set with the margins, the points that meet more of the",
-        f"# stretch rows {', '.join(limits.stretch)} in the model come first ({int(stretch_met({figure: data[prefix + 'worst_' + figure][index:index + 1] for figure, _, _ in limits.stretch.values()}, limits)[0])} met here).",
+        f"# The point taken from {words}.",
+    ]
+    if prefix:
+        lines += ["# It has the greatest least part of its margins over the binding rows and the working-state rules."]
+    else:
+        met = stretch_met({figure: data["worst_" + figure][index:index + 1] for figure, _, _ in limits.stretch.values()},
+                          limits)
+        lines += [f"# Of the points with every margin it meets the most stretch rows of {', '.join(limits.stretch)} in the",
+                  f"# model ({int(met[0])}), and has the smallest model area among those."]
+    lines += [
         "# Lengths in um, currents in A as the model sized them at tt and 27 C. fingers counts the parallel",
         "# columns of each device, and series the fingers in series in each column.",
         "",

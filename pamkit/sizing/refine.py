@@ -72,6 +72,7 @@ class Point:
     well_at_source: bool
     input_common_mode: float
     weak: dict
+    from_set: str = "the Pareto set"
 
 
 @dataclass
@@ -100,6 +101,7 @@ def corner_of(name):
 def points_of(data, limits, space, count):
     """The count points of the Pareto set (the one with the margins, else the one at the limits) with the greatest least part of their margins."""
     prefix, _, order, _ = choose.ranking(data, limits, space)
+    named = "the Pareto set with the margins" if not prefix else "the Pareto set at the limits"
     corners = [str(name) for name in data["corners"]]
     found = []
     for index in order[:count]:
@@ -108,7 +110,7 @@ def points_of(data, limits, space, count):
         current = {role: float(data[f"{prefix}current_{role}"][index]) for role in model.ROLES}
         weak = {name: corners[int(data[f"{prefix}corner_{name}"][index])] for name in list(BENCHED) + list(MODELLED)}
         found.append(Point(int(index), sizes, current, bool(data[f"{prefix}well_at_source"][index]),
-                           float(choose.input_common_mode(data, prefix)[index]), weak))
+                           float(choose.input_common_mode(data, prefix)[index]), weak, named))
     return found
 
 
@@ -247,8 +249,8 @@ def write(outcome, path, made_by, trials, seed, supply):
     point = outcome.point
     lines = [
         f"# written by {COMMAND} at commit {made_by}, do not edit",
-        f"# Point {point.index} of the Pareto set at the limits, resized by Optuna ({trials} trials, seed {seed})",
-        "# with ngspice on its schematic at the corners where the model found it weakest.",
+        f"# Point {point.index} of {point.from_set}, resized by Optuna ({trials} trials, seed {seed})",
+        "# with ngspice on its schematic at the corners where the model found it weakest, each at both supplies.",
         "# Lengths in um; currents in A as the model starts them at tt and 27 C. fingers counts the parallel",
         "# columns of each device, and series the fingers in series in each column.",
         "",
@@ -264,7 +266,8 @@ def write(outcome, path, made_by, trials, seed, supply):
     ]
     lines += [f"{name} = {value:.3f}" for name, value in outcome.parts.items()]
     lines += ["", "# each row's worst figure over the corners where the model found the point weakest, and its corner:",
-              "# ngspice for the benched rows, the model for the offset (3 sigma) and the common-mode spread", "[figures]"]
+              "# ngspice for the benched rows, the model for the offset (3 sigma), the common-mode error and the CMFB",
+              "# loop gain", "[figures]"]
     for name, value in outcome.figures.items():
         source = "ngspice" if name in BENCHED else "model"
         lines.append(f'{name} = {{value = {value:.6g}, corner = "{outcome.corners[name]}", by = "{source}"}}')
