@@ -1,11 +1,11 @@
 Refinement
 ==========
 
-.. This page is written by ``pamkit size --refine --refine-points 2 --trials 24`` (pamkit/sizing/refine.py); edit the generator, not the page.
+.. This page is written by ``pamkit size --refine --refine-points 2 --trials 24 --seed 20261225`` (pamkit/sizing/refine.py); edit the generator, not the page.
 
-Every number on this page was made by ``pamkit size --refine --refine-points 2 --trials 24`` at commit beb25a7: Optuna's TPE sampler (seed 20261225 and the point's place after it) ran 24 trials on each point, with ngspice on the schematic for the rows of the loop, cmloop and supply benches at the corners where the model found the point weakest in the rows of each bench, each at both supplies (each row's worst over them is shown), and the model for the offset (3 sigma), the common-mode error and the CMFB loop gain. A part of 1 meets the row with the margin of designs/ota-space.toml, 0 at its limit. A trial short of any margin is pruned.
+Every number on this page was made by ``pamkit size --refine --refine-points 2 --trials 24 --seed 20261225`` at commit b219df1: Optuna's TPE sampler (seed 20261225 and the point's place after it) ran 24 trials on each point, with ngspice on the schematic for the rows of the loop, cmloop and supply benches at the corners where the model found the point weakest in the rows of each bench, each at both supplies (each row's worst over them is shown), and the model for the offset (3 sigma), the common-mode error and the CMFB loop gain. A part of 1 meets the row with the margin of designs/ota-space.toml, 0 at its limit. A trial short of any margin is pruned.
 
-Point 1
+Point 8
 -------
 
 Of 24 trials none met every row with its margin; the trial with the greatest least part is shown.
@@ -19,49 +19,49 @@ Of 24 trials none met every row with its margin; the trial with the greatest lea
      - by
      - part of the margin
    * - ``dc_gain``
-     - 56.82
+     - 53.34
      - ``ff_125_1.14``
      - ngspice
-     - 2.27
+     - 1.11
    * - ``ugf``
-     - 22.98
-     - ``ss_125_1.14``
+     - 25.86
+     - ``ff_125_1.14``
      - ngspice
-     - 1.49
+     - 2.93
    * - ``pm``
-     - 65.7
+     - 65.73
      - ``ss_-40_1.26``
      - ngspice
-     - 1.14
+     - 1.15
    * - ``cmfb_pm``
-     - 53.83
+     - 50.71
      - ``ss_-40_1.26``
      - ngspice
-     - 0.88
+     - 0.57
    * - ``supply_current``
-     - 143.2
+     - 140.6
      - ``ff_125_1.26``
      - ngspice
-     - 0.91
+     - 1.25
    * - ``offset``
-     - 3.016
+     - 5.126
      - ``ff_-40_1.26``
      - model
-     - 1.99
+     - 0.58
    * - ``cm_error``
-     - -11.88
+     - -9.954
      - ``ff_125_1.14``
      - model
-     - 1.62
+     - 2.01
    * - ``cmfb_gain``
-     - 46.14
+     - 45.24
      - ``ff_125_1.14``
      - model
-     - 4.36
+     - 4.21
 
-Fingers changed: none.
+Fingers changed: input 196 to 164, tail 103 to 104, source 64 to 76, sense 12 to 16, tail_replica 8 to 6, source_replica 22 to 16, leg_tail 4 to 3, leg_source 4 to 3, top_bias 7 to 4.
 
-Point 3
+Point 7
 -------
 
 Of 24 trials met every row with its margin; the one with the least supply current is shown.
@@ -75,45 +75,45 @@ Of 24 trials met every row with its margin; the one with the least supply curren
      - by
      - part of the margin
    * - ``dc_gain``
-     - 57.95
-     - ``ff_125_1.14``
-     - ngspice
-     - 2.65
-   * - ``ugf``
-     - 25.47
+     - 58.25
      - ``ss_125_1.14``
      - ngspice
-     - 2.73
+     - 2.75
+   * - ``ugf``
+     - 22.07
+     - ``ss_125_1.14``
+     - ngspice
+     - 1.03
    * - ``pm``
-     - 71.97
-     - ``ss_-40_1.14``
+     - 74.1
+     - ``ss_125_1.26``
      - ngspice
-     - 2.39
+     - 2.82
    * - ``cmfb_pm``
-     - 55.03
-     - ``ss_-40_1.14``
+     - 59.23
+     - ``ss_-40_1.26``
      - ngspice
-     - 1.00
+     - 1.42
    * - ``supply_current``
-     - 133.1
+     - 129
      - ``ff_125_1.26``
      - ngspice
-     - 2.25
+     - 2.80
    * - ``offset``
-     - 3.943
-     - ``ff_125_1.26``
+     - 3.484
+     - ``ff_-40_1.26``
      - model
-     - 1.37
+     - 1.68
    * - ``cm_error``
-     - 0.6464
-     - ``ff_125_1.26``
+     - -7.506
+     - ``ss_-40_1.14``
      - model
-     - 3.87
+     - 2.50
    * - ``cmfb_gain``
-     - 48.23
+     - 45.24
      - ``ff_125_1.14``
      - model
-     - 4.70
+     - 4.21
 
-Fingers changed: input 156 to 176, tail 1450 to 1426, bottom 13 to 14, top 169 to 185, source 92 to 96, sense 12 to 8, cmfb_cascode 54 to 49, tail_replica 105 to 79, source_replica 43 to 32, leg_tail 4 to 3, leg_source 4 to 3, leg_bottom 26 to 25, top_bias 7 to 5.
+Fingers changed: input 292 to 268, tail 126 to 123, sink 28 to 24, bottom 71 to 57, top 164 to 132, source 36 to 28, correction 32 to 36, cmfb_cascode 45 to 56, cmfb_diode 9 to 11, leg_bottom 2 to 4.
 

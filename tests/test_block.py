@@ -228,12 +228,12 @@ def test_choice_prefers_the_point_that_meets_more_stretch_rows_in_either_order(t
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_choice_prefers_the_smaller_area_among_equal_stretch_rows_in_either_order(tmp_path, order):
-    """Both points meet every margin and the same stretch rows; a has the smaller area and the smaller least part."""
+def test_choice_takes_the_greater_least_part_among_equal_stretch_rows_in_either_order(tmp_path, order):
+    """Both points meet every margin and the same stretch rows; a has the greater least part and the larger area."""
     space, limits = model.load_space(SPACE), explore.read_limits(LIMITS)
-    b = dict(dc_gain=56.0, ugf=25.0, pm=70.0, cmfb_pm=70.0, supply_current=120.0, offset=3.0, cm_error=5.0,
-             cmfb_gain=40.0, allowed_swing=0.4, noise=15.0, settling=60.0, area=20000.0)
-    a = dict(b, dc_gain=54.0, area=12000.0)
+    b = dict(dc_gain=54.0, ugf=25.0, pm=70.0, cmfb_pm=70.0, supply_current=120.0, offset=3.0, cm_error=5.0,
+             cmfb_gain=40.0, allowed_swing=0.4, noise=15.0, settling=60.0, area=12000.0)
+    a = dict(b, dc_gain=56.0, area=20000.0)
     points = [a, b]
     arrays = {"corners": np.array(["tt_27_1.14"]), "limit_well_at_source": np.zeros(0, dtype=bool),
               "well_at_source": np.zeros(2, dtype=bool), "input_common_mode": np.array([0.2, 0.3])}
@@ -249,7 +249,7 @@ def test_choice_prefers_the_smaller_area_among_equal_stretch_rows_in_either_orde
     prefix, words, index, parts = choose.choose(data, limits, space)
     assert order[index] == 0
     text = choose.write(data, prefix, words, index, parts, tmp_path / "ota.toml", "test", space, limits).read_text()
-    assert "meets the most stretch rows" in text and "smallest model area" in text
+    assert "meets the most stretch rows" in text and "greatest least part" in text
 
 
 def test_limits_without_a_stretch_row_fail(tmp_path):

@@ -1,8 +1,8 @@
 """The point of the Pareto set that goes to the schematic, written to designs/ota.toml.
 
-In the set with the margins every point has them all, so the points that meet more of the stretch rows in the
-model come first, and then the smaller model area. In the set at the limits, the greatest least part of the
-margins comes first, and the lower supply current on a tie.
+In the set with the margins the points that meet more of the stretch rows in the model come first, and then the
+greatest least part of the margins. In the set at the limits, the greatest least part of the margins comes first.
+In both, the lower supply current breaks a tie.
 """
 
 import zipfile
@@ -86,15 +86,13 @@ def ranking(data, limits, space):
                 worst[name] = data[f"{prefix}worst_{name}"]
             order, parts = ranked(worst, limits, space.margins, space)
             if not prefix:
-                # every point of this set has the margins: those that meet more stretch rows in the model come
-                # first, and then the smaller area, which sets the layout and the time of every bench run
+                # among the points with the margins, those that meet more stretch rows in the model come first
                 for figure, _, _ in limits.stretch.values():
                     if f"worst_{figure}" not in data:
                         raise ChooseError(f"the Pareto file has no worst_{figure}")
                     worst[figure] = data[f"worst_{figure}"]
                 met = stretch_met(worst, limits)
-                area = np.where(np.isfinite(worst["area"]), worst["area"], np.inf)
-                order = np.lexsort((area, -met))
+                order = order[np.argsort(-met[order], kind="stable")]
             return prefix, words, order, parts
     raise ChooseError("both Pareto sets are empty")
 
@@ -117,7 +115,7 @@ def write(data, prefix, words, index, parts, path, made_by, space, limits):
         met = stretch_met({figure: data["worst_" + figure][index:index + 1] for figure, _, _ in limits.stretch.values()},
                           limits)
         lines += [f"# Of the points with every margin it meets the most stretch rows of {', '.join(limits.stretch)} in the",
-                  f"# model ({int(met[0])}), and has the smallest model area among those."]
+                  f"# model ({int(met[0])}), and has the greatest least part of its margins among those."]
     lines += [
         "# Lengths in um, currents in A as the model sized them at tt and 27 C. fingers counts the parallel",
         "# columns of each device, and series the fingers in series in each column.",
