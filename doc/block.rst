@@ -87,7 +87,7 @@ tests/test_benches.py puts 3 mV in series with either input of the offset bench,
 Results
 -------
 
-``signoff run signoff/ota.toml --only spec -v`` at commit 0f47893 ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point. A part of the margin of 1 meets the row with the margin of designs/ota-space.toml (3 dB, 5 %, 5 deg, 10 deg, 5 % and a quarter of the offset limit), and 0 at its limit. The model's worst figures are those of designs/ota.toml, from ``make size`` at 83ca944; the model's supply current leaves out the 2.5 uA of the bench mirror's diode, and the bench's mirror delivers 2.47 to 2.53 uA into ibias (doc/design_review.rst, case 42).
+The block is point 1 of the set with the margins of the exploration at 7d08f2f (doc/sizing.rst), written to designs/ota.toml by ``make choose``. Its input common mode is 0.295 V at 1.14 V (shift = -0.2749 V), and 0.355 V at 1.26 V. ``signoff run signoff/ota.toml --only spec -v`` on the netlists of beb25a7, which the later commits did not change, ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point, and every offset sample gave a figure. A part of the margin of 1 meets the row with the margin of designs/ota-space.toml (3 dB, 10 %, 5 deg, 10 deg, 5 % and a quarter of the offset limit), and 0 at its limit. Two rows miss their margin: the CMFB phase margin (0.88 of it) and the supply current (0.91 of it, 143.2 uA against 142.5 uA); the design review, cases 49 to 52, gives the points tried for a block with every margin. The model's worst figures are those of designs/ota.toml; the model's supply current leaves out the 2.5 uA of the bench mirror's diode.
 
 .. list-table::
    :header-rows: 1
@@ -101,47 +101,55 @@ Results
      - at
    * - dc_gain
      - at least 50 dB
-     - 51.16 dB
+     - 56.82 dB
      - ff, 125 C, 1.14 V
-     - 0.39
-     - 51.22 dB
+     - 2.27
+     - 56.30 dB
      - ff, 125 C, 1.14 V
    * - ugf
      - at least 20 MHz
-     - 21.00 MHz
+     - 22.98 MHz
      - ss, 125 C, 1.14 V
-     - 1.00
-     - 20.94 MHz
+     - 1.49
+     - 22.64 MHz
      - ss, 125 C, 1.14 V
    * - pm
      - at least 60 deg
-     - 82.2 deg
-     - ss, -40 C, 1.14 V
-     - 4.44
-     - 83.4 deg
-     - ss, -40 C, 1.14 V
+     - 65.7 deg
+     - ss, -40 C, 1.26 V
+     - 1.14
+     - 66.6 deg
+     - ss, -40 C, 1.26 V
    * - cmfb_pm
      - at least 45 deg
-     - 49.1 deg
-     - ss, 125 C, 1.14 V
-     - 0.41
-     - 52.1 deg
-     - ss, 125 C, 1.14 V
+     - 53.8 deg
+     - ss, -40 C, 1.26 V
+     - 0.88
+     - 58.5 deg
+     - ss, -40 C, 1.14 V
    * - supply_current
      - at most 150 uA
-     - 138.4 uA
+     - 143.2 uA
      - ff, 125 C, 1.26 V
-     - 1.54
-     - 135.0 uA
+     - 0.91
+     - 139.7 uA
      - ff, 125 C, 1.26 V
    * - offset
      - -6 to 6 mV, mean and 3 sigma
-     - 4.60 mV
-     - ss, -40 C
-     - 0.94
-     - 5.13 mV (3 sigma)
+     - 2.90 mV
+     - ff, -40 C
+     - 2.07
+     - 3.02 mV (3 sigma)
      - ff, -40 C, 1.26 V
 
-In the same offset runs at fbb015e, whose figures the later benches did not change, the output common mode of the 30 samples spreads by 3.95 to 4.33 mV (one sigma) over the nine corners and temperatures, against the model's common-mode sigma of 4.18 mV at ff, -40 C and 1.26 V, and its worst sample sits 16.9 mV from vcm (ss, 125 C), so no sample was withheld. The incremental gain of the samples is 50.7 to 54.9 dB. The supply bench started the block at all 18 points (run at fbb015e, with the outputs ending within 5.7 mV of vcm).
+The supply bench read idd_ua at all 18 points, which it withholds unless the outputs end within 20 mV of vcm, so the block started from a supply ramp at every point. Without mismatch the loop bench's output common mode lies from 12.7 mV below to 5.2 mV above vcm over the 18 points, and the supply bench ends 13.0 mV below vcm at ff, 125 C and 1.14 V (the only supply points read).
 
-``signoff sim signoff/ota.toml BENCH --schematic`` prints each bench's figures at every point and leaves them in build/signoff/ota.sim.BENCH/spec/values.csv. The CMFB phase margin is 3 deg below the model's at its worst point, and the other rows are within 1.3 deg, 0.1 dB, 0.3 % and 3.4 uA of the model (the offset's 3 sigma of 30 samples is 10 % under the model's).
+The stretch rows have no bench yet. The model gives, each the worst over the corners and supplies (designs/ota.toml): a swing of 0.74 V from the headroom, but 0.31 V from the CMFB's linear range of 78 mV (ff, -40 C, 1.26 V), against the 0.8 V of the swing row; an input noise of 14.3 nV/rtHz at 1 MHz, of which the sinks give 53 %; a settling time of 85 ns to 0.1 % after a 0.4 V step, with a slew rate of 5.96 V/us; and a drawn area of 22700 um2 by its estimate, against the 5000 um2 of the area row.
+
+The input common mode of the benches is 0.295 V at 1.14 V. ``benches/crossings.py --processes tt ss ff --input-common-mode V`` at 53f0b97 ran the loop, cmloop and supply benches at the specification's 18 points with other input common modes (V at 1.14 V, each 0.06 V higher at 1.26 V). Every binding row of those benches held at 0.15 and 0.45 V, as at 0.295 V. At 0.10 V the unity-gain frequency fell to 19.4 MHz (ff, 125 C, 1.14 V), and at 0.05 V the DC gain to 47.3 dB there too; at 0.50 V one cmloop and one supply run gave no figure, and at 0.55 V four of each, where the output common mode left vcm by 64 mV (ss, -40 C, 1.14 V), because the tail has no headroom left. So the rows hold from about 0.15 to 0.45 V at 1.14 V; the points between the tried values were not run, and the offset row was run at 0.295 V only.
+
+At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``make crossings`` (benches/crossings.py) at 53f0b97 found every binding row of the loop, cmloop and supply benches met: dc_gain 55.16 dB (fs, 125 C, 1.14 V), ugf 23.05 MHz (sf, 125 C, 1.14 V), pm 66.3 deg (fs, -40 C, 1.14 V), cmfb_pm 53.3 deg (sf, -40 C, 1.26 V) and the supply current 147.1 uA at most (fs, 125 C, 1.26 V). signoff judges none of these points (design review, section Corner crossings).
+
+``signoff sim signoff/ota.toml offset --schematic --corner tt --samples 300 --at temp=27`` at 53f0b97 ran the offset bench on 300 fixed-seed mismatch samples at tt, 27 C and 1.2 V: every sample gave a figure, the mean is 0.05 mV and the sigma 0.93 mV, so the mean and three sigma span -2.74 to 2.84 mV against the limit of 6 mV. The least CMFB loop gain at 10 Hz over the samples is 36.0 dB, the least differential gain 59.2 dB, and the output common mode lies within 14.0 mV of vcm in every sample.
+
+``signoff sim signoff/ota.toml BENCH --schematic`` prints each bench's figures at every point and leaves them in build/signoff/ota.sim.BENCH/spec/values.csv.

@@ -106,8 +106,8 @@ Four cases came from runs of a reference design outside the project. The supply 
      - covered on the schematic by signoff run, spec supply_current/schematic
    * - 16. A withheld figure outside may_fail voids the run
      - medium
-     - idd_ua, vos_mv and pm_deg are listed in their benches' may_fail (signoff/ota.toml). The block has no start-up path, so the fault no_startup has nothing to remove and is not planted
-     - may_fail covered; pamkit:fault:no_startup open
+     - idd_ua, vos_mv and pm_deg are listed in their benches' may_fail (signoff/ota.toml). The block has no start-up path, so the fault no_startup has nothing to remove and is not planted (case 52)
+     - may_fail covered
    * - 17. An ideal ibias source drives a dead block's pin to 28 V
      - high
      - the supply bench feeds ibias through a PMOS mirror (pfet_01v8, L = 2 um, W = 4 um, 1:1) from an ideal reference into the mirror's diode
@@ -300,7 +300,7 @@ Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml
 Corner crossings
 ----------------
 
-The loop, cmloop and supply benches were run once, outside CI, on the schematic of designs/ota.toml at 6162332, at the skewed process corners sf and fs at -40, 27 and 125 C and at 1.14 and 1.26 V (36 runs of ngspice on decks of pamkit/benchdeck.py; the script was not kept). The specification's corners are tt, ss and ff, so signoff judges none of these points. The crossing of passives against transistors waits for the extracted layout, since the schematic has no passive element.
+The loop, cmloop and supply benches were run outside CI, on the schematic of designs/ota.toml at 6162332 (the case below), and again on the block of 53f0b97 by benches/crossings.py (``make crossings``), at the skewed process corners sf and fs at -40, 27 and 125 C and at 1.14 and 1.26 V (36 runs of ngspice each on decks of pamkit/benchdeck.py; the script of the first run was not kept). The specification's corners are tt, ss and ff, so signoff judges none of these points. The crossing of passives against transistors waits for the extracted layout, since the schematic has no passive element.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ The loop, cmloop and supply benches were run once, outside CI, on the schematic 
    * - 43. At fs, 125 C and 1.14 V the loop bench reads 49.92 dB, under the 50 dB of the dc_gain row; the other 11 points read 50.8 to 54.1 dB. Every other row holds at all 12 points: ugf 20.84 MHz at least (fs, 125 C, 1.14 V), pm 81.9 deg, cmfb_pm 47.7 deg (sf, 125 C, 1.14 V), supply current 143.0 uA at most (fs, 125 C, 1.26 V), and the outputs within 10.3 mV of vcm without mismatch (fs, -40 C, 1.26 V)
      - medium
      - not mended yet: the gain at the hot corners is set by the sinks and top sources, which keep only 49 to 63 mV above VDSAT while the cascodes keep 250 to 270 mV (model at ff, 125 C, 1.14 V); the refinement's VB3 and VB4 knobs move that headroom (doc/refine.rst)
-     - open; pamkit:study:crossings
+     - the block of 53f0b97 holds every binding row at the same 12 crossings (benches/crossings.py: dc_gain 55.16 dB at fs, 125 C, 1.14 V); the crossing of passives waits for the layout, pamkit:study:crossings
 
 Refinement in ngspice
 ---------------------
@@ -412,3 +412,19 @@ The cases of the design review of the architecture, sections Fourth review and F
      - high
      - the patch swaps the first two units of the first row in pair_rows (242e986); planted in a copy it makes pair_p and pair_n fail the centroid check (2145 and 1290 nm apart) while the mirrors and the capacitor array pass
      - mended; signoff's fault run in ``.ci/run``
+   * - 49. The model's CMFB loop is optimistic. For point 1 of the exploration at 7d08f2f the model's worst cmfb_pm is 58.5 deg and the schematic's 53.8 deg; for point 8, 59.6 against 46.2 deg (both from ``signoff run --only spec`` on the schematic). The model's CMFB loop gain at 10 Hz for point 1 is 46.1 dB at its worst, while the cmloop bench read a low-frequency loop gain of 25.4 dB at ss, -40 C and 1.14 V (refinement at beb25a7, trial 0)
+     - high
+     - not mended: the cause is not found yet. The refinement checks cmfb_pm in ngspice at each weak corner at both supplies (69f9363), which found the trials with the margin, but it takes the CMFB loop gain from the model (case 51)
+     - open; pamkit:sizing:forward
+   * - 50. Refined point 3 (``make refine`` at beb25a7) met every benched row with its margin at all 18 points (cmfb_pm 55.03 deg, supply current 133.1 uA), but its tail has 1426 fingers at 3 um and the block 2632 devices, against 1672 for point 1; its offset runs took about 40 s each, so the offset row alone would take over an hour of CI on 2 cores. Its offset run was stopped after 211 of 270 runs
+     - medium
+     - not taken as the block. The choice was made to rank the points with the margins by the model area (7df71f2), which took point 8 and then point 7 into the refinement (cases 49 and 51); the ranking by the least part came back when neither made a block
+     - closed; the doc/refine.rst of 7df71f2 holds the refinement at beb25a7, and that of 8f6adab the one at b219df1
+   * - 51. Refined point 7 (``make refine`` at b219df1) met every benched row with its margin at all 18 points (ugf 22.07 MHz, cmfb_pm 56.5 deg, supply current 129.0 uA), but at ss, -40 C all 30 offset samples withheld vos_mv, because the CMFB loop gain at 10 Hz was 18.7 dB in sample 1, under the 20 dB of the working-state rule; the model gave 44.8 dB at its worst
+     - high
+     - not taken as the block. The refinement runs the offset bench in no trial, so its working-state rule is judged only by the model, whose CMFB loop gain is too high (case 49); running the offset bench's CMFB probe without mismatch in each trial is the next step
+     - open; pamkit:sizing:optimiser
+   * - 52. The planted fault no_startup has nothing to remove: the bias is driven by ibias alone and, with ibias flowing, has no state without current (Block, section Circuit)
+     - low
+     - the row pamkit:fault:no_startup is dropped. Start-up is covered by the supply bench, which ramps vdd and then ibias and vcm without .nodeset or .ic and withholds idd_ua unless the outputs end within 20 mV of vcm: it read idd_ua at all 18 points on the block's schematic (``signoff run --only spec`` on the netlists of beb25a7) and does so in every CI run. A bias with a loop of its own would get a start-up path and the fault
+     - closed; signoff's spec row supply_current/schematic in ``.ci/run``

@@ -165,7 +165,7 @@ The result of the exploration is on doc/sizing.rst. The unity-gain frequency is 
 Explorations
 ------------
 
-Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the runs at 06ea706 and 77bb8fb are on the doc/sizing.rst of the commit after each. In the run at 83ca944, 1 point met every row with 0.3 of each margin and none with 0.5 (the doc/sizing.rst of that commit). The run at 7d08f2f is the first with points that meet every row with its whole margin in the model: 15 of them, and 104 with half of each margin (doc/sizing.rst). None of them has been simulated yet.
+Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the runs at 06ea706 and 77bb8fb are on the doc/sizing.rst of the commit after each. In the run at 83ca944, 1 point met every row with 0.3 of each margin and none with 0.5 (the doc/sizing.rst of that commit). The run at 7d08f2f is the first with points that meet every row with its whole margin in the model: 15 of them, and 104 with half of each margin (doc/sizing.rst).
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +216,30 @@ Each full run of ``make size`` (10^6 points, the seed of the design space) so fa
      - 405
      - 15
      - 70 (9 with the margins)
+
+Four attempts took points of that run to the schematic (``signoff run --only spec`` at all 18 points, and ``make refine``), and none gave a block with every margin that CI can run; the design review, cases 49 to 51, holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - point
+     - on the schematic
+     - outcome
+   * - 1, by the least part (beb25a7)
+     - every row met; cmfb_pm 53.8 deg and supply current 143.2 uA miss their margins (least part 0.88)
+     - the block
+   * - 3, refined (beb25a7)
+     - every benched row with its margin; offset run stopped at 211 of 270 runs
+     - 2632 devices, too slow for CI
+   * - 8, by the smallest area (7df71f2)
+     - every row met; pm 63.5 deg and cmfb_pm 46.2 deg miss their margins (least part 0.12)
+     - not taken
+   * - 7, refined (b219df1)
+     - every benched row with its margin; all 30 offset samples at ss, -40 C withheld for a CMFB loop gain under 20 dB
+     - fails the offset row
+
+The model's CMFB loop is the cause they share: its phase margin is 4.7 to 13.4 deg above the schematic's, and its loop gain at low frequency at least 20 dB above the cmloop bench's at ss, -40 C, 1.14 V for point 1 (46.1 dB at the model's worst corner against 25.4 dB; design review, case 49).
 
 Proof
 -----

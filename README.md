@@ -14,7 +14,7 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 | `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores, doc/tables.rst) |
 | `make test` | builds the tables, runs pytest, the centroid check on every matched cell, the guard-ring rule on every guarded cell, the lookup check, and then the same build and the whole `signoff run` |
 
-`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-ring`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, `make size` explores the design space of the OTA in one worker process a core and rewrites doc/sizing.rst, `make choose` writes the chosen point of that exploration to designs/ota.toml (then `make cells` writes cells/ota.spice from it, and cells/ota_bench.spice, the input common mode of the point, which every bench includes), `make refine` resizes the best points of the exploration with ngspice and rewrites doc/refine.rst, and `make bench` prints the times of the lookups and of the sizing model as ratios.
+`.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-ring`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, `make size` explores the design space of the OTA in one worker process a core and rewrites doc/sizing.rst, `make choose` writes the chosen point of that exploration to designs/ota.toml (then `make cells` writes cells/ota.spice from it, and cells/ota_bench.spice, the input common mode of the point, which every bench includes), `make refine` resizes the best points of the exploration with ngspice and rewrites doc/refine.rst, `make crossings` runs the loop, cmloop and supply benches on the block's schematic at the skewed corners sf and fs, outside CI, and `make bench` prints the times of the lookups and of the sizing model as ratios.
 
 ## Tools
 
@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | designs/ota.toml | the chosen point, written by `make choose` |
 | pamkit/block.py | the block's netlist out of the primitives |
 | pamkit/benchdeck.py | the benches as standalone ngspice decks, for the refinement and the tests |
-| benches/ | the block's ngspice benches and the fixture that each includes |
+| benches/ | the block's ngspice benches, the fixture that each includes, and crossings.py, which runs them at sf and fs |
 | pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, capacitor array, guard ring, and the test cells' builder |
 | pamkit/netlist.py | SPICE writer shared by the primitives |
 | pamkit/checks/ | the centroid check, the guard-ring rule and the lookup check |
