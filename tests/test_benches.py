@@ -100,11 +100,22 @@ def test_latched_block_at_the_rails_withholds_the_supply_current(tmp_path):
 def test_cmfb_of_the_wrong_sense_withholds_the_figure(tmp_path, bench, gain, withheld):
     # the natives' drains exchanged: the vcm side on vdd and the output side on node Y
     # the loop then rests at its balance with over 20 dB at 180 deg, so the sense check alone withholds
+    # each native pair is one common-centroid instance (d1 d2 g1 g2 s b) when its devices have a multiple of four
+    # fingers, and two single devices (d g s b) otherwise
     deck = bench_deck(bench, "tt", 27, 1.2)
+    exchanged = 0
     for side in ("p", "n"):
-        deck = deck.replace(f" vdd out{side} sense{side} vss ota_sense", f" y out{side} sense{side} vss ota_sense", 1)
-        deck = deck.replace(f" y vcm sense{side} vss ota_sense", f" vdd vcm sense{side} vss ota_sense", 1)
-    assert deck.count(" y out") == 2 and deck.count(" vdd vcm") == 2
+        pair = f" vdd y out{side} vcm sense{side} vss ota_sense\n"
+        if pair in deck:
+            deck = deck.replace(pair, f" y vdd out{side} vcm sense{side} vss ota_sense\n", 1)
+            exchanged += 1
+            continue
+        single = (f" vdd out{side} sense{side} vss ota_sense", f" y vcm sense{side} vss ota_sense")
+        if all(part in deck for part in single):
+            deck = deck.replace(single[0], f" y out{side} sense{side} vss ota_sense", 1)
+            deck = deck.replace(single[1], f" vdd vcm sense{side} vss ota_sense", 1)
+            exchanged += 1
+    assert exchanged == 2
     found = printed(tmp_path, bench, deck)
     assert found[gain] >= 20
     assert abs(found["cm_error_mv"]) < 20
