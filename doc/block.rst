@@ -144,7 +144,7 @@ The block is point 1 of the set with the margins of the exploration at 7d08f2f (
 
 The supply bench read idd_ua at all 18 points, which it withholds unless the outputs end within 20 mV of vcm, so the block started from a supply ramp at every point. Without mismatch the loop bench's output common mode lies from 12.7 mV below to 5.2 mV above vcm over the 18 points, and the supply bench ends 13.0 mV below vcm at ff, 125 C and 1.14 V (the only supply points read).
 
-The stretch rows have no bench yet. The model gives, each the worst over the corners and supplies (designs/ota.toml): a swing of 0.74 V from the headroom, but 0.31 V from the CMFB's linear range of 78 mV (ff, -40 C, 1.26 V), against the 0.8 V of the swing row; an input noise of 14.3 nV/rtHz at 1 MHz, of which the sinks give 53 %; a settling time of 85 ns to 0.1 % after a 0.4 V step, with a slew rate of 5.96 V/us; and a drawn area of 22700 um2 by its estimate, against the 5000 um2 of the area row.
+The stretch rows have no bench yet. The model gives, each the worst over the corners and supplies (designs/ota.toml): a swing of 0.74 V from the headroom, but 0.31 V from the CMFB's linear range of 78 mV (ff, -40 C, 1.26 V), against the 0.8 V of the swing row; an input noise of 14.3 nV/rtHz at 1 MHz, of which the sinks give 53 %; a settling time of 85 ns to 0.1 % after a 0.4 V step, with a slew rate of 5.96 V/us, which is too low (a transient at tt, 27 C reads 25.7 V/us; design review, case 53); and a drawn area of 22700 um2 by its estimate, against the 5000 um2 of the area row.
 
 The input common mode of the benches is 0.295 V at 1.14 V. ``benches/crossings.py --processes tt ss ff --input-common-mode V`` at 53f0b97 ran the loop, cmloop and supply benches at the specification's 18 points with other input common modes (V at 1.14 V, each 0.06 V higher at 1.26 V). Every binding row of those benches held at 0.15 and 0.45 V, as at 0.295 V. At 0.10 V the unity-gain frequency fell to 19.4 MHz (ff, 125 C, 1.14 V), and at 0.05 V the DC gain to 47.3 dB there too; at 0.50 V one cmloop and one supply run gave no figure, and at 0.55 V four of each, where the output common mode left vcm by 64 mV (ss, -40 C, 1.14 V), because the tail has no headroom left. So the rows hold from about 0.15 to 0.45 V at 1.14 V; the points between the tried values were not run, and the offset row was run at 0.295 V only.
 

@@ -125,7 +125,7 @@ Figures
    * - allowed_swing
      - the lesser of swing and four times cmfb_range
    * - slew_rate
-     - the differential slew rate, 2 min(I_tail / 2, I_source) / c_out
+     - the differential slew rate, (I_tail / 2 + min(I_tail / 2, I_source)) / c_out
    * - settling
      - the slewing time of a 0.4 V differential step in unity feedback plus the time the linear part takes to reach 0.1 % of the step
 
@@ -140,9 +140,11 @@ The input-referred noise density at 1 MHz is the sum over the input, sink, corre
 
 The CMFB's linear range (cmfb_range) is the excursion of one output from vcm at which its native pair steers 0.9 of its tail current, so that one device carries 0.95 of the current and the other 0.05. The vcm-side device has its gate on vcm and its drain on node Y, and its VGS at its share of the tail, from the native's table at its own VDS and VSB, sets the common source (12 passes from the balanced source). The output-side device, drain on vdd, then gives the output's gate voltage at its share. Node Y and the sense tail's current are held at their balanced values, because the vcm-side currents of the two pairs keep their sum when the outputs move apart. The excursion is found for a rising and for a falling output, and the smaller one is kept. A vcm-side device whose source rises to node Y is held on the edge of the tables' VDS range, as in the node voltages. Past this range the natives' gm, and with it the CMFB loop gain, falls towards zero. Each output of a fully differential stage moves by a quarter of the peak-to-peak differential swing, so the natives allow a swing of 4 cmfb_range, and allowed_swing is the lesser of this and the headroom figure swing.
 
-In a large step the input device of one side takes the whole tail. The output of the other side falls with half the tail current, and the rising output rises with the lesser of half the tail and the top source's current, because its bottom cascode turns off once the input device brings the whole tail to its folding node. The model takes the common mode as held by the CMFB, so both outputs move at the slower rate, and the differential slew rate is::
+In a large step the input device of one side takes the whole tail. The output of the other side falls with half the tail current, and the rising output rises with the lesser of half the tail and the top source's current, because its bottom cascode turns off once the input device brings the whole tail to its folding node. The falling output's bottom cascode carries the input current and the branch current that its sink draws, less the branch current that its top source gives, so it falls with half the tail. The differential output moves with the sum of the two rates, however the CMFB shares it between the outputs, and the differential slew rate is::
 
-    slew_rate = 2 min(I_tail / 2, I_source) / c_out
+    slew_rate = (I_tail / 2 + min(I_tail / 2, I_source)) / c_out
+
+Before this change the model took the slower rate for both outputs, 2 min(I_tail / 2, I_source) / c_out, which is the same where the top source carries half the tail or more. At the block of 53f0b97, whose top sources carry about a fifth of it, that gave 6.28 V/us and the sum gives 15.4 V/us, against 25.7 V/us in the transient of tests/test_sizing_stretch.py at tt, 27 C and 1.14 V, so the transient test is a listed miss (design review, case 53).
 
 with the settled currents and the output load of the loop gain. Slewing ends where the linear rate, omega_c e with omega_c = 2 pi ugf, meets the slew rate, at the differential error e_L = slew_rate / omega_c. A step V = 0.4 V therefore slews for (V - e_L) / slew_rate, and its linear part starts from e_0 = min(V, e_L) falling at omega_c e_0. The loop is taken as the two-pole loop omega_u / (s (1 + s / omega_2)) with the model's crossing omega_c and phase margin phi, so omega_2 = omega_c tan(phi) and omega_u omega_2 = omega_c\ :sup:`2` / cos(phi). In unity feedback the error is then::
 
@@ -248,7 +250,7 @@ tests/test_sizing.py compares, at the fastest point of a fixed small draw, the m
 
 For the stretch figures, tests/test_sizing.py checks on every kept point of the small draw that each figure is finite, that the noise shares sum to one and that allowed_swing is the lesser of its two bounds. At one kept point it compares the input pair's share with a hand calculation from the noise factors, and puts the found CMFB excursion back on the natives' gates, solving the common source on the forward ID lookup: one direction then steers 0.95 of the tail to within 0.001 and the other no more. At one point with complex poles and one with real poles it compares the slew rate with the looked-up tail and top-source currents over c_out and the settling time with a scalar calculation of its formula (both within 1e-6), and checks that the exact two-pole error stays within 0.1 % past the settling time. A test with every CMFB range and decay time made NaN finds the same checks.
 
-tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of tests/test_sizing_copies.py (400 points, seed 11, tt, 27 C and 1.14 V) and on the schematic of the chosen point at the same corner, one run folder each. The figures below are from its run on the tree of ac040b5.
+tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of tests/test_sizing_copies.py (400 points, seed 11, tt, 27 C and 1.14 V) and on the schematic of the chosen point at the same corner, one run folder each. The figures below are from its run on the tree of ac040b5, whose chosen point was the one sized at 12be0f5. On the block of 53f0b97 the noise comparison passed in the ``.ci/run`` at 581f7da, and the slew rate is a listed miss (design review, case 53).
 
 .. list-table::
    :header-rows: 1

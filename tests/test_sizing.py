@@ -652,7 +652,7 @@ def test_slew_rate_and_settling_against_a_hand_calculation(kept):
     damped = int(np.flatnonzero((figures["pm"] > 77) & (figures["pm"] < 89))[0])
     for index in (ringing, damped):
         tail, source, c_out = device["tail"]["id"][index], device["source"]["id"][index], figures["c_out"][index]
-        slew = 2 * min(tail / 2, source) / c_out
+        slew = (tail / 2 + min(tail / 2, source)) / c_out
         assert figures["slew_rate"][index] == pytest.approx(slew, rel=1e-6)
 
         crossing, margin = 2 * np.pi * figures["ugf"][index], figures["pm"][index]

@@ -1003,13 +1003,16 @@ def cmfb_range(sizes, corner, current, nodes, source, vcm):
 def step_response(current, figures):
     """Differential slew rate (V/s) and settling time (s) to SETTLED_ERROR of a STEP differential step in unity feedback.
 
-    Each output slews with the lesser of half the tail and the top source's current, since the rising
-    side's bottom cascode turns off once the input device takes the whole tail, and the CMFB holds
-    the common mode. Slewing ends at the error where the linear rate, 2 pi ugf times the error, meets
-    the slew rate, and the error then decays as the closed loop of decay_time.
+    Once one input device takes the whole tail, the other side's output falls with half the tail, since
+    its sink draws the input current and the branch current and its top source gives back the branch
+    current. The rising side's output rises with the lesser of half the tail and the top source's current,
+    since its bottom cascode turns off when the branch current is the smaller. The differential output
+    moves with the sum, however the CMFB shares it between the outputs. Slewing ends at the error where
+    the linear rate, 2 pi ugf times the error, meets the slew rate, and the error then decays as the
+    closed loop of decay_time.
     """
-    slewing = np.minimum(current["tail"] / 2, current["source"])
-    slew = 2 * slewing / figures["c_out"]
+    half = current["tail"] / 2
+    slew = (half + np.minimum(half, current["source"])) / figures["c_out"]
     crossing = 2 * np.pi * figures["ugf"]
     edge = np.minimum(slew / crossing, STEP)
     linear = decay_time(crossing, figures["pm"], SETTLED_ERROR * STEP / edge)
