@@ -43,11 +43,16 @@ let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 meas ac dc_gain_db find gain_db at=10
 meas ac phase_low find phase_deg at=10
+* a loop without a unity crossing leaves ugf at -1, and ugf_mhz and pm_deg are then not printed, so the
+* rows fail on a missing figure and the run is not voided
+let ugf = -1
 meas ac ugf when gain_db=0 fall=1
 meas ac phase_at_ugf find phase_deg when gain_db=0 fall=1
-let ugf_mhz = ugf/1e6
 print dc_gain_db
-print ugf_mhz
+if ugf gt 0
+  let ugf_mhz = ugf/1e6
+  print ugf_mhz
+end
 
 * the phase margin is withheld when the outputs sit over 20 mV from vcm, or when the loop gain is not
 * near 0 deg at 10 Hz: a CMFB of the wrong sense can rest at its unstable balance from the nodeset
@@ -55,8 +60,10 @@ let cm_off = abs(op1.cm_error_mv)
 let phase_off = abs(phase_low)
 if cm_off le 20
   if phase_off lt 90
-    let pm_deg = 180 + phase_at_ugf
-    print pm_deg
+    if ugf gt 0
+      let pm_deg = 180 + phase_at_ugf
+      print pm_deg
+    end
   end
 end
 .endc

@@ -47,18 +47,25 @@ let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 meas ac dc_gain_db find gain_db at=10
 meas ac phase_low find phase_deg at=10
+* a loop without a unity crossing leaves ugf at -1, and ugf_mhz and pm_deg are then not printed, so the
+* rows fail on a missing figure and the run is not voided
+let ugf = -1
 meas ac ugf when gain_db=0 fall=1
 meas ac phase_at_ugf find phase_deg when gain_db=0 fall=1
-let ugf_mhz = ugf/1e6
 print dc_gain_db
-print ugf_mhz
+if ugf gt 0
+  let ugf_mhz = ugf/1e6
+  print ugf_mhz
+end
 
 * the phase margin is withheld when the loop gain is not near 0 deg at 10 Hz: a block whose feedback
 * is positive latches, although its balanced operating point still gives a gain and a crossing
 let phase_off = abs(phase_low)
 if phase_off lt 90
-  let pm_deg = 180 + phase_at_ugf
-  print pm_deg
+  if ugf gt 0
+    let pm_deg = 180 + phase_at_ugf
+    print pm_deg
+  end
 end
 .endc
 .end
