@@ -206,6 +206,21 @@ def test_stretch_rows_met_just_at_and_just_past_each_limit(figure, met, missed):
     assert choose.stretch_met(worst, limits).tolist() == [4, 3, 3]
 
 
+def margin_set(tmp_path, points, order):
+    """A Pareto file whose set with the margins holds the worst figures of points in the given order, and sizes for writing."""
+    arrays = {"corners": np.array(["tt_27_1.14"]), "limit_well_at_source": np.zeros(0, dtype=bool),
+              "well_at_source": np.zeros(2, dtype=bool), "input_common_mode": np.array([0.2, 0.3])}
+    for name in explore.FIGURES:
+        arrays[f"worst_{name}"] = np.array([points[index].get(name, 0.0) for index in order])
+        arrays[f"corner_{name}"] = np.zeros(2, dtype=int)
+    for role in model.ROLES:
+        for part, value in (("length", 1.0), ("fingers", 4), ("series", 1), ("current", 1e-6)):
+            arrays[f"{part}_{role}"] = np.full(2, value)
+    path = tmp_path / "pareto.npz"
+    np.savez(path, **arrays)
+    return path
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_choice_prefers_the_point_that_meets_more_stretch_rows_in_either_order(tmp_path, order):
     """Both points meet every row with its margin; b has the greater least part, a meets the noise row and b does not."""
@@ -214,15 +229,7 @@ def test_choice_prefers_the_point_that_meets_more_stretch_rows_in_either_order(t
              cmfb_gain=30.0, allowed_swing=0.4, noise=19.0, settling=60.0, area=20000.0)
     b = dict(a, dc_gain=56.0, ugf=25.0, pm=70.0, cmfb_pm=70.0, supply_current=120.0, offset=3.0, cm_error=5.0,
              cmfb_gain=40.0, noise=21.0)
-    points = [a, b]
-    arrays = {"corners": np.array(["tt_27_1.14"]), "limit_well_at_source": np.zeros(0, dtype=bool),
-              "well_at_source": np.zeros(2, dtype=bool), "input_common_mode": np.array([0.2, 0.3])}
-    for name in explore.FIGURES:
-        arrays[f"worst_{name}"] = np.array([points[index].get(name, 0.0) for index in order])
-        arrays[f"corner_{name}"] = np.zeros(2, dtype=int)
-    path = tmp_path / "pareto.npz"
-    np.savez(path, **arrays)
-    prefix, _, index, parts = choose.choose(choose.load(path), limits, space)
+    prefix, _, index, parts = choose.choose(choose.load(margin_set(tmp_path, [a, b], order)), limits, space)
     assert prefix == "" and order[index] == 0
     assert min(parts.values()) >= 1
 
@@ -234,18 +241,7 @@ def test_choice_takes_the_greater_least_part_among_equal_stretch_rows_in_either_
     b = dict(dc_gain=54.0, ugf=25.0, pm=70.0, cmfb_pm=70.0, supply_current=120.0, offset=3.0, cm_error=5.0,
              cmfb_gain=40.0, allowed_swing=0.4, noise=15.0, settling=60.0, area=12000.0)
     a = dict(b, dc_gain=56.0, area=20000.0)
-    points = [a, b]
-    arrays = {"corners": np.array(["tt_27_1.14"]), "limit_well_at_source": np.zeros(0, dtype=bool),
-              "well_at_source": np.zeros(2, dtype=bool), "input_common_mode": np.array([0.2, 0.3])}
-    for name in explore.FIGURES:
-        arrays[f"worst_{name}"] = np.array([points[index].get(name, 0.0) for index in order])
-        arrays[f"corner_{name}"] = np.zeros(2, dtype=int)
-    for role in model.ROLES:
-        for part, value in (("length", 1.0), ("fingers", 4), ("series", 1), ("current", 1e-6)):
-            arrays[f"{part}_{role}"] = np.full(2, value)
-    path = tmp_path / "pareto.npz"
-    np.savez(path, **arrays)
-    data = choose.load(path)
+    data = choose.load(margin_set(tmp_path, [a, b], order))
     prefix, words, index, parts = choose.choose(data, limits, space)
     assert order[index] == 0
     text = choose.write(data, prefix, words, index, parts, tmp_path / "ota.toml", "test", space, limits).read_text()

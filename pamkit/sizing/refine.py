@@ -3,8 +3,8 @@
 Optuna resizes the fingers of eight groups of roles of each point (KNOBS and CHOICES), with a seeded sampler and a
 budget counted in trials, the first of which is the point as it was sized. Every trial writes the
 block's netlist, runs the loop, cmloop and supply benches at the corners where the model found the
-point weakest in each row, at both supplies, and takes the offset and the common-mode spread from the model at their
-own worst corners. A trial that misses the margin of any row, or whose bench gives no figure, is
+point weakest in each row, at both supplies, and takes the offset, the common-mode error and the CMFB loop
+gain from the model at their own worst corners. A trial that misses the margin of any row, or whose bench gives no figure, is
 pruned; the others are scored by their supply current.
 """
 
