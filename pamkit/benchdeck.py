@@ -30,7 +30,7 @@ def bench_deck(bench, process, temperature, vdd, netlist, parameters, fixture=No
     body = body.replace(PARAMETERS, parameters.rstrip("\n"))
     body = body.replace(".include $ROOT/benches/fixture.sp", fixture)
     lines = build.header_lines(f"{bench} bench at {process}, {temperature} C, {vdd} V", process, temperature)
-    lines += [f".param vdd={vdd}", ".param cload=2p", netlist, body]
+    lines += [".options klu", f".param vdd={vdd}", ".param cload=2p", netlist, body]
     return "\n".join(lines) + "\n"
 
 

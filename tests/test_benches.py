@@ -27,7 +27,9 @@ def planted(deck, old, new):
 
 def closed_break(deck):
     """The offset deck as before the CMFB probe, with cmfb_out and cmfb_in joined at the block and the probe moved onto an ideal loop of 40 dB."""
+    # the nodesets leave the standin's nodes, which KLU cannot give a diagonal entry
     deck = planted(deck, "vcm ibias cmfb_out cmfb_in ota", "vcm ibias cmfb cmfb ota")
+    deck = planted(deck, " v(cmfb_out)=0.5 v(cmfb_in)=0.5\n", "\n")
     return planted(deck, PROBE, PROBE + "estandin cmfb_out 0 cmfb_in 0 -100\n.nodeset v(cmfb)=0.5\n")
 
 

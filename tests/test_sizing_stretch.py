@@ -192,7 +192,8 @@ def roles_of_instances():
 def test_block_noise_in_unity_feedback_agrees_and_the_cascodes_add_little(tmp_path, chosen):
     space, figures = chosen
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
-    control = ["op", "alter @v.xfix.vfp[acmag]=1",
+    # ngspice has no noise analysis under the KLU solver of the bench decks
+    control = ["option sparse", "op", "alter @v.xfix.vfp[acmag]=1",
                f"noise v(outp,outn) v.xfix.vfp lin 1 {model.NOISE_FREQUENCY:g} {model.NOISE_FREQUENCY:g} 1",
                "setplot noise1", "write noise.raw"]
     run = spice.Run("noise", block_deck(space, fixture, control), tmp_path, ("noise.raw",))
@@ -224,8 +225,10 @@ def with_sources(fixture, value):
     return fixture
 
 
-# a listed miss (design review, case 53): at the block of 53f0b97 the model's slew rate is 15.4 V/us and the transient's
-# 25.7 V/us, outside SLEW; the settling comparison after it is not reached
+# a listed miss (design review, case 53): at the block of 53f0b97 the model's slew rate is 15.4 V/us and this transient's
+# 25.7 V/us, outside SLEW, and the settling comparison after it is not reached. About a third of the step reaches the
+# outputs at once through the input gates, and the quarter-to-half window starts inside that jump; the settle bench
+# reads the steepest slope from 1 ns after the step (tests/test_stretch_benches.py)
 @pytest.mark.xfail(reason="model slew rate 15.4 V/us against 25.7 V/us in the transient at the chosen point", strict=False)
 def test_slew_rate_and_settling_agree_with_a_transient_of_the_block(tmp_path, chosen):
     """A 0.4 V differential step in unity feedback: each series source of the fixture moves by 0.2 V."""
