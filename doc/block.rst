@@ -56,7 +56,7 @@ Every device is a whole number of 2 um fingers at one of the tables' lengths (de
 Benches
 -------
 
-Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota`` and includes benches/fixture.sp: the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.37 V, so the input common mode is 0.20 V at 1.14 V and 0.26 V at 1.26 V. Every figure holds at that input common mode only: with the inputs at the output common mode (shift = 0) the loop bench gave 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V, so the block is not a unity-gain buffer at vcm. The loop, cmloop and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp.
+Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota`` and includes benches/fixture.sp: the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.2749 V, so the input common mode is 0.295 V at 1.14 V and 0.355 V at 1.26 V. Every figure holds at that input common mode only: with the inputs at the output common mode (shift = 0) the loop bench gave 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V, so the block is not a unity-gain buffer at vcm. Every bench runs under the KLU solver ([spice] of signoff/ota.toml, and pamkit/benchdeck.py for the standalone decks), which gives the figures of SPARSE to five digits in 23 to 41 % less time (design review, case 57), except the noise bench, which selects SPARSE because ngspice has no noise analysis under KLU. The loop, cmloop and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +81,47 @@ Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``
      - DC in unity feedback, one mismatch sample a run, then the loop gain and the CMFB loop gain at 10 Hz by the probes of the loop and cmloop benches
      - vos_mv = -vod (1 + 1/A), cm_error_mv, gain_db, cmfb_gain_db
      - vos_mv when cmfb_gain_db < 20, gain_db < 50, or either loop gain at 10 Hz has a negative real part. cm_error_mv withholds nothing, because mismatch moves the output common mode of a sound sample by more than 20 mV.
+   * - noise
+     - .noise from a source in series with the inn side of the feedback, so referred to the differential input; SPARSE solver, since ngspice has no noise analysis under KLU
+     - vn_1mhz_nv, the density at 1 MHz; vn_total_uv, the noise integrated from 1 Hz to 20 MHz (10 points a decade)
+     - vn_1mhz_nv when abs(cm_error_mv) > 20
+   * - cmrr
+     - AC at 10 Hz, one mismatch sample a run: a differential and a common-mode injection through the feedback sources give vod, vid and vic at the block, and the two runs solve vod = Add vid + Acd vic; then the CMFB probe of the offset bench
+     - cmrr_db = 20 log(abs(Add) / abs(Acd)), gain_db of Add, cmfb_gain_db, cm_error_mv
+     - cmrr_db when cmfb_gain_db < 20 or the CMFB loop gain has a negative real part
+   * - settle
+     - transient, 200 ns after the feedback sources step by 0.2 V in opposite directions at 5 ns (0.1 ns edges), which takes the differential output from -0.2 to +0.2 V; the final value is the operating point with the sources at their end values; 0.25 ns largest time step
+     - ts_ns, the last time the output is more than 0.4 mV (0.1 % of the step) from the final value, after the step; slew_v_us, the steepest slope from 1 ns after the step
+     - ts_ns when abs(cm_error_mv) > 20 or the output ends outside the band
+   * - swing
+     - DC sweeps from rest to +0.5 V and to -0.5 V of a source that moves both inputs apart about the feedback (vid = vdm - vod), in 25 mV steps at reltol 1e-6; the incremental gain is d(vod)/d(vid) along the sweep
+     - vpp_diff between the ends where the gain falls 6 dB below gain_db, the gain of a 10 Hz injection at rest; vod_low and vod_high, the ends; cm_shift_mv, the output common mode's move from rest at the low end and then at the high end
+     - the range when abs(cm_error_mv) > 20, or when the gain stays within 6 dB to the end of a sweep
 
 tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and reads +3.0 and -3.0 mV against 0.0 without it.
+
+Each bench without a binding row is held against a hand calculation or a second simulation at tt, 27 C and 1.2 V in tests/test_stretch_benches.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - held against
+     - reading, tolerance
+   * - noise
+     - the model's noise at the block's point (each device of the input pair, sinks, correction devices and top sources, 4kT gamma gm and flicker, referred by the input device's gm), and the input pair's thermal noise alone as a floor
+     - 10.96 against 11.42 nV/rtHz, 15 %
+   * - settle
+     - slew_v_us against (I_tail / 2 + min(I_tail / 2, I_source)) / c_out with the model's currents and output capacitance; ts_ns of a 40 mV step, which stays linear, against ln(1000) closed-loop time constants of the loop bench's unity-gain frequency
+     - 16.9 against 15.6 V/us, 20 %; 27.4 ns against 40.2 ns, from half to all of it
+   * - swing
+     - each end of the range held as an operating point, with the gain of a 10 Hz injection there and the output common mode
+     - 6 dB below gain_db within 0.5 dB; the common mode within 3 mV of cm_shift_mv
+   * - cmrr
+     - one finger of one input device widened from 2 to 3 um and no other mismatch, against the same sample with the feedback opened at 10 Hz by a 10\ :sup:`12` H choke, where Add = vod / vid and Acd = vod / vic are read directly
+     - 103.75 dB both ways, 0.5 dB; without the finger the bench reads 266 dB
+
+A step applied through the feedback sources first divides between the input gates and the loads: about a third of it reaches the outputs within the 0.1 ns edge (vod jumps from -0.200 to -0.057 V at tt, 27 C), which is why the slew rate is taken from 1 ns after the step.
 
 Results
 -------
@@ -144,7 +183,43 @@ The block is point 1 of the set with the margins of the exploration at 7d08f2f (
 
 The supply bench read idd_ua at all 18 points, which it withholds unless the outputs end within 20 mV of vcm, so the block started from a supply ramp at every point. Without mismatch the loop bench's output common mode lies from 12.7 mV below to 5.2 mV above vcm over the 18 points, and the supply bench ends 13.0 mV below vcm at ff, 125 C and 1.14 V (the only supply points read).
 
-The stretch rows have no bench yet. The model gives, each the worst over the corners and supplies (designs/ota.toml): a swing of 0.74 V from the headroom, but 0.31 V from the CMFB's linear range of 78 mV (ff, -40 C, 1.26 V), against the 0.8 V of the swing row; an input noise of 14.3 nV/rtHz at 1 MHz, of which the sinks give 53 %; a settling time of 85 ns to 0.1 % after a 0.4 V step, with a slew rate of 5.96 V/us, which is too low (a transient at tt, 27 C reads 25.7 V/us; design review, case 53); and a drawn area of 22700 um2 by its estimate, against the 5000 um2 of the area row.
+``signoff sim signoff/ota.toml noise settle swing cmrr`` at ecdf92a ran the four benches of the stretch rows on the schematic at each corner's own temperature and supply (tt, 27 C, 1.2 V; ss, 125 C, 1.14 V; ff, -40 C, 1.26 V), and the cmrr bench on 30 fixed-seed mismatch samples at tt. The stretch rows gate nothing. Three are met, and the swing row misses at every corner. The model's figures are those of the block's point at the same corner and supply. The model has no CMRR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - model at tt, ss, ff
+   * - noise
+     - at most 20 nV/rtHz at 1 MHz
+     - 10.96
+     - 13.84
+     - 9.07
+     - 11.42, 14.20, 9.60
+   * - settling
+     - at most 100 ns to 0.1 %
+     - 56.2
+     - 56.3
+     - 49.6
+     - 46.0, 51.3, 42.7
+   * - swing
+     - at least 0.8 V peak to peak
+     - 0.592 (missed)
+     - 0.585 (missed)
+     - 0.647 (missed)
+     - 0.377, 0.477, 0.313
+   * - cmrr
+     - at least 60 dB, every sample
+     - 76.1 (sample 25), up to 129.2
+     - not run
+     - not run
+     - none
+
+Beside them the benches read a slew rate of 16.9, 15.9 and 17.7 V/us (model 15.6, 15.0 and 16.2 V/us), an integrated input noise of 50.2, 64.2 and 41.4 uV from 1 Hz to 20 MHz, and an output common mode that rises 63.5, 25.2 and 101.9 mV from rest at either end of the swing range. The swing is set by the CMFB's sense pairs: once a native pair has steered most of its tail, the output common mode climbs and the gain falls, as case 20 of the plan's fourth review foresaw. The model's swing is four times the CMFB's linear range at 90 % steering, which reads 18 to 52 % below the bench, and its swing from the output devices' headroom alone is 1.16, 0.86 and 1.40 V (design review, case 55). Over the 30 cmrr samples the CMFB loop gain at 10 Hz is 36.0 dB at least and the differential gain 59.4 dB at least. The model's estimate of the drawn area is 22700 um2, against the 5000 um2 of the area row; the layout is not drawn.
 
 The input common mode of the benches is 0.295 V at 1.14 V. ``benches/crossings.py --processes tt ss ff --input-common-mode V`` at 53f0b97 ran the loop, cmloop and supply benches at the specification's 18 points with other input common modes (V at 1.14 V, each 0.06 V higher at 1.26 V). Every binding row of those benches held at 0.15 and 0.45 V, as at 0.295 V. At 0.10 V the unity-gain frequency fell to 19.4 MHz (ff, 125 C, 1.14 V), and at 0.05 V the DC gain to 47.3 dB there too; at 0.50 V one cmloop and one supply run gave no figure, and at 0.55 V four of each, where the output common mode left vcm by 64 mV (ss, -40 C, 1.14 V), because the tail has no headroom left. So the rows hold from about 0.15 to 0.45 V at 1.14 V; the points between the tried values were not run, and the offset row was run at 0.295 V only.
 

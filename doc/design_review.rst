@@ -430,5 +430,25 @@ The cases of the design review of the architecture, sections Fourth review and F
      - closed; signoff's spec row supply_current/schematic in ``.ci/run``
    * - 53. The model's slew rate took the slower output's rate for both, 2 min(I_tail / 2, I_source) / c_out; at the block of 53f0b97, whose top sources carry about a fifth of the tail, it gave 6.28 V/us against 25.7 V/us in the transient of tests/test_sizing_stretch.py (tt, 27 C, 1.14 V), and that test failed in the ``.ci/run`` at 581f7da
      - medium
-     - the differential rate is now the sum of the falling output's half tail and the rising output's lesser of half the tail and the top source's current, which gives 15.4 V/us there; the rest of the gap is not explained (the tail node's charge and the CMFB during the step are left out). The transient test is kept as a listed miss (pytest xfail, not strict), and tests/test_sizing.py holds the new formula against a hand calculation
-     - open; the settling row's bench is not built, pamkit:bench:settle
+     - the differential rate is now the sum of the falling output's half tail and the rising output's lesser of half the tail and the top source's current, 15.4 V/us there. The rest of the gap lies in the test: a step through the feedback sources reaches the outputs in part at once through the input gates (case 56), and the test's window from a quarter to half of the step starts inside that jump. The settle bench's steepest slope from 1 ns after the step reads 16.9 V/us at tt, 27 C, 1.2 V against the formula's 15.6 V/us. The old transient test stays as a listed miss (pytest xfail, not strict)
+     - tests/test_stretch_benches.py holds the formula and the model's settling time against the settle bench
+   * - 54. A loop without a unity crossing voided the loop and cmloop runs: with the half_tail fault planted, the loop at ff, 125 C had no crossing, ``let ugf_mhz = ugf/1e6`` failed, and a run of signoff outside CI reported the fault as an error, not a catch
+     - high
+     - both benches set ugf to -1 before the measure and print ugf_mhz and pm_deg only when the crossing exists (36e4eff), so the row fails on a missing figure that may_fail lists
+     - signoff's fault run of half_tail in ``.ci/run``
+   * - 55. The swing row misses on the schematic at every corner: 0.592, 0.585 and 0.647 V peak to peak at tt, ss and ff against 0.8 V. The CMFB's sense pairs steer and the output common mode rises by 25 to 102 mV at the ends of the range. The model's swing, four times the CMFB's linear range at 90 % steering, reads 0.377, 0.477 and 0.313 V, 18 to 52 % below the bench
+     - medium (a stretch row)
+     - not mended; the sense pairs' linear range sets the figure (the plan's fourth review, case 20). The model's swing is a listed miss against the bench
+     - open; pamkit:bench:swing, and tests/test_stretch_benches.py (xfail, not strict)
+   * - 56. A step through the feedback sources divides between the input gates and the loads: at tt, 27 C, 1.2 V the differential output jumps from -0.200 to -0.057 V within the 0.1 ns edge, so a slew rate read between fractions of the step reads high
+     - low
+     - the settle bench reads the slew rate as the steepest slope from 1 ns after the step; the settling time is judged from the final value and is not affected
+     - tests/test_stretch_benches.py, the slew rate against the currents over c_out
+   * - 57. ngspice 45 refuses a noise analysis under KLU (Noise simulation is not (yet) supported with 'option KLU'), and KLU cuts a bench run by 23 to 41 % against SPARSE with the same figures to five digits (loop, cmloop and supply at ss, 125 C, 1.14 V; offset at tt, 27 C, 1.2 V)
+     - low
+     - signoff/ota.toml sets KLU for every bench, and so does pamkit/benchdeck.py for the standalone decks; the noise bench sets SPARSE itself
+     - the noise bench in ``.ci/run``
+   * - 58. A DC sweep of the differential output converges slowly: at tt, 27 C about 290 Newton iterations for each 20 mV step and 29 for each 1 mV step, so every point needs gmin stepping under the default itl2, and at the default reltol the incremental gain from the sweep jumps by up to a factor of 5 at single points
+     - low
+     - the swing bench sweeps at reltol 1e-6 and itl2 2000 to 0.5 V each side only; one sweep takes about 40 to 60 s. The cause in the models was not searched for
+     - tests/test_stretch_benches.py, each end of the range against an operating point and an injection

@@ -2,7 +2,7 @@
 
 pamkit is a Python library of SKY130 analog layout primitives with a gm/ID lookup-table sizing engine. It is proved on a fully differential folded-cascode OTA with continuous-time common-mode feedback at 1.2 V, whose specification is signoff/ota.limits.toml.
 
-This release holds every layout primitive that the block is built from (finger rows, common-centroid pairs, interdigitated mirrors, the MIM capacitor array and the guard ring with its deep n-well option), their test cells, the centroid check and the guard-ring rule, the device tables with their lookup, the sizing engine with its refinement in ngspice, and the block's schematic with its four benches (doc/block.rst). The block's layout is not built yet, and each open item is listed in signoff/pending.
+This release holds every layout primitive that the block is built from (finger rows, common-centroid pairs, interdigitated mirrors, the MIM capacitor array and the guard ring with its deep n-well option), their test cells, the centroid check and the guard-ring rule, the device tables with their lookup, the sizing engine with its refinement in ngspice, and the block's schematic with the eight benches of its specification (doc/block.rst). The block's layout is not built yet, and each open item is listed in signoff/pending.
 
 ## Set-up and commands
 
