@@ -12,7 +12,7 @@ RINGED := guard_nmos guard_pmos guard_dnw
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
-.PHONY: all venv lut study size choose refine crossings bench layout netlist cells check-centroid check-ring check-lookup signoff pytest test clean
+.PHONY: all venv lut study size choose refine crossings bench layout netlist cells check-centroid check-symmetry check-ring check-lookup signoff pytest test clean
 
 all: signoff
 
@@ -26,8 +26,9 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-build/gds/.done: $(DESIGN) $(SOURCES) | $(VENV)/.done
+build/gds/.done: $(DESIGN) $(BLOCK) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m pamkit.cli layout --design $(DESIGN) --out build/gds
+	$(PYTHON) -m pamkit.cli layout --design $(BLOCK) --out build/gds
 	touch $@
 
 build/cells/.done: $(DESIGN) $(BLOCK) $(SOURCES) | $(VENV)/.done
@@ -78,7 +79,12 @@ cells: | $(VENV)/.done
 check-centroid: layout
 	@status=0; for cell in $(MATCHED); do \
 		$(PYTHON) -m pamkit.cli check centroid build/gds/$$cell.gds $$cell || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m pamkit.cli check centroid build/gds/ota_core.gds ota_core --design $(BLOCK) || status=1; \
+	exit $$status
+
+check-symmetry: layout
+	$(PYTHON) -m pamkit.cli check symmetry build/gds/ota_core.gds ota_core
 
 check-ring: layout
 	@status=0; for cell in $(RINGED); do \
@@ -98,7 +104,7 @@ signoff: layout netlist
 pytest: lut | $(VENV)/.done
 	$(PYTHON) -m pytest -q
 
-test: pytest check-centroid check-ring check-lookup signoff
+test: pytest check-centroid check-symmetry check-ring check-lookup signoff
 
 clean:
 	rm -rf build

@@ -1,14 +1,14 @@
 Layout primitives
 =================
 
-Every primitive is drawn with klayout.db on the 5 nm grid and returns its cell, its SPICE subcircuit and its pins from one call, so the layout and the netlist cannot drift apart. No kit cell or PCell is used. The rule values come from pamkit/kit.py, where each is named by its rule in the kit's periphery rules.
+Every primitive is drawn with klayout.db on the 5 nm grid and returns its cell, its SPICE subcircuit and its pins from one call, so the layout and the netlist cannot drift apart. Each pin is a net, a layer, a box and the side it faces: the metal 3 strap on each side for a net drawn in several rows, and both ends of the metal 2 trunk for a net of one row. No kit cell or PCell is used. The rule values come from pamkit/kit.py, where each is named by its rule in the kit's periphery rules.
 
 Finger row
 ----------
 
 A finger row is one diffusion strip with gates across it. Each source or drain strip between two gates is 0.29 um long and holds one column of contacts, a local interconnect strip and a metal 1 strip, which runs down to the metal 2 trunk of its net. Each gate has its own poly contact above the diffusion and a metal 1 strip up to the metal 2 trunk of its gate net. A row carries one dummy finger at each end. The dummy shares its inner diffusion with the outermost active finger, and its gate and outer diffusion are tied by local interconnect to the net of that shared diffusion, so the dummy is shorted in both the layout and the netlist and LVS drops it from both.
 
-Rows are stacked with their trunk channels between them. Trunks of the same net in different channels are joined by vertical metal 3 straps, placed at both ends of the rows in mirror order. Each cell has a tap rail at its top and bottom (p-tap for NMOS, n-tap in the n-well for PMOS), joined by a strap and brought out as the body port.
+Rows are stacked with their trunk channels between them. Trunks of the same net in different channels are joined by vertical metal 3 straps at both ends of the rows, in the same order outwards on each side, except that a pair's two drains and two gates trade places on the right, so that the pair's two sides are mirror images of each other. A row with fewer fingers than the others is centred under them, which keeps a device's centroid in the middle of the cell. Each cell has a tap rail at its top and bottom (p-tap for NMOS, n-tap in the n-well for PMOS), joined by a strap and brought out as the body port.
 
 .. list-table::
    :header-rows: 1

@@ -15,6 +15,7 @@ from pamkit.netlist import Instance, Subckt
 from pamkit.sizing import model
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "cmfb_out", "cmfb_in")
+CORE_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb_in", "vbp", "vbs", "vb3", "vb4")
 
 # pairs with a shared source: role, nets of (d1, d2, g1, g2, s, b); a PMOS body is vdd unless the input well sits at its source
 PAIRS = (
@@ -52,6 +53,10 @@ SINGLES = (
 )
 
 
+# single devices of the core
+CORE_SINGLES = ("tail", "bottom", "top")
+
+
 class BlockError(RuntimeError):
     pass
 
@@ -73,6 +78,33 @@ def load(path):
         if fingers < 1 or series < 1:
             raise BlockError(f"{path}: {role} has {fingers} fingers in columns of {series}")
     return sizes, well_at_source
+
+
+def load_currents(path):
+    """The current (A) of one device of every role, from the design file."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            roles = tomllib.load(handle)["role"]
+        currents = {role: float(roles[role]["current"]) for role in model.ROLES}
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no such design file") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BlockError(f"{path}: no current of every role ({type(error).__name__}: {error})") from None
+    if any(not current > 0 for current in currents.values()):
+        raise BlockError(f"{path}: a role's current is not positive")
+    return currents
+
+
+def core_matched_sets(sizes, well_at_source):
+    """The labels (gate/diffusion/diffusion) of the two devices of every common-centroid pair of the core."""
+    sets = []
+    for role, drawn, nets, place in core_devices(sizes, well_at_source):
+        if place != "centre" or len(nets) != 6:
+            continue
+        drain_a, drain_b, gate_a, gate_b, source, _ = nets
+        sets.append([f"{gate}/{'/'.join(sorted((drain, source)))}" for drain, gate in ((drain_a, gate_a), (drain_b, gate_b))])
+    return sets
 
 
 def load_bench(path):
@@ -113,45 +145,95 @@ def write_bench(design, path):
     return path
 
 
-def block(sizes, well_at_source):
-    """The primitives' subcircuits and the block's own, in the order they are written."""
-    parts, top = [], Subckt("ota", list(PORTS))
+def primitive(role, sizes, pair=False):
+    """The drawn primitive of a role: a common-centroid pair of both devices, or one device of single fingers."""
+    length, fingers, series = sizes[role]
+    key = model.ROLES[role][0]
+    if pair:
+        return primitives.pair(f"ota_{role}", key, length, fingers)
+    return primitives.columns(f"ota_{role}", key, length, fingers, series)
 
-    def matched(role, nets):
-        length, fingers, _ = sizes[role]
-        key = model.ROLES[role][0]
-        if fingers % 4 == 0:
-            if role not in made:
-                made[role] = primitives.pair(f"ota_{role}", key, length, fingers).subckt
-                parts.append(made[role])
-            top.elements.append(Instance(made[role].name, list(nets)))
-            return
+
+def paired(role, sizes):
+    return sizes[role][1] % 4 == 0
+
+
+def core_devices(sizes, well_at_source):
+    """The core's devices as (role, drawn primitive, nets, place); place is centre for a device or pair on the
+    axis, and left or right for one half of a pair drawn as two devices."""
+    devices, made = [], {}
+
+    def drawn(role, pair):
         if role not in made:
-            made[role] = primitives.columns(f"ota_{role}", key, length, fingers).subckt
-            parts.append(made[role])
+            made[role] = primitive(role, sizes, pair)
+        return made[role]
+
+    for role, nets in PAIRS[:4]:
+        nets = nets[:5] + ("tail",) if role == "input" and well_at_source else nets
+        if paired(role, sizes):
+            devices.append((role, drawn(role, True), nets, "centre"))
+            continue
+        drain_a, drain_b, gate_a, gate_b, source, body = nets
+        devices.append((role, drawn(role, False), (drain_a, gate_a, source, body), "left"))
+        devices.append((role, drawn(role, False), (drain_b, gate_b, source, body), "right"))
+    for name, role, nets in SINGLES:
+        if role in CORE_SINGLES:
+            place = "left" if name.endswith("_p") else "right" if name.endswith("_n") else "centre"
+            devices.append((role, drawn(role, False), nets, place))
+    return devices
+
+
+def core(sizes, well_at_source):
+    """The primitives' subcircuits of the core and the core's own."""
+    parts, top = [], Subckt("ota_core", list(CORE_PORTS))
+    for _, drawn, nets, _ in core_devices(sizes, well_at_source):
+        if drawn.subckt not in parts:
+            parts.append(drawn.subckt)
+        top.elements.append(Instance(drawn.subckt.name, list(nets)))
+    return parts + [top]
+
+
+def block(sizes, well_at_source):
+    """The core's subcircuits, the other primitives' and the block's own, in the order they are written."""
+    parts = core(sizes, well_at_source)
+    top = Subckt("ota", list(PORTS))
+    top.elements.append(Instance("ota_core", list(CORE_PORTS)))
+
+    made = {}
+    for _, nets in NATIVE_PAIRS:
+        if "sense" not in made:
+            made["sense"] = primitive("sense", sizes, paired("sense", sizes)).subckt
+            parts.append(made["sense"])
+        if paired("sense", sizes):
+            top.elements.append(Instance(made["sense"].name, list(nets)))
+        else:
+            drain_a, drain_b, gate_a, gate_b, source, body = nets
+            for drain, gate in ((drain_a, gate_a), (drain_b, gate_b)):
+                top.elements.append(Instance(made["sense"].name, [drain, gate, source, body]))
+    role, nets = PAIRS[4]
+    made[role] = primitive(role, sizes, paired(role, sizes)).subckt
+    parts.append(made[role])
+    if paired(role, sizes):
+        top.elements.append(Instance(made[role].name, list(nets)))
+    else:
         drain_a, drain_b, gate_a, gate_b, source, body = nets
         for drain, gate in ((drain_a, gate_a), (drain_b, gate_b)):
             top.elements.append(Instance(made[role].name, [drain, gate, source, body]))
-
-    made = {}
-    for role, nets in PAIRS:
-        matched(role, nets[:5] + ("tail",) if role == "input" and well_at_source else nets)
-    for _, nets in NATIVE_PAIRS:
-        matched("sense", nets)
     for _, role, nets in SINGLES:
+        if role in CORE_SINGLES:
+            continue
         if role not in made:
-            length, fingers, series = sizes[role]
-            made[role] = primitives.columns(f"ota_{role}", model.ROLES[role][0], length, fingers, series).subckt
+            made[role] = primitive(role, sizes).subckt
             parts.append(made[role])
         top.elements.append(Instance(made[role].name, list(nets)))
     return parts + [top]
 
 
-def write(design, path):
+def write(design, path, cell="ota"):
     sizes, well_at_source = load(design)
     generator = f"pamkit netlist from {Path(design).as_posix()}"
-    text = "".join(part.text(generator) for part in block(sizes, well_at_source))
+    parts = block(sizes, well_at_source) if cell == "ota" else core(sizes, well_at_source)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path.write_text("".join(part.text(generator) for part in parts))
     return path

@@ -6,14 +6,28 @@ from pamkit import kit
 
 
 def block_design(path):
-    """True for a design file of the block (its devices under [role]), false for one of test cells."""
+    """True for a design file of the block (its devices under [role]), false for one of test cells or none."""
     import tomllib
 
     try:
         with open(path, "rb") as handle:
             return "role" in tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError):
+    except OSError:
         return False
+
+
+def readable(path):
+    """The reason a design file cannot be read as TOML, or None."""
+    import tomllib
+
+    try:
+        with open(path, "rb") as handle:
+            tomllib.load(handle)
+    except OSError as error:
+        return f"{path}: no such design file ({error.strerror})"
+    except tomllib.TOMLDecodeError as error:
+        return f"{path}: not a readable design file ({error})"
+    return None
 
 
 def main(argv=None):
@@ -35,6 +49,12 @@ def main(argv=None):
     centroid = checks.add_parser("centroid", help="common centroid of the matched devices in a cell")
     centroid.add_argument("gds")
     centroid.add_argument("cell")
+    centroid.add_argument("--design", help="a block design file, whose core's pairs are the matched sets")
+    symmetry = checks.add_parser("symmetry", help="the two halves of a cell as mirror images about its vertical axis")
+    symmetry.add_argument("gds")
+    symmetry.add_argument("cell")
+    symmetry.add_argument("--pair", action="append", metavar="NET:NET",
+                          help="a differential net pair, by default each of the core's")
     ring = checks.add_parser("ring", help="every MOS gate of a cell inside a closed guard ring of its tap type")
     ring.add_argument("gds")
     ring.add_argument("cell")
@@ -79,15 +99,37 @@ def main(argv=None):
     size.add_argument("--doc", default="doc", help="where sizing.rst and its plots go")
 
     args = parser.parse_args(argv)
+    if args.command in ("layout", "netlist"):
+        reason = readable(args.design)
+        if reason:
+            print(f"pamkit {args.command}: {reason}", file=sys.stderr)
+            return 1
     if args.command == "netlist" and block_design(args.design):
         from pamkit import block
 
         try:
             print(block.write(args.design, os.path.join(args.out, "ota.spice")))
+            print(block.write(args.design, os.path.join(args.out, "ota_core.spice"), "ota_core"))
             print(block.write_bench(args.design, os.path.join(args.out, "ota_bench.spice")))
         except block.BlockError as error:
             print(f"pamkit netlist: {error}", file=sys.stderr)
             return 1
+        return 0
+    if args.command == "layout" and block_design(args.design):
+        from pamkit import block
+        from pamkit.layout import core
+        from pamkit.layout.canvas import LayoutError
+
+        try:
+            sizes, well_at_source = block.load(args.design)
+            drawn = core.draw(sizes, well_at_source, block.load_currents(args.design))
+        except (block.BlockError, LayoutError) as error:
+            print(f"pamkit layout: {error}", file=sys.stderr)
+            return 1
+        target = os.path.join(args.out, "ota_core.gds")
+        os.makedirs(args.out, exist_ok=True)
+        drawn.canvas.write(target)
+        print(target)
         return 0
     if args.command in ("layout", "netlist"):
         from pamkit.layout import cells
@@ -97,9 +139,23 @@ def main(argv=None):
             print(path)
         return 0
     if args.command == "check" and args.check == "centroid":
+        from pamkit import block
         from pamkit.checks import centroid as module
 
-        return module.main(args.gds, args.cell)
+        sets = None
+        if args.design:
+            try:
+                sets = block.core_matched_sets(*block.load(args.design))
+            except block.BlockError as error:
+                print(f"centroid: error: {error}")
+                return 2
+        return module.main(args.gds, args.cell, sets=sets)
+    if args.command == "check" and args.check == "symmetry":
+        from pamkit.checks import symmetry as module
+        from pamkit.layout import core
+
+        pairs = [tuple(text.split(":")) for text in args.pair] if args.pair else list(core.DIFFERENTIAL)
+        return module.main(args.gds, args.cell, pairs)
     if args.command == "check" and args.check == "ring":
         from pamkit.checks import ring as module
 

@@ -182,11 +182,23 @@ def block_deck(space, fixture, control):
 
 
 def roles_of_instances():
-    """The role of each instance of the block's top cell, by the primitive it places."""
+    """The role of each primitive instance of the block, by the primitive it places; those of the core are named
+    by the core's instance and their own, joined by a dot."""
     text = (ROOT / "cells" / "ota.spice").read_text()
-    body = text[text.index(".subckt ota "):]
-    body = body[:body.index(".ends")]
-    return {line.split()[0].lower(): line.split()[-1].removeprefix("ota_") for line in body.splitlines()[1:] if line.strip()}
+
+    def instances(name):
+        body = text[text.index(f".subckt {name} "):]
+        body = body[:body.index(".ends")]
+        return [(line.split()[0].lower(), line.split()[-1]) for line in body.splitlines()[1:] if line.strip()]
+
+    roles = {}
+    for instance, cell in instances("ota"):
+        if cell == "ota_core":
+            for inner, part in instances("ota_core"):
+                roles[f"{instance}.{inner}"] = part.removeprefix("ota_")
+        else:
+            roles[instance] = cell.removeprefix("ota_")
+    return roles
 
 
 def test_block_noise_in_unity_feedback_agrees_and_the_cascodes_add_little(tmp_path, chosen):
@@ -204,7 +216,7 @@ def test_block_noise_in_unity_feedback_agrees_and_the_cascodes_add_little(tmp_pa
 
     # shares by role from the output noise of every finger, each finger's sources summed
     roles, shares = roles_of_instances(), {}
-    finger = re.compile(r"onoise\.m\.xdut\.(xi\d+)\.[^.]+\.m[^.]+$", re.IGNORECASE)
+    finger = re.compile(r"onoise\.m\.xdut\.((?:xi\d+\.)?xi\d+)\.[^.]+\.m[^.]+$", re.IGNORECASE)
     for name, values in raw.items():
         found = finger.match(name)
         if found:

@@ -68,10 +68,21 @@ def _polygon_centroid(polygon):
     return moment_x / (3 * twice_area), moment_y / (3 * twice_area)
 
 
+def flatten(layout, cell):
+    """The cell flattened in memory, named by its own labels only, since its subcells' labels name their own ports."""
+    if cell.is_leaf():
+        return
+    for index in cell.called_cells():
+        for spec in TEXTS.values():
+            layout.cell(index).shapes(layout.layer(*spec)).clear()
+    cell.flatten(True)
+
+
 def extract(path, cell_name):
     """Groups of MOS fingers that share a gate and a pair of diffusion nets, and groups of MIM units
     that share a top and a bottom net, dummies left out."""
     layout, cell = read(path, cell_name)
+    flatten(layout, cell)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
     for name in ["diff", "poly", "nsdm", "psdm", "licon"] + CONDUCTORS[1:] + [cut for _, cut, _ in CUTS[1:]]:
@@ -188,12 +199,21 @@ def compare(groups, tolerance=TOLERANCE):
     return worst
 
 
-def check(path, cell_name, tolerance=TOLERANCE):
-    """MOS groups are compared among themselves and MIM groups among themselves."""
+def check(path, cell_name, tolerance=TOLERANCE, sets=None):
+    """MOS groups are compared among themselves and MIM groups among themselves, or the groups of each
+    matched set, each set given by the labels of its groups (gate/diffusion/diffusion)."""
     groups, dbu = extract(path, cell_name)
     families = {}
     for group in groups:
         families.setdefault(group.kind == "mim", []).append(group)
+    if sets:
+        named = {group.label: group for group in groups}
+        families = {}
+        for index, labels in enumerate(sets):
+            missing = [label for label in labels if label not in named]
+            if missing:
+                raise CheckError(f"{path}: no devices {', '.join(missing)} in {cell_name}")
+            families[index] = [named[label] for label in labels]
     matched = [family for family in families.values() if len(family) > 1]
     if not matched:
         compare(max(families.values(), key=len, default=[]), tolerance)
@@ -201,9 +221,9 @@ def check(path, cell_name, tolerance=TOLERANCE):
     return distance * dbu * 1000 <= tolerance, distance * dbu, first, second, groups, dbu
 
 
-def main(path, cell_name, out=sys.stdout):
+def main(path, cell_name, out=sys.stdout, sets=None):
     try:
-        passed, distance, first, second, groups, dbu = check(path, cell_name)
+        passed, distance, first, second, groups, dbu = check(path, cell_name, sets=sets)
     except CheckError as error:
         print(f"centroid: error: {error}", file=out)
         return 2

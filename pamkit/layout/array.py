@@ -1,8 +1,10 @@
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from pamkit import kit
 from pamkit.kit import rule
-from pamkit.layout.canvas import Canvas, LayoutError
+from pamkit.layout.canvas import Canvas, LayoutError, Pin
 from pamkit.netlist import Subckt
 
 SD = kit.SD_LENGTH
@@ -65,7 +67,7 @@ def spread(start, length, size, pitch, margin):
 class FingerArray:
     """Rows of fingers of one device type with metal 2 trunks, metal 3 straps and body taps."""
 
-    def __init__(self, name, device, length, rows, ports, body, width=None):
+    def __init__(self, name, device, length, rows, ports, body, width=None, mirror=None):
         self.device = kit.device(device)
         self.length = kit.to_nm(length)
         self.width = kit.to_nm(width) if width else self.device.finger_width
@@ -79,6 +81,8 @@ class FingerArray:
         self.subckt = Subckt(name, list(ports))
         self.pitch = self.length + SD
         self.trunks = {}
+        # nets whose straps trade places on the right side, so that a pair's two sides are mirror images
+        self.mirror = mirror or {}
 
     def geometry(self):
         width = self.width
@@ -128,8 +132,11 @@ class FingerArray:
         self.straps = self.strap_plan(placed)
         left_edge = -len(self.straps) * STRAP_PITCH - 400
         right_edge = row_length + len(self.straps) * STRAP_PITCH + 400
+        most = max(len(row.gates) for row in self.rows)
         for row, row_y, sd_centres, gate_centres in placed:
-            self.finger_row(row, row_y, geometry, sd_centres, gate_centres)
+            # a shorter row is centred under the others, so that the device's centroid stays in the middle
+            shift = snap((most - len(row.gates)) * self.pitch // 2)
+            self.finger_row(row, row_y, geometry, sd_centres, gate_centres, shift)
             for net, centre in list(sd_centres.items()) + list(gate_centres.items()):
                 self.trunk(net, centre, left_edge, right_edge)
         self.tap_rail(rail_bottom, left_edge, right_edge)
@@ -137,7 +144,20 @@ class FingerArray:
         self.draw_straps(row_length)
         self.wells_and_markers(placed, row_length, rail_bottom, rail_top, left_edge, right_edge)
         self.label_ports()
+        self.record_terminals(left_edge, right_edge)
         return Drawn(self.canvas, self.subckt)
+
+    def record_terminals(self, left, right):
+        """A strap on each side for a net drawn in several rows, else each end of its one trunk."""
+        for net in self.subckt.ports:
+            if net in self.straps:
+                for box, side in zip(self.strap_boxes[net], ("left", "right")):
+                    self.canvas.terminals.append(Pin(net, "met3", db.Box(*box), side))
+                continue
+            for centre in self.trunks[net]:
+                box = db.Box(left, centre - TRUNK // 2, right, centre + TRUNK // 2)
+                for side in ("left", "right"):
+                    self.canvas.terminals.append(Pin(net, "met2", box, side))
 
     def check_tap_distance(self, placed, low_tap, high_tap):
         limit = rule("latchup_tap_distance")
@@ -156,8 +176,10 @@ class FingerArray:
         counts[self.body] = counts.get(self.body, 0) + 2
         return [net for net in sorted(counts) if counts[net] > 1]
 
-    def finger_row(self, row, y0, geometry, sd_centres, gate_centres):
-        draw = self.canvas.box
+    def finger_row(self, row, y0, geometry, sd_centres, gate_centres, shift=0):
+        def draw(layer, x1, y1, x2, y2):
+            self.canvas.box(layer, x1 + shift, y1, x2 + shift, y2)
+
         length, width, pitch = self.length, self.width, self.pitch
         diffusions = [row.diffusions[0]] + list(row.diffusions) + [row.diffusions[-1]]
         gates = [row.diffusions[0]] + list(row.gates) + [row.diffusions[-1]]
@@ -234,7 +256,8 @@ class FingerArray:
         for index, net in enumerate(self.straps):
             centres = sorted(self.trunks[net])
             for side in ("left", "right"):
-                x = snap(self.strap_x(index, side, row_length))
+                place = self.straps.index(self.mirror.get(net, net)) if side == "right" else index
+                x = snap(self.strap_x(place, side, row_length))
                 reach = VIA2 // 2 + (STRAP - VIA2) // 2
                 box = (x - STRAP // 2, centres[0] - reach, x + STRAP // 2, centres[-1] + reach)
                 draw("met3", *box)

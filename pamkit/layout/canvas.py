@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from pamkit import kit
@@ -7,12 +9,33 @@ class LayoutError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class Pin:
+    """Where a net can be reached from outside a cell: a layer, a box and the side it faces."""
+
+    net: str
+    layer: str
+    box: db.Box
+    side: str
+
+    def moved(self, trans):
+        """The pin in the coordinates of a parent that places the cell with trans; a mirror swaps the sides."""
+        box = self.box.transformed(trans)
+        side = self.side
+        if trans.is_mirror() and trans.angle in (0, 2) and self.side in ("left", "right"):
+            side = "right" if side == "left" else "left"
+        if trans.is_mirror() and trans.angle in (1, 3) and self.side in ("left", "right"):
+            raise LayoutError("a cell mirrored about a horizontal axis keeps its sides; place it with a mirror in x")
+        return Pin(self.net, self.layer, box, side)
+
+
 class Canvas:
     def __init__(self, name, layout=None):
         self.layout = layout or db.Layout()
         self.layout.dbu = kit.DBU
         self.cell = self.layout.create_cell(name)
         self.pins = {}
+        self.terminals = []
 
     def index(self, layer, kind="drawing"):
         table = {"drawing": kit.LAYERS, "label": kit.LABELS, "pin": kit.PINS}[kind]

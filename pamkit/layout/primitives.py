@@ -65,7 +65,9 @@ def pair_rows(fingers, rows, ports):
 
 def pair(name, device, length, fingers, rows=2, width=None, ports=("d1", "d2", "g1", "g2", "s", "b")):
     """Common-centroid pair: ABBA and BAAB rows of two-finger units."""
-    return FingerArray(name, device, length, pair_rows(fingers, rows, ports), ports, ports[5], width).build()
+    drain_a, drain_b, gate_a, gate_b = ports[:4]
+    mirror = {drain_a: drain_b, drain_b: drain_a, gate_a: gate_b, gate_b: gate_a}
+    return FingerArray(name, device, length, pair_rows(fingers, rows, ports), ports, ports[5], width, mirror).build()
 
 
 def column_rows(fingers, series):

@@ -1,0 +1,284 @@
+import klayout.db as db
+
+from pamkit import block, kit
+from pamkit.kit import rule
+from pamkit.layout import ring, wires
+from pamkit.layout.array import snap
+from pamkit.layout.canvas import Canvas, LayoutError, Pin
+
+VIA = rule("via_size")
+VIA2 = rule("via2_size")
+VIA3 = rule("via3_size")
+RISER = 400
+RISER_PITCH = RISER + rule("met3_space") + 100
+WIRE = 400
+WIRE_PITCH = WIRE + rule("met4_space")
+TRACK = 400
+TRACK_PITCH = TRACK + rule("met3_space") + 100
+BAND_GAP = 3000
+HALF_GAP = 2000
+CHANNEL_GAP = 2000
+RING_CLEARANCE = 1000
+EDGE = 1000
+
+# bands from vdd down to the input stage; each holds a pair on the axis or the two halves of one
+FLOORPLAN = ("source", "top", "bottom", "sink", "correction", "input", "tail")
+# differential nets: the first of each pair is routed in the left channel, the second in the right
+DIFFERENTIAL = (("outp", "outn"), ("ptopp", "ptopn"), ("foldp", "foldn"), ("inp", "inn"))
+
+
+def net_currents(devices, currents):
+    """The most that any wire of a net can carry (A): the sum of the currents of every drain and source on it."""
+    found = {}
+    for role, drawn, nets, _ in devices:
+        ports = dict(zip(drawn.subckt.ports, nets))
+        if len(nets) == 6:
+            terminals = (ports["d1"], ports["d2"], ports["s"], ports["s"])
+        else:
+            terminals = (ports["d"], ports["s"])
+        for net in terminals:
+            found[net] = found.get(net, 0.0) + currents[role]
+    return found
+
+
+def partner(net):
+    for first, second in DIFFERENTIAL:
+        if net in (first, second):
+            return second if net == first else first
+    return net
+
+
+def side_of(net):
+    for left, right in DIFFERENTIAL:
+        if net == left:
+            return ("left",)
+        if net == right:
+            return ("right",)
+    return ("left", "right")
+
+
+class Core:
+    """The core of the block drawn from its primitives: place, route and pin, in that order."""
+
+    def __init__(self, sizes, well_at_source, currents):
+        self.canvas = Canvas("ota_core")
+        self.layout = self.canvas.layout
+        self.devices = block.core_devices(sizes, well_at_source)
+        self.subckt = block.core(sizes, well_at_source)[-1]
+        self.currents = net_currents(self.devices, currents)
+        self.cells = {}
+        self.pins = []
+        self.risers = []
+        self.tracks = {}
+
+    def cell(self, drawn):
+        name = drawn.cell.name
+        if name not in self.cells:
+            target = self.layout.create_cell(name)
+            target.copy_tree(drawn.cell)
+            self.cells[name] = target
+        return self.cells[name]
+
+    def place(self):
+        """Every band below the one before, pairs and single devices centred on the axis, halves mirrored about it."""
+        top = 0
+        self.boxes = {}
+        for role in FLOORPLAN:
+            band = [device for device in self.devices if device[0] == role]
+            if not band:
+                raise LayoutError(f"the core has no {role}")
+            height = max(device[1].cell.bbox().height() for device in band)
+            bottom = top - height
+            for _, drawn, nets, place in band:
+                box = drawn.cell.bbox()
+                y = bottom - box.bottom
+                if place == "centre":
+                    trans = db.Trans(snap(-(box.left + box.right) // 2), y)
+                elif place == "left":
+                    trans = db.Trans(-HALF_GAP // 2 - box.right, y)
+                else:
+                    trans = db.Trans(db.Trans.M90, HALF_GAP // 2 + box.right, y)
+                self.canvas.cell.insert(db.CellInstArray(self.cell(drawn).cell_index(), trans))
+                ports = dict(zip(drawn.subckt.ports, nets))
+                for pin in drawn.canvas.terminals:
+                    moved = pin.moved(trans)
+                    self.pins.append((ports[pin.net], moved, role, place))
+                self.boxes[role] = self.boxes.get(role, db.Box()) + box.transformed(trans)
+            top = bottom - BAND_GAP
+        self.guard_input_stage()
+
+    def guard_input_stage(self):
+        """An n-tap ring in one n-well around the input pair and the tail, on the pair's body net."""
+        inside = self.boxes["input"] + self.boxes["tail"]
+        hole = db.Box(snap(inside.left - RING_CLEARANCE), snap(inside.bottom - RING_CLEARANCE),
+                      snap(inside.right + RING_CLEARANCE + kit.GRID - 1), snap(inside.top + RING_CLEARANCE + kit.GRID - 1))
+        metal = ring.tap_ring(self.canvas, hole, "n")
+        outer = ring.grow(hole, ring.TAP)
+        well = ring.grow(outer, rule("nwell_ntap_enclosure"))
+        self.canvas.box("nwell", well.left, well.bottom, well.right, well.top)
+        body = [nets for role, _, nets, _ in self.devices if role == "input"][0][-1]
+        for side in ("left", "right"):
+            x = metal.left - ring.RAIL if side == "left" else metal.right
+            box = db.Box(x, metal.bottom, x + ring.RAIL, metal.top)
+            self.pins.append((body, Pin(body, "met1", box, side), "ring", "centre"))
+        self.ring = ring.grow(well, 0)
+
+    def route(self):
+        """Each pin up to metal 4 on a riser, and metal 4 out to its net's track in the channel of its side."""
+        everything = db.Box()
+        for _, pin, _, _ in self.pins:
+            everything += pin.box
+        everything += self.ring
+        self.channel = {"left": everything.left - CHANNEL_GAP, "right": everything.right + CHANNEL_GAP}
+
+        groups = {}
+        for net, pin, role, place in self.pins:
+            # a half is reached from its own channel only, so nothing is routed across the axis
+            if pin.side not in side_of(net) or place not in ("centre", pin.side):
+                continue
+            groups.setdefault((role, place), {}).setdefault(pin.side, []).append((net, pin))
+        wires = []
+        for sides in groups.values():
+            wires += self.risers_of(sides)
+        inner = sorted({wire[0] for wire in wires} - set(self.subckt.ports))
+        nets = list(self.subckt.ports) + inner
+        # the first port takes the outermost track, so that the ports read in their order from each edge inwards
+        for side in ("left", "right"):
+            present = [net for net in nets if side in side_of(net)]
+            for index, net in enumerate(reversed(present)):
+                x = self.channel[side] - index * TRACK_PITCH if side == "left" else self.channel[side] + index * TRACK_PITCH
+                self.tracks[(net, side)] = x
+        spans = {}
+        for net, side, x, y in wires:
+            track = self.tracks[(net, side)]
+            self.wire(net, min(x, track), y, max(x, track))
+            self.via3(net, track, y)
+            spans.setdefault((net, side), []).append(y)
+        self.join_halves(spans)
+        self.top = max(max(ys) for ys in spans.values()) + EDGE
+        for (net, side), ys in spans.items():
+            x = self.tracks[(net, side)]
+            self.fits(net, "met3", TRACK)
+            self.canvas.box("met3", x - TRACK // 2, min(ys) - WIRE, x + TRACK // 2, self.top)
+
+    def plans(self, found, side):
+        """Where each pin rises: its x, and the lowest and highest y of its metal 4."""
+        outward = -1 if side == "left" else 1
+        plans = []
+        trunks = sorted((item for item in found if item[1].layer != "met3"), key=lambda item: item[1].box.center().y)
+        for offset, (net, pin) in enumerate(trunks):
+            box = pin.box
+            end = box.left if side == "left" else box.right
+            x = snap(end + outward * (1000 + offset * RISER_PITCH))
+            plans.append((net, pin, x, box.bottom - 3000, box.top + 3000))
+        for net, pin in found:
+            if pin.layer == "met3":
+                x = snap(pin.box.center().x)
+                plans.append((net, pin, x, pin.box.bottom + WIRE // 2 + 100, pin.box.top - WIRE // 2 - 100))
+        return sorted(plans, key=lambda plan: (plan[3], plan[4], plan[0]))
+
+    def risers_of(self, sides):
+        """A y for each pin's metal 4, a wire pitch from the others of its cell and side. A pin and its mirror
+        partner on the other side (the other net of a differential pair, or the same net) share the y."""
+        plans = {side: self.plans(found, side) for side, found in sides.items()}
+        partners = []
+        for plan in plans.get("left", []):
+            match = [other for other in plans.get("right", []) if other[0] == partner(plan[0])
+                     and other[1].layer == plan[1].layer and other not in [pair[1] for pair in partners]]
+            partners.append((plan, match[0] if match else None))
+        for plan in plans.get("right", []):
+            if plan not in [pair[1] for pair in partners]:
+                partners.append((None, plan))
+
+        chosen, wires = {"left": [], "right": []}, []
+        for left, right in partners:
+            ranges = [plan for plan in (left, right) if plan]
+            low, high = max(plan[3] for plan in ranges), min(plan[4] for plan in ranges)
+            taken = chosen["left"] * bool(left) + chosen["right"] * bool(right)
+            y = snap(max([low] + [previous + WIRE_PITCH for previous in taken]) + kit.GRID - 1)
+            for side, plan in (("left", left), ("right", right)):
+                if not plan:
+                    continue
+                net, pin, x, _, _ = plan
+                if y > high:
+                    raise LayoutError(f"no room for the metal 4 of {net} on the {side} of its cell")
+                chosen[side].append(y)
+                self.riser(net, pin, x, y, side)
+                wires.append((net, side, x, y))
+        return wires
+
+    def riser(self, net, pin, x, y, side):
+        """From the pin's layer up to a via3 at (x, y)."""
+        box = pin.box
+        if pin.layer == "met3":
+            self.fits(net, "met3", box.width())
+            self.via3(net, x, y)
+            return
+        centre = box.center().y
+        end = box.left if side == "left" else box.right
+        low, high = sorted((end, x))
+        if pin.layer == "met1":
+            self.fits(net, "met1", RISER)
+            self.canvas.box("met1", low - RISER // 2, centre - RISER // 2, high + RISER // 2, centre + RISER // 2)
+            self.cut(net, "via", x, centre, VIA)
+            self.canvas.box("met2", x - RISER // 2, centre - RISER // 2, x + RISER // 2, centre + RISER // 2)
+        else:
+            self.fits(net, "met2", box.height())
+            self.canvas.box("met2", low - RISER // 2, box.bottom, high + RISER // 2, box.top)
+        self.cut(net, "via2", x, centre, VIA2)
+        low, high = sorted((centre, y))
+        self.fits(net, "met3", RISER)
+        self.canvas.box("met3", x - RISER // 2, low - RISER // 2, x + RISER // 2, high + RISER // 2)
+        self.via3(net, x, y)
+
+    def fits(self, net, layer, width):
+        """Refuse a wire narrower than its net's current needs."""
+        wires.check_width(layer, width, self.currents.get(net, 0.0), net)
+
+    def cut(self, net, layer, x, y, size):
+        """One cut, refused where its net's current needs more."""
+        current = self.currents.get(net, 0.0)
+        if wires.least_cuts(layer, current) > 1:
+            raise LayoutError(f"net {net}: {current * 1e3:.3g} mA needs more than one {layer}")
+        self.canvas.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def via3(self, net, x, y):
+        self.cut(net, "via3", x, y, VIA3)
+
+    def wire(self, net, left, y, right):
+        self.fits(net, "met4", WIRE)
+        self.canvas.box("met4", left - WIRE // 2, y - WIRE // 2, right + WIRE // 2, y + WIRE // 2)
+
+    def join_halves(self, spans):
+        """A metal 4 bus above the bands for every net with a track in both channels."""
+        y = max(max(ys) for ys in spans.values()) + 2 * WIRE_PITCH
+        for net in sorted({net for net, _ in spans}):
+            if ("left" in side_of(net) and "right" in side_of(net) and (net, "left") in spans
+                    and (net, "right") in spans):
+                left, right = self.tracks[(net, "left")], self.tracks[(net, "right")]
+                self.wire(net, left, y, right)
+                self.via3(net, left, y)
+                self.via3(net, right, y)
+                spans[(net, "left")].append(y)
+                spans[(net, "right")].append(y)
+                y += WIRE_PITCH
+
+    def pin(self):
+        """Each port on the top end of its tracks, and each net's name on its tracks."""
+        for (net, side), x in sorted(self.tracks.items()):
+            box = (x - TRACK // 2, self.top - 2 * TRACK, x + TRACK // 2, self.top)
+            if net in self.subckt.ports:
+                self.canvas.pin("met3", net, *box)
+            else:
+                self.canvas.cell.shapes(self.canvas.index("met3", "label")).insert(db.Text(net, db.Trans(x, self.top - TRACK)))
+        missing = [net for net in self.subckt.ports if not any(net == found for found, _ in self.tracks)]
+        if missing:
+            raise LayoutError(f"ports drawn nowhere: {', '.join(missing)}")
+
+
+def draw(sizes, well_at_source, currents):
+    core = Core(sizes, well_at_source, currents)
+    core.place()
+    core.route()
+    core.pin()
+    return core

@@ -1,0 +1,133 @@
+"""The core's layout and netlist from the design file, its wires against their currents and its ports at its edges."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pamkit import block, kit
+from pamkit.checks import centroid, symmetry
+from pamkit.layout import core, wires
+from pamkit.layout.canvas import LayoutError
+
+ROOT = Path(__file__).parents[1]
+DESIGN = ROOT / "designs" / "ota.toml"
+
+
+def cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "pamkit.cli", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+def drawn(design, folder):
+    for command in ("layout", "netlist"):
+        result = cli(command, "--design", str(design), "--out", str(folder))
+        assert result.returncode == 0, result.stderr
+    return folder / "ota_core.gds", (folder / "ota_core.spice").read_text()
+
+
+def active(text, cell):
+    body = text[text.index(f".subckt {cell} "):]
+    body = body[:body.index(".ends")]
+    lines = [line.split() for line in body.splitlines()[1:]]
+    return sum(1 for line in lines if not line[1] == line[2] == line[3])
+
+
+def test_core_follows_one_role_changed_in_the_design(tmp_path):
+    # the sinks go from 44 to 48 fingers a device in a copy of the design file
+    text = DESIGN.read_text()
+    old = re.search(r"\[role\.sink\]\nlength = \S+\nfingers = (\d+)\n", text)
+    assert old and int(old.group(1)) != 48
+    changed = tmp_path / "ota.toml"
+    changed.write_text(text.replace(old.group(0), old.group(0).replace(f"fingers = {old.group(1)}", "fingers = 48")))
+
+    gds, netlist = drawn(changed, tmp_path / "changed")
+    assert active(netlist, "ota_sink") == 2 * 48
+    groups, _ = centroid.extract(gds, "ota_core")
+    fingers = {group.label: group.fingers for group in groups}
+    assert fingers["ibias/foldp/vss"] == fingers["ibias/foldn/vss"] == 48
+    assert fingers["inp/foldn/tail"] == int(re.search(r"\[role\.input\]\nlength = \S+\nfingers = (\d+)", text).group(1))
+
+    # the committed design draws what the committed netlist holds
+    _, committed = drawn(DESIGN, tmp_path / "committed")
+    assert committed.replace(f"{ROOT.as_posix()}/", "") == (ROOT / "cells" / "ota_core.spice").read_text()
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "no_current"])
+def test_missing_or_garbled_design_fails_the_layout(tmp_path, change):
+    path = tmp_path / "ota.toml"
+    text = DESIGN.read_text()
+    if change == "garbled":
+        path.write_text(text.replace("[role.input]", "[role.input"))
+    elif change == "no_current":
+        path.write_text(re.sub(r"(\[role\.tail\]\n(?:\w+ = \S+\n)*?)current = \S+\n", r"\1", text))
+    result = cli("layout", "--design", str(path), "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert str(path) in result.stderr
+    assert not (tmp_path / "out" / "ota_core.gds").exists()
+
+
+@pytest.fixture(scope="module")
+def committed():
+    sizes, well_at_source = block.load(DESIGN)
+    return core.draw(sizes, well_at_source, block.load_currents(DESIGN))
+
+
+@pytest.mark.parametrize("layer, width", [("met4", core.WIRE), ("met3", core.RISER), ("met2", 300)])
+def test_wire_narrower_than_its_current_needs_is_refused(committed, layer, width, monkeypatch):
+    # at the limit the least width is the wire's own; one grid step of width more current refuses it
+    limit = width / 1000 * wires.CURRENT_DENSITY[layer] * 1e-3
+    monkeypatch.setitem(committed.currents, "probe", limit)
+    committed.fits("probe", layer, width)
+    monkeypatch.setitem(committed.currents, "probe", limit * (width + kit.GRID) / width)
+    with pytest.raises(LayoutError, match="probe"):
+        committed.fits("probe", layer, width)
+
+
+@pytest.mark.parametrize("layer", ["via", "via2", "via3"])
+def test_net_whose_current_needs_two_cuts_is_refused(committed, layer, monkeypatch):
+    monkeypatch.setitem(committed.currents, "probe", wires.CUT_CURRENT[layer] * 1e-3)
+    committed.cut("probe", layer, 0, 0, 200)
+    monkeypatch.setitem(committed.currents, "probe", wires.CUT_CURRENT[layer] * 1e-3 * 1.001)
+    with pytest.raises(LayoutError, match=f"more than one {layer}"):
+        committed.cut("probe", layer, 0, 0, 200)
+
+
+def test_net_currents_against_the_design(committed):
+    # vdd feeds the tail and both top sources; each fold node takes an input device's and a sink's share
+    currents = block.load_currents(DESIGN)
+    assert committed.currents["vdd"] == pytest.approx(currents["tail"] + 2 * currents["source"])
+    assert committed.currents["vss"] == pytest.approx(2 * currents["sink"] + 2 * currents["correction"])
+    assert committed.currents["tail"] == pytest.approx(currents["tail"] + 2 * currents["input"])
+    assert max(committed.currents.values()) < wires.CUT_CURRENT["via"] * 1e-3
+
+
+def test_ports_read_in_the_subcircuit_order_from_each_edge(committed):
+    labels = {}
+    layer = committed.layout.layer(*kit.LABELS["met3"])
+    for shape in committed.canvas.cell.shapes(layer).each():
+        if shape.is_text():
+            labels.setdefault(shape.text.string, []).append(shape.text.x)
+    ports = committed.subckt.ports
+    assert set(ports) <= set(labels)
+    for side, sign in (("left", 1), ("right", -1)):
+        present = [port for port in ports if side in core.side_of(port)]
+        xs = [sign * min(labels[port], key=lambda x: sign * x) for port in present]
+        assert xs == sorted(xs), side
+    top = committed.canvas.cell.bbox().top
+    pins = committed.layout.layer(*kit.PINS["met3"])
+    assert all(shape.box.top == top for shape in committed.canvas.cell.shapes(pins).each())
+
+
+def test_differential_nets_are_mirror_images(committed, tmp_path):
+    gds = tmp_path / "ota_core.gds"
+    committed.canvas.write(gds)
+    passed, worst, matches, wirings, axis, _ = symmetry.check(gds, "ota_core", list(core.DIFFERENTIAL))
+    assert passed, worst
+    assert axis == 0
+    assert {wiring.ratio for wiring in wirings} == {0.0}
+    cell = db.Layout()
+    cell.read(str(gds))
+    assert cell.top_cell().name == "ota_core"
