@@ -160,7 +160,7 @@ def paired(role, sizes):
 
 def core_devices(sizes, well_at_source):
     """The core's devices as (role, drawn primitive, nets, place); place is centre for a device or pair on the
-    axis, and left or right for one half of a pair drawn as two devices."""
+    axis, and left or right for one of two single devices mirrored about it."""
     devices, made = [], {}
 
     def drawn(role, pair):
@@ -170,12 +170,10 @@ def core_devices(sizes, well_at_source):
 
     for role, nets in PAIRS[:4]:
         nets = nets[:5] + ("tail",) if role == "input" and well_at_source else nets
-        if paired(role, sizes):
-            devices.append((role, drawn(role, True), nets, "centre"))
-            continue
-        drain_a, drain_b, gate_a, gate_b, source, body = nets
-        devices.append((role, drawn(role, False), (drain_a, gate_a, source, body), "left"))
-        devices.append((role, drawn(role, False), (drain_b, gate_b, source, body), "right"))
+        if not paired(role, sizes):
+            raise BlockError(f"{role} has {sizes[role][1]} fingers a device; the core draws each matched set as a "
+                             "common-centroid pair, which needs a multiple of 4")
+        devices.append((role, drawn(role, True), nets, "centre"))
     for name, role, nets in SINGLES:
         if role in CORE_SINGLES:
             place = "left" if name.endswith("_p") else "right" if name.endswith("_n") else "centre"

@@ -134,8 +134,15 @@ def main(argv=None):
     if args.command in ("layout", "netlist"):
         from pamkit.layout import cells
 
+        from pamkit.layout.canvas import LayoutError
+
         folders = {"gds_folder": args.out} if args.command == "layout" else {"netlist_folder": args.out}
-        for path in cells.build(args.design, only=args.cells, **folders):
+        try:
+            written = cells.build(args.design, only=args.cells, **folders)
+        except (ValueError, LayoutError, kit.KitError) as error:
+            print(f"pamkit {args.command}: {args.design}: {error}", file=sys.stderr)
+            return 1
+        for path in written:
             print(path)
         return 0
     if args.command == "check" and args.check == "centroid":

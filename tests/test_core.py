@@ -131,3 +131,41 @@ def test_differential_nets_are_mirror_images(committed, tmp_path):
     cell = db.Layout()
     cell.read(str(gds))
     assert cell.top_cell().name == "ota_core"
+
+
+# a listed miss (design review, case 64): inside the common-centroid pairs the two drains' and the two gates' trunks
+# are stacked by rows and not mirrored, so a drain's trunk lies beside the other side's gate trunk in one pair of rows
+@pytest.mark.xfail(reason="the pairs' own trunks are not mirror images; foldn couples to inn far more than foldp to inp",
+                   strict=False)
+def test_differential_nets_mirror_through_the_whole_hierarchy(committed, tmp_path):
+    gds = tmp_path / "ota_core.gds"
+    committed.canvas.write(gds)
+    found, _ = symmetry.wiring(gds, "ota_core", list(core.DIFFERENTIAL), 0, whole=True)
+    assert all(item.ratio <= symmetry.WIRING for item in found), [(item.label, item.ratio) for item in found]
+
+
+def test_matched_set_that_is_not_a_pair_is_refused(tmp_path):
+    text = DESIGN.read_text()
+    old = re.search(r"\[role\.input\]\nlength = \S+\nfingers = (\d+)\n", text)
+    changed = tmp_path / "ota.toml"
+    changed.write_text(text.replace(old.group(0), old.group(0).replace(f"fingers = {old.group(1)}", "fingers = 382")))
+    result = cli("layout", "--design", str(changed), "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "multiple of 4" in result.stderr
+
+
+def test_risers_of_the_widest_band_stay_inside_the_channels(tmp_path):
+    # a tail of 48 fingers is one row, the widest band, with three trunk pins on each side; each must reach only its own
+    # net's track, so no net of the extracted core carries two names
+    text = DESIGN.read_text()
+    old = re.search(r"\[role\.tail\]\nlength = \S+\nfingers = (\d+)\n", text)
+    changed = tmp_path / "ota.toml"
+    changed.write_text(text.replace(old.group(0), old.group(0).replace(f"fingers = {old.group(1)}", "fingers = 48")))
+    gds, _ = drawn(changed, tmp_path / "narrow")
+    sizes, well_at_source = block.load(changed)
+    tail = [drawn_cell for role, drawn_cell, _, _ in block.core_devices(sizes, well_at_source) if role == "tail"][0]
+    assert {pin.layer for pin in tail.canvas.terminals if pin.net != "b"} == {"met2"}
+    groups, _ = centroid.extract(gds, "ota_core")
+    names = {name for group in groups for name in (group.gate,) + group.diffusions}
+    assert not [name for name in names if "," in name], names
+    assert symmetry.main(gds, "ota_core", list(core.DIFFERENTIAL)) == 0

@@ -223,8 +223,9 @@ def _flatten(layout, cell):
     cell.flatten(True)
 
 
-def wiring(path, cell_name, pairs, axis):
-    """The drawn routing of every net pair, one net mirrored onto the other, the axis in nm."""
+def wiring(path, cell_name, pairs, axis, whole=False):
+    """The drawn routing of every net pair, one net mirrored onto the other, the axis in nm; with whole, the
+    subcells' wiring of each net as well as the cell's own."""
     _exchange(pairs)
     layout, cell = read(path, cell_name)
 
@@ -249,7 +250,7 @@ def wiring(path, cell_name, pairs, axis):
             for net in found:
                 for layer in regions:
                     region += l2n.shapes_of_net(net, layer, True)
-            drawn[name] = region.merged() & own[name]
+            drawn[name] = region.merged() if whole else region.merged() & own[name]
         if all(region.is_empty() for region in drawn.values()):
             raise CheckError(f"{path}: net {label} has no shapes on {ROUTING[0]} to {ROUTING[-1]}")
         return {net.cluster_id for net in found}, drawn

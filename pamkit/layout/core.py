@@ -21,8 +21,8 @@ CHANNEL_GAP = 2000
 RING_CLEARANCE = 1000
 EDGE = 1000
 
-# bands from vdd down to the input stage; each holds a pair on the axis or the two halves of one
-FLOORPLAN = ("source", "top", "bottom", "sink", "correction", "input", "tail")
+# bands from the top down: the PMOS input stage, sources and cascodes, then the NMOS cascodes and sinks
+FLOORPLAN = ("tail", "input", "source", "top", "bottom", "sink", "correction")
 # differential nets: the first of each pair is routed in the left channel, the second in the right
 DIFFERENTIAL = (("outp", "outn"), ("ptopp", "ptopn"), ("foldp", "foldn"), ("inp", "inn"))
 
@@ -125,12 +125,6 @@ class Core:
 
     def route(self):
         """Each pin up to metal 4 on a riser, and metal 4 out to its net's track in the channel of its side."""
-        everything = db.Box()
-        for _, pin, _, _ in self.pins:
-            everything += pin.box
-        everything += self.ring
-        self.channel = {"left": everything.left - CHANNEL_GAP, "right": everything.right + CHANNEL_GAP}
-
         groups = {}
         for net, pin, role, place in self.pins:
             # a half is reached from its own channel only, so nothing is routed across the axis
@@ -140,6 +134,12 @@ class Core:
         wires = []
         for sides in groups.values():
             wires += self.risers_of(sides)
+
+        # the channels lie outside every cell, the ring and every riser
+        everything = self.canvas.cell.bbox()
+        for _, pin, _, _ in self.pins:
+            everything += pin.box
+        self.channel = {"left": everything.left - CHANNEL_GAP, "right": everything.right + CHANNEL_GAP}
         inner = sorted({wire[0] for wire in wires} - set(self.subckt.ports))
         nets = list(self.subckt.ports) + inner
         # the first port takes the outermost track, so that the ports read in their order from each edge inwards
@@ -214,7 +214,7 @@ class Core:
             self.fits(net, "met3", box.width())
             self.via3(net, x, y)
             return
-        centre = box.center().y
+        centre = snap(box.center().y)
         end = box.left if side == "left" else box.right
         low, high = sorted((end, x))
         if pin.layer == "met1":
@@ -250,8 +250,8 @@ class Core:
         self.canvas.box("met4", left - WIRE // 2, y - WIRE // 2, right + WIRE // 2, y + WIRE // 2)
 
     def join_halves(self, spans):
-        """A metal 4 bus above the bands for every net with a track in both channels."""
-        y = max(max(ys) for ys in spans.values()) + 2 * WIRE_PITCH
+        """A metal 4 bus above every cell for each net with a track in both channels."""
+        y = max(self.canvas.cell.bbox().top, max(max(ys) for ys in spans.values())) + 2 * WIRE_PITCH
         for net in sorted({net for net, _ in spans}):
             if ("left" in side_of(net) and "right" in side_of(net) and (net, "left") in spans
                     and (net, "right") in spans):
