@@ -452,3 +452,47 @@ The cases of the design review of the architecture, sections Fourth review and F
      - low
      - the swing bench sweeps at reltol 1e-6 and itl2 2000 to 0.5 V each side only; one sweep takes about 40 to 60 s. The cause in the models was not searched for
      - tests/test_stretch_benches.py, each end of the range against an operating point and an injection
+   * - 59. The centroid check found no devices in the core ("0 matched device found"): klayout's extraction kept the primitives' devices in their own circuits, so the core's top circuit held none, and the check compared every device of a cell with every other, while the core holds four matched sets and five other devices
+     - high
+     - the check flattens the cell in memory with its subcells' labels cleared, so every net is named by the checked cell's own labels, and it takes the matched sets by the labels of their devices (``--design`` gives the core's pairs); at the core it reads 0.0 nm for every pair
+     - ``make check-centroid`` in ``.ci/run``, and the planted fault off_centroid_core
+   * - 60. The core's differential nets were routed as different shapes: with the pair's straps in the same order on both sides, foldp met the left strap of one drain and foldn the right strap of the other at another x and another y, and their own routing differed by 68 to 139 % of its area (the symmetry check on the first routed core)
+     - medium
+     - a pair's two drains and two gates trade places on the right side of the cell, and a pin and its mirror partner take the same metal 4 y; the four net pairs now differ by 0.000 %
+     - ``make check-symmetry`` in ``.ci/run``; tests/test_core.py
+   * - 61. The tail's last row holds 74 of its 302 fingers against 76 in the others and was drawn from the left edge, which put the device's centroid 1.05 um left of the core's axis
+     - low
+     - a shorter row is centred under the others; the tail's centroid is now on the axis
+     - ``make check-symmetry`` (a shared device must lie on the axis within 5 nm)
+   * - 62. The kit states current-density limits only at a junction temperature of 90 C (technology LEF of sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE) and no derating to 125 C, so the wire rule may be optimistic at 125 C
+     - low
+     - the rule uses the values as stated; the core's largest net current, 160 uA, is a fifth of what its narrowest wire carries at the stated limit
+     - tests/test_wires.py and tests/test_core.py, a wire and a cut just past their limits
+   * - 63. The core alone covers 48787 um2 (435.87 by 111.93 um), twice the model's estimate of 22700 um2 for the whole block and over nine times the 5000 um2 of the area row. The input pair's 380 fingers a device fit only two rows, since the pair needs a row count that divides its units and keeps every row within the tap distance, and the tail's 302 fingers of 4 um in four rows are 342 um long
+     - medium (a stretch row)
+     - not mended; a pair primitive of more row groups, each between its own tap rails, or a tail split into halves would shorten the core, and the area row is judged once the block is drawn
+     - open; pamkit:block:layout
+   * - 64. The differential nets are mirror images in the core's own routing but not inside the common-centroid pairs, whose drain and gate trunks are stacked by rows: in the extraction of the core, foldn couples to inn by 26.3 fF and foldp to inp by 1.79 fF, and ptopp to vbs by 27.6 fF against 14.8 fF for ptopn (found by a review of the first routed core, which summed the extraction's capacitors by net)
+     - medium
+     - not mended; each net's whole capacitance stays within 2.6 % of its partner's. A pair whose rows alternate their trunk order and are flipped in pairs, so that the trunks next to each other belong to the same net, would balance the couplings
+     - listed miss; tests/test_core.py, the whole hierarchy against the symmetry check's tolerance (xfail, not strict)
+   * - 65. The core's layers depart from the plan, which puts power on metal 1 and metal 2 rails and signals on metal 2 and metal 3: every net leaves its cell on metal 4 and runs on metal 3 tracks, since the primitives use metal 2 for trunks and metal 3 for straps on both sides
+     - medium
+     - kept, written down in doc/layout.rst; metal 3 and metal 4 must still keep clear of the capacitor array when the block is drawn
+     - open; pamkit:block:layout
+   * - 66. Two legal sizings drew a broken core while the generator exited 0: matched fingers that are not a multiple of 4 split a pair into two devices whose drains were routed from the wrong channel and left open, and a third trunk riser of a cell reached past the channel onto another net's track (sink = 46 joined tail and vss)
+     - high
+     - the core refuses a matched set that is not a common-centroid pair (the sizing gives matched sets multiples of 4), and the channels are placed outside every cell, ring and riser
+     - tests/test_core.py
+   * - 67. The wire rule takes each net's current from the design file, at the point's design corner, not the largest current at 125 C, and the primitives' own wires inside their cells are not checked
+     - low
+     - not mended; the core's largest net current, 160 uA, is a fifth of what its narrowest wire carries and under one via's 290 uA
+     - tests/test_core.py, a wire and a cut just past their limits
+   * - 68. The ring round the input pair and tail is checked by no check in CI: the guard-ring rule requires every gate of a cell to lie in a ring, and 356 of the core's 1430 gates lie outside it by design
+     - low
+     - not mended; the block's ring check comes with the block's layout
+     - open; pamkit:block:layout
+   * - 69. Each shared port of the core has a pin in both channels, and the ports read in the subcircuit's order from each edge inwards, not once along the edge
+     - low
+     - kept and written down in doc/layout.rst
+     - tests/test_core.py, the ports' order on each side

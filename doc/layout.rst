@@ -1,0 +1,123 @@
+Layout
+======
+
+The block's layout is generated from designs/ota.toml by the same primitive calls that write its netlist (pamkit/block.py), in three steps over one object (pamkit/layout/core.py): place, route and pin. ``pamkit layout --design designs/ota.toml`` (``make layout``) writes build/gds/ota_core.gds, and ``pamkit netlist`` writes cells/ota_core.spice beside cells/ota.spice, whose ``ota`` places the core as one instance. The core is drawn. The CMFB, the bias and the whole block are not drawn yet.
+
+Core
+----
+
+The core holds the PMOS input pair and tail, the NMOS sinks with the correction devices, the NMOS bottom cascodes, the PMOS top cascodes and the PMOS top sources. Each primitive is a cell of its own, placed as an instance. The devices are stacked in bands in the order of the plan's floorplan, the PMOS input stage at the top, then the PMOS top sources and cascodes, then the NMOS cascodes, sinks and correction devices, every band 3 um below the one above. A common-centroid pair, and a device that the two halves share, is centred on the vertical axis at x = 0. The two halves of a pair drawn as two devices (the cascodes at the present point) are placed 2 um apart, the right one as the mirror image of the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - devices
+     - cell
+     - width x height (um)
+   * - tail
+     - tail, vbp
+     - ota_tail, 302 fingers in 4 rows, L = 4 um
+     - 341.67 x 20.20
+
+   * - input
+     - input pair, inp and inn, from tail to foldn and foldp
+     - ota_input, pair of 380 fingers a device, L = 0.75 um
+     - 407.13 x 12.85
+   * - source
+     - top sources, vbs, on ptopp and ptopn
+     - ota_source, pair of 88 fingers a device, L = 2 um
+     - 215.95 x 12.85
+   * - top
+     - top cascodes, vb4, from ptopp to outp and ptopn to outn
+     - ota_top, 11 fingers, L = 1.5 um, twice
+     - 54.24 x 6.54
+   * - bottom
+     - bottom cascodes, vb3, from outp to foldp and outn to foldn
+     - ota_bottom, 9 fingers, L = 0.75 um, twice
+     - 30.36 x 6.43
+   * - sink
+     - sinks, ibias, on foldp and foldn
+     - ota_sink, pair of 44 fingers a device, L = 4 um
+     - 207.08 x 12.74
+   * - correction
+     - correction devices, cmfb_in, on foldp and foldn
+     - ota_correction, pair of 16 fingers a device, L = 0.75 um
+     - 28.46 x 12.74
+The input pair and the tail sit in one n-well inside an n-tap guard ring (``ring.tap_ring``, 1 um outside both cells) on the pair's body net, vdd at the present point.
+
+Routing
+~~~~~~~
+
+Every pin of a primitive (pamkit/layout/canvas.py, ``Pin``) is a net, a layer, a box and a side, moved into place with its cell. A net reaches a vertical metal 3 track in a channel 2 um outside the widest band. The first net of each differential pair (outp, ptopp, foldp, inp) is routed in the left channel only, the second in the right channel only, and every other net in both. A metal 3 strap of a pin takes a via3 where it is met. A metal 2 trunk or the ring's metal 1 is first carried out past its cell on its own layer and lifted on a metal 3 riser. From there a 0.4 um metal 4 wire runs out to the net's track. The metal 4 wires of one cell and side are at least 0.7 um apart in y, and a pin and its mirror partner on the other side (the other net of its pair, or the same net) take the same y, so the two halves of every differential net are drawn as mirror images. A shared net with tracks in both channels is joined across the core by a metal 4 wire above every cell. Nothing else crosses the axis.
+
+The plan puts power on metal 1 and metal 2 rails and signals on metal 2 and metal 3. The core departs from it: the primitives already use metal 2 for their trunks and metal 3 for their straps on both sides, so every net of the core, vdd and vss among them, leaves its cell on metal 4 and runs in the channels on metal 3 (design review, case 65).
+
+Each wire and cut is checked against the current of its net (pamkit/layout/wires.py). A net's current is the sum of the design currents of every drain and source on it, the most any of its wires can carry. The generator refuses a wire narrower than that current needs at the kit's current density and a single cut that cannot carry it. The kit states its limits only in the technology LEF of the sky130_fd_sc_hd library (DCCURRENTDENSITY AVERAGE of each layer, at a junction temperature of 90 C) and gives no derating to 125 C, so the rule uses them as stated. The currents are those of the design file, at the point's design corner and not at 125 C. At the present point the largest is 160 uA on the tail net, against 290 uA for one via and 840 uA for the narrowest wire that the core draws itself, a 0.3 um metal 2 trunk carried out at 2.8 mA/um. The primitives' own wires inside their cells are not checked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - limit
+   * - met1, met2
+     - 2.8 mA/um
+   * - met3, met4
+     - 6.8 mA/um
+   * - mcon, via, via2, via3
+     - 0.36, 0.29, 0.48 and 0.48 mA a cut
+
+Ports
+~~~~~
+
+The core's ports are labelled on metal 3 pins at the top end of their tracks, on the core's top edge. In each channel the first port takes the outermost track, so that the ports read in the order of the subcircuit from each edge inwards. The inner nets (foldp, foldn, ptopp, ptopn, tail) are labelled on their tracks without a pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - tracks
+   * - vdd, vss
+     - both channels
+   * - inp, outp
+     - left channel
+   * - inn, outn
+     - right channel
+   * - ibias, cmfb_in, vbp, vbs, vb3, vb4
+     - both channels
+
+Picture
+~~~~~~~
+
+.. image:: layout/ota_core.png
+
+The picture is drawn from build/gds/ota_core.gds by ``python doc/layout/picture.py build/gds/ota_core.gds ota_core doc/layout/ota_core.png`` with KLayout's own layer colours. The core covers 435.87 um by 111.93 um, 48787 um2. The input pair's 380 fingers a device in two rows set its width, since the pair primitive needs a row count that divides the 190 units of a device and keeps every row within the tap distance. The model's estimate for the whole block is 22700 um2, and the area row of the specification asks at most 5000 um2 for the whole block; both compare with the block once it is drawn.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - what it holds
+     - command
+   * - DRC
+     - signoff's Magic and KLayout decks, without density
+     - ``signoff run signoff/ota.toml``
+   * - LVS
+     - netgen against cells/ota_core.spice, with pins and device sizes
+     - ``signoff run signoff/ota.toml``
+   * - extraction
+     - Magic, parasitics = "rc"
+     - ``signoff run signoff/ota.toml``
+   * - centroid
+     - the two devices of each pair in place (input pair, sinks, correction devices, top sources) share a centroid within 5 nm
+     - ``make check-centroid``
+   * - symmetry
+     - every device or pair of devices mirrors about the axis within 5 nm and 0.1 % of gate area, and each differential net's own routing mirrors onto the other net's with an XOR under 2 % of its area
+     - ``make check-symmetry``
+
+The symmetry check (pamkit/checks/symmetry.py) compares only the routing that the core itself draws. A common-centroid pair stacks its two drains' and two gates' trunks by rows and not mirrored, so its own wiring is not a mirror image: in the extraction below, foldn couples to inn by 26.3 fF and foldp to inp by 1.79 fF, while each net's whole capacitance differs from its partner's by at most 2.6 % (inp 346.6 fF, inn 355.6 fF). tests/test_core.py holds the whole hierarchy to the check's tolerance as a listed miss (design review, case 64).
+
+``signoff run signoff/ota.toml --only drc,lvs,pex,rebuilt -v`` at 26414f0 found ota_core clean in both DRC decks and matched in LVS (1430 devices and 12 ports), and extracted it with 5842 fF and 111623 resistors of wiring; the couplings above are that extraction's capacitors summed by net. ``make check-centroid`` and ``make check-symmetry`` at the same commit passed on the core with every pair 0.0 nm from its centroid and from its mirror, and the four net pairs 0.000 % apart. The planted fault off_centroid_core swaps the first two units of the input pair's first row in the core only. ``signoff run signoff/ota.toml --only faults`` on the tree of 6696742 with the fault's entry counted it caught: the centroid check read 21.9 nm on ota_core, and the mirror-symmetry check does not see a swap, which moves the two devices' centroids apart by equal and opposite amounts.
