@@ -9,6 +9,8 @@ DESIGN := designs/cells.toml
 BLOCK := designs/ota.toml
 MATCHED := pair_p pair_n mirror_n mirror_p cap_array
 RINGED := guard_nmos guard_pmos guard_dnw
+# parts of the block with matched sets and differential nets
+PARTS := ota_core ota_cmfb
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
@@ -80,11 +82,14 @@ check-centroid: layout
 	@status=0; for cell in $(MATCHED); do \
 		$(PYTHON) -m pamkit.cli check centroid build/gds/$$cell.gds $$cell || status=1; \
 	done; \
-	$(PYTHON) -m pamkit.cli check centroid build/gds/ota_core.gds ota_core --design $(BLOCK) || status=1; \
-	exit $$status
+	for cell in $(PARTS); do \
+		$(PYTHON) -m pamkit.cli check centroid build/gds/$$cell.gds $$cell --design $(BLOCK) || status=1; \
+	done; exit $$status
 
 check-symmetry: layout
-	$(PYTHON) -m pamkit.cli check symmetry build/gds/ota_core.gds ota_core
+	@status=0; for cell in $(PARTS); do \
+		$(PYTHON) -m pamkit.cli check symmetry build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 check-ring: layout
 	@status=0; for cell in $(RINGED); do \

@@ -16,6 +16,8 @@ from pamkit.sizing import model
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "cmfb_out", "cmfb_in")
 CORE_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb_in", "vbp", "vbs", "vb3", "vb4")
+CMFB_PORTS = ("vdd", "vss", "outp", "outn", "vcm", "ibias", "cmfb_out", "vbs", "vb4")
+BIAS_PORTS = ("vdd", "vss", "ibias", "vbp", "vbs", "vb3", "vb4")
 
 # pairs with a shared source: role, nets of (d1, d2, g1, g2, s, b); a PMOS body is vdd unless the input well sits at its source
 PAIRS = (
@@ -53,8 +55,9 @@ SINGLES = (
 )
 
 
-# single devices of the core
+# single devices of the core and of the CMFB; the rest are the bias
 CORE_SINGLES = ("tail", "bottom", "top")
+CMFB_SINGLES = ("cmfb_source", "cmfb_cascode", "cmfb_diode")
 
 
 class BlockError(RuntimeError):
@@ -96,11 +99,12 @@ def load_currents(path):
     return currents
 
 
-def core_matched_sets(sizes, well_at_source):
-    """The labels (gate/diffusion/diffusion) of the two devices of every common-centroid pair of the core."""
+def matched_sets(sizes, well_at_source, cell="ota_core"):
+    """The labels (gate/diffusion/diffusion) of the two devices of every common-centroid pair of a part."""
+    devices = core_devices(sizes, well_at_source) if cell == "ota_core" else cmfb_devices(sizes) if cell == "ota_cmfb" else []
     sets = []
-    for role, drawn, nets, place in core_devices(sizes, well_at_source):
-        if place != "centre" or len(nets) != 6:
+    for role, drawn, nets, place in devices:
+        if len(nets) != 6:
             continue
         drain_a, drain_b, gate_a, gate_b, source, _ = nets
         sets.append([f"{gate}/{'/'.join(sorted((drain, source)))}" for drain, gate in ((drain_a, gate_a), (drain_b, gate_b))])
@@ -181,56 +185,75 @@ def core_devices(sizes, well_at_source):
     return devices
 
 
-def core(sizes, well_at_source):
-    """The primitives' subcircuits of the core and the core's own."""
-    parts, top = [], Subckt("ota_core", list(CORE_PORTS))
-    for _, drawn, nets, _ in core_devices(sizes, well_at_source):
+def cmfb_devices(sizes):
+    """The CMFB's devices, as core_devices gives the core's: the native pairs mirrored about the axis, the rest on it."""
+    devices, made = [], {}
+
+    def drawn(role, pair):
+        if role not in made:
+            made[role] = primitive(role, sizes, pair)
+        return made[role]
+
+    for role in ("sense", "sense_tail"):
+        if not paired(role, sizes):
+            raise BlockError(f"{role} has {sizes[role][1]} fingers a device; the CMFB draws each matched set as a "
+                             "common-centroid pair, which needs a multiple of 4")
+    for name, nets in NATIVE_PAIRS:
+        devices.append(("sense", drawn("sense", True), nets, "left" if name.endswith("_p") else "right"))
+    devices.append(("sense_tail", drawn("sense_tail", True), PAIRS[4][1], "centre"))
+    for _, role, nets in SINGLES:
+        if role in CMFB_SINGLES:
+            devices.append((role, drawn(role, False), nets, "centre"))
+    return devices
+
+
+def bias_devices(sizes):
+    """The bias's devices, each a row of single fingers on the axis."""
+    return [(role, primitive(role, sizes), nets, "centre") for _, role, nets in SINGLES
+            if role not in CORE_SINGLES + CMFB_SINGLES]
+
+
+def part(name, ports, devices):
+    """The primitives' subcircuits of one part of the block and the part's own."""
+    parts, top = [], Subckt(name, list(ports))
+    for _, drawn, nets, _ in devices:
         if drawn.subckt not in parts:
             parts.append(drawn.subckt)
         top.elements.append(Instance(drawn.subckt.name, list(nets)))
     return parts + [top]
 
 
-def block(sizes, well_at_source):
-    """The core's subcircuits, the other primitives' and the block's own, in the order they are written."""
-    parts = core(sizes, well_at_source)
-    top = Subckt("ota", list(PORTS))
-    top.elements.append(Instance("ota_core", list(CORE_PORTS)))
+def core(sizes, well_at_source):
+    """The primitives' subcircuits of the core and the core's own."""
+    return part("ota_core", CORE_PORTS, core_devices(sizes, well_at_source))
 
-    made = {}
-    for _, nets in NATIVE_PAIRS:
-        if "sense" not in made:
-            made["sense"] = primitive("sense", sizes, paired("sense", sizes)).subckt
-            parts.append(made["sense"])
-        if paired("sense", sizes):
-            top.elements.append(Instance(made["sense"].name, list(nets)))
-        else:
-            drain_a, drain_b, gate_a, gate_b, source, body = nets
-            for drain, gate in ((drain_a, gate_a), (drain_b, gate_b)):
-                top.elements.append(Instance(made["sense"].name, [drain, gate, source, body]))
-    role, nets = PAIRS[4]
-    made[role] = primitive(role, sizes, paired(role, sizes)).subckt
-    parts.append(made[role])
-    if paired(role, sizes):
-        top.elements.append(Instance(made[role].name, list(nets)))
-    else:
-        drain_a, drain_b, gate_a, gate_b, source, body = nets
-        for drain, gate in ((drain_a, gate_a), (drain_b, gate_b)):
-            top.elements.append(Instance(made[role].name, [drain, gate, source, body]))
-    for _, role, nets in SINGLES:
-        if role in CORE_SINGLES:
-            continue
-        if role not in made:
-            made[role] = primitive(role, sizes).subckt
-            parts.append(made[role])
-        top.elements.append(Instance(made[role].name, list(nets)))
+
+def cmfb(sizes):
+    return part("ota_cmfb", CMFB_PORTS, cmfb_devices(sizes))
+
+
+def bias(sizes):
+    return part("ota_bias", BIAS_PORTS, bias_devices(sizes))
+
+
+def block(sizes, well_at_source):
+    """The parts' subcircuits and the block's own, in the order they are written."""
+    parts, top = [], Subckt("ota", list(PORTS))
+    for written in (core(sizes, well_at_source), cmfb(sizes), bias(sizes)):
+        parts += [subckt for subckt in written if subckt.name not in [known.name for known in parts]]
+        top.elements.append(Instance(written[-1].name, list(written[-1].ports)))
     return parts + [top]
+
+
+PARTS = {"ota_core": lambda sizes, well_at_source: core(sizes, well_at_source),
+         "ota_cmfb": lambda sizes, well_at_source: cmfb(sizes),
+         "ota_bias": lambda sizes, well_at_source: bias(sizes)}
 
 
 def write(design, path, cell="ota"):
     sizes, well_at_source = load(design)
     generator = f"pamkit netlist from {Path(design).as_posix()}"
-    parts = block(sizes, well_at_source) if cell == "ota" else core(sizes, well_at_source)
+    parts = block(sizes, well_at_source) if cell == "ota" else PARTS[cell](sizes, well_at_source)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(part.text(generator) for part in parts))

@@ -49,12 +49,12 @@ def main(argv=None):
     centroid = checks.add_parser("centroid", help="common centroid of the matched devices in a cell")
     centroid.add_argument("gds")
     centroid.add_argument("cell")
-    centroid.add_argument("--design", help="a block design file, whose core's pairs are the matched sets")
+    centroid.add_argument("--design", help="a block design file, whose part's pairs are the matched sets")
     symmetry = checks.add_parser("symmetry", help="the two halves of a cell as mirror images about its vertical axis")
     symmetry.add_argument("gds")
     symmetry.add_argument("cell")
     symmetry.add_argument("--pair", action="append", metavar="NET:NET",
-                          help="a differential net pair, by default each of the core's")
+                          help="a differential net pair, by default each of the core's, or of the CMFB's")
     ring = checks.add_parser("ring", help="every MOS gate of a cell inside a closed guard ring of its tap type")
     ring.add_argument("gds")
     ring.add_argument("cell")
@@ -109,7 +109,8 @@ def main(argv=None):
 
         try:
             print(block.write(args.design, os.path.join(args.out, "ota.spice")))
-            print(block.write(args.design, os.path.join(args.out, "ota_core.spice"), "ota_core"))
+            for cell in block.PARTS:
+                print(block.write(args.design, os.path.join(args.out, f"{cell}.spice"), cell))
             print(block.write_bench(args.design, os.path.join(args.out, "ota_bench.spice")))
         except block.BlockError as error:
             print(f"pamkit netlist: {error}", file=sys.stderr)
@@ -122,14 +123,16 @@ def main(argv=None):
 
         try:
             sizes, well_at_source = block.load(args.design)
-            drawn = core.draw(sizes, well_at_source, block.load_currents(args.design))
+            currents = block.load_currents(args.design)
+            drawn = [core.draw(sizes, well_at_source, currents, cell) for cell in block.PARTS]
         except (block.BlockError, LayoutError) as error:
             print(f"pamkit layout: {error}", file=sys.stderr)
             return 1
-        target = os.path.join(args.out, "ota_core.gds")
         os.makedirs(args.out, exist_ok=True)
-        drawn.canvas.write(target)
-        print(target)
+        for part in drawn:
+            target = os.path.join(args.out, f"{part.subckt.name}.gds")
+            part.canvas.write(target)
+            print(target)
         return 0
     if args.command in ("layout", "netlist"):
         from pamkit.layout import cells
@@ -152,7 +155,7 @@ def main(argv=None):
         sets = None
         if args.design:
             try:
-                sets = block.core_matched_sets(*block.load(args.design))
+                sets = block.matched_sets(*block.load(args.design), args.cell)
             except block.BlockError as error:
                 print(f"centroid: error: {error}")
                 return 2
@@ -161,7 +164,8 @@ def main(argv=None):
         from pamkit.checks import symmetry as module
         from pamkit.layout import core
 
-        pairs = [tuple(text.split(":")) for text in args.pair] if args.pair else list(core.DIFFERENTIAL)
+        pairs = [tuple(text.split(":")) for text in args.pair] if args.pair else \
+            list(core.CMFB_DIFFERENTIAL if args.cell == "ota_cmfb" else core.DIFFERENTIAL)
         return module.main(args.gds, args.cell, pairs)
     if args.command == "check" and args.check == "ring":
         from pamkit.checks import ring as module

@@ -52,7 +52,7 @@ def test_block_has_its_ports_and_no_ideal_element(written):
         for line in lines:
             assert line.startswith("X"), f"{name}: {line}"
             assert not re.search(r"\bm\s*=", line, re.I), f"{name} carries m=: {line}"
-            if name not in ("ota", "ota_core"):
+            if name not in ("ota",) + tuple(block.PARTS):
                 match = DEVICE.match(line)
                 assert match, line
                 assert match.group(5).startswith("sky130_fd_pr__")
@@ -63,8 +63,8 @@ def test_every_role_has_the_fingers_of_the_design(written):
     sizes, _ = block.load(DESIGN)
     parts = subcircuits(written)
     uses = {}
-    assert [line.split()[-1] for line in parts["ota"]].count("ota_core") == 1
-    for line in parts["ota"] + parts["ota_core"]:
+    assert sorted(line.split()[-1] for line in parts["ota"]) == sorted(block.PARTS)
+    for line in sum((parts[name] for name in block.PARTS), []):
         uses[line.split()[-1]] = uses.get(line.split()[-1], 0) + 1
     for role, (length, fingers, series) in sizes.items():
         name = f"ota_{role}"

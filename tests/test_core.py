@@ -169,3 +169,32 @@ def test_risers_of_the_widest_band_stay_inside_the_channels(tmp_path):
     names = {name for group in groups for name in (group.gate,) + group.diffusions}
     assert not [name for name in names if "," in name], names
     assert symmetry.main(gds, "ota_core", list(core.DIFFERENTIAL)) == 0
+
+
+@pytest.mark.parametrize("cell, role, fingers, label", [("ota_cmfb", "sense_tail", 12, "ibias/sensep/vss"),
+                                                        ("ota_bias", "leg_tail", 7, "ibias/vbp/vss")])
+def test_cmfb_and_bias_follow_one_role_changed_in_the_design(tmp_path, cell, role, fingers, label):
+    text = DESIGN.read_text()
+    old = re.search(rf"\[role\.{role}\]\nlength = \S+\nfingers = (\d+)\n", text)
+    assert old and int(old.group(1)) != fingers
+    changed = tmp_path / "ota.toml"
+    changed.write_text(text.replace(old.group(0), old.group(0).replace(f"fingers = {old.group(1)}", f"fingers = {fingers}")))
+    folder = tmp_path / "changed"
+    drawn(changed, folder)
+    netlist = (folder / f"{cell}.spice").read_text()
+    assert active(netlist, f"ota_{role}") == (2 if role == "sense_tail" else 1) * fingers
+    groups, _ = centroid.extract(folder / f"{cell}.gds", cell)
+    assert {group.label: group.fingers for group in groups}[label] == fingers
+
+
+def test_cmfb_pairs_share_centroids_and_mirror_about_the_axis(tmp_path):
+    sizes, well_at_source = block.load(DESIGN)
+    cmfb = core.draw(sizes, well_at_source, block.load_currents(DESIGN), "ota_cmfb")
+    gds = tmp_path / "ota_cmfb.gds"
+    cmfb.canvas.write(gds)
+    sets = block.matched_sets(sizes, well_at_source, "ota_cmfb")
+    assert sorted(map(sorted, sets)) == [["ibias/sensen/vss", "ibias/sensep/vss"], ["outn/sensen/vdd", "vcm/sensen/y"],
+                                         ["outp/sensep/vdd", "vcm/sensep/y"]]
+    assert centroid.check(gds, "ota_cmfb", sets=sets)[0]
+    passed, worst, *_ = symmetry.check(gds, "ota_cmfb", list(core.CMFB_DIFFERENTIAL))
+    assert passed, worst

@@ -182,8 +182,8 @@ def block_deck(space, fixture, control):
 
 
 def roles_of_instances():
-    """The role of each primitive instance of the block, by the primitive it places; those of the core are named
-    by the core's instance and their own, joined by a dot."""
+    """The role of each primitive instance of the block, by the primitive it places, named by its part's instance
+    and its own, joined by a dot."""
     text = (ROOT / "cells" / "ota.spice").read_text()
 
     def instances(name):
@@ -193,11 +193,8 @@ def roles_of_instances():
 
     roles = {}
     for instance, cell in instances("ota"):
-        if cell == "ota_core":
-            for inner, part in instances("ota_core"):
-                roles[f"{instance}.{inner}"] = part.removeprefix("ota_")
-        else:
-            roles[instance] = cell.removeprefix("ota_")
+        for inner, part in instances(cell):
+            roles[f"{instance}.{inner}"] = part.removeprefix("ota_")
     return roles
 
 

@@ -25,6 +25,12 @@ EDGE = 1000
 FLOORPLAN = ("tail", "input", "source", "top", "bottom", "sink", "correction")
 # differential nets: the first of each pair is routed in the left channel, the second in the right
 DIFFERENTIAL = (("outp", "outn"), ("ptopp", "ptopn"), ("foldp", "foldn"), ("inp", "inn"))
+# the CMFB: its PMOS source and cascode, then the native pairs in a p-tap ring, their tails and the diode
+CMFB_FLOORPLAN = ("cmfb_source", "cmfb_cascode", "sense", "sense_tail", "cmfb_diode")
+CMFB_DIFFERENTIAL = (("outp", "outn"), ("sensep", "sensen"))
+# the bias: the PMOS replicas, diodes and leg, then the NMOS replicas, legs and diode stack
+BIAS_FLOORPLAN = ("tail_replica", "source_replica", "top_bias", "leg_bottom", "sink_replica", "bottom_replica",
+                  "leg_tail", "leg_source", "leg_cascode", "bottom_bias")
 
 
 def net_currents(devices, currents):
@@ -41,15 +47,15 @@ def net_currents(devices, currents):
     return found
 
 
-def partner(net):
-    for first, second in DIFFERENTIAL:
+def partner(net, differential=DIFFERENTIAL):
+    for first, second in differential:
         if net in (first, second):
             return second if net == first else first
     return net
 
 
-def side_of(net):
-    for left, right in DIFFERENTIAL:
+def side_of(net, differential=DIFFERENTIAL):
+    for left, right in differential:
         if net == left:
             return ("left",)
         if net == right:
@@ -57,19 +63,31 @@ def side_of(net):
     return ("left", "right")
 
 
-class Core:
-    """The core of the block drawn from its primitives: place, route and pin, in that order."""
+class Assembly:
+    """A cell of the block drawn from its primitives: place, route and pin, in that order.
 
-    def __init__(self, sizes, well_at_source, currents):
-        self.canvas = Canvas("ota_core")
+    devices are (role, drawn primitive, nets, place) with place centre, left or right; floorplan orders the
+    roles' bands from the top; guarded names the roles inside one guard ring, its tap type and its net's role.
+    """
+
+    def __init__(self, subckt, devices, currents, floorplan, differential=(), guarded=None):
+        self.canvas = Canvas(subckt.name)
         self.layout = self.canvas.layout
-        self.devices = block.core_devices(sizes, well_at_source)
-        self.subckt = block.core(sizes, well_at_source)[-1]
+        self.devices = devices
+        self.subckt = subckt
         self.currents = net_currents(self.devices, currents)
+        self.floorplan = floorplan
+        self.differential = tuple(differential)
+        self.guarded = guarded
         self.cells = {}
         self.pins = []
-        self.risers = []
         self.tracks = {}
+
+    def side_of(self, net):
+        return side_of(net, self.differential)
+
+    def partner(self, net):
+        return partner(net, self.differential)
 
     def cell(self, drawn):
         name = drawn.cell.name
@@ -83,7 +101,7 @@ class Core:
         """Every band below the one before, pairs and single devices centred on the axis, halves mirrored about it."""
         top = 0
         self.boxes = {}
-        for role in FLOORPLAN:
+        for role in self.floorplan:
             band = [device for device in self.devices if device[0] == role]
             if not band:
                 raise LayoutError(f"the core has no {role}")
@@ -105,32 +123,36 @@ class Core:
                     self.pins.append((ports[pin.net], moved, role, place))
                 self.boxes[role] = self.boxes.get(role, db.Box()) + box.transformed(trans)
             top = bottom - BAND_GAP
-        self.guard_input_stage()
+        if self.guarded:
+            self.guard(*self.guarded)
 
-    def guard_input_stage(self):
-        """An n-tap ring in one n-well around the input pair and the tail, on the pair's body net."""
-        inside = self.boxes["input"] + self.boxes["tail"]
+    def guard(self, roles, tap, owner):
+        """A guard ring around the roles' bands on the body net of the owner role; an n-tap ring in one n-well."""
+        inside = db.Box()
+        for role in roles:
+            inside += self.boxes[role]
         hole = db.Box(snap(inside.left - RING_CLEARANCE), snap(inside.bottom - RING_CLEARANCE),
                       snap(inside.right + RING_CLEARANCE + kit.GRID - 1), snap(inside.top + RING_CLEARANCE + kit.GRID - 1))
-        metal = ring.tap_ring(self.canvas, hole, "n")
+        metal = ring.tap_ring(self.canvas, hole, tap)
         outer = ring.grow(hole, ring.TAP)
-        well = ring.grow(outer, rule("nwell_ntap_enclosure"))
-        self.canvas.box("nwell", well.left, well.bottom, well.right, well.top)
-        body = [nets for role, _, nets, _ in self.devices if role == "input"][0][-1]
+        if tap == "n":
+            well = ring.grow(outer, rule("nwell_ntap_enclosure"))
+            self.canvas.box("nwell", well.left, well.bottom, well.right, well.top)
+        body = [nets for role, _, nets, _ in self.devices if role == owner][0][-1]
         for side in ("left", "right"):
             x = metal.left - ring.RAIL if side == "left" else metal.right
             box = db.Box(x, metal.bottom, x + ring.RAIL, metal.top)
             self.pins.append((body, Pin(body, "met1", box, side), "ring", "centre"))
-        self.ring = ring.grow(well, 0)
+        self.boxes["ring"] = ring.grow(outer, 0)
 
     def route(self):
         """Each pin up to metal 4 on a riser, and metal 4 out to its net's track in the channel of its side."""
         groups = {}
         for net, pin, role, place in self.pins:
             # a half is reached from its own channel only, so nothing is routed across the axis
-            if pin.side not in side_of(net) or place not in ("centre", pin.side):
+            if pin.side not in self.side_of(net) or place not in ("centre", pin.side):
                 continue
-            groups.setdefault((role, place), {}).setdefault(pin.side, []).append((net, pin))
+            groups.setdefault((role, place), {}).setdefault(pin.side, []).append((net, pin, self.boxes[role]))
         wires = []
         for sides in groups.values():
             wires += self.risers_of(sides)
@@ -144,7 +166,7 @@ class Core:
         nets = list(self.subckt.ports) + inner
         # the first port takes the outermost track, so that the ports read in their order from each edge inwards
         for side in ("left", "right"):
-            present = [net for net in nets if side in side_of(net)]
+            present = [net for net in nets if side in self.side_of(net)]
             for index, net in enumerate(reversed(present)):
                 x = self.channel[side] - index * TRACK_PITCH if side == "left" else self.channel[side] + index * TRACK_PITCH
                 self.tracks[(net, side)] = x
@@ -162,16 +184,17 @@ class Core:
             self.canvas.box("met3", x - TRACK // 2, min(ys) - WIRE, x + TRACK // 2, self.top)
 
     def plans(self, found, side):
-        """Where each pin rises: its x, and the lowest and highest y of its metal 4."""
+        """Where each pin rises: its x, and the lowest and highest y of its metal 4, which stays within the pin's
+        own band so that a riser never reaches beside a wider cell above or below."""
         outward = -1 if side == "left" else 1
         plans = []
         trunks = sorted((item for item in found if item[1].layer != "met3"), key=lambda item: item[1].box.center().y)
-        for offset, (net, pin) in enumerate(trunks):
+        for offset, (net, pin, band) in enumerate(trunks):
             box = pin.box
             end = box.left if side == "left" else box.right
             x = snap(end + outward * (1000 + offset * RISER_PITCH))
-            plans.append((net, pin, x, box.bottom - 3000, box.top + 3000))
-        for net, pin in found:
+            plans.append((net, pin, x, band.bottom + WIRE, band.top - WIRE))
+        for net, pin, _ in found:
             if pin.layer == "met3":
                 x = snap(pin.box.center().x)
                 plans.append((net, pin, x, pin.box.bottom + WIRE // 2 + 100, pin.box.top - WIRE // 2 - 100))
@@ -183,7 +206,7 @@ class Core:
         plans = {side: self.plans(found, side) for side, found in sides.items()}
         partners = []
         for plan in plans.get("left", []):
-            match = [other for other in plans.get("right", []) if other[0] == partner(plan[0])
+            match = [other for other in plans.get("right", []) if other[0] == self.partner(plan[0])
                      and other[1].layer == plan[1].layer and other not in [pair[1] for pair in partners]]
             partners.append((plan, match[0] if match else None))
         for plan in plans.get("right", []):
@@ -227,6 +250,8 @@ class Core:
             self.canvas.box("met2", low - RISER // 2, box.bottom, high + RISER // 2, box.top)
         self.cut(net, "via2", x, centre, VIA2)
         low, high = sorted((centre, y))
+        # a riser is never shorter than the metal 3 minimum area needs
+        high = max(high, low + 300)
         self.fits(net, "met3", RISER)
         self.canvas.box("met3", x - RISER // 2, low - RISER // 2, x + RISER // 2, high + RISER // 2)
         self.via3(net, x, y)
@@ -253,7 +278,7 @@ class Core:
         """A metal 4 bus above every cell for each net with a track in both channels."""
         y = max(self.canvas.cell.bbox().top, max(max(ys) for ys in spans.values())) + 2 * WIRE_PITCH
         for net in sorted({net for net, _ in spans}):
-            if ("left" in side_of(net) and "right" in side_of(net) and (net, "left") in spans
+            if ("left" in self.side_of(net) and "right" in self.side_of(net) and (net, "left") in spans
                     and (net, "right") in spans):
                 left, right = self.tracks[(net, "left")], self.tracks[(net, "right")]
                 self.wire(net, left, y, right)
@@ -276,9 +301,21 @@ class Core:
             raise LayoutError(f"ports drawn nowhere: {', '.join(missing)}")
 
 
-def draw(sizes, well_at_source, currents):
-    core = Core(sizes, well_at_source, currents)
-    core.place()
-    core.route()
-    core.pin()
-    return core
+def draw(sizes, well_at_source, currents, cell="ota_core"):
+    """One part of the block. The core has its input stage in an n-tap ring on the input pair's body net, the CMFB
+    its native pairs in a p-tap ring."""
+    if cell == "ota_core":
+        subckt = block.core(sizes, well_at_source)[-1]
+        part = Assembly(subckt, block.core_devices(sizes, well_at_source), currents, FLOORPLAN, DIFFERENTIAL,
+                        (("tail", "input"), "n", "input"))
+    elif cell == "ota_cmfb":
+        part = Assembly(block.cmfb(sizes)[-1], block.cmfb_devices(sizes), currents, CMFB_FLOORPLAN, CMFB_DIFFERENTIAL,
+                        (("sense",), "p", "sense"))
+    elif cell == "ota_bias":
+        part = Assembly(block.bias(sizes)[-1], block.bias_devices(sizes), currents, BIAS_FLOORPLAN)
+    else:
+        raise LayoutError(f"no part {cell} of the block")
+    part.place()
+    part.route()
+    part.pin()
+    return part
