@@ -496,3 +496,15 @@ The cases of the design review of the architecture, sections Fourth review and F
      - low
      - kept and written down in doc/layout.rst
      - tests/test_core.py, the ports' order on each side
+   * - 70. A lifted pin's metal 4 could be placed up to 3 um beyond its own cell, into the gap and beside a wider cell of the next band: in the first CMFB, the guard ring's riser came within 285 nm of the native tails' metal 3 strap
+     - medium
+     - a lifted pin's metal 4 stays within its own band (the ring's own height for the ring), and a riser is never shorter than metal 3's minimum area needs
+     - signoff's DRC on ota_cmfb and ota_bias in ``.ci/run``
+   * - 71. The bias is drawn as ten bands of single devices on the axis, 122 by 103 um, and each leg has a cell of its own instead of sharing a mirror primitive with the device it copies
+     - low
+     - not mended; the legs and their copies differ in length or type in several cases, and a shared mirror would change the block's netlist
+     - open; pamkit:block:layout
+   * - 72. The core's own wiring takes much of the loop's speed. With ota_core replaced by its RC extraction and the CMFB and bias left as schematics, the loop bench at tt, 27 C, 1.2 V reads 20.49 MHz and 57.0 deg against 27.34 MHz and 67.0 deg on the schematic, and each fold node carries about 552 fF of wiring; a run of the loop bench takes 84 s and of the offset bench 33 s, against 9 and 8 s on the schematic (standalone decks, KLU, one thread, outside CI)
+     - high
+     - not mended: the rows are judged on the extracted netlist once the whole block is drawn, and the wiring goes back into the model by the extraction issue; the offset row's 270 runs alone would take about 75 minutes on 2 cores at that speed, so the benches' time on the extracted block must be cut before the block is listed with its layout (fifth review, case 27)
+     - open; pamkit:block:layout

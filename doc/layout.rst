@@ -1,7 +1,7 @@
 Layout
 ======
 
-The block's layout is generated from designs/ota.toml by the same primitive calls that write its netlist (pamkit/block.py), in three steps over one object (pamkit/layout/core.py): place, route and pin. ``pamkit layout --design designs/ota.toml`` (``make layout``) writes build/gds/ota_core.gds, and ``pamkit netlist`` writes cells/ota_core.spice beside cells/ota.spice, whose ``ota`` places the core as one instance. The core is drawn. The CMFB, the bias and the whole block are not drawn yet.
+The block's layout is generated from designs/ota.toml by the same primitive calls that write its netlist (pamkit/block.py), in three steps over one object (pamkit/layout/core.py): place, route and pin. The block is made of three parts, the core, the CMFB and the bias, each a cell with a netlist of its own. ``pamkit layout --design designs/ota.toml`` (``make layout``) writes build/gds/ota_core.gds, ota_cmfb.gds and ota_bias.gds, and ``pamkit netlist`` writes cells/ota_core.spice, ota_cmfb.spice and ota_bias.spice beside cells/ota.spice, whose ``ota`` places the three parts as one instance each. The three parts are drawn. The whole block is not drawn yet.
 
 Core
 ----
@@ -44,12 +44,12 @@ The core holds the PMOS input pair and tail, the NMOS sinks with the correction 
      - correction devices, cmfb_in, on foldp and foldn
      - ota_correction, pair of 16 fingers a device, L = 0.75 um
      - 28.46 x 12.74
-The input pair and the tail sit in one n-well inside an n-tap guard ring (``ring.tap_ring``, 1 um outside both cells) on the pair's body net, vdd at the present point.
+The input pair and the tail sit in one n-well inside an n-tap guard ring (``ring.tap_ring``, 1 um outside both cells) on the pair's body net, vdd at the present point. The CMFB and the bias are placed and routed the same way (section Other parts).
 
 Routing
 ~~~~~~~
 
-Every pin of a primitive (pamkit/layout/canvas.py, ``Pin``) is a net, a layer, a box and a side, moved into place with its cell. A net reaches a vertical metal 3 track in a channel 2 um outside the widest band. The first net of each differential pair (outp, ptopp, foldp, inp) is routed in the left channel only, the second in the right channel only, and every other net in both. A metal 3 strap of a pin takes a via3 where it is met. A metal 2 trunk or the ring's metal 1 is first carried out past its cell on its own layer and lifted on a metal 3 riser. From there a 0.4 um metal 4 wire runs out to the net's track. The metal 4 wires of one cell and side are at least 0.7 um apart in y, and a pin and its mirror partner on the other side (the other net of its pair, or the same net) take the same y, so the two halves of every differential net are drawn as mirror images. A shared net with tracks in both channels is joined across the core by a metal 4 wire above every cell. Nothing else crosses the axis.
+Every pin of a primitive (pamkit/layout/canvas.py, ``Pin``) is a net, a layer, a box and a side, moved into place with its cell. A net reaches a vertical metal 3 track in a channel 2 um outside the widest band. The first net of each differential pair (outp, ptopp, foldp, inp) is routed in the left channel only, the second in the right channel only, and every other net in both. A metal 3 strap of a pin takes a via3 where it is met. A metal 2 trunk or the ring's metal 1 is first carried out past its cell on its own layer and lifted on a metal 3 riser. From there a 0.4 um metal 4 wire runs out to the net's track. The metal 4 wires of one cell and side are at least 0.7 um apart in y and stay within the pin's own band, so that a riser never reaches beside a wider cell above or below, and a pin and its mirror partner on the other side (the other net of its pair, or the same net) take the same y, so the two halves of every differential net are drawn as mirror images. A shared net with tracks in both channels is joined across the core by a metal 4 wire above every cell. Nothing else crosses the axis.
 
 The plan puts power on metal 1 and metal 2 rails and signals on metal 2 and metal 3. The core departs from it: the primitives already use metal 2 for their trunks and metal 3 for their straps on both sides, so every net of the core, vdd and vss among them, leaves its cell on metal 4 and runs in the channels on metal 3 (design review, case 65).
 
@@ -91,7 +91,34 @@ Picture
 
 .. image:: layout/ota_core.png
 
-The picture is drawn from build/gds/ota_core.gds by ``python doc/layout/picture.py build/gds/ota_core.gds ota_core doc/layout/ota_core.png`` with KLayout's own layer colours. The core covers 435.87 um by 111.93 um, 48787 um2. The input pair's 380 fingers a device in two rows set its width, since the pair primitive needs a row count that divides the 190 units of a device and keeps every row within the tap distance. The model's estimate for the whole block is 22700 um2, and the area row of the specification asks at most 5000 um2 for the whole block; both compare with the block once it is drawn.
+Each picture is drawn from its part's GDS with KLayout's own layer colours, for example ``python doc/layout/picture.py build/gds/ota_core.gds ota_core doc/layout/ota_core.png``. The core covers 435.87 um by 111.93 um, 48787 um2. The input pair's 380 fingers a device in two rows set its width, since the pair primitive needs a row count that divides the 190 units of a device and keeps every row within the tap distance. The model's estimate for the whole block is 22700 um2, and the area row of the specification asks at most 5000 um2 for the whole block; both compare with the block once it is drawn.
+
+Other parts
+-----------
+
+The CMFB (ota_cmfb) stacks its PMOS source and cascode, the two native pairs in one p-tap guard ring on vss, their NMOS tails as one common-centroid pair and the CMFB diode. Each native pair is a common-centroid pair of its output-side and vcm-side devices, the outp pair on the left and the outn pair on the right as its mirror image, so that outp and outn, and sensep and sensen, are routed as mirror images, and vcm, y and the rest in both channels. The bias (ota_bias) stacks its replicas, legs and diodes, each a row of single fingers on the axis, PMOS above NMOS, with every net in both channels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - bands from the top
+     - width x height (um)
+     - ports
+   * - ota_cmfb
+     - cmfb_source, cmfb_cascode, sense (in the ring), sense_tail, cmfb_diode
+     - 140.35 x 68.94, 9676 um2
+     - vdd, vss, outp, outn, vcm, ibias, cmfb_out, vbs, vb4
+   * - ota_bias
+     - tail_replica, source_replica, top_bias, leg_bottom, sink_replica, bottom_replica, leg_tail, leg_source, leg_cascode, bottom_bias
+     - 122.16 x 102.51, 12523 um2
+     - vdd, vss, ibias, vbp, vbs, vb3, vb4
+
+.. image:: layout/ota_cmfb.png
+
+.. image:: layout/ota_bias.png
+
+The bias is a tall stack of ten bands, the first floorplan that the generator gives and not a compact one. Each leg still has a cell of its own, apart from the device it copies.
 
 Checks
 ------
@@ -112,12 +139,12 @@ Checks
      - Magic, parasitics = "rc"
      - ``signoff run signoff/ota.toml``
    * - centroid
-     - the two devices of each pair in place (input pair, sinks, correction devices, top sources) share a centroid within 5 nm
+     - the two devices of each pair in place (input pair, sinks, correction devices, top sources, each native pair, the native pairs' tails) share a centroid within 5 nm
      - ``make check-centroid``
    * - symmetry
-     - every device or pair of devices mirrors about the axis within 5 nm and 0.1 % of gate area, and each differential net's own routing mirrors onto the other net's with an XOR under 2 % of its area
+     - in the core and the CMFB, every device or pair of devices mirrors about the axis within 5 nm and 0.1 % of gate area, and each differential net's own routing mirrors onto the other net's with an XOR under 2 % of its area
      - ``make check-symmetry``
 
 The symmetry check (pamkit/checks/symmetry.py) compares only the routing that the core itself draws. A common-centroid pair stacks its two drains' and two gates' trunks by rows and not mirrored, so its own wiring is not a mirror image: in the extraction below, foldn couples to inn by 26.3 fF and foldp to inp by 1.79 fF, while each net's whole capacitance differs from its partner's by at most 2.6 % (inp 346.6 fF, inn 355.6 fF). tests/test_core.py holds the whole hierarchy to the check's tolerance as a listed miss (design review, case 64).
 
-``signoff run signoff/ota.toml --only drc,lvs,pex,rebuilt -v`` at 26414f0 found ota_core clean in both DRC decks and matched in LVS (1430 devices and 12 ports), and extracted it with 5842 fF and 111623 resistors of wiring; the couplings above are that extraction's capacitors summed by net. ``make check-centroid`` and ``make check-symmetry`` at the same commit passed on the core with every pair 0.0 nm from its centroid and from its mirror, and the four net pairs 0.000 % apart. The planted fault off_centroid_core swaps the first two units of the input pair's first row in the core only. ``signoff run signoff/ota.toml --only faults`` on the tree of 6696742 with the fault's entry counted it caught: the centroid check read 21.9 nm on ota_core, and the mirror-symmetry check does not see a swap, which moves the two devices' centroids apart by equal and opposite amounts.
+``signoff run signoff/ota.toml --only drc,lvs,pex,rebuilt -v`` at f1d0ffe found the three parts clean in both DRC decks and matched in LVS (ota_core 1430 devices and 12 ports, ota_cmfb 177 and 9, ota_bias 117 and 7), and extracted them with 5902, 861 and 924 fF of wiring (111737, 9087 and 13234 resistors); the couplings above are that extraction's capacitors summed by net. ``make check-centroid`` and ``make check-symmetry`` at the same commit passed on the core and the CMFB with every pair 0.0 nm from its centroid and from its mirror, and every net pair 0.000 % apart. The planted fault off_centroid_core swaps the first two units of the input pair's first row in the core only. ``signoff run signoff/ota.toml --only faults`` on the tree of 6696742 with the fault's entry counted it caught: the centroid check read 21.9 nm on ota_core, and the mirror-symmetry check does not see a swap, which moves the two devices' centroids apart by equal and opposite amounts.
