@@ -8,7 +8,7 @@ SOURCES := $(wildcard pamkit/*.py pamkit/*/*.py)
 DESIGN := designs/cells.toml
 BLOCK := designs/ota.toml
 MATCHED := pair_p pair_n mirror_n mirror_p cap_array
-RINGED := guard_nmos guard_pmos guard_dnw
+RINGED := guard_nmos guard_pmos guard_dnw ota_core ota_cmfb
 # parts of the block with matched sets and differential nets
 PARTS := ota_core ota_cmfb
 

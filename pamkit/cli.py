@@ -58,6 +58,8 @@ def main(argv=None):
     ring = checks.add_parser("ring", help="every MOS gate of a cell inside a closed guard ring of its tap type")
     ring.add_argument("gds")
     ring.add_argument("cell")
+    ring.add_argument("--within", help="only the gates of these subcells, with commas between them; "
+                      "a part of the block takes the cells of its guarded roles")
     accuracy = checks.add_parser("lookup", help="table lookups against the ngspice operating points of tests/cases")
     accuracy.add_argument("--tables", default="build/lut")
     accuracy.add_argument("--points", default="tests/cases/lookup_points.csv")
@@ -169,8 +171,12 @@ def main(argv=None):
         return module.main(args.gds, args.cell, pairs)
     if args.command == "check" and args.check == "ring":
         from pamkit.checks import ring as module
+        from pamkit.layout import core
 
-        return module.main(args.gds, args.cell)
+        within = args.within.split(",") if args.within else None
+        if within is None and args.cell in core.GUARDED:
+            within = [f"ota_{role}" for role in core.GUARDED[args.cell][0]]
+        return module.main(args.gds, args.cell, within=within)
     if args.command == "check" and args.check == "lookup":
         from pamkit.checks import lookup as module
 

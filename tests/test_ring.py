@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from pamkit.checks import ring
@@ -187,3 +188,35 @@ def test_cell_without_gate_fails(tmp_path):
     sketch.ring("p-tap", HOLE)
     status, lines = run(sketch.write(tmp_path / "empty.gds"))
     assert status == 2 and "no MOS gate" in lines[-1], lines
+
+
+def two_cells(path):
+    """A cell placed inside the standard p-tap ring and another placed outside it."""
+    sketch = Sketch()
+    for name, x in (("guarded", -500), ("free", 5000)):
+        cell = sketch.layout.create_cell(name)
+        sketch.gate(0, 0, cell=cell)
+        sketch.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
+    sketch.ring("p-tap", HOLE)
+    return sketch.write(path)
+
+
+@pytest.mark.parametrize("within, status", [(["guarded"], 0), (["free"], 1), (["free", "guarded"], 1),
+                                            (["guarded", "free"], 1), (None, 1)])
+def test_gates_of_named_subcells_only(tmp_path, within, status):
+    gds = two_cells(tmp_path / "two.gds")
+    lines = []
+
+    class Out:
+        def write(self, text):
+            lines.append(text)
+
+    assert ring.main(str(gds), "top", out=Out(), within=within) == status, lines
+    judged = 1 if within in (["guarded"], ["free"]) else 2
+    assert f"{judged} gate" in "".join(lines).splitlines()[-1]
+
+
+def test_named_subcell_that_is_not_there_fails(tmp_path):
+    gds = two_cells(tmp_path / "two.gds")
+    with pytest.raises(ring.CheckError, match="no subcell absent"):
+        ring.check(gds, "top", ["absent"])

@@ -109,10 +109,29 @@ def _isolated(gate, rings, regions, dbu):
     return (min(distances), "") if distances else (None, reason)
 
 
-def check(path, cell_name):
+def _within(layout, cell, names, path):
+    """The gates (diff and poly) that the named subcells draw, in the cell's coordinates."""
+    indexes = []
+    for name in names:
+        found = layout.cell(name)
+        if found is None or found.cell_index() not in cell.called_cells():
+            raise CheckError(f"{path}: no subcell {name} in {cell.name}")
+        indexes.append(found.cell_index())
+    drawn = {}
+    for name in ("diff", "poly"):
+        shapes = cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))
+        shapes.unselect_all_cells()
+        shapes.select_cells(indexes)
+        drawn[name] = db.Region(shapes)
+    return drawn["diff"] & drawn["poly"]
+
+
+def check(path, cell_name, within=None):
+    """Every gate of the cell, or only those of the subcells named in within, against the rings of the whole cell."""
     layout, cell = read(path, cell_name)
     regions = _regions(layout, cell)
-    gates = [Gate(polygon) for polygon in (regions["diff"] & regions["poly"]).each_merged()]
+    judged = _within(layout, cell, within, path) if within else regions["diff"] & regions["poly"]
+    gates = [Gate(polygon) for polygon in judged.each_merged()]
     if not gates:
         raise CheckError(f"{path}: no MOS gate (diff and poly) in the cell")
     rings = {"p-tap": _rings((regions["tap"] & regions["psdm"]) - regions["nwell"]),
@@ -145,9 +164,9 @@ def _count(number, word):
     return f"{number} {word}" if number == 1 else f"{number} {word}{'es' if word.endswith('s') else 's'}"
 
 
-def main(path, cell_name, out=sys.stdout):
+def main(path, cell_name, out=sys.stdout, within=None):
     try:
-        gates, dbu = check(path, cell_name)
+        gates, dbu = check(path, cell_name, within)
     except CheckError as error:
         print(f"ring: error: {cell_name}: {error}", file=out)
         return 2

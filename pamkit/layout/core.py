@@ -301,16 +301,20 @@ class Assembly:
             raise LayoutError(f"ports drawn nowhere: {', '.join(missing)}")
 
 
+# the roles of each part inside one guard ring, its tap and the role whose body net the ring takes
+GUARDED = {"ota_core": (("tail", "input"), "n", "input"), "ota_cmfb": (("sense",), "p", "sense")}
+
+
 def draw(sizes, well_at_source, currents, cell="ota_core"):
     """One part of the block. The core has its input stage in an n-tap ring on the input pair's body net, the CMFB
     its native pairs in a p-tap ring."""
     if cell == "ota_core":
         subckt = block.core(sizes, well_at_source)[-1]
         part = Assembly(subckt, block.core_devices(sizes, well_at_source), currents, FLOORPLAN, DIFFERENTIAL,
-                        (("tail", "input"), "n", "input"))
+                        GUARDED[cell])
     elif cell == "ota_cmfb":
         part = Assembly(block.cmfb(sizes)[-1], block.cmfb_devices(sizes), currents, CMFB_FLOORPLAN, CMFB_DIFFERENTIAL,
-                        (("sense",), "p", "sense"))
+                        GUARDED[cell])
     elif cell == "ota_bias":
         part = Assembly(block.bias(sizes)[-1], block.bias_devices(sizes), currents, BIAS_FLOORPLAN)
     else:
