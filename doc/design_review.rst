@@ -488,10 +488,10 @@ The cases of the design review of the architecture, sections Fourth review and F
      - low
      - not mended; the core's largest net current, 160 uA, is a fifth of what its narrowest wire carries and under one via's 290 uA
      - tests/test_core.py, a wire and a cut just past their limits
-   * - 68. The ring round the input pair and tail is checked by no check in CI: the guard-ring rule requires every gate of a cell to lie in a ring, and 356 of the core's 1430 gates lie outside it by design
+   * - 68. The ring round the input pair and tail was checked by no check in CI: the guard-ring rule required every gate of a cell to lie in a ring, and 356 of the core's 1430 gates lie outside it by design
      - low
-     - not mended; the block's ring check comes with the block's layout
-     - open; pamkit:block:layout
+     - the rule judges the gates of named subcells against every ring of the cell, and ``make check-ring`` runs it on the core's input pair and tail and on the CMFB's native pairs (1074 and 56 gates); the planted fault no_guard_ring_core draws the core without its ring
+     - ``make check-ring`` and signoff's fault run in ``.ci/run``; tests/test_ring.py
    * - 69. Each shared port of the core has a pin in both channels, and the ports read in the subcircuit's order from each edge inwards, not once along the edge
      - low
      - kept and written down in doc/layout.rst

@@ -141,10 +141,13 @@ Checks
    * - centroid
      - the two devices of each pair in place (input pair, sinks, correction devices, top sources, each native pair, the native pairs' tails) share a centroid within 5 nm
      - ``make check-centroid``
+   * - guard ring
+     - every gate of the core's input pair and tail, and of the CMFB's native pairs, lies inside a closed ring of its tap type, the rest of the part's gates left out
+     - ``make check-ring``
    * - symmetry
      - in the core and the CMFB, every device or pair of devices mirrors about the axis within 5 nm and 0.1 % of gate area, and each differential net's own routing mirrors onto the other net's with an XOR under 2 % of its area
      - ``make check-symmetry``
 
 The symmetry check (pamkit/checks/symmetry.py) compares only the routing that the core itself draws. A common-centroid pair stacks its two drains' and two gates' trunks by rows and not mirrored, so its own wiring is not a mirror image: in the extraction below, foldn couples to inn by 26.3 fF and foldp to inp by 1.79 fF, while each net's whole capacitance differs from its partner's by at most 2.6 % (inp 346.6 fF, inn 355.6 fF). tests/test_core.py holds the whole hierarchy to the check's tolerance as a listed miss (design review, case 64).
 
-``signoff run signoff/ota.toml --only drc,lvs,pex,rebuilt -v`` at f1d0ffe found the three parts clean in both DRC decks and matched in LVS (ota_core 1430 devices and 12 ports, ota_cmfb 177 and 9, ota_bias 117 and 7), and extracted them with 5902, 861 and 924 fF of wiring (111737, 9087 and 13234 resistors); the couplings above are that extraction's capacitors summed by net. ``make check-centroid`` and ``make check-symmetry`` at the same commit passed on the core and the CMFB with every pair 0.0 nm from its centroid and from its mirror, and every net pair 0.000 % apart. The planted fault off_centroid_core swaps the first two units of the input pair's first row in the core only. ``signoff run signoff/ota.toml --only faults`` on the tree of 6696742 with the fault's entry counted it caught: the centroid check read 21.9 nm on ota_core, and the mirror-symmetry check does not see a swap, which moves the two devices' centroids apart by equal and opposite amounts.
+``signoff run signoff/ota.toml --only drc,lvs,pex,rebuilt -v`` at f1d0ffe found the three parts clean in both DRC decks and matched in LVS (ota_core 1430 devices and 12 ports, ota_cmfb 177 and 9, ota_bias 117 and 7), and extracted them with 5902, 861 and 924 fF of wiring (111737, 9087 and 13234 resistors); the couplings above are that extraction's capacitors summed by net. ``make check-centroid`` and ``make check-symmetry`` at the same commit passed on the core and the CMFB with every pair 0.0 nm from its centroid and from its mirror, and every net pair 0.000 % apart. The planted fault off_centroid_core swaps the first two units of the input pair's first row in the core only. ``signoff run signoff/ota.toml --only faults`` on the tree of 6696742 with the fault's entry counted it caught: the centroid check read 21.9 nm on ota_core, and the mirror-symmetry check does not see a swap, which moves the two devices' centroids apart by equal and opposite amounts. The planted fault no_guard_ring_core draws the core without its ring, and the guard-ring rule must then fail on ota_core; a copy of pamkit and designs patched by hand read 1074 misses in 1074 gates of the input stage, while the CMFB still passed.

@@ -12,7 +12,7 @@ A fresh machine needs the tools below on PATH and the SKY130 kit in `$PDK_ROOT/s
 |---|---|
 | `make` | draws every test cell and the block's parts into build/gds, writes their netlists into build/cells, and runs `signoff run signoff/ota.toml` |
 | `make lut` | builds the 27 device tables and the three 5 mV slices into build/lut with ngspice (about 2.5 minutes on 2 cores, doc/tables.rst) |
-| `make test` | builds the tables, runs pytest, the centroid check on every matched cell and on the pairs of the core and the CMFB, the mirror-symmetry check on the core and the CMFB, the guard-ring rule on every guarded cell, the lookup check, and then the same build and the whole `signoff run` |
+| `make test` | builds the tables, runs pytest, the centroid check on every matched cell and on the pairs of the core and the CMFB, the mirror-symmetry check on the core and the CMFB, the guard-ring rule on every guarded cell and on the guarded devices of the core and the CMFB, the lookup check, and then the same build and the whole `signoff run` |
 
 `.ci/run` calls `make venv` and `make test`. Other targets are `make layout`, `make netlist`, `make check-centroid`, `make check-symmetry`, `make check-ring`, `make check-lookup`, and `make cells`, which rewrites the committed netlists in cells/ after a generator changes. `make study` rewrites doc/lookup-study.rst and its plots, `make size` explores the design space of the OTA in one worker process a core and rewrites doc/sizing.rst, `make choose` writes the chosen point of that exploration to designs/ota.toml (then `make cells` writes cells/ota.spice and its parts' netlists from it, and cells/ota_bench.spice, the input common mode of the point, which every bench includes), `make refine` resizes the best points of the exploration with ngspice and rewrites doc/refine.rst, `make crossings` runs the loop, cmloop and supply benches on the block's schematic at the skewed corners sf and fs, outside CI, and `make bench` prints the times of the lookups and of the sizing model as ratios.
 
