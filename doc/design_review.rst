@@ -504,7 +504,7 @@ The cases of the design review of the architecture, sections Fourth review and F
      - low
      - not mended; the legs and their copies differ in length or type in several cases, and a shared mirror would change the block's netlist
      - open; pamkit:block:layout
-   * - 72. The core's own wiring takes much of the loop's speed. With ota_core replaced by its RC extraction and the CMFB and bias left as schematics, the loop bench at tt, 27 C, 1.2 V reads 20.49 MHz and 57.0 deg against 27.34 MHz and 67.0 deg on the schematic, and each fold node carries about 552 fF of wiring; a run of the loop bench takes 84 s and of the offset bench 33 s, against 9 and 8 s on the schematic (standalone decks, KLU, one thread, outside CI)
+   * - 72. The core's own wiring takes much of the loop's speed. With ota_core replaced by its RC extraction and the CMFB and bias left as schematics, the loop bench at tt, 27 C, 1.2 V reads 20.49 MHz and 57.0 deg against 27.34 MHz and 67.0 deg on the schematic, and each fold node carries about 552 fF of wiring; a run takes 84 s for the loop bench, 83 s for cmloop, 119 s for supply, 33 s for offset, 181 s for noise and 168 s for settle, against 8 to 22 s on the schematic (standalone decks at f1d0ffe, KLU but SPARSE for noise, one thread, outside CI). On the same netlist cmloop reads 60.3 deg, the settle bench 77.5 ns and 12.0 V/us, and the noise bench 11.18 nV/rtHz
      - high
      - not mended: the rows are judged on the extracted netlist once the whole block is drawn, and the wiring goes back into the model by the extraction issue; the offset row's 270 runs alone would take about 75 minutes on 2 cores at that speed, so the benches' time on the extracted block must be cut before the block is listed with its layout (fifth review, case 27)
      - open; pamkit:block:layout
