@@ -101,7 +101,9 @@ def load_currents(path):
 
 def matched_sets(sizes, well_at_source, cell="ota_core"):
     """The labels (gate/diffusion/diffusion) of the two devices of every common-centroid pair of a part."""
-    devices = core_devices(sizes, well_at_source) if cell == "ota_core" else cmfb_devices(sizes) if cell == "ota_cmfb" else []
+    if cell not in ("ota_core", "ota_cmfb"):
+        raise BlockError(f"{cell} is no part of the block with matched sets (ota_core, ota_cmfb)")
+    devices = core_devices(sizes, well_at_source) if cell == "ota_core" else cmfb_devices(sizes)
     sets = []
     for role, drawn, nets, place in devices:
         if len(nets) != 6:
@@ -162,16 +164,22 @@ def paired(role, sizes):
     return sizes[role][1] % 4 == 0
 
 
-def core_devices(sizes, well_at_source):
-    """The core's devices as (role, drawn primitive, nets, place); place is centre for a device or pair on the
-    axis, and left or right for one of two single devices mirrored about it."""
-    devices, made = [], {}
+def drawer(sizes):
+    """primitive() for each role once, so that every instance of a role places the same cell."""
+    made = {}
 
     def drawn(role, pair):
         if role not in made:
             made[role] = primitive(role, sizes, pair)
         return made[role]
 
+    return drawn
+
+
+def core_devices(sizes, well_at_source):
+    """The core's devices as (role, drawn primitive, nets, place); place is centre for a device or pair on the
+    axis, and left or right for one of two single devices mirrored about it."""
+    devices, drawn = [], drawer(sizes)
     for role, nets in PAIRS[:4]:
         nets = nets[:5] + ("tail",) if role == "input" and well_at_source else nets
         if not paired(role, sizes):
@@ -187,13 +195,7 @@ def core_devices(sizes, well_at_source):
 
 def cmfb_devices(sizes):
     """The CMFB's devices, as core_devices gives the core's: the native pairs mirrored about the axis, the rest on it."""
-    devices, made = [], {}
-
-    def drawn(role, pair):
-        if role not in made:
-            made[role] = primitive(role, sizes, pair)
-        return made[role]
-
+    devices, drawn = [], drawer(sizes)
     for role in ("sense", "sense_tail"):
         if not paired(role, sizes):
             raise BlockError(f"{role} has {sizes[role][1]} fingers a device; the CMFB draws each matched set as a "

@@ -138,7 +138,6 @@ def main(argv=None):
         return 0
     if args.command in ("layout", "netlist"):
         from pamkit.layout import cells
-
         from pamkit.layout.canvas import LayoutError
 
         folders = {"gds_folder": args.out} if args.command == "layout" else {"netlist_folder": args.out}

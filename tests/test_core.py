@@ -11,7 +11,7 @@ import pytest
 from pamkit import block, kit
 from pamkit.checks import centroid, symmetry
 from pamkit.layout import core, wires
-from pamkit.layout.canvas import LayoutError
+from pamkit.layout.canvas import LayoutError, Pin
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "designs" / "ota.toml"
@@ -198,3 +198,26 @@ def test_cmfb_pairs_share_centroids_and_mirror_about_the_axis(tmp_path):
     assert centroid.check(gds, "ota_cmfb", sets=sets)[0]
     passed, worst, *_ = symmetry.check(gds, "ota_cmfb", list(core.CMFB_DIFFERENTIAL))
     assert passed, worst
+
+
+@pytest.mark.parametrize("orientation, side", [("R0", "left"), ("M0", "left"), ("M90", "right"), ("R180", "right")])
+def test_pin_faces_where_its_cell_is_turned(orientation, side):
+    pin = Pin("d", "met2", db.Box(-1000, 0, 0, 300), "left")
+    moved = pin.moved(db.Trans(getattr(db.Trans, orientation), 10000, 0))
+    assert moved.side == side
+    assert moved.box == pin.box.transformed(db.Trans(getattr(db.Trans, orientation), 10000, 0))
+    assert Pin("d", "met2", pin.box, "right").moved(db.Trans(getattr(db.Trans, orientation), 0, 0)).side != side
+
+
+@pytest.mark.parametrize("orientation", ["R90", "M45"])
+def test_pin_turned_to_face_up_or_down_is_refused(orientation):
+    with pytest.raises(LayoutError, match="up or down"):
+        Pin("d", "met2", db.Box(0, 0, 100, 100), "left").moved(db.Trans(getattr(db.Trans, orientation), 0, 0))
+
+
+def test_centroid_sets_of_a_part_without_pairs_are_refused():
+    sizes, well_at_source = block.load(DESIGN)
+    with pytest.raises(block.BlockError, match="no part of the block with matched sets"):
+        block.matched_sets(sizes, well_at_source, "ota_bias")
+    result = cli("check", "centroid", "build/gds/ota_bias.gds", "ota_bias", "--design", str(DESIGN))
+    assert result.returncode == 2 and "centroid: error" in result.stdout

@@ -78,6 +78,35 @@ def flatten(layout, cell):
     cell.flatten(True)
 
 
+def plate_vias(l2n, layers, capm):
+    """The via3 over a capm, which join the top plate to metal 4 and not metal 3; layers keeps the others."""
+    contact = layers["via3"] & capm
+    layers["via3"] = layers["via3"] - capm
+    l2n.register(contact, "via3_capm")
+    l2n.register(layers["via3"], "via3_met3")
+    return contact
+
+
+def connect_stack(l2n, layers, texts, capm, plate_contact):
+    """Poly up to metal 4 through every contact and cut, the MIM plates, and the labels of each conductor."""
+    l2n.connect(layers["poly"])
+    l2n.connect(layers["poly"], layers["licon"])
+    l2n.connect(layers["licon"], layers["li"])
+    for lower, cut, upper in CUTS[1:]:
+        l2n.connect(layers[lower])
+        l2n.connect(layers[cut])
+        l2n.connect(layers[upper])
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.connect(capm)
+    l2n.connect(plate_contact)
+    l2n.connect(capm, plate_contact)
+    l2n.connect(plate_contact, layers["met4"])
+    l2n.connect(texts["poly"], layers["poly"])
+    for name in CONDUCTORS[1:]:
+        l2n.connect(texts[name], layers[name])
+
+
 def extract(path, cell_name):
     """Groups of MOS fingers that share a gate and a pair of diffusion nets, and groups of MIM units
     that share a top and a bottom net, dummies left out."""
@@ -90,12 +119,8 @@ def extract(path, cell_name):
         layers[name] = l2n.make_polygon_layer(layout.layer(number, datatype), name)
     texts = {name: l2n.make_text_layer(layout.layer(*spec), f"{name}_text") for name, spec in TEXTS.items()}
 
-    # via3 on a capm joins the top plate to metal 4, not metal 3
     capm = l2n.make_polygon_layer(layout.layer(*kit.LAYERS["capm"]), "capm")
-    plate_contact = layers["via3"] & capm
-    layers["via3"] = layers["via3"] - capm
-    l2n.register(plate_contact, "via3_capm")
-    l2n.register(layers["via3"], "via3_met3")
+    plate_contact = plate_vias(l2n, layers, capm)
 
     diff, poly = layers["diff"], layers["poly"]
     gate = diff & poly
@@ -109,22 +134,7 @@ def extract(path, cell_name):
         l2n.connect(diffusions)
         l2n.connect(diffusions, layers["licon"])
 
-    l2n.connect(poly)
-    l2n.connect(poly, layers["licon"])
-    l2n.connect(layers["licon"], layers["li"])
-    for lower, cut, upper in CUTS[1:]:
-        l2n.connect(layers[lower])
-        l2n.connect(layers[cut])
-        l2n.connect(layers[upper])
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
-    l2n.connect(capm)
-    l2n.connect(plate_contact)
-    l2n.connect(capm, plate_contact)
-    l2n.connect(plate_contact, layers["met4"])
-    l2n.connect(texts["poly"], poly)
-    for name in CONDUCTORS[1:]:
-        l2n.connect(texts[name], layers[name])
+    connect_stack(l2n, layers, texts, capm, plate_contact)
     for kind, (_, diffusions) in kinds.items():
         l2n.connect(texts["diff"], diffusions)
     try:

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from pamkit import kit
-from pamkit.checks.centroid import CUTS, TEXTS, extract
+from pamkit.checks.centroid import TEXTS, connect_stack, extract, flatten, plate_vias
 from pamkit.checks.gds import CheckError, read
 
 # centroid against its mirror in nm, gate area and wiring as fractions
@@ -178,49 +178,19 @@ def _connect(layout, cell):
     for name in ["diff", "poly", "licon", "capm"] + ROUTING:
         layers[name] = l2n.make_polygon_layer(layout.layer(*kit.LAYERS[name]), name)
     texts = {name: l2n.make_text_layer(layout.layer(*spec), f"{name}_text") for name, spec in TEXTS.items()}
-
-    # via3 on a capm joins the top plate to metal 4, not metal 3
-    capm = layers["capm"]
-    plate_contact = layers["via3"] & capm
-    layers["via3"] = layers["via3"] - capm
-    l2n.register(plate_contact, "via3_capm")
-    l2n.register(layers["via3"], "via3_met3")
+    plate_contact = plate_vias(l2n, layers, layers["capm"])
 
     diffusions = layers["diff"] - layers["poly"]
     l2n.register(diffusions, "sd")
     l2n.connect(diffusions)
     l2n.connect(diffusions, layers["licon"])
-    l2n.connect(layers["poly"])
-    l2n.connect(layers["poly"], layers["licon"])
-    l2n.connect(layers["licon"], layers["li"])
-    for lower, cut, upper in CUTS[1:]:
-        l2n.connect(layers[lower])
-        l2n.connect(layers[cut])
-        l2n.connect(layers[upper])
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
-    l2n.connect(capm)
-    l2n.connect(plate_contact)
-    l2n.connect(capm, plate_contact)
-    l2n.connect(plate_contact, layers["met4"])
     l2n.connect(texts["diff"], diffusions)
-    l2n.connect(texts["poly"], layers["poly"])
-    for name in ("li", "met1", "met2", "met3", "met4"):
-        l2n.connect(texts[name], layers[name])
+    connect_stack(l2n, layers, texts, layers["capm"], plate_contact)
     l2n.extract_netlist()
 
     routing = {name: [layers[name]] for name in ROUTING}
     routing["via3"].append(plate_contact)
     return l2n, routing
-
-
-def _flatten(layout, cell):
-    """The cell flattened in memory and named by its own labels, as extract() names the devices' nets."""
-    # a subcell's labels name its own ports (d, g, s of a primitive), so they are cleared before flattening
-    for index in cell.called_cells():
-        for spec in TEXTS.values():
-            layout.cell(index).shapes(layout.layer(*spec)).clear()
-    cell.flatten(True)
 
 
 def wiring(path, cell_name, pairs, axis, whole=False):
@@ -232,7 +202,7 @@ def wiring(path, cell_name, pairs, axis, whole=False):
     # only the cell's own routing is compared: a common-centroid subcell draws its two devices' wiring by
     # rows, not mirrored, and the centroid check judges it
     own = {name: db.Region(cell.shapes(layout.layer(*kit.LAYERS[name]))) for name in ROUTING}
-    _flatten(layout, cell)
+    flatten(layout, cell)
     try:
         l2n, routing = _connect(layout, cell)
     except RuntimeError as error:

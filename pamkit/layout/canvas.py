@@ -19,14 +19,11 @@ class Pin:
     side: str
 
     def moved(self, trans):
-        """The pin in the coordinates of a parent that places the cell with trans; a mirror swaps the sides."""
-        box = self.box.transformed(trans)
-        side = self.side
-        if trans.is_mirror() and trans.angle in (0, 2) and self.side in ("left", "right"):
-            side = "right" if side == "left" else "left"
-        if trans.is_mirror() and trans.angle in (1, 3) and self.side in ("left", "right"):
-            raise LayoutError("a cell mirrored about a horizontal axis keeps its sides; place it with a mirror in x")
-        return Pin(self.net, self.layer, box, side)
+        """The pin in the coordinates of a parent that places the cell with trans, facing where trans turns it."""
+        outward = trans * db.Vector(-1 if self.side == "left" else 1, 0)
+        if outward.x == 0:
+            raise LayoutError(f"pin {self.net} would face up or down; a cell is placed turned by 0 or 180 deg only")
+        return Pin(self.net, self.layer, self.box.transformed(trans), "left" if outward.x < 0 else "right")
 
 
 class Canvas:

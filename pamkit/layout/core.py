@@ -104,7 +104,7 @@ class Assembly:
         for role in self.floorplan:
             band = [device for device in self.devices if device[0] == role]
             if not band:
-                raise LayoutError(f"the core has no {role}")
+                raise LayoutError(f"{self.subckt.name} has no {role}")
             height = max(device[1].cell.bbox().height() for device in band)
             bottom = top - height
             for _, drawn, nets, place in band:
