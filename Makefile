@@ -8,9 +8,10 @@ SOURCES := $(wildcard pamkit/*.py pamkit/*/*.py)
 DESIGN := designs/cells.toml
 BLOCK := designs/ota.toml
 MATCHED := pair_p pair_n mirror_n mirror_p cap_array
-RINGED := guard_nmos guard_pmos guard_dnw ota_core ota_cmfb
-# parts of the block with matched sets and differential nets
+RINGED := guard_nmos guard_pmos guard_dnw ota_core ota_cmfb ota
+# parts of the block with matched sets and differential nets, and the block with them in place
 PARTS := ota_core ota_cmfb
+PLACED := $(PARTS) ota
 
 LUT_SOURCES := pamkit/lut/build.py pamkit/lut/table.py pamkit/lut/lookup.py pamkit/spice.py pamkit/kit.py pamkit/netlist.py
 
@@ -82,7 +83,7 @@ check-centroid: layout
 	@status=0; for cell in $(MATCHED); do \
 		$(PYTHON) -m pamkit.cli check centroid build/gds/$$cell.gds $$cell || status=1; \
 	done; \
-	for cell in $(PARTS); do \
+	for cell in $(PLACED); do \
 		$(PYTHON) -m pamkit.cli check centroid build/gds/$$cell.gds $$cell --design $(BLOCK) || status=1; \
 	done; exit $$status
 

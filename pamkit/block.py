@@ -100,9 +100,12 @@ def load_currents(path):
 
 
 def matched_sets(sizes, well_at_source, cell="ota_core"):
-    """The labels (gate/diffusion/diffusion) of the two devices of every common-centroid pair of a part."""
-    if cell not in ("ota_core", "ota_cmfb"):
-        raise BlockError(f"{cell} is no part of the block with matched sets (ota_core, ota_cmfb)")
+    """The labels (gate/diffusion/diffusion) of the two devices of every common-centroid pair of a part, or of the
+    core's and the CMFB's together for the block."""
+    if cell not in ("ota_core", "ota_cmfb", "ota"):
+        raise BlockError(f"{cell} is neither the block nor a part of it with matched sets (ota_core, ota_cmfb)")
+    if cell == "ota":
+        return matched_sets(sizes, well_at_source, "ota_core") + matched_sets(sizes, well_at_source, "ota_cmfb")
     devices = core_devices(sizes, well_at_source) if cell == "ota_core" else cmfb_devices(sizes)
     sets = []
     for role, drawn, nets, place in devices:

@@ -120,20 +120,21 @@ def main(argv=None):
         return 0
     if args.command == "layout" and block_design(args.design):
         from pamkit import block
-        from pamkit.layout import core
+        from pamkit.layout import core, top
         from pamkit.layout.canvas import LayoutError
 
         try:
             sizes, well_at_source = block.load(args.design)
             currents = block.load_currents(args.design)
-            drawn = [core.draw(sizes, well_at_source, currents, cell) for cell in block.PARTS]
+            drawn = {cell: core.draw(sizes, well_at_source, currents, cell) for cell in block.PARTS}
+            whole = top.draw(sizes, well_at_source, currents, drawn)
         except (block.BlockError, LayoutError) as error:
             print(f"pamkit layout: {error}", file=sys.stderr)
             return 1
         os.makedirs(args.out, exist_ok=True)
-        for part in drawn:
-            target = os.path.join(args.out, f"{part.subckt.name}.gds")
-            part.canvas.write(target)
+        for name, canvas in [(name, part.canvas) for name, part in drawn.items()] + [("ota", whole.canvas)]:
+            target = os.path.join(args.out, f"{name}.gds")
+            canvas.write(target)
             print(target)
         return 0
     if args.command in ("layout", "netlist"):
@@ -170,11 +171,12 @@ def main(argv=None):
         return module.main(args.gds, args.cell, pairs)
     if args.command == "check" and args.check == "ring":
         from pamkit.checks import ring as module
-        from pamkit.layout import core
+        from pamkit.layout import core, top
 
         within = args.within.split(",") if args.within else None
-        if within is None and args.cell in core.GUARDED:
-            within = [f"ota_{role}" for role in core.GUARDED[args.cell][0]]
+        if within is None:
+            parts = top.ROWS if args.cell == "ota" else [args.cell]
+            within = [f"ota_{role}" for part in parts if part in core.GUARDED for role in core.GUARDED[part][0]] or None
         return module.main(args.gds, args.cell, within=within)
     if args.command == "check" and args.check == "lookup":
         from pamkit.checks import lookup as module

@@ -217,7 +217,7 @@ def test_pin_turned_to_face_up_or_down_is_refused(orientation):
 
 def test_centroid_sets_of_a_part_without_pairs_are_refused():
     sizes, well_at_source = block.load(DESIGN)
-    with pytest.raises(block.BlockError, match="no part of the block with matched sets"):
+    with pytest.raises(block.BlockError, match="neither the block nor a part of it with matched sets"):
         block.matched_sets(sizes, well_at_source, "ota_bias")
     result = cli("check", "centroid", "build/gds/ota_bias.gds", "ota_bias", "--design", str(DESIGN))
     assert result.returncode == 2 and "centroid: error" in result.stdout

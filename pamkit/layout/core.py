@@ -19,6 +19,11 @@ BAND_GAP = 3000
 HALF_GAP = 2000
 CHANNEL_GAP = 2000
 RING_CLEARANCE = 1000
+# an n-tap ring stands in an n-well frame of its own, a well space clear of the wells inside, because
+# a well shared with the devices is one resistive sheet that extraction couples across every body
+WELL_CLEARANCE = 2000
+# the frame reaches this far inside the ring's tap, so that it keeps the well's least width
+RING_WELL_INSIDE = snap(rule("nwell_width") - ring.TAP - rule("nwell_ntap_enclosure") + kit.GRID - 1)
 EDGE = 1000
 
 # bands from the top down: the PMOS input stage, sources and cascodes, then the NMOS cascodes and sinks
@@ -105,6 +110,8 @@ class Assembly:
             band = [device for device in self.devices if device[0] == role]
             if not band:
                 raise LayoutError(f"{self.subckt.name} has no {role}")
+            if role != self.floorplan[0]:
+                top -= self.ring_room(role, after=False)
             height = max(device[1].cell.bbox().height() for device in band)
             bottom = top - height
             for _, drawn, nets, place in band:
@@ -122,22 +129,38 @@ class Assembly:
                     moved = pin.moved(trans)
                     self.pins.append((ports[pin.net], moved, role, place))
                 self.boxes[role] = self.boxes.get(role, db.Box()) + box.transformed(trans)
-            top = bottom - BAND_GAP
+            top = bottom - BAND_GAP - self.ring_room(role, after=True)
         if self.guarded:
             self.guard(*self.guarded)
 
+    def clearance(self):
+        return WELL_CLEARANCE if self.guarded and self.guarded[1] == "n" else RING_CLEARANCE
+
+    def ring_room(self, role, after):
+        """The gap beyond BAND_GAP that an n-tap ring's frame needs beside a band at the edge of the guarded group,
+        for the well space to the band next to it; a p-tap ring fits in the band gap."""
+        if not self.guarded or self.guarded[1] != "n":
+            return 0
+        roles = [name for name in self.floorplan if name in self.guarded[0]]
+        if role != (roles[-1] if after else roles[0]):
+            return 0
+        frame = WELL_CLEARANCE + ring.TAP + rule("nwell_ntap_enclosure") + rule("nwell_space")
+        return snap(max(0, frame - BAND_GAP) + kit.GRID - 1)
+
     def guard(self, roles, tap, owner):
-        """A guard ring around the roles' bands on the body net of the owner role; an n-tap ring in one n-well."""
+        """A guard ring around the roles' bands on the body net of the owner role; an n-tap ring in a frame of
+        n-well, apart from the wells inside."""
         inside = db.Box()
         for role in roles:
             inside += self.boxes[role]
-        hole = db.Box(snap(inside.left - RING_CLEARANCE), snap(inside.bottom - RING_CLEARANCE),
-                      snap(inside.right + RING_CLEARANCE + kit.GRID - 1), snap(inside.top + RING_CLEARANCE + kit.GRID - 1))
+        clearance = self.clearance()
+        hole = db.Box(snap(inside.left - clearance), snap(inside.bottom - clearance),
+                      snap(inside.right + clearance + kit.GRID - 1), snap(inside.top + clearance + kit.GRID - 1))
         metal = ring.tap_ring(self.canvas, hole, tap)
         outer = ring.grow(hole, ring.TAP)
         if tap == "n":
-            well = ring.grow(outer, rule("nwell_ntap_enclosure"))
-            self.canvas.box("nwell", well.left, well.bottom, well.right, well.top)
+            ring.frame(self.canvas, "nwell", ring.grow(hole, -RING_WELL_INSIDE),
+                       ring.TAP + RING_WELL_INSIDE + rule("nwell_ntap_enclosure"))
         body = [nets for role, _, nets, _ in self.devices if role == owner][0][-1]
         for side in ("left", "right"):
             x = metal.left - ring.RAIL if side == "left" else metal.right
