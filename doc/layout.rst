@@ -18,32 +18,32 @@ The core holds the PMOS input pair and tail, the NMOS sinks with the correction 
    * - tail
      - tail, vbp
      - ota_tail, 302 fingers in 4 rows, L = 4 um
-     - 341.67 x 20.20
+     - 341.67 x 22.04
 
    * - input
      - input pair, inp and inn, from tail to foldn and foldp
      - ota_input, pair of 380 fingers a device, L = 0.75 um
-     - 407.13 x 12.85
+     - 407.13 x 15.49
    * - source
      - top sources, vbs, on ptopp and ptopn
      - ota_source, pair of 88 fingers a device, L = 2 um
-     - 215.95 x 12.85
+     - 215.95 x 15.49
    * - top
      - top cascodes, vb4, from ptopp to outp and ptopn to outn
      - ota_top, 11 fingers, L = 1.5 um, twice
-     - 54.24 x 6.54
+     - 54.24 x 7.00
    * - bottom
      - bottom cascodes, vb3, from outp to foldp and outn to foldn
      - ota_bottom, 9 fingers, L = 0.75 um, twice
-     - 30.36 x 6.43
+     - 30.36 x 6.88
    * - sink
      - sinks, ibias, on foldp and foldn
      - ota_sink, pair of 44 fingers a device, L = 4 um
-     - 207.08 x 12.74
+     - 207.08 x 15.38
    * - correction
      - correction devices, cmfb_in, on foldp and foldn
      - ota_correction, pair of 16 fingers a device, L = 0.75 um
-     - 28.46 x 12.74
+     - 28.46 x 15.38
 The input pair and the tail sit inside an n-tap guard ring (``ring.tap_ring``) on the pair's body net, vdd at the present point. The ring's tap stands in an n-well frame of its own, 2 um outside both cells and a well space (1.27 um) clear of their wells, and the band below the ring is moved down by what the frame needs beyond the 3 um band gap. A ring in one n-well with the devices makes that well one resistive sheet, and the RC extraction couples every body and tap contact on it to the others. The core extracted that way held 111737 resistors, 90477 of them on vdd. With the frame it holds 36473, 15204 of them on vdd (``signoff run signoff/ota.toml --only drc,lvs,pex`` at 252e086). In a trial with the frame 2.5 um out and only the core extracted, the loop bench read 20.25 MHz and 57.12 deg against 20.26 MHz and 57.13 deg with the shared well, at tt, 27 C and 1.14 V, and ran in 33 s against 74 s. The CMFB and the bias are placed and routed the same way (section Other parts).
 
 Routing
@@ -107,11 +107,11 @@ The CMFB (ota_cmfb) stacks its PMOS source and cascode, the two native pairs in 
      - ports
    * - ota_cmfb
      - cmfb_source, cmfb_cascode, sense (in the ring), sense_tail, cmfb_diode
-     - 140.35 x 68.94, 9676 um2
+     - 140.35 x 76.06, 10675 um2
      - vdd, vss, outp, outn, vcm, ibias, cmfb_out, vbs, vb4
    * - ota_bias
      - tail_replica, source_replica, top_bias, leg_bottom, sink_replica, bottom_replica, leg_tail, leg_source, leg_cascode, bottom_bias
-     - 122.16 x 102.51, 12523 um2
+     - 122.16 x 107.11, 13085 um2
      - vdd, vss, ibias, vbp, vbs, vb3, vb4
 
 .. image:: layout/ota_cmfb.png

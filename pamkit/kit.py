@@ -59,6 +59,7 @@ LAYERS = {
     "lvtn": (125, 44),
     "hvi": (75, 20),
     "lvid": (81, 60),
+    "boundary": (235, 4),
 }
 
 # text labels and pin shapes of the routing layers

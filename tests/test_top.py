@@ -71,7 +71,21 @@ def test_every_port_is_labelled_at_the_top_edge(whole):
     assert {net for net, layers in labels.items() if "met4" in layers} == {"vdd", "vss"}
     span = whole.canvas.cell.bbox()
     for box in pins["met4"]:
-        assert box.width() >= span.width() - 4 * core.TRACK
+        assert box.width() >= span.width() - 2 * top.EDGE - 4 * core.TRACK
+
+
+def test_boundary_clears_every_shape_but_the_port_pins(whole):
+    outline = boxes(whole, "boundary")
+    assert len(outline) == 1
+    inside = db.Box()
+    for layer in ("met3", "met4"):
+        for box in boxes(whole, layer):
+            inside += box
+    for instance in whole.canvas.cell.each_inst():
+        inside += instance.bbox()
+    edge = outline[0]
+    assert edge.top == inside.top
+    assert min(edge.right - inside.right, inside.left - edge.left, inside.bottom - edge.bottom) >= top.EDGE
 
 
 def test_ports_match_the_netlist(whole):

@@ -17,6 +17,10 @@ VIA2 = rule("via2_size")
 STRIP = VIA + 2 * rule("met1_via_enclosure")
 TRUNK = 300
 TRUNK_PITCH = TRUNK + rule("met2_space")
+# a pair's two gate trunks, and a row's last gate trunk and the next row's first trunk, stand 1 um apart,
+# since a least-space run the length of a wide pair couples its two halves
+GATE_PITCH = TRUNK + 1000
+ROW_GAP = 1000
 STRAP = 400
 STRAP_PITCH = STRAP + rule("met3_space")
 PAD_ENCLOSURE = 90
@@ -111,14 +115,18 @@ class FingerArray:
         for row in self.rows:
             sd_nets = list(dict.fromkeys(row.diffusions))
             gate_nets = list(dict.fromkeys(row.gates))
+            # a pair's source trunk runs between its two drains' trunks
+            if len(sd_nets) == 3:
+                sd_nets = [sd_nets[1], sd_nets[0], sd_nets[2]]
             sd_centres = {}
             for index, net in enumerate(reversed(sd_nets)):
                 sd_centres[net] = y + TRUNK // 2 + index * TRUNK_PITCH
             y += len(sd_nets) * TRUNK_PITCH + 200
             row_y = y
             gate_base = row_y + geometry["pad_top"] + 100
-            gate_centres = {net: gate_base + TRUNK // 2 + index * TRUNK_PITCH for index, net in enumerate(gate_nets)}
-            y = gate_base + len(gate_nets) * TRUNK_PITCH + 400
+            pitch = GATE_PITCH if len(gate_nets) > 1 else TRUNK_PITCH
+            gate_centres = {net: gate_base + TRUNK // 2 + index * pitch for index, net in enumerate(gate_nets)}
+            y = gate_base + (len(gate_nets) - 1) * pitch + TRUNK + ROW_GAP
             placed.append((row, row_y, sd_centres, gate_centres))
         rail_top = y + 200
         self.check_tap_distance(placed, rail_bottom + TAP_HEIGHT, rail_top)

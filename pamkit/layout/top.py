@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from pamkit import block
+from pamkit import block, kit
 from pamkit.layout import core, wires
 from pamkit.layout.array import snap
 from pamkit.layout.canvas import Canvas, LayoutError
@@ -154,6 +154,13 @@ class Block:
             for (net, _), x in sorted(part.tracks.items()):
                 self.canvas.cell.shapes(layer).insert(db.Text(net, db.Trans(x, part.top + self.offsets[name] - TRACK)))
 
+    def outline(self):
+        """The block's boundary, EDGE outside every shape on the sides and the bottom, so that no track or rail
+        meets a neighbour's edge, and on the top edge, where the port pins end."""
+        box = self.canvas.cell.bbox()
+        self.canvas.box("boundary", snap(box.left - EDGE), snap(box.bottom - EDGE),
+                        snap(box.right + EDGE + kit.GRID - 1), box.top)
+
     def metal3(self, net, x, low, high):
         wires.check_width("met3", TRACK, self.currents.get(net, 0.0), net)
         low, high = sorted((low, high))
@@ -177,4 +184,5 @@ def draw(sizes, well_at_source, currents, parts=None):
     whole.route()
     whole.rails()
     whole.pin()
+    whole.outline()
     return whole
