@@ -275,7 +275,7 @@ Cases 35 to 37 came up while the schematic of the chosen point (designs/ota.toml
    * - 37. The pair primitive draws a pair only when each device has a multiple of 4 fingers, so the chosen point's input pair (85 fingers), sinks (30), correction devices (43) and natives (9) are netlisted as two rows each, and their common centroid is not drawn
      - medium
      - the netlist keeps the sizing's fingers, so every bench runs the sized devices, and mismatch enters through the kit's model; the common-centroid drawing of these pairs comes with the block's layout
-     - open; pamkit:block:layout
+     - mended; the core draws every matched set as a common-centroid pair and refuses one that is not (case 66); make check-centroid on ota_core and ota
    * - 38. No bench checked the sense of the loop: with the inputs swapped the unity feedback is positive and the block latches, but its balanced operating point still solves, and the reviewer's loop bench read 53.6 dB, 24.3 MHz and 263 deg at tt, the offset bench a gain of 53.6 dB and an offset near zero
      - high
      - the loop and cmloop benches withhold pm_deg when the loop gain's phase at 10 Hz is 90 deg or more from 0, and the offset bench withholds vos_mv when the loop gain at 10 Hz has a negative real part; tests/test_benches.py, test_positive_feedback_withholds_the_figure
@@ -379,7 +379,7 @@ The cases of the design review of the architecture, sections Fourth review and F
    * - 22. Five per cent of UGF is less than the wiring adds
      - high
      - the UGF margin of designs/ota-space.toml is 10 % (b371443); the wiring table fed back from the extraction waits for the block's layout
-     - open; pamkit:block:layout
+     - open; the extracted block misses the row, ota:spec:ugf
    * - 23. A common-mode bound of 100 mV passes a CMFB with no gain
      - high
      - 20 mV at rest without mismatch (loop, cmloop and supply benches, unchanged), and with mismatch the CMFB loop gain of case 18; the planted open sense gate needs the layout
@@ -395,7 +395,7 @@ The cases of the design review of the architecture, sections Fourth review and F
    * - 26. The wiring fed back into the model can alternate
      - medium
      - a wiring table that scales with the point's size, at most three rounds
-     - not built; pamkit:block:layout
+     - not built; ota:spec:ugf and ota:spec:pm wait for it
    * - 27. CI time on the extracted block
      - medium
      - the offset bench's CMFB probe adds two AC runs of one frequency and makes a run about 1.26 times longer (standalone deck at tt, 27 C, 1.2 V, 10 runs each way); ``.ci/run`` on a clean clone pinned to 2 cores took 1803 s at 2f1c475, before that change; the extracted benches are not timed yet
@@ -471,7 +471,7 @@ The cases of the design review of the architecture, sections Fourth review and F
    * - 63. The core alone covers 48787 um2 (435.87 by 111.93 um), twice the model's estimate of 22700 um2 for the whole block and over nine times the 5000 um2 of the area row. The input pair's 380 fingers a device fit only two rows, since the pair needs a row count that divides its units and keeps every row within the tap distance, and the tail's 302 fingers of 4 um in four rows are 342 um long
      - medium (a stretch row)
      - not mended; a pair primitive of more row groups, each between its own tap rails, or a tail split into halves would shorten the core, and the area row is judged once the block is drawn
-     - open; pamkit:block:layout
+     - printed by signoff run as the area stretch row, missed (case 86)
    * - 64. The differential nets are mirror images in the core's own routing but not inside the common-centroid pairs, whose drain and gate trunks are stacked by rows: in the extraction of the core, foldn couples to inn by 26.3 fF and foldp to inp by 1.79 fF, and ptopp to vbs by 27.6 fF against 14.8 fF for ptopn (found by a review of the first routed core, which summed the extraction's capacitors by net)
      - medium
      - not mended; each net's whole capacitance stays within 2.6 % of its partner's. A pair whose rows alternate their trunk order and are flipped in pairs, so that the trunks next to each other belong to the same net, would balance the couplings
@@ -479,7 +479,7 @@ The cases of the design review of the architecture, sections Fourth review and F
    * - 65. The core's layers depart from the plan, which puts power on metal 1 and metal 2 rails and signals on metal 2 and metal 3: every net leaves its cell on metal 4 and runs on metal 3 tracks, since the primitives use metal 2 for trunks and metal 3 for straps on both sides
      - medium
      - kept, written down in doc/layout.rst; metal 3 and metal 4 must still keep clear of the capacitor array when the block is drawn
-     - open; pamkit:block:layout
+     - kept; doc/layout.rst
    * - 66. Two legal sizings drew a broken core while the generator exited 0: matched fingers that are not a multiple of 4 split a pair into two devices whose drains were routed from the wrong channel and left open, and a third trunk riser of a cell reached past the channel onto another net's track (sink = 46 joined tail and vss)
      - high
      - the core refuses a matched set that is not a common-centroid pair (the sizing gives matched sets multiples of 4), and the channels are placed outside every cell, ring and riser
@@ -503,8 +503,94 @@ The cases of the design review of the architecture, sections Fourth review and F
    * - 71. The bias is drawn as ten bands of single devices on the axis, 122 by 103 um, and each leg has a cell of its own instead of sharing a mirror primitive with the device it copies
      - low
      - not mended; the legs and their copies differ in length or type in several cases, and a shared mirror would change the block's netlist
-     - open; pamkit:block:layout
+     - open; listed here
    * - 72. The core's own wiring takes much of the loop's speed. With ota_core replaced by its RC extraction and the CMFB and bias left as schematics, the loop bench at tt, 27 C, 1.2 V reads 20.49 MHz and 57.0 deg against 27.34 MHz and 67.0 deg on the schematic, and each fold node carries about 552 fF of wiring; a run takes 84 s for the loop bench, 83 s for cmloop, 119 s for supply, 33 s for offset, 181 s for noise and 168 s for settle, against 8 to 22 s on the schematic (standalone decks at f1d0ffe, KLU but SPARSE for noise, one thread, outside CI). On the same netlist cmloop reads 60.3 deg, the settle bench 77.5 ns and 12.0 V/us, and the noise bench 11.18 nV/rtHz
      - high
      - not mended: the rows are judged on the extracted netlist once the whole block is drawn, and the wiring goes back into the model by the extraction issue; the offset row's 270 runs alone would take about 75 minutes on 2 cores at that speed, so the benches' time on the extracted block must be cut before the block is listed with its layout (fifth review, case 27)
-     - open; pamkit:block:layout
+     - superseded by cases 73, 74 and 79; ota:spec:ugf and ota:spec:pm
+
+Block layout and its extraction
+-------------------------------
+
+Cases 77 to 90 come from a review of the whole block's layout by a helper with no part in it, which read the plan, the specification and the requirement and measured the GDS and its extraction at 252e086, before the trunks of the pairs were reordered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 40 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 73. The input stage's n-tap ring shared one n-well with the tail and the input pair, and the RC extraction couples every body and contact on one well to the others: the core held 111737 resistors, 90477 on vdd, and the loop bench took 74 s a run on the core alone against 33 s with the ring apart
+     - medium
+     - the ring's tap stands in an n-well frame of its own, a well space clear of the wells inside (252e086); the core now extracts with 36471 resistors
+     - mended; signoff run, drc, lvs and pex of ota_core and ota
+   * - 74. A pair's drain trunks, and its gate trunks, ran side by side at the least metal 2 space the length of the pair: in the block's extraction the folding nodes coupled to each other by 164 fF and the input gates by 139 fF, and the loop missed the pm row at all 18 points (56.84 deg at its least, ss, 125 C, 1.26 V)
+     - high
+     - a pair's source trunk runs between its drains' trunks, its two gate trunks stand 1 um apart, and a row's last gate trunk 1 um from the next row's first (2ba609e); the couplings fell to 17.6 and 79.2 fF, and the loop at tt, 27 C, 1.14 V went from 20.14 MHz and 57.5 deg to 21.21 MHz and 60.2 deg
+     - partly mended; the rows still missed are open, ota:spec:ugf and ota:spec:pm
+   * - 75. The planted fault half_tail rebuilt only the netlists, so once the rows judge the extraction it would have been judged on the clean layout in its copy
+     - medium
+     - its build is make cells layout (81c2785)
+     - signoff run, faults
+   * - 76. The symmetry check stops with an error on the block, whose top cell draws only the buses and port tracks, so that most differential nets have no shapes there
+     - low
+     - not run on the block; its own metal 3, metal 4 and via3 are held to their mirror image by a test
+     - tests/test_top.py
+   * - 77. Every bench drives vcm from an ideal source. In the layout vcm picks up 32.9 fF from each output, 24.9 fF from cmfb_out and 40.6 fF from ibias and has no decoupling, and at ss, -40 C, 1.26 V cmfb_pm falls from 47.9 deg to 40.1 deg when vcm comes through 50 kOhm
+     - high
+     - not mended; a MIM decoupling capacitor from vcm to vss beside the CMFB, the vcm bus moved away from the output buses, and the largest allowed vcm source impedance stated in the datasheet with a cmloop point at that impedance
+     - open; pamkit:view:datasheet
+   * - 78. Sign-off runs without density, and the block's layer densities are 1.7 % (li) to 8.0 % (met4) against the kit's 40 % minimum, so a chip's fill will land beside the pairs' trunks and in the channels, unmirrored and outside the extraction
+     - high
+     - not mended and not simulated; the kit's fill on a copy of the block, extracted and run through the loop rows, or a fill keep-out or a mirrored pre-fill over the pairs and channels
+     - open; outside the specification, listed here
+   * - 79. On the extracted block every ngspice analysis after the first sets the netlist up again, which takes 2 to 3 s a run, and the spec group took 2907 s on 4 cores at 252e086, far past CI's 60 minutes on 2 cores
+     - medium
+     - each bench takes its operating point from its first analysis and runs no analysis that it does not print
+     - .ci/run on a clean clone pinned to 2 cores
+   * - 80. inp and outp are pinned at the top left corner and inn and outn at the top right, 434 um apart, so a user cannot run the differential lines as pairs
+     - medium
+     - not mended; the signal ports grouped near the axis, inp beside inn and outp beside outn, with vss between them
+     - open; listed here
+   * - 81. Shapes met the block's edge: the vb3 track at the bottom edge, the rails at the side edges, and no boundary layer
+     - medium
+     - a boundary 1 um outside every shape on the sides and bottom, and on the port pins at the top (2ba609e)
+     - mended; tests/test_top.py, the boundary test
+   * - 82. The top cell labels every net of the parts, so a plain Magic and netgen run joins pieces of one name: with the two via3 that join the CMFB's vcm to the ports deleted, KLayout splits vcm into three nets while netgen still reports a unique match, among 46 warnings of labels on unconnected nodes. signoff flattens and renames labels, which was not checked for this cut
+     - medium
+     - not mended; the shipped GDS with port labels only and the inner names in a copy for the checks, and a planted fault that opens one bus via3 and must fail LVS
+     - open; pamkit:fault:open_sense_lvs is the first such fault
+   * - 83. The NMOS sinks, correction devices and bottom cascodes, whose drains are the folding nodes and the outputs, sit in open substrate with their rows' tap rails only
+     - low
+     - not mended; a p-tap ring around the NMOS bands, and the spacing to switching circuits in the datasheet
+     - open; listed here
+   * - 84. The inp track runs 64 um beside outp at 0.4 um, and inn beside outn, 4.89 fF of in-phase coupling a side that the benches' feedback sources hide
+     - low
+     - not mended; the vss track between the input and output tracks
+     - open; listed here
+   * - 85. The cmfb_out and cmfb_in pins are 4.8 um apart with five pins between them, so the user's joining wire must hop the port row
+     - low
+     - not mended; the two pins side by side
+     - open; listed here
+   * - 86. The block covers 138948 um2 at 252e086, against 5000 um2 on the area row and 22696 um2 in the model, most of it empty beside the CMFB and the bias
+     - low (a stretch row)
+     - not mended; the CMFB and the bias beside the narrower bands of the core
+     - printed by signoff run as the area stretch row, missed
+   * - 87. The guard-ring rule judges only the input stage and the native pairs (1130 gates) and accepts a ring with no contact or no net
+     - low
+     - kept as in case 68; the other roles are named in doc/layout.rst
+     - make check-ring
+   * - 88. The outputs, vcm and ibias run on metal 4 buses where a user's power grid would go, and each rail reaches the core through one via3 at each track
+     - low
+     - not mended; metal 4 obstructed whole in the LEF, and two via3 at each rail joint
+     - open; pamkit:view:lef
+   * - 89. A table of wiring summed by net would count the coupling between partner nets once, while it acts twice in the differential half circuit
+     - medium
+     - the table keeps couplings between partner nets apart and the model doubles them at its differential nodes
+     - not built; issue of the extraction's wiring in the model
+   * - 90. Inside the pairs the two halves are still not mirror images (case 64): at 2ba609e inn couples to foldn by 20.6 fF and inp to foldp by 5.0 fF, ibias to foldp by 27.6 fF and to foldn by 19.8 fF, and vbs to ptopp by 33.4 fF and to ptopn by 25.2 fF
+     - medium
+     - not mended; the second row's trunk order drawn as the mirror of the first's
+     - listed miss; tests/test_core.py (xfail)
