@@ -18,32 +18,32 @@ The core holds the PMOS input pair and tail, the NMOS sinks with the correction 
    * - tail
      - tail, vbp
      - ota_tail, 302 fingers in 4 rows, L = 4 um
-     - 341.67 x 22.04
+     - 341.67 x 26.04
 
    * - input
      - input pair, inp and inn, from tail to foldn and foldp
      - ota_input, pair of 380 fingers a device, L = 0.75 um
-     - 407.13 x 15.49
+     - 407.13 x 18.49
    * - source
      - top sources, vbs, on ptopp and ptopn
      - ota_source, pair of 88 fingers a device, L = 2 um
-     - 215.95 x 15.49
+     - 215.95 x 18.49
    * - top
      - top cascodes, vb4, from ptopp to outp and ptopn to outn
      - ota_top, 11 fingers, L = 1.5 um, twice
-     - 54.24 x 7.00
+     - 54.24 x 8.00
    * - bottom
      - bottom cascodes, vb3, from outp to foldp and outn to foldn
      - ota_bottom, 9 fingers, L = 0.75 um, twice
-     - 30.36 x 6.88
+     - 30.36 x 7.88
    * - sink
      - sinks, ibias, on foldp and foldn
      - ota_sink, pair of 44 fingers a device, L = 4 um
-     - 207.08 x 15.38
+     - 207.08 x 18.38
    * - correction
      - correction devices, cmfb_in, on foldp and foldn
      - ota_correction, pair of 16 fingers a device, L = 0.75 um
-     - 28.46 x 15.38
+     - 28.46 x 18.38
 The input pair and the tail sit inside an n-tap guard ring (``ring.tap_ring``) on the pair's body net, vdd at the present point. The ring's tap stands in an n-well frame of its own, 2 um outside both cells and a well space (1.27 um) clear of their wells, and the band below the ring is moved down by what the frame needs beyond the 3 um band gap. A ring in one n-well with the devices makes that well one resistive sheet, and the RC extraction couples every body and tap contact on it to the others. The core extracted that way held 111737 resistors, 90477 of them on vdd. With the frame it holds 36473, 15204 of them on vdd (``signoff run signoff/ota.toml --only drc,lvs,pex`` at 252e086, before the pairs' trunks were spaced). In a trial with the frame 2.5 um out and only the core extracted, the loop bench read 20.25 MHz and 57.12 deg against 20.26 MHz and 57.13 deg with the shared well, at tt, 27 C and 1.14 V, and ran in 33 s against 74 s. The CMFB and the bias are placed and routed the same way (section Other parts).
 
 Routing
@@ -91,7 +91,7 @@ Picture
 
 .. image:: layout/ota_core.png
 
-Each picture is drawn from its part's GDS with KLayout's own layer colours, for example ``python doc/layout/picture.py build/gds/ota_core.gds ota_core doc/layout/ota_core.png``. The core covers 437.87 um by 127.11 um, 55658 um2. The input pair's 380 fingers a device in two rows set its width, since the pair primitive needs a row count that divides the 190 units of a device and keeps every row within the tap distance.
+Each picture is drawn from its part's GDS with KLayout's own layer colours, for example ``python doc/layout/picture.py build/gds/ota_core.gds ota_core doc/layout/ota_core.png``. The core covers 437.87 um by 145.11 um, 63539 um2. The input pair's 380 fingers a device in two rows set its width, since the pair primitive needs a row count that divides the 190 units of a device and keeps every row within the tap distance.
 
 Other parts
 -----------
@@ -107,11 +107,11 @@ The CMFB (ota_cmfb) stacks its PMOS source and cascode, the two native pairs in 
      - ports
    * - ota_cmfb
      - cmfb_source, cmfb_cascode, sense (in the ring), sense_tail, cmfb_diode
-     - 140.35 x 76.06, 10675 um2
+     - 140.35 x 86.06, 12079 um2
      - vdd, vss, outp, outn, vcm, ibias, cmfb_out, vbs, vb4
    * - ota_bias
      - tail_replica, source_replica, top_bias, leg_bottom, sink_replica, bottom_replica, leg_tail, leg_source, leg_cascode, bottom_bias
-     - 122.16 x 107.11, 13085 um2
+     - 122.16 x 121.11, 14795 um2
      - vdd, vss, ibias, vbp, vbs, vb3, vb4
 
 .. image:: layout/ota_cmfb.png
@@ -143,7 +143,7 @@ Every net of a part is also labelled by its name in the block's top cell, on its
 
 .. image:: layout/ota.png
 
-The block covers 443.47 um by 340.78 um inside its boundary, 151126 um2 (ota.area_um2, ``signoff run signoff/ota.toml --only drc,lvs,pex`` at 2ba609e). The area row of the specification asks at most 5000 um2, a stretch row that the block misses 30 times over, and the model's estimate at the chosen point is 22696 um2 (designs/ota.toml, area). The model takes the area of the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml), while the drawn block is 6.7 times its estimate, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 438 um wide core. The block is clean in Magic and KLayout DRC and in LVS (1724 devices, 10 ports), and its RC extraction holds 8534 fF of wiring and 58651 resistors, 27920 of them on vss and 19752 on vdd, at the same commit.
+The block covers 443.47 um by 382.78 um inside its boundary, 169751 um2 (ota.area_um2, ``signoff run signoff/ota.toml --only drc,lvs,pex`` on the layout of this page's figures, the trunks 0.64 um apart). The area row of the specification asks at most 5000 um2, a stretch row that the block misses 34 times over, and the model's estimate at the chosen point is 22696 um2 (designs/ota.toml, area). The model takes the area of the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml), while the drawn block is 7.5 times its estimate, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 438 um wide core. The block is clean in Magic and KLayout DRC and in LVS (1724 devices, 10 ports), and its RC extraction holds 8850 fF of wiring and 62218 resistors, 31334 of them on vss and 19887 on vdd.
 
 Checks
 ------

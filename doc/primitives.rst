@@ -8,7 +8,7 @@ Finger row
 
 A finger row is one diffusion strip with gates across it. Each source or drain strip between two gates is 0.29 um long and holds one column of contacts, a local interconnect strip and a metal 1 strip, which runs down to the metal 2 trunk of its net. Each gate has its own poly contact above the diffusion and a metal 1 strip up to the metal 2 trunk of its gate net. A row carries one dummy finger at each end. The dummy shares its inner diffusion with the outermost active finger, and its gate and outer diffusion are tied by local interconnect to the net of that shared diffusion, so the dummy is shorted in both the layout and the netlist and LVS drops it from both.
 
-Rows are stacked with their trunk channels between them. In a pair's row the source trunk runs between the two drains' trunks, the two gate trunks stand 1 um apart, and 1 um separates a row's last gate trunk from the next row's first trunk, because a least-space run the length of a wide pair couples its two halves. In the block's extraction the folding nodes coupled to each other by 164 fF and the input gates by 139 fF with every trunk at the least metal 2 space, and by 17.6 fF and 79.2 fF with this order and spacing. Trunks of the same net in different channels are joined by vertical metal 3 straps at both ends of the rows, in the same order outwards on each side, except that a pair's two drains and two gates trade places on the right, so that the pair's two sides are mirror images of each other. A row with fewer fingers than the others is centred under them, which keeps a device's centroid in the middle of the cell. Each cell has a tap rail at its top and bottom (p-tap for NMOS, n-tap in the n-well for PMOS), joined by a strap and brought out as the body port.
+Rows are stacked with their trunk channels between them. In a pair's row the source trunk runs between the two drains' trunks. Diffusion trunks stand 0.64 um apart, and a pair's two gate trunks, and a row's last gate trunk and the next row's first trunk, 1 um apart, because a least-space run the length of a wide pair couples its two halves. In the block's extraction the folding nodes coupled to each other by 164 fF and the input gates by 139 fF with every trunk at the least metal 2 space, and by 19.3 fF and 78.6 fF with this order and spacing. Trunks of the same net in different channels are joined by vertical metal 3 straps at both ends of the rows, in the same order outwards on each side, except that a pair's two drains and two gates trade places on the right, so that the pair's two sides are mirror images of each other. A row with fewer fingers than the others is centred under them, which keeps a device's centroid in the middle of the cell. Each cell has a tap rail at its top and bottom (p-tap for NMOS, n-tap in the n-well for PMOS), joined by a strap and brought out as the body port.
 
 .. list-table::
    :header-rows: 1
@@ -175,35 +175,35 @@ Test cells
      - 4
      - 16 per side
      - 128
-     - 1529.8
+     - 1846.2
    * - pair_n
      - pair, 2 rows
      - nfet_01v8_lvt
      - 1
      - 8 per side
      - 16
-     - 348.2
+     - 416.12
    * - mirror_n
      - mirror 1:2
      - nfet_01v8_lvt
      - 1
      - 4 and 8
      - 8 and 16
-     - 162.62
+     - 195.91
    * - mirror_p
      - mirror 1:1
      - pfet_01v8_lvt
      - 2
      - 4 and 4
      - 16 and 16
-     - 201.86
+     - 242.59
    * - row_nvt
      - device row
      - nfet_03v3_nvt
      - 0.6
      - 4
      - 4.8
-     - 57.289
+     - 65.479
    * - cap_array
      - capacitor array, 4 x 4
      - cap_mim_m3_1
@@ -217,22 +217,22 @@ Test cells
      - 0.5
      - 4
      - 4
-     - 89.261
+     - 99.011
    * - guard_pmos
      - guarded row, n-tap ring in the n-well
      - pfet_01v8_lvt
      - 0.5
      - 4
      - 4
-     - 93.469
+     - 103.44
    * - guard_dnw
      - guarded row in an isolated p-well in deep n-well
      - nfet_01v8_lvt
      - 0.5
      - 4
      - 4
-     - 195.98
+     - 210.28
 
 The capacitor array holds its 16 units in 4 rows of 4 inside a ring of 20 dummy units, 36 units in all, and covers 39.48 um by 38.21 um.
 
-Each test cell is listed in signoff/ota.toml and is judged by signoff's DRC (KLayout and Magic's full rules), LVS and extraction on its own. The cell areas are signoff's figures (area_um2) from ``signoff run signoff/ota.toml --only drc,lvs,pex`` at 2ba609e, with the trunks spaced as above. The committed netlists in cells/ are compared with freshly written ones by signoff's rebuilt check.
+Each test cell is listed in signoff/ota.toml and is judged by signoff's DRC (KLayout and Magic's full rules), LVS and extraction on its own. The cell areas are signoff's figures (area_um2) from ``signoff run signoff/ota.toml --only drc,lvs,pex`` with the trunks spaced as above, at the commit that set the spacing. The committed netlists in cells/ are compared with freshly written ones by signoff's rebuilt check.

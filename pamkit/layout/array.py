@@ -16,9 +16,10 @@ VIA = rule("via_size")
 VIA2 = rule("via2_size")
 STRIP = VIA + 2 * rule("met1_via_enclosure")
 TRUNK = 300
-TRUNK_PITCH = TRUNK + rule("met2_space")
-# a pair's two gate trunks, and a row's last gate trunk and the next row's first trunk, stand 1 um apart,
-# since a least-space run the length of a wide pair couples its two halves
+# trunks run the length of a row, so they stand well apart: diffusion trunks 0.64 um, and a pair's two
+# gate trunks and a row's last gate trunk and the next row's first trunk 1 um, since a least-space run
+# the length of a wide pair couples its folding nodes to each other and to the tail
+TRUNK_PITCH = TRUNK + 640
 GATE_PITCH = TRUNK + 1000
 ROW_GAP = 1000
 STRAP = 400
