@@ -143,7 +143,7 @@ Every net of a part is also labelled by its name in the block's top cell, on its
 
 .. image:: layout/ota.png
 
-The block covers 443.47 um by 382.78 um inside its boundary, 169751 um2 (ota.area_um2, ``signoff run signoff/ota.toml --only drc,lvs,pex`` on the layout of this page's figures, the trunks 0.64 um apart). The area row of the specification asks at most 5000 um2, a stretch row that the block misses 34 times over, and the model's estimate at the chosen point is 22696 um2 (designs/ota.toml, area). The model takes the area of the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml), while the drawn block is 7.5 times its estimate, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 438 um wide core. The block is clean in Magic and KLayout DRC and in LVS (1724 devices, 10 ports), and its RC extraction holds 8850 fF of wiring and 62218 resistors, 31334 of them on vss and 19887 on vdd.
+The block covers 443.47 um by 382.78 um inside its boundary, 169751 um2 (ota.area_um2, ``signoff run signoff/ota.toml --only drc,lvs,pex`` at b66cb67). The area row of the specification asks at most 5000 um2, a stretch row that the block misses 34 times over, and the model's estimate at the chosen point is 22696 um2 (designs/ota.toml, area). The model takes the area of the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml), while the drawn block is 7.5 times its estimate, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 438 um wide core. The block is clean in Magic and KLayout DRC and in LVS (1724 devices, 10 ports), and its RC extraction holds 8850 fF of wiring and 62218 resistors, 31334 of them on vss and 19887 on vdd.
 
 Checks
 ------

@@ -235,4 +235,4 @@ Test cells
 
 The capacitor array holds its 16 units in 4 rows of 4 inside a ring of 20 dummy units, 36 units in all, and covers 39.48 um by 38.21 um.
 
-Each test cell is listed in signoff/ota.toml and is judged by signoff's DRC (KLayout and Magic's full rules), LVS and extraction on its own. The cell areas are signoff's figures (area_um2) from ``signoff run signoff/ota.toml --only drc,lvs,pex`` with the trunks spaced as above, at the commit that set the spacing. The committed netlists in cells/ are compared with freshly written ones by signoff's rebuilt check.
+Each test cell is listed in signoff/ota.toml and is judged by signoff's DRC (KLayout and Magic's full rules), LVS and extraction on its own. The cell areas are signoff's figures (area_um2) from ``signoff run signoff/ota.toml --only drc,lvs,pex`` at b66cb67, with the trunks spaced as above. The committed netlists in cells/ are compared with freshly written ones by signoff's rebuilt check.
