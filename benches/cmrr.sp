@@ -22,15 +22,17 @@ iprobe 0 cmfb_in dc 0 ac 0
 
 .control
 set num_threads=1
-op
-let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-print cm_error_mv
+* the operating point comes from the first AC run (plot op1), as in the offset bench
+option keepopinfo
+save v(outp) v(outn) v(vcm) v(inp) v(inn) v(cmfb_in) i(vprobe)
 
 * differential injection
 alter @v.xfix.vfp[acmag]=1
 alter @v.xfix.vfn[acmag]=1
 alter @v.xfix.vfn[acphase]=180
 ac lin 1 10 10
+let cm_error_mv = 1000*((op1.v(outp) + op1.v(outn))/2 - op1.v(vcm))
+print cm_error_mv
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let vic = (v(inp) + v(inn))/2

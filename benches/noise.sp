@@ -19,20 +19,21 @@ vin inn fed dc 0 ac 1
 set num_threads=1
 * ngspice has no noise analysis with KLU
 option sparse
-op
-let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-print cm_error_mv
+* the operating point comes from the noise run (plot op1), as in the loop bench
+option keepopinfo
 
-* the density at 1 MHz, then the noise integrated from 1 Hz to 20 MHz
-noise v(outp,outn) vin lin 1 1meg 1meg
+* the noise from 1 Hz to 20 MHz, whose point at 1 MHz gives the density
 noise v(outp,outn) vin dec 10 1 20meg
-let vn_total_uv = 1e6*noise3.inoise_total
+let cm_error_mv = 1000*((op1.v(outp) + op1.v(outn))/2 - op1.v(vcm))
+print cm_error_mv
+let vn_total_uv = 1e6*noise2.inoise_total
 print vn_total_uv
 
 * withheld from a block whose outputs rest over 20 mV from vcm
-let cm_off = abs(op1.cm_error_mv)
+let cm_off = abs(cm_error_mv)
 if cm_off le 20
-  let vn_1mhz_nv = 1e9*noise1.inoise_spectrum
+  let at_1mhz = abs(log10(real(noise1.frequency)) - 6) lt 0.01
+  let vn_1mhz_nv = 1e9*vecmax(at_1mhz*noise1.inoise_spectrum)
   print vn_1mhz_nv
 end
 .endc

@@ -2,7 +2,7 @@ offset: input-referred offset of the ota in unity feedback, one mismatch sample 
 
 * vos_mv is the differential input that the block needs for zero differential output: in unity
 * feedback the outputs settle at vod = -vos A/(1 + A), so vos = -vod (1 + 1/A), with A the loop
-* gain at 10 Hz from a Tian probe in the feedback (gain_db). The input common mode is vdd/2 + shift,
+* gain at 10 Hz through the feedback sources (gain_db). The input common mode is vdd/2 + shift,
 * with shift from the chosen point (cells/ota_bench.spice).
 .include $ROOT/cells/ota_bench.spice
 .include $ROOT/benches/fixture.sp
@@ -24,46 +24,46 @@ iprobe 0 cmfb_in dc 0 ac 0
 
 .control
 set num_threads=1
-op
-let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-let vod = v(outp) - v(outn)
-print cm_error_mv
+* every analysis after the first sets the netlist up again, which takes seconds on an extracted
+* netlist, so the operating point comes from the first AC run (plot op1) and the three AC runs carry
+* both probes: the CMFB's voltage injection flips sign between the first two, so their half sum is
+* the differential probe alone and their half difference the CMFB's voltage injection alone
+option keepopinfo
+save v(outp) v(outn) v(vcm) v(inp) v(inn) v(cmfb_in) i(vprobe)
 
-* loop gain at 10 Hz by a differential Tian probe through the feedback sources, each quantity the
-* differential half of the two sides (as in the loop bench)
 alter @v.xfix.vfp[acmag]=1
 alter @v.xfix.vfn[acmag]=1
 alter @v.xfix.vfn[acphase]=180
+alter vprobe acmag=1
 ac lin 1 10 10
-let a = (v(inn) - v(inp))/2
-let b = (i(v.xfix.vfp) - i(v.xfix.vfn))/2
-alter @v.xfix.vfp[acmag]=0
-alter @v.xfix.vfn[acmag]=0
-alter @i.xfix.ifp[acmag]=1
-alter @i.xfix.ifn[acmag]=1
-alter @i.xfix.ifn[acphase]=180
+let cm_error_mv = 1000*((op1.v(outp) + op1.v(outn))/2 - op1.v(vcm))
+let vod = op1.v(outp) - op1.v(outn)
+print cm_error_mv
+
+alter vprobe acphase=180
 ac lin 1 10 10
-let c = (v(inn) - v(inp))/2
-let d = (i(v.xfix.vfp) - i(v.xfix.vfn))/2
-let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
+
+* differential loop gain at 10 Hz from the voltage injection alone, since both sides of that break
+* are gates at 10 Hz; it equals the Tian reading of both injections within 1e-6 dB
+let forward = ((ac1.v(inn) - ac1.v(inp)) + (v(inn) - v(inp)))/2
+let back = ((ac1.v(outp) - ac1.v(outn)) + (v(outp) - v(outn)))/2
+let loopgain = -back/forward
 let gain = mag(loopgain)
 let gain_db = db(gain)
 let sense = real(loopgain)
 print gain_db
 
-* cmfb loop gain at 10 Hz
-alter @i.xfix.ifp[acmag]=0
-alter @i.xfix.ifn[acmag]=0
-alter vprobe acmag=1
-ac lin 1 10 10
-let a = v(cmfb_in)
-let b = i(vprobe)
+* cmfb loop gain at 10 Hz by a Tian probe
+let a = (ac1.v(cmfb_in) - v(cmfb_in))/2
+let b = (ac1.i(vprobe) - i(vprobe))/2
+alter @v.xfix.vfp[acmag]=0
+alter @v.xfix.vfn[acmag]=0
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac lin 1 10 10
 let c = v(cmfb_in)
 let d = i(vprobe)
-let cmfb_loopgain = -1/(1 - 1/(2*(ac3.b*c - ac3.a*d) + ac3.a + d))
+let cmfb_loopgain = -1/(1 - 1/(2*(ac2.b*c - ac2.a*d) + ac2.a + d))
 let cmfb_gain_db = db(cmfb_loopgain)
 let cmfb_sense = real(cmfb_loopgain)
 print cmfb_gain_db
@@ -74,13 +74,11 @@ print cmfb_gain_db
 * the output common mode of a sound sample by more than 20 mV.
 * The offset is also withheld when the differential gain is under 50 dB or that feedback is
 * positive, where the balanced operating point would read a small offset.
-let differential_db = ac2.gain_db
-let differential_sense = ac2.sense
 if cmfb_gain_db ge 20
   if cmfb_sense gt 0
-    if differential_db ge 50
-      if differential_sense gt 0
-        let vos_mv = -1000*op1.vod*(1 + 1/ac2.gain)
+    if ac2.gain_db ge 50
+      if ac2.sense gt 0
+        let vos_mv = -1000*ac1.vod*(1 + 1/ac2.gain)
         print vos_mv
       end
     end

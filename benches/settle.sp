@@ -13,11 +13,14 @@ iref vdd ibias dc 2.5u
 xdut vdd vss inp inn outp outn vcm ibias cmfb cmfb ota
 xfix outp outn inp inn fixture
 
-* start near the working state
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ibias)=0.6 v(cmfb)=0.5
+* Start near the working state, with no nodeset on the outputs. The final value and the start of the
+* transient hold each output 0.1 V from vdd/2, and from a nodeset at vdd/2 the extracted block needs
+* gmin stepping and about 480 iterations for each of them, against 30 to 90 with none.
+.nodeset v(ibias)=0.6 v(cmfb)=0.5
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(vcm)
 op
 let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 print cm_error_mv
@@ -37,16 +40,18 @@ let end_n = op1.shift + op1.step/4
 
 alter @v.xfix.vfp[pulse] = [ $&start_p $&end_p 5n 0.1n 0.1n 1 2 ]
 alter @v.xfix.vfn[pulse] = [ $&start_n $&end_n 5n 0.1n 0.1n 1 2 ]
-tran 0.05n 205n 0 0.25n
+* Steps of up to 1 ns read ts_ns within 0.4 % and slew_v_us within 0.8 % of steps of 0.25 ns. The run ends
+* 145 ns after the step, which leaves 45 ns past the 100 ns limit to see the output stay in the band.
+tran 0.05n 150n 0 1n
 let vod = v(outp) - v(outn)
 let error = abs(vod - op2.final)
 let band = op1.step/1000
 meas tran settled when error=band cross=last
-meas tran end_error find error at=205n
+meas tran end_error find error at=150n
 * the step first divides between the input gates and the loads, so the slew rate is the steepest
 * slope from 1 ns after the step
 let slope = deriv(vod)
-meas tran steepest max slope from=6n to=205n
+meas tran steepest max slope from=6n to=150n
 let slew_v_us = steepest/1e6
 print slew_v_us
 

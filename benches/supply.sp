@@ -21,7 +21,11 @@ xfix outp outn inp inn fixture
 
 .control
 set num_threads=1
-tran 0.1u 70u
+* Steps of up to 1 us need the tighter reltol. At the default reltol the currents read at 70 us move by
+* up to 0.06 % from those of 0.1 us steps, and at 1e-4 by under 0.01 %.
+option reltol=1e-4
+save v(outp) v(outn) v(vcm) i(vdd) i(vfeed)
+tran 1u 70u
 meas tran idd find i(vdd) at=70u
 meas tran feed find i(vfeed) at=70u
 meas tran out_p find v(outp) at=70u

@@ -56,7 +56,9 @@ Every device is a whole number of 2 um fingers at one of the tables' lengths (de
 Benches
 -------
 
-Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota`` and includes benches/fixture.sp: the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.2749 V, so the input common mode is 0.295 V at 1.14 V and 0.355 V at 1.26 V. Every figure holds at that input common mode only: with the inputs at the output common mode (shift = 0) the loop bench gave 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V, so the block is not a unity-gain buffer at vcm. Every bench runs under the KLU solver ([spice] of signoff/ota.toml, and pamkit/benchdeck.py for the standalone decks), which gives the figures of SPARSE to five digits in 23 to 41 % less time (design review, case 57), except the noise bench, which selects SPARSE because ngspice has no noise analysis under KLU. The loop, cmloop and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp.
+Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota`` and includes benches/fixture.sp: the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.2749 V, so the input common mode is 0.295 V at 1.14 V and 0.355 V at 1.26 V. Every figure holds at that input common mode only: with the inputs at the output common mode (shift = 0) the loop bench gave 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V, so the block is not a unity-gain buffer at vcm. Every bench runs under the KLU solver ([spice] of signoff/ota.toml, and pamkit/benchdeck.py for the standalone decks), which gives the figures of SPARSE to five digits in 23 to 41 % less time (design review, case 57), except the noise bench, which selects SPARSE because ngspice has no noise analysis under KLU. The loop, cmloop and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp. The settle bench sets no nodeset on the outputs, because its final value and the start of its transient hold each output 0.1 V from vdd/2, and from a nodeset at vdd/2 the extracted block needs gmin stepping for each of them.
+
+The benches are written for their run time on an extracted netlist, where ngspice sets the netlist up again for every analysis after the first (about 2.4 s on the extracted core, against 0.03 s for an AC point). The AC benches and the noise bench therefore take their operating point from their first AC or noise run (option keepopinfo) and run no op of their own, and every bench except the noise bench keeps only the vectors that its figures use. In the HSPICE compatibility mode that the kit needs, ngspice solves every point of a DC sweep afresh from the nodeset, which takes seconds a point on the extracted core, so the swing bench ramps its input in a transient, where each step starts from the one before.
 
 .. list-table::
    :header-rows: 1
@@ -66,37 +68,37 @@ Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``
      - figures
      - withheld (may_fail)
    * - loop
-     - AC, Tian's double injection through the feedback sources, each quantity the differential half of the two sides
+     - AC at 3 points a decade from 10 Hz to 1 GHz, Tian's double injection through the feedback sources, each quantity the differential half of the two sides; the unity crossing is read on the curve through the five points around the first fall through 0 dB, with log frequency as a polynomial in the gain and the phase as a polynomial in log frequency
      - dc_gain_db (10 Hz), ugf_mhz, pm_deg, cm_error_mv
      - ugf_mhz and pm_deg when the loop has no crossing; pm_deg when the loop gain's phase at 10 Hz is 90 deg or more from 0, as in a block whose feedback is positive
    * - cmloop
-     - AC, Tian's double injection between cmfb_out and cmfb_in
+     - AC at 3 points a decade from 10 Hz to 1 GHz, Tian's double injection between cmfb_out and cmfb_in, the unity crossing read as in the loop bench
      - dc_gain_db, ugf_mhz, pm_deg, cm_error_mv
      - pm_deg when abs(cm_error_mv) > 20, or when the loop gain's phase at 10 Hz is 90 deg or more from 0
    * - supply
-     - transient: vdd ramps from 0 in 10 us, ibias (through a PMOS mirror, pfet_01v8_lvt at L = 4 um and W = 8 um, from an ideal reference) and vcm from 20 to 30 us, read at 70 us, with no .nodeset or .ic
+     - transient: vdd ramps from 0 in 10 us, ibias (through a PMOS mirror, pfet_01v8_lvt at L = 4 um and W = 8 um, from an ideal reference) and vcm from 20 to 30 us, read at 70 us, with no .nodeset or .ic; steps of up to 1 us at reltol 1e-4
      - idd_ua (the mirror's diode current included), ibias_ua, cm_error_mv, and the largest common-mode and differential output errors from 60 to 70 us (cm_worst_mv, dm_worst_mv)
      - idd_ua when cm_worst_mv or dm_worst_mv > 20
    * - offset
-     - DC in unity feedback, one mismatch sample a run, then the loop gain and the CMFB loop gain at 10 Hz by the probes of the loop and cmloop benches
+     - the operating point in unity feedback, one mismatch sample a run, and three AC runs at 10 Hz: the first two inject through the feedback sources and between cmfb_out and cmfb_in at once, the CMFB's injection flipped in sign between them, so their half sum gives the differential loop gain from the voltage injection alone and their half difference the CMFB's voltage injection; the third injects the CMFB's current, for Tian's formula
      - vos_mv = -vod (1 + 1/A), cm_error_mv, gain_db, cmfb_gain_db
      - vos_mv when cmfb_gain_db < 20, gain_db < 50, or either loop gain at 10 Hz has a negative real part. cm_error_mv withholds nothing, because mismatch moves the output common mode of a sound sample by more than 20 mV.
    * - noise
      - .noise from a source in series with the inn side of the feedback, so referred to the differential input; SPARSE solver, since ngspice has no noise analysis under KLU
-     - vn_1mhz_nv, the density at 1 MHz; vn_total_uv, the noise integrated from 1 Hz to 20 MHz (10 points a decade)
+     - vn_1mhz_nv, the density at 1 MHz, a point of the sweep; vn_total_uv, the noise integrated from 1 Hz to 20 MHz (10 points a decade)
      - vn_1mhz_nv when abs(cm_error_mv) > 20
    * - cmrr
      - AC at 10 Hz, one mismatch sample a run: a differential and a common-mode injection through the feedback sources give vod, vid and vic at the block, and the two runs solve vod = Add vid + Acd vic; then the CMFB probe of the offset bench
      - cmrr_db = 20 log(abs(Add) / abs(Acd)), gain_db of Add, cmfb_gain_db, cm_error_mv
      - cmrr_db when cmfb_gain_db < 20 or the CMFB loop gain has a negative real part
    * - settle
-     - transient, 200 ns after the feedback sources step by 0.2 V in opposite directions at 5 ns (0.1 ns edges), which takes the differential output from -0.2 to +0.2 V; the final value is the operating point with the sources at their end values; 0.25 ns largest time step
+     - transient, 145 ns after the feedback sources step by 0.2 V in opposite directions at 5 ns (0.1 ns edges), which takes the differential output from -0.2 to +0.2 V; the final value is the operating point with the sources at their end values; 1 ns largest time step
      - ts_ns, the last time the output is more than 0.4 mV (0.1 % of the step) from the final value, after the step; slew_v_us, the steepest slope from 1 ns after the step
      - ts_ns when abs(cm_error_mv) > 20 or the output ends outside the band
    * - swing
-     - DC sweeps from rest to +0.5 V and to -0.5 V of a source that moves both inputs apart about the feedback (vid = vdm - vod), in 25 mV steps at reltol 1e-6; the incremental gain is d(vod)/d(vid) along the sweep
+     - transient ramps from rest to +0.5 V and to -0.5 V in 1 ms of a source that moves both inputs apart about the feedback (vid = vdm - vod), read in 25 mV steps at reltol 1e-6; the ramp is slow enough to leave the block at its DC operating point; the incremental gain is d(vod)/d(vid) along the ramp
      - vpp_diff between the ends where the gain falls 6 dB below gain_db, the gain of a 10 Hz injection at rest; vod_low and vod_high, the ends; cm_shift_mv, the output common mode's move from rest at the low end and then at the high end
-     - the range when abs(cm_error_mv) > 20, or when the gain stays within 6 dB to the end of a sweep
+     - the range when abs(cm_error_mv) > 20, or when the gain stays within 6 dB to the end of a ramp
 
 tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and reads +3.0 and -3.0 mV against 0.0 without it.
 
@@ -120,6 +122,30 @@ Each bench without a binding row is held against a hand calculation or a second 
    * - cmrr
      - one finger of one input device widened from 2 to 3 um and no other mismatch, against the same sample with the feedback opened at 10 Hz by a 10\ :sup:`12` H choke, where Add = vod / vid and Acd = vod / vic are read directly
      - 103.75 dB both ways, 0.5 dB; without the finger the bench reads 266 dB
+
+tests/test_bench_resolution.py holds each bench's coarse sweep, ramp or time step against a finer run of the same deck at tt, 27 C and 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - held against
+     - tolerance
+   * - loop, cmloop
+     - the same deck at 40 points a decade
+     - dc_gain_db 0.02 dB, ugf_mhz 0.3 %, pm_deg 0.2 deg
+   * - supply
+     - steps of 0.1 us at the default reltol
+     - idd_ua and ibias_ua 0.1 %
+   * - settle
+     - steps of 0.25 ns
+     - ts_ns 1 %, slew_v_us 2 %
+   * - noise
+     - a noise run at 1 MHz alone
+     - vn_1mhz_nv 0.5 %
+   * - swing
+     - a DC sweep in 25 mV steps around the high end of the range
+     - vod_high 0.2 %
 
 A step applied through the feedback sources first divides between the input gates and the loads: about a third of it reaches the outputs within the 0.1 ns edge (vod jumps from -0.200 to -0.057 V at tt, 27 C), which is why the slew rate is taken from 1 ns after the step.
 
@@ -228,3 +254,70 @@ At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``
 ``signoff sim signoff/ota.toml offset --schematic --corner tt --samples 300 --at temp=27`` at 53f0b97 ran the offset bench on 300 fixed-seed mismatch samples at tt, 27 C and 1.2 V: every sample gave a figure, the mean is 0.05 mV and the sigma 0.93 mV, so the mean and three sigma span -2.74 to 2.84 mV against the limit of 6 mV. The least CMFB loop gain at 10 Hz over the samples is 36.0 dB, the least differential gain 59.2 dB, and the output common mode lies within 14.0 mV of vcm in every sample.
 
 ``signoff sim signoff/ota.toml BENCH --schematic`` prints each bench's figures at every point and leaves them in build/signoff/ota.sim.BENCH/spec/values.csv.
+
+Extracted block
+---------------
+
+Once the block is laid out (doc/layout.rst), signoff simulates every bench on its RC extraction. ``signoff run signoff/ota.toml --only spec -v -j 5`` on the layout of b66cb67 with the benches of the following commit (the swing bench as it stood before its end search was moved to the first 25 mV step) gave the figures below at the same 18 points and 30 samples as on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic, worst
+     - extracted, worst
+     - where (extracted)
+   * - dc_gain
+     - at least 50 dB
+     - 56.82 dB
+     - 56.58 dB
+     - ff, 125 C, 1.14 V
+   * - ugf
+     - at least 20 MHz
+     - 22.98 MHz
+     - 18.27 MHz, missed at the six points at 125 C
+     - ss, 125 C, 1.14 V
+   * - pm
+     - at least 60 deg
+     - 65.7 deg
+     - 60.35 deg
+     - ss, -40 C, 1.26 V
+   * - cmfb_pm
+     - at least 45 deg
+     - 53.8 deg
+     - 49.03 deg
+     - ss, 27 C, 1.26 V
+   * - supply_current
+     - at most 150 uA
+     - 143.2 uA
+     - 142.79 uA
+     - ff, 125 C, 1.26 V
+   * - offset
+     - -6 to 6 mV, mean and 3 sigma
+     - 2.90 mV
+     - 2.59 mV
+     - ff, -40 C
+   * - noise (stretch)
+     - at most 20 nV/rtHz
+     - 13.84
+     - 13.99
+     - ss
+   * - cmrr (stretch)
+     - at least 60 dB
+     - 76.1 dB
+     - 79.25 dB
+     - tt, sample 17
+   * - settling (stretch)
+     - at most 100 ns
+     - 56.3 ns
+     - 81.87 ns
+     - ss
+   * - swing (stretch)
+     - at least 0.8 V
+     - 0.585 V
+     - 0.565 V, missed
+     - ss
+
+The layout's wiring costs the loop about a fifth of its unity-gain frequency, and the unity-gain frequency row misses at 125 C, where the input pair's transconductance is lowest. It stays open in signoff/pending until the wiring is fed back into the sizing model and the block is sized again. The phase margin holds by 0.35 deg only after the pairs' trunks were spaced (design review, case 74). The offset bench's combined probe reads the same figures as four separate runs: on the schematic at the 9 corner and temperature points with 4 samples each, gain_db, cmfb_gain_db and vos_mv agreed within 4e-7 dB, 0 dB and 1e-10 mV.
+
