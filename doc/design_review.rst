@@ -528,8 +528,8 @@ Cases 77 to 90 come from a review of the whole block's layout by a helper with n
      - mended; signoff run, drc, lvs and pex of ota_core and ota
    * - 74. A pair's drain trunks, and its gate trunks, ran side by side at the least metal 2 space the length of the pair: in the block's extraction the folding nodes coupled to each other by 164 fF and the input gates by 139 fF, and the loop missed the pm row at all 18 points (56.84 deg at its least, ss, 125 C, 1.26 V)
      - high
-     - a pair's source trunk runs between its drains' trunks, its two gate trunks stand 1 um apart, and a row's last gate trunk 1 um from the next row's first (2ba609e); the couplings fell to 17.6 and 79.2 fF, and the loop at tt, 27 C, 1.14 V went from 20.14 MHz and 57.5 deg to 21.21 MHz and 60.2 deg
-     - partly mended; the rows still missed are open, ota:spec:ugf and ota:spec:pm
+     - a pair's source trunk runs between its drains' trunks and its two gate trunks stand 1 um apart (2ba609e), and every diffusion trunk 0.64 um from the next (b66cb67); the couplings fell to 19.3 and 78.6 fF, and the extracted loop meets the pm row at all 18 points, 60.35 deg at its least (ss, -40 C, 1.26 V)
+     - mended for pm; the unity-gain frequency still misses at 125 C, ota:spec:ugf
    * - 75. The planted fault half_tail rebuilt only the netlists, so once the rows judge the extraction it would have been judged on the clean layout in its copy
      - medium
      - its build is make cells layout (81c2785)
@@ -548,8 +548,8 @@ Cases 77 to 90 come from a review of the whole block's layout by a helper with n
      - open; outside the specification, listed here
    * - 79. On the extracted block every ngspice analysis after the first sets the netlist up again, which takes 2 to 3 s a run, and the spec group took 2907 s on 4 cores at 252e086, far past CI's 60 minutes on 2 cores
      - medium
-     - each bench takes its operating point from its first analysis and runs no analysis that it does not print
-     - .ci/run on a clean clone pinned to 2 cores
+     - the benches take their operating point from their first analysis, keep only the vectors they print, sweep fewer AC points with the crossing read on a fitted curve, take longer transient steps and ramp the swing in a transient (dfa8e57); the offset bench carries its two probes in three AC runs instead of four, the CMFB's voltage injection flipped in sign between the first two, which reads the same figures within 4e-7 dB and 1e-10 mV; tests/test_bench_resolution.py holds each shortened bench against a finer run
+     - open until .ci/run on a clean clone pinned to 2 cores is timed; doc/block.rst, section Extracted block
    * - 80. inp and outp are pinned at the top left corner and inn and outn at the top right, 434 um apart, so a user cannot run the differential lines as pairs
      - medium
      - not mended; the signal ports grouped near the axis, inp beside inn and outp beside outn, with vss between them

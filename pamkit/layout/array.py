@@ -18,8 +18,11 @@ STRIP = VIA + 2 * rule("met1_via_enclosure")
 TRUNK = 300
 # trunks run the length of a row, so they stand well apart: diffusion trunks 0.64 um, and a pair's two
 # gate trunks and a row's last gate trunk and the next row's first trunk 1 um, since a least-space run
-# the length of a wide pair couples its folding nodes to each other and to the tail
+# the length of a wide pair couples its folding nodes to each other and to the tail. A row of series
+# columns keeps the least space throughout, because each column's inner nodes add a trunk and the
+# rows would move past the tap distance.
 TRUNK_PITCH = TRUNK + 640
+STACK_PITCH = TRUNK + rule("met2_space")
 GATE_PITCH = TRUNK + 1000
 ROW_GAP = 1000
 STRAP = 400
@@ -119,15 +122,19 @@ class FingerArray:
             # a pair's source trunk runs between its two drains' trunks
             if len(sd_nets) == 3:
                 sd_nets = [sd_nets[1], sd_nets[0], sd_nets[2]]
+            sd_pitch = TRUNK_PITCH if len(sd_nets) <= 3 else STACK_PITCH
             sd_centres = {}
             for index, net in enumerate(reversed(sd_nets)):
-                sd_centres[net] = y + TRUNK // 2 + index * TRUNK_PITCH
-            y += len(sd_nets) * TRUNK_PITCH + 200
+                sd_centres[net] = y + TRUNK // 2 + index * sd_pitch
+            y += len(sd_nets) * sd_pitch + 200
             row_y = y
             gate_base = row_y + geometry["pad_top"] + 100
-            pitch = GATE_PITCH if len(gate_nets) > 1 else TRUNK_PITCH
+            if sd_pitch == STACK_PITCH:
+                pitch, gap = STACK_PITCH, 400 + STACK_PITCH - TRUNK
+            else:
+                pitch, gap = (GATE_PITCH if len(gate_nets) > 1 else TRUNK_PITCH), ROW_GAP
             gate_centres = {net: gate_base + TRUNK // 2 + index * pitch for index, net in enumerate(gate_nets)}
-            y = gate_base + (len(gate_nets) - 1) * pitch + TRUNK + ROW_GAP
+            y = gate_base + (len(gate_nets) - 1) * pitch + TRUNK + gap
             placed.append((row, row_y, sd_centres, gate_centres))
         rail_top = y + 200
         self.check_tap_distance(placed, rail_bottom + TAP_HEIGHT, rail_top)
