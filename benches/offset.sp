@@ -25,11 +25,11 @@ iprobe 0 cmfb_in dc 0 ac 0
 .control
 set num_threads=1
 * every analysis after the first sets the netlist up again, which takes seconds on an extracted
-* netlist, so the operating point comes from the first AC run (plot op1) and the three AC runs carry
-* both probes: the CMFB's voltage injection flips sign between the first two, so their half sum is
-* the differential probe alone and their half difference the CMFB's voltage injection alone
+* netlist, so the operating point comes from the first AC run (plot op1) and both probes share two AC
+* runs: the CMFB's injection flips sign between them, so their half sum is the differential probe
+* alone and their half difference the CMFB's probe alone
 option keepopinfo
-save v(outp) v(outn) v(vcm) v(inp) v(inn) v(cmfb_in) i(vprobe)
+save v(outp) v(outn) v(vcm) v(inp) v(inn) v(cmfb_in) v(cmfb_out)
 
 alter @v.xfix.vfp[acmag]=1
 alter @v.xfix.vfn[acmag]=1
@@ -43,8 +43,9 @@ print cm_error_mv
 alter vprobe acphase=180
 ac lin 1 10 10
 
-* differential loop gain at 10 Hz from the voltage injection alone, since both sides of that break
-* are gates at 10 Hz; it equals the Tian reading of both injections within 1e-6 dB
+* Both loop gains at 10 Hz come from the voltage injection alone. Each break drives only gates, so
+* at 10 Hz the current injection of Tian's method changes the reading by under 1e-6 dB; a resistive
+* load at cmfb_in, which the block has not, would read high.
 let forward = ((ac1.v(inn) - ac1.v(inp)) + (v(inn) - v(inp)))/2
 let back = ((ac1.v(outp) - ac1.v(outn)) + (v(outp) - v(outn)))/2
 let loopgain = -back/forward
@@ -52,18 +53,9 @@ let gain = mag(loopgain)
 let gain_db = db(gain)
 let sense = real(loopgain)
 print gain_db
-
-* cmfb loop gain at 10 Hz by a Tian probe
-let a = (ac1.v(cmfb_in) - v(cmfb_in))/2
-let b = (ac1.i(vprobe) - i(vprobe))/2
-alter @v.xfix.vfp[acmag]=0
-alter @v.xfix.vfn[acmag]=0
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac lin 1 10 10
-let c = v(cmfb_in)
-let d = i(vprobe)
-let cmfb_loopgain = -1/(1 - 1/(2*(ac2.b*c - ac2.a*d) + ac2.a + d))
+let forward = (ac1.v(cmfb_in) - v(cmfb_in))/2
+let back = (ac1.v(cmfb_out) - v(cmfb_out))/2
+let cmfb_loopgain = -back/forward
 let cmfb_gain_db = db(cmfb_loopgain)
 let cmfb_sense = real(cmfb_loopgain)
 print cmfb_gain_db
@@ -76,9 +68,9 @@ print cmfb_gain_db
 * positive, where the balanced operating point would read a small offset.
 if cmfb_gain_db ge 20
   if cmfb_sense gt 0
-    if ac2.gain_db ge 50
-      if ac2.sense gt 0
-        let vos_mv = -1000*ac1.vod*(1 + 1/ac2.gain)
+    if gain_db ge 50
+      if sense gt 0
+        let vos_mv = -1000*ac1.vod*(1 + 1/gain)
         print vos_mv
       end
     end

@@ -80,7 +80,7 @@ The benches are written for their run time on an extracted netlist, where ngspic
      - idd_ua (the mirror's diode current included), ibias_ua, cm_error_mv, and the largest common-mode and differential output errors from 60 to 70 us (cm_worst_mv, dm_worst_mv)
      - idd_ua when cm_worst_mv or dm_worst_mv > 20
    * - offset
-     - the operating point in unity feedback, one mismatch sample a run, and three AC runs at 10 Hz: the first two inject through the feedback sources and between cmfb_out and cmfb_in at once, the CMFB's injection flipped in sign between them, so their half sum gives the differential loop gain from the voltage injection alone and their half difference the CMFB's voltage injection; the third injects the CMFB's current, for Tian's formula
+     - the operating point in unity feedback, one mismatch sample a run, and two AC runs at 10 Hz that inject through the feedback sources and between cmfb_out and cmfb_in at once, the CMFB's injection flipped in sign between them, so that their half sum gives the differential loop gain and their half difference the CMFB's, each from the voltage injection alone. Both breaks drive only gates, so at 10 Hz Tian's current injection would change the readings by under 1e-6 dB, and a resistive load at cmfb_in would read high (design review, case 91)
      - vos_mv = -vod (1 + 1/A), cm_error_mv, gain_db, cmfb_gain_db
      - vos_mv when cmfb_gain_db < 20, gain_db < 50, or either loop gain at 10 Hz has a negative real part. cm_error_mv withholds nothing, because mismatch moves the output common mode of a sound sample by more than 20 mV.
    * - noise
@@ -319,5 +319,5 @@ Once the block is laid out (doc/layout.rst), signoff simulates every bench on it
      - 0.565 V, missed
      - ss
 
-The layout's wiring costs the loop about a fifth of its unity-gain frequency, and the unity-gain frequency row misses at 125 C, where the input pair's transconductance is lowest. It stays open in signoff/pending until the wiring is fed back into the sizing model and the block is sized again. The phase margin holds by 0.35 deg only after the pairs' trunks were spaced (design review, case 74). The offset bench's combined probe reads the same figures as four separate runs: on the schematic at the 9 corner and temperature points with 4 samples each, gain_db, cmfb_gain_db and vos_mv agreed within 4e-7 dB, 0 dB and 1e-10 mV.
+The layout's wiring costs the loop about a fifth of its unity-gain frequency, and the unity-gain frequency row misses at 125 C, where the input pair's transconductance is lowest. It stays open in signoff/pending until the wiring is fed back into the sizing model and the block is sized again. The phase margin holds by 0.35 deg only after the pairs' trunks were spaced (design review, case 74). The offset bench's two combined runs read the same figures as the four separate Tian runs before them: on the schematic at the 9 corner and temperature points with 4 samples each, gain_db, cmfb_gain_db and vos_mv agreed within 4e-7 dB, 0 dB and 1e-10 mV. The extracted figures above were made with the three-run form of the offset bench, which agrees with both to the same digits.
 

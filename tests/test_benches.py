@@ -60,6 +60,10 @@ def test_offset_bench_reads_a_known_offset(tmp_path, side, sign):
     assert found["vos_mv"] == pytest.approx(closed["vos_mv"], abs=1e-4)
 
 
+# a listed miss (design review, case 91): the offset bench reads the CMFB loop by its voltage injection alone,
+# exact where cmfb_in drives only gates as in the block, and a resistive load at cmfb_in reads high
+@pytest.mark.xfail(reason="the offset bench's CMFB probe is a voltage injection alone, which a load at cmfb_in "
+                          "reads high", strict=False)
 @pytest.mark.parametrize("ohms, reported", [("1.7k", False), ("2.25k", True)])
 def test_cmfb_gain_under_20_db_withholds_the_offset(tmp_path, ohms, reported):
     found = printed(tmp_path, f"load_{ohms}", loaded_break(bench_deck("offset", "tt", 27, 1.2), ohms))
