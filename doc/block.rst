@@ -258,7 +258,7 @@ At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``
 Extracted block
 ---------------
 
-Once the block is laid out (doc/layout.rst), signoff simulates every bench on its RC extraction. ``signoff run signoff/ota.toml --only spec -v -j 5`` on the layout of b66cb67 with the benches of the following commit (the swing bench as it stood before its end search was moved to the first 25 mV step) gave the figures below at the same 18 points and 30 samples as on the schematic.
+Once the block is listed with its layout (doc/layout.rst), signoff simulates every bench on its RC extraction. The block is drawn, but signoff/ota.toml lists it without its layout for now, because on its extraction the benches take about 75 minutes of ``.ci/run`` on 2 cores against 60 (design review, case 79), so CI judges the rows on the schematic and the figures below come from runs outside CI. ``signoff run signoff/ota.toml --only spec -v -j 5`` on the layout of b66cb67 with the benches of the following commit (the swing bench as it stood before its end search was moved to the first 25 mV step) gave the figures below at the same 18 points and 30 samples as on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -549,7 +549,7 @@ Cases 77 to 90 come from a review of the whole block's layout by a helper with n
    * - 79. On the extracted block every ngspice analysis after the first sets the netlist up again, which takes 2 to 3 s a run, and the spec group took 2907 s on 4 cores at 252e086, far past CI's 60 minutes on 2 cores
      - medium
      - the benches take their operating point from their first analysis, keep only the vectors they print, sweep fewer AC points with the crossing read on a fitted curve, take longer transient steps and ramp the swing in a transient (dfa8e57); the offset bench carries its two probes in two AC runs instead of four (case 91); tests/test_bench_resolution.py holds each shortened bench against a finer run
-     - open until .ci/run on a clean clone pinned to 2 cores is timed; doc/block.rst, section Extracted block
+     - open; ``.ci/run`` on a clean clone pinned to 2 cores at c07d05c reached its 52nd offset run after 32 minutes, an offset run every 7.7 s, so the whole run would take about 75 minutes; signoff/ota.toml lists ota without its layout until the benches fit, pamkit:block:layout
    * - 80. inp and outp are pinned at the top left corner and inn and outn at the top right, 434 um apart, so a user cannot run the differential lines as pairs
      - medium
      - not mended; the signal ports grouped near the axis, inp beside inn and outp beside outn, with vss between them

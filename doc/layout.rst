@@ -143,7 +143,7 @@ Every net of a part is also labelled by its name in the block's top cell, on its
 
 .. image:: layout/ota.png
 
-The block covers 443.47 um by 375.86 um inside its boundary, 166683 um2 (ota.area_um2, ``signoff run signoff/ota.toml --only drc,lvs,pex`` at 34e2a68). The area row of the specification asks at most 5000 um2, a stretch row that the block misses 33 times over, and the model's estimate at the chosen point is 22696 um2 (designs/ota.toml, area). The model takes the area of the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml), while the drawn block is 7.3 times its estimate, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 438 um wide core. The block is clean in Magic and KLayout DRC and in LVS (1724 devices, 10 ports), and its RC extraction holds 8841 fF of wiring and 63139 resistors, 32418 of them on vss and 19724 on vdd.
+The block covers 443.47 um by 375.86 um inside its boundary, 166683 um2 (ota.area_um2, ``signoff run signoff/ota.toml --only drc,lvs,pex`` at 34e2a68). The area row of the specification asks at most 5000 um2, a stretch row that the block misses 33 times over, and the model's estimate at the chosen point is 22696 um2 (designs/ota.toml, area). The model takes the area of the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml), while the drawn block is 7.3 times its estimate, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 438 um wide core. signoff/ota.toml lists the block without its layout until its benches on the extraction fit CI's time (design review, case 79), so CI does not run the block's own DRC, LVS and extraction, which were run as named here. The block is clean in Magic and KLayout DRC and in LVS (1724 devices, 10 ports), and its RC extraction holds 8841 fF of wiring and 63139 resistors, 32418 of them on vss and 19724 on vdd.
 
 Checks
 ------
