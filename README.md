@@ -2,7 +2,7 @@
 
 pamkit is a Python library of SKY130 analog layout primitives with a gm/ID lookup-table sizing engine. It is proved on a fully differential folded-cascode OTA with continuous-time common-mode feedback at 1.2 V, whose specification is signoff/ota.limits.toml.
 
-This release holds every layout primitive that the block is built from (finger rows, common-centroid pairs, interdigitated mirrors, the MIM capacitor array and the guard ring with its deep n-well option), their test cells, the centroid check and the guard-ring rule, the device tables with their lookup, the sizing engine with its refinement in ngspice, the block's schematic with the eight benches of its specification (doc/block.rst), and the layout of the whole block from its three parts, the core, the CMFB and the bias, each clean in DRC and LVS and extracted with wire resistance, with the mirror-symmetry check (doc/layout.rst). The specification's rows are judged on the block's extraction, and each open item is listed in signoff/pending.
+This release holds every layout primitive that the block is built from (finger rows, common-centroid pairs, interdigitated mirrors, the MIM capacitor array and the guard ring with its deep n-well option), their test cells, the centroid check and the guard-ring rule, the device tables with their lookup, the sizing engine with its refinement in ngspice, the block's schematic with the eight benches of its specification (doc/block.rst), and the layout of the whole block from its three parts, the core, the CMFB and the bias, each clean in DRC and LVS and extracted with wire resistance, with the mirror-symmetry check (doc/layout.rst). The block's rows were judged on its extraction outside CI (doc/block.rst, section Extracted block); CI judges them on the schematic until the benches on the extraction fit its time, and each open item is listed in signoff/pending.
 
 ## Set-up and commands
 
