@@ -258,7 +258,7 @@ At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``
 Extracted block
 ---------------
 
-Once the block is listed with its layout (doc/layout.rst), signoff simulates every bench on its RC extraction. The block is drawn, but signoff/ota.toml lists it without its layout for now, because on its extraction the benches take about 75 minutes of ``.ci/run`` on 2 cores against 60 (design review, case 79), so CI judges the rows on the schematic and the figures below come from runs outside CI. ``signoff run signoff/ota.toml --only spec -v -j 5`` on the layout of b66cb67 with the benches of the following commit (the swing bench as it stood before its end search was moved to the first 25 mV step) gave the figures below at the same 18 points and 30 samples as on the schematic.
+Once the block is listed with its layout (doc/layout.rst), signoff simulates every bench on its RC extraction. The block is drawn, but signoff/ota.toml lists it without its layout for now, because on its extraction the benches take about 75 minutes of ``.ci/run`` on 2 cores against 60 (design review, case 79), so CI judges the rows on the schematic and the figures below come from runs outside CI. ``signoff run signoff/ota.toml --only spec -v -j 5`` on the layout of b66cb67 with the benches of the following commit (the swing bench as it stood before its end search was moved to the first 25 mV step) gave the extracted figures below at the same 18 points and 30 samples. The schematic column is the ROW/schematic items of ``.ci/run`` at 732d076, with the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -275,27 +275,27 @@ Once the block is listed with its layout (doc/layout.rst), signoff simulates eve
      - ff, 125 C, 1.14 V
    * - ugf
      - at least 20 MHz
-     - 22.98 MHz
+     - 22.97 MHz
      - 18.27 MHz, missed at the six points at 125 C
      - ss, 125 C, 1.14 V
    * - pm
      - at least 60 deg
-     - 65.7 deg
+     - 65.65 deg
      - 60.35 deg
      - ss, -40 C, 1.26 V
    * - cmfb_pm
      - at least 45 deg
-     - 53.8 deg
+     - 53.82 deg
      - 49.03 deg
      - ss, 27 C, 1.26 V
    * - supply_current
      - at most 150 uA
-     - 143.2 uA
+     - 143.17 uA
      - 142.79 uA
      - ff, 125 C, 1.26 V
    * - offset
      - -6 to 6 mV, mean and 3 sigma
-     - 2.90 mV
+     - 2.69 mV
      - 2.59 mV
      - ff, -40 C
    * - noise (stretch)
@@ -305,12 +305,12 @@ Once the block is listed with its layout (doc/layout.rst), signoff simulates eve
      - ss
    * - cmrr (stretch)
      - at least 60 dB
-     - 76.1 dB
+     - 77.86 dB
      - 79.25 dB
      - tt, sample 17
    * - settling (stretch)
      - at most 100 ns
-     - 56.3 ns
+     - 56.33 ns
      - 81.87 ns
      - ss
    * - swing (stretch)
