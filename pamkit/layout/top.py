@@ -27,7 +27,6 @@ class Block:
         self.canvas = Canvas("ota")
         self.layout = self.canvas.layout
         self.offsets = {}
-        self.tracks = {}
         self.currents = {}
         for part in parts.values():
             for net, current in part.currents.items():
@@ -54,8 +53,6 @@ class Block:
             target.copy_tree(part.canvas.cell)
             self.canvas.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(0, dy)))
             self.offsets[name] = dy
-            for (net, side), x in part.tracks.items():
-                self.tracks.setdefault(name, {})[(net, side)] = x
             y = box.bottom + dy
 
     def bus_nets(self, name):
@@ -107,12 +104,15 @@ class Block:
             x = self.own[(net, side)] if len(key) == 3 else spine.tracks[(net, side)]
             self.metal3(net, x, y - WIRE // 2, self.spine_top)
 
+    def block_tracks(self):
+        """The core's tracks and the block's own, by net and side."""
+        return {**self.parts[SPINE].tracks, **self.own}
+
     def rails(self):
         """vdd and vss on metal 4 rails above the core, each joined to the core's tracks of its net; every other
         port's track runs on past them to the top edge."""
         spine = self.parts[SPINE]
-        tracks = dict(spine.tracks)
-        tracks.update(self.own)
+        tracks = self.block_tracks()
         left = min(tracks.values()) - TRACK
         right = max(tracks.values()) + TRACK
         y = self.spine_top + RAIL_GAP
@@ -133,9 +133,7 @@ class Block:
     def pin(self):
         """Each port other than the rails at the top end of its tracks on the top edge, the rails labelled whole,
         and each part's nets by their names."""
-        spine = self.parts[SPINE]
-        tracks = dict(spine.tracks)
-        tracks.update(self.own)
+        tracks = self.block_tracks()
         for net in self.ports:
             if net in self.rail_boxes:
                 box = self.rail_boxes[net]
