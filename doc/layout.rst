@@ -182,4 +182,4 @@ The symmetry check (pamkit/checks/symmetry.py) compares only the routing that th
 
 The symmetry check is not run on the block. It judges the routing of each differential net in the cell it is given, and the block's top cell draws only its buses and port tracks, so the nets that the parts route inside themselves have no shapes there, and the check stops with an error. The block's own wiring is held to its mirror image by tests/test_top.py instead.
 
-The planted fault no_guard_ring_block leaves the tap of the input stage's ring out of the block's copy of the core, and the guard-ring rule must then fail on ota while ota_core alone passes. A copy of the tree at 5376fab patched by hand read 1074 misses in 1130 gates on ota and a pass on ota_core (``pamkit check ring`` on each GDS).
+The planted fault no_guard_ring_block leaves the tap of the input stage's ring out of the block's copy of the core, and the guard-ring rule must then fail on ota while ota_core alone passes. A copy of the tree at 5376fab with the patch applied read 1074 misses in 1130 gates on ota and a pass on ota_core (``pamkit check ring`` on each GDS).
