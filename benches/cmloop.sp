@@ -1,8 +1,7 @@
 cmloop: common-mode feedback loop of the ota, broken between cmfb_out and cmfb_in, by Tian's double injection
 
-* vprobe's plus side and the injected current are both on cmfb_in, the gates of the correction
-* devices; the CMFB diode drives cmfb_out. The input common mode is vdd/2 + shift,
-* with shift from the chosen point (cells/ota_bench.spice).
+* The fixture holds each input at shift from the opposite output (benches/fixture.sp), so the input
+* common mode is vdd/2 + shift, with shift from the chosen point (cells/ota_bench.spice).
 .include $ROOT/cells/ota_bench.spice
 .include $ROOT/benches/fixture.sp
 
@@ -16,99 +15,5 @@ xfix outp outn inp inn fixture
 * from zero with mismatch) and changes no answer; the supply bench, which has none, shows that the
 * block reaches that state by itself from a supply ramp.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ibias)=0.6 v(cmfb_out)=0.5 v(cmfb_in)=0.5
-vprobe cmfb_in cmfb_out dc 0 ac 1
-iprobe 0 cmfb_in dc 0 ac 0
-
-.control
-set num_threads=1
-* the operating point comes from the first AC run (plot op1), as in the loop bench
-option keepopinfo
-save v(outp) v(outn) v(vcm) v(cmfb_in) i(vprobe)
-
-* voltage injection
-ac dec 3 10 1g
-let cm_error_mv = 1000*((op1.v(outp) + op1.v(outn))/2 - op1.v(vcm))
-print cm_error_mv
-let a = v(cmfb_in)
-let b = i(vprobe)
-
-* current injection
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 3 10 1g
-let c = v(cmfb_in)
-let d = i(vprobe)
-
-* T = -1/(1 - 1/(2(bc - ad) + a + d)), with a, b from the voltage run and c, d from the current run
-let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac dc_gain_db find gain_db at=10
-meas ac phase_low find phase_deg at=10
-
-* unity crossing, the first fall through 0 dB read on the curve through the five points around it as
-* in the loop bench
-let count = length(gain_db)
-let positive = gain_db gt 0
-let fall = positive[0,count-2]*(1 - positive[1,count-1])
-let above = vecmin(vector(count - 1) + count*(1 - fall))
-
-* a loop without a unity crossing prints neither ugf_mhz nor pm_deg, so the rows fail on a missing
-* figure and the run is not voided
-let ugf = -1
-if above lt count - 1
-  let first = above - 1
-  if first lt 0
-    let first = 0
-  end
-  if first gt count - 5
-    let first = count - 5
-  end
-  let g0 = gain_db[first]
-  let g1 = gain_db[first+1]
-  let g2 = gain_db[first+2]
-  let g3 = gain_db[first+3]
-  let g4 = gain_db[first+4]
-  let w1 = g0*g2*g3*g4/((g0-g1)*(g2-g1)*(g3-g1)*(g4-g1))
-  let w2 = g0*g1*g3*g4/((g0-g2)*(g1-g2)*(g3-g2)*(g4-g2))
-  let w3 = g0*g1*g2*g4/((g0-g3)*(g1-g3)*(g2-g3)*(g4-g3))
-  let w4 = g0*g1*g2*g3/((g0-g4)*(g1-g4)*(g2-g4)*(g3-g4))
-  let t = w1 + 2*w2 + 3*w3 + 4*w4
-
-  * a curve that leaves the interval of the crossing falls back to the straight line
-  let left = above - first
-  let outside = (t lt left) + (t gt left + 1)
-  if outside gt 0
-    let t = left + gain_db[above]/(gain_db[above] - gain_db[above+1])
-  end
-  let x = log10(real(frequency))
-  let ugf = 10^(x[first] + t*(x[first+1] - x[first]))
-  let p0 = phase_deg[first]
-  let p1 = phase_deg[first+1]
-  let p2 = phase_deg[first+2]
-  let p3 = phase_deg[first+3]
-  let p4 = phase_deg[first+4]
-  let phase_at_ugf = p0*(t-1)*(t-2)*(t-3)*(t-4)/24 - p1*t*(t-2)*(t-3)*(t-4)/6 + p2*t*(t-1)*(t-3)*(t-4)/4 - p3*t*(t-1)*(t-2)*(t-4)/6 + p4*t*(t-1)*(t-2)*(t-3)/24
-  print ugf
-  print phase_at_ugf
-end
-print dc_gain_db
-if ugf gt 0
-  let ugf_mhz = ugf/1e6
-  print ugf_mhz
-end
-
-* the phase margin is withheld when the outputs sit over 20 mV from vcm, or when the loop gain is not
-* near 0 deg at 10 Hz: a CMFB of the wrong sense can rest at its unstable balance from the nodeset
-let cm_off = abs(ac1.cm_error_mv)
-let phase_off = abs(phase_low)
-if cm_off le 20
-  if phase_off lt 90
-    if ugf gt 0
-      let pm_deg = 180 + phase_at_ugf
-      print pm_deg
-    end
-  end
-end
-.endc
+.include $ROOT/benches/cmprobe.sp
 .end
