@@ -52,6 +52,7 @@ SINGLES = (
     ("top_bias", "top_bias", ("vb4", "vb4", "vdd", "vdd")),
     ("leg_bottom", "leg_bottom", ("vb3", "vbp", "vdd", "vdd")),
     ("bottom_bias", "bottom_bias", ("vb3", "vb3", "vss", "vss")),
+    ("bottom_decap", "bottom_decap", ("vss", "vb3", "vss", "vss")),
 )
 
 
@@ -94,8 +95,10 @@ def load_currents(path):
         raise BlockError(f"{path}: no such design file") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise BlockError(f"{path}: no current of every role ({type(error).__name__}: {error})") from None
-    if any(not current > 0 for current in currents.values()):
+    if any(not current > 0 for role, current in currents.items() if role not in model.UNBIASED):
         raise BlockError(f"{path}: a role's current is not positive")
+    if any(currents[role] != 0 for role in model.UNBIASED):
+        raise BlockError(f"{path}: a capacitor role ({', '.join(model.UNBIASED)}) carries current")
     return currents
 
 

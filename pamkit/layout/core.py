@@ -33,9 +33,9 @@ DIFFERENTIAL = (("outp", "outn"), ("ptopp", "ptopn"), ("foldp", "foldn"), ("inp"
 # the CMFB: its PMOS source and cascode, then the native pairs in a p-tap ring, their tails and the diode
 CMFB_FLOORPLAN = ("cmfb_source", "cmfb_cascode", "sense", "sense_tail", "cmfb_diode")
 CMFB_DIFFERENTIAL = (("outp", "outn"), ("sensep", "sensen"))
-# the bias: the PMOS replicas, diodes and leg, then the NMOS replicas, legs and diode stack
+# the bias: the PMOS replicas, diodes and leg, then the NMOS replicas, legs, diode stack and VB3's capacitor
 BIAS_FLOORPLAN = ("tail_replica", "source_replica", "top_bias", "leg_bottom", "sink_replica", "bottom_replica",
-                  "leg_tail", "leg_source", "leg_cascode", "bottom_bias")
+                  "leg_tail", "leg_source", "leg_cascode", "bottom_bias", "bottom_decap")
 
 
 def net_currents(devices, currents):

@@ -60,7 +60,10 @@ ROLES = {
     "leg_bottom": (PMOS, 1, False),
     "bottom_bias": (NMOS, 1, False),
     "top_bias": (PMOS, 1, False),
+    "bottom_decap": (NMOS, 1, False),
 }
+# roles that carry no current: the gate capacitor that holds the bottom cascodes' gate node VB3
+UNBIASED = ("bottom_decap",)
 DRAWN = tuple(role for role, (_, _, drawn) in ROLES.items() if drawn)
 # devices of matched sets, each drawn in a common-centroid primitive that needs a multiple of four fingers
 MATCHED = ("input", "sink", "correction", "source", "sense_tail", "sense")
@@ -94,6 +97,7 @@ class Space:
     sense_sigma: float
     correction: float
     correction_mirror: int
+    bottom_decap: float
     cload: float
     saturation: float
     saturation_check: float
@@ -156,6 +160,7 @@ def load_space(path):
             sense_sigma=float(data["bias"]["sense_sigma"]),
             correction=float(data["bias"]["correction"]),
             correction_mirror=int(data["bias"]["correction_mirror"]),
+            bottom_decap=float(data["bias"]["bottom_decap"]),
             cload=float(data["load"]["cload"]),
             saturation=float(data["rules"]["saturation"]),
             saturation_check=float(data["rules"]["saturation_check"]),
@@ -403,10 +408,11 @@ def design(space, corner, length, gm_id, supply_current, well_at_source, branch,
     current["bottom"] = current["top"] = current["source"]
     current["sense"] = current["sense_tail"] / 2
 
-    # the CMFB diode and the correction devices, which carry what the sinks leave to them
+    # the CMFB diode and the correction devices, which carry what the sinks leave to them, at the sinks'
+    # current per square
     wanted = current["input"] + current["source"] - current["sink"]
     wanted = np.where(wanted > 0, wanted, np.nan)
-    fingers["cmfb_diode"] = whole_fingers(wanted / mirror / densities["sink"], NMOS)
+    fingers["cmfb_diode"] = whole_fingers(wanted / mirror / densities["sink"] * length["correction"] / length["sink"], NMOS)
     fingers["correction"] = centroid_fingers(mirror * fingers["cmfb_diode"])
     current["correction"] = wanted
     current["cmfb_diode"] = wanted / mirror
@@ -428,6 +434,7 @@ def design(space, corner, length, gm_id, supply_current, well_at_source, branch,
         current[role] = np.full(count, reference)
     current["bottom_bias"] = current["leg_bottom"]
     current["top_bias"] = current["leg_cascode"]
+    current["bottom_decap"] = np.zeros(count)
 
     lengths = dict(length)
     for role, parent in (("cmfb_diode", "correction"), ("sense_tail", "sink"), ("cmfb_source", "source"), ("cmfb_cascode", "top"),
@@ -448,9 +455,26 @@ def design(space, corner, length, gm_id, supply_current, well_at_source, branch,
     for role, key, leg in (("bottom_bias", NMOS, "leg_bottom"), ("top_bias", PMOS, "leg_cascode")):
         lengths[role], fingers[role], sizes.series[role] = diode_for(corner, key, wanted_gates[role], copied[leg],
                                                                      space.bias_stacks)
+    lengths["bottom_decap"], fingers["bottom_decap"] = decap(space.bottom_decap, corner, wanted_gates["bottom_bias"])
     centre(space, sizes, corner, {"tail": 2 * target, "sink": (1 - part) * (1 + branch) * target,
                                   "sense_tail": ratio * target, "source": branch * target})
     return sizes
+
+
+def decap(capacitance, corner, gate):
+    """Length and whole fingers of an NMOS gate capacitor of at least capacitance (F) from a gate node at gate (V) to vss.
+
+    VB3, the bottom cascodes' gate, comes from one diode stack at the leg current, so its impedance is
+    tens of kOhm, and the cascodes' gate capacitance carries the folding nodes' common mode onto it. The
+    capacitor holds it near the crossing of the CMFB loop, where the model takes every bias as held.
+    The capacitor takes the tables' longest length, and its gate capacitance at VDS of 50 mV, the
+    tables' least.
+    """
+    length = max(kit.device(NMOS).lengths)
+    count = np.shape(gate)[0]
+    finger = kit.device(NMOS).finger_width * 1e-9
+    cgg = corner.values(NMOS, ("cgg",), length, gate, np.full(count, 0.05), np.zeros(count))["cgg"] * finger
+    return np.full(count, length), np.maximum(1, np.ceil(capacitance / cgg - 1e-9))
 
 
 def centre(space, sizes, corner, targets):
@@ -459,7 +483,9 @@ def centre(space, sizes, corner, targets):
     The tail, sink, sense-tail and top-source mirrors are trimmed first. The CMFB source is then given
     the sense tails' current plus what the diode carries, less the natives' output-conductance lift,
     and the ratio of CMFB-diode to correction fingers (within a factor of 2 of correction_mirror) is
-    chosen so that the diode carries just that: the native pairs then sit at vcm.
+    chosen so that the diode carries just that: the native pairs then sit at vcm. Of the ratios that
+    come as near, the one with the fewest fingers is taken, since the gates of the diode and the
+    correction devices load the CMFB diode node.
     """
     vdd = sum(space.supplies) / 2
     fingers, mirror = sizes.fingers, space.correction_mirror
@@ -487,8 +513,10 @@ def centre(space, sizes, corner, targets):
         # diode current per unit of the finger ratio, nearly constant over the small trims made here
         per_ratio = current["cmfb_diode"] * fingers["correction"] / fingers["cmfb_diode"]
         wanted_ratio = positive(diode) / per_ratio
-        # the correction devices share the sinks' drain voltage, so they run at no higher a density
-        fewest = np.ceil(current["correction"] / (current["sink"] / fingers["sink"]) - 1e-9)
+        # the correction devices share the sinks' drain voltage, so they run at no higher a current per
+        # square (the inversion level, which sets VDSAT)
+        square = current["sink"] * sizes.length["sink"] / fingers["sink"]
+        fewest = np.ceil(current["correction"] * sizes.length["correction"] / square - 1e-9)
         best, best_error = (fingers["cmfb_diode"], fingers["correction"]), np.full(wanted_ratio.shape, np.inf)
         for count in range(1, DIODE_FINGERS + 1):
             partner = CENTROID_FINGERS * np.maximum(1, np.rint(count / wanted_ratio / CENTROID_FINGERS))
@@ -920,16 +948,19 @@ def small_signal(space, sizes, device):
     c_gate = diode["cgg"] + diode["cdd"] + cascode["cdd"] + 2 * correction["cgg"]
     cascode_gm = cascode["gm"] + cascode["gmb"]
 
+    # the CMFB loop with the inputs held, as by sources: each output carries its load without the input gates
+    held = to_fold(*network[:10], c_out - one["cgg"], c_top)
+
     def common(omega):
         value = lambda array: column(array, omega)
         passed = value(cascode_gm) / (value(cascode_gm + cmfb_source["gds"]) + 1j * omega * value(c_drain))
         gate = value(correction["gm"]) / (value(diode["gm"] + diode["gds"]) + 1j * omega * value(c_gate))
-        return value(sense["gm"]) * passed * gate * response(fold, omega)
+        return value(sense["gm"]) * passed * gate * response(held, omega)
 
     figures = {"dc_gain": 20 * np.log10(np.abs(differential(np.zeros(c_out.shape))))}
     ugf, pm = crossing(differential, one["gm"] / c_out)
     figures.update(ugf=ugf / (2 * np.pi), pm=pm)
-    cm_start = sense["gm"] * correction["gm"] / (diode["gm"] + diode["gds"]) / c_out
+    cm_start = sense["gm"] * correction["gm"] / (diode["gm"] + diode["gds"]) / (c_out - one["cgg"])
     cm_ugf, cm_pm = crossing(common, cm_start)
     figures.update(cmfb_ugf=cm_ugf / (2 * np.pi), cmfb_pm=cm_pm)
     figures["cmfb_dc_gain"] = 20 * np.log10(np.abs(common(np.zeros(c_out.shape))))
