@@ -51,6 +51,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "dnwell": (64, 18),
     "nsdm": (93, 44),
@@ -63,8 +65,8 @@ LAYERS = {
 }
 
 # text labels and pin shapes of the routing layers
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 
 @dataclass(frozen=True)
@@ -165,6 +167,12 @@ RULES = {
     "dnwell_nwell_space": Rule(4500, "nwell.7"),
     "met3_via3_enclosure_adjacent": Rule(90, "via3.5"),
     "met4_wide_space": Rule(400, "m4.5ab"),
+    "via4_size": Rule(800, "via4.1a"),
+    "via4_space": Rule(800, "via4.2"),
+    "met4_via4_enclosure": Rule(190, "via4.4"),
+    "met5_via4_enclosure": Rule(310, "m5.3"),
+    "met5_width": Rule(1600, "m5.1"),
+    "met5_space": Rule(1600, "m5.2"),
     # Magic's full rules ask 1.34 um where the KLayout deck asks 0.5 um
     "capm_unrelated_met3_space": Rule(1340, "capm.11"),
 }

@@ -110,8 +110,10 @@ def test_ports_read_in_the_subcircuit_order_from_each_edge(committed):
     for shape in committed.canvas.cell.shapes(layer).each():
         if shape.is_text():
             labels.setdefault(shape.text.string, []).append(shape.text.x)
-    ports = committed.subckt.ports
+    # the CMFB loop's port leaves on a metal 5 strap instead of a track
+    ports = [port for port in committed.subckt.ports if port not in core.STRAPPED]
     assert set(ports) <= set(labels)
+    assert set(committed.subckt.ports) - set(ports) == set(committed.straps)
     for side, sign in (("left", 1), ("right", -1)):
         present = [port for port in ports if side in core.side_of(port)]
         xs = [sign * min(labels[port], key=lambda x: sign * x) for port in present]

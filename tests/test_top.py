@@ -1,5 +1,5 @@
-"""The block's layout from its parts: rows on the axis, buses mirrored, ports at the top edge, rails against the
-block's current."""
+"""The block's layout from its parts: rows on the axis, buses mirrored, ports at the top edge and the CMFB loop's
+ports at the bottom edge, rails against the block's current."""
 
 import subprocess
 import sys
@@ -49,26 +49,30 @@ def test_parts_stand_in_rows_on_the_axis(whole):
 
 def test_block_level_wiring_is_a_mirror_image(whole):
     # the buses, track extensions and rails drawn in the top cell are the same after a flip about the axis
-    for layer in ("met3", "met4", "via3"):
+    for layer in ("met3", "met4", "via3", "met5"):
         region = db.Region(boxes(whole, layer))
         flipped = region.transformed(db.Trans(db.Trans.M90, 0, 0))
         assert (region ^ flipped).is_empty(), layer
 
 
-def test_every_port_is_labelled_at_the_top_edge(whole):
-    edge = whole.canvas.cell.bbox().top
+def test_every_port_is_labelled_at_the_top_or_bottom_edge(whole):
+    edge = boxes(whole, "boundary")[0]
     pins = {}
-    for layer in ("met3", "met4"):
+    for layer in ("met3", "met4", "met5"):
         for shape in whole.canvas.cell.shapes(whole.canvas.index(layer, "pin")).each():
             pins.setdefault(layer, []).append(shape.box)
     labels = {}
-    for layer in ("met3", "met4"):
+    for layer in ("met3", "met4", "met5"):
         for shape in whole.canvas.cell.shapes(whole.canvas.index(layer, "label")).each():
             labels.setdefault(shape.text.string, set()).add(layer)
     assert set(block.PORTS) <= set(labels)
-    assert all(box.top == edge for box in pins["met3"])
+    assert all(box.top == edge.top for box in pins["met3"])
+    # the CMFB loop's ports on their metal 5 straps at the bottom edge
+    assert {net for net, layers in labels.items() if "met5" in layers} == set(core.STRAPPED)
+    assert len(pins["met5"]) == sum(len(places) for places in core.STRAPPED.values())
+    assert all(box.bottom == edge.bottom for box in pins["met5"])
     # vdd and vss are pinned on their rails, which span every track of the block
-    assert {net for net, layers in labels.items() if "met4" in layers} == {"vdd", "vss"}
+    assert {net for net, layers in labels.items() if "met4" in layers} - set(core.STRAPPED) == {"vdd", "vss"}
     span = whole.canvas.cell.bbox()
     for box in pins["met4"]:
         assert box.width() >= span.width() - 2 * top.EDGE - 4 * core.TRACK
@@ -86,6 +90,15 @@ def test_boundary_clears_every_shape_but_the_port_pins(whole):
     edge = outline[0]
     assert edge.top == inside.top
     assert min(edge.right - inside.right, inside.left - edge.left, inside.bottom - edge.bottom) >= top.EDGE
+    assert min(box.bottom for box in boxes(whole, "met5")) == edge.bottom
+
+
+def test_the_cmfb_loop_ports_have_no_track(parts):
+    # a track to the top edge put hundreds of fF on the CMFB diode node in the extraction
+    for part in parts.values():
+        assert not [key for key in part.tracks if key[0] in core.STRAPPED]
+    assert set(parts["ota_core"].straps) == {"cmfb_in"}
+    assert set(parts["ota_cmfb"].straps) == {"cmfb_out"}
 
 
 def test_ports_match_the_netlist(whole):

@@ -9,6 +9,7 @@ from pamkit.layout.canvas import Canvas, LayoutError, Pin
 VIA = rule("via_size")
 VIA2 = rule("via2_size")
 VIA3 = rule("via3_size")
+VIA4 = rule("via4_size")
 RISER = 400
 RISER_PITCH = RISER + rule("met3_space") + 100
 WIRE = 400
@@ -25,6 +26,14 @@ WELL_CLEARANCE = 2000
 # the frame reaches this far inside the ring's tap, so that it keeps the well's least width
 RING_WELL_INSIDE = snap(rule("nwell_width") - ring.TAP - rule("nwell_ntap_enclosure") + kit.GRID - 1)
 EDGE = 1000
+# the CMFB loop's two ports leave their devices on metal 5 straps to the block's bottom edge: a
+# track to the top edge would put hundreds of fF on the CMFB diode node, whose pole then nears the
+# loop's crossing. cmfb_in runs on the axis and cmfb_out on either side of it
+STRAP = rule("met5_width")
+STRAP_PITCH = STRAP + rule("met5_space")
+STRAPPED = {"cmfb_in": (0,), "cmfb_out": (-STRAP_PITCH, STRAP_PITCH)}
+PAD = VIA4 + 2 * rule("met4_via4_enclosure")
+STRAP_LENGTH = 3000
 
 # bands from the top down: the PMOS input stage, sources and cascodes, then the NMOS cascodes and sinks
 FLOORPLAN = ("tail", "input", "source", "top", "bottom", "sink", "correction")
@@ -87,6 +96,8 @@ class Assembly:
         self.cells = {}
         self.pins = []
         self.tracks = {}
+        self.bars = {}
+        self.straps = {}
 
     def side_of(self, net):
         return side_of(net, self.differential)
@@ -186,7 +197,7 @@ class Assembly:
             everything += pin.box
         self.channel = {"left": everything.left - CHANNEL_GAP, "right": everything.right + CHANNEL_GAP}
         inner = sorted({wire[0] for wire in wires} - set(self.subckt.ports))
-        nets = list(self.subckt.ports) + inner
+        nets = [net for net in list(self.subckt.ports) + inner if net not in STRAPPED]
         # the first port takes the outermost track, so that the ports read in their order from each edge inwards
         for side in ("left", "right"):
             present = [net for net in nets if side in self.side_of(net)]
@@ -195,6 +206,9 @@ class Assembly:
                 self.tracks[(net, side)] = x
         spans = {}
         for net, side, x, y in wires:
+            if net in STRAPPED:
+                self.bars.setdefault((net, y), []).append(x)
+                continue
             track = self.tracks[(net, side)]
             self.wire(net, min(x, track), y, max(x, track))
             self.via3(net, track, y)
@@ -205,6 +219,29 @@ class Assembly:
             x = self.tracks[(net, side)]
             self.fits(net, "met3", TRACK)
             self.canvas.box("met3", x - TRACK // 2, min(ys) - WIRE, x + TRACK // 2, self.top)
+        self.strap()
+
+    def strap(self):
+        """Each strapped net's risers joined by a metal 4 bar in the gap below their band, and the bars by metal 5
+        straps that run down to the part's bottom."""
+        for (net, y), xs in sorted(self.bars.items()):
+            centres = STRAPPED[net]
+            left, right = min(xs + [x - PAD // 2 for x in centres]), max(xs + [x + PAD // 2 for x in centres])
+            self.wire(net, left, y, right)
+            for x in centres:
+                self.canvas.box("met4", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+                self.cut(net, "via4", x, y, VIA4)
+        bottom = self.canvas.cell.bbox().bottom
+        reach = VIA4 // 2 + rule("met5_via4_enclosure")
+        for net in sorted({net for net, _ in self.bars}):
+            ys = [y for name, y in self.bars if name == net]
+            top = max(ys) + reach
+            # a strap is never shorter than the metal 5 minimum area needs
+            bottom = min(bottom, min(ys) - reach, snap(top - STRAP_LENGTH))
+            self.fits(net, "met5", STRAP)
+            for x in STRAPPED[net]:
+                self.canvas.box("met5", x - STRAP // 2, bottom, x + STRAP // 2, top)
+            self.straps[net] = bottom
 
     def plans(self, found, side):
         """Where each pin rises: its x, and the lowest and highest y of its metal 4, which stays within the pin's
@@ -227,6 +264,20 @@ class Assembly:
         """A y for each pin's metal 4, a wire pitch from the others of its cell and side. A pin and its mirror
         partner on the other side (the other net of a differential pair, or the same net) share the y."""
         plans = {side: self.plans(found, side) for side, found in sides.items()}
+        wires = []
+        for side in plans:
+            for plan in [plan for plan in plans[side] if plan[0] in STRAPPED]:
+                plans[side].remove(plan)
+                net, pin, x, _, _ = plan
+                band = sides[side][0][2]
+                y = snap(band.bottom - BAND_GAP // 2)
+                if pin.layer == "met3":
+                    self.fits(net, "met3", pin.box.width())
+                    self.canvas.box("met3", pin.box.left, y - WIRE // 2, pin.box.right, pin.box.top)
+                    self.via3(net, x, y)
+                else:
+                    self.riser(net, pin, x, y, side)
+                wires.append((net, side, x, y))
         partners = []
         for plan in plans.get("left", []):
             match = [other for other in plans.get("right", []) if other[0] == self.partner(plan[0])
@@ -236,7 +287,7 @@ class Assembly:
             if plan not in [pair[1] for pair in partners]:
                 partners.append((None, plan))
 
-        chosen, wires = {"left": [], "right": []}, []
+        chosen = {"left": [], "right": []}
         for left, right in partners:
             ranges = [plan for plan in (left, right) if plan]
             low, high = max(plan[3] for plan in ranges), min(plan[4] for plan in ranges)
@@ -312,14 +363,22 @@ class Assembly:
                 y += WIRE_PITCH
 
     def pin(self):
-        """Each port on the top end of its tracks, and each net's name on its tracks."""
+        """Each port on the top end of its tracks or the bottom end of its straps, and each net's name on its tracks
+        and bars."""
+        for net, bottom in sorted(self.straps.items()):
+            for x in STRAPPED[net]:
+                self.canvas.pin("met5", net, x - STRAP // 2, bottom, x + STRAP // 2, bottom + STRAP)
+        label = self.canvas.index("met4", "label")
+        for net, y in sorted(self.bars):
+            self.canvas.cell.shapes(label).insert(db.Text(net, db.Trans(STRAPPED[net][0], y)))
         for (net, side), x in sorted(self.tracks.items()):
             box = (x - TRACK // 2, self.top - 2 * TRACK, x + TRACK // 2, self.top)
             if net in self.subckt.ports:
                 self.canvas.pin("met3", net, *box)
             else:
                 self.canvas.cell.shapes(self.canvas.index("met3", "label")).insert(db.Text(net, db.Trans(x, self.top - TRACK)))
-        missing = [net for net in self.subckt.ports if not any(net == found for found, _ in self.tracks)]
+        missing = [net for net in self.subckt.ports
+                   if not any(net == found for found, _ in self.tracks) and net not in self.straps]
         if missing:
             raise LayoutError(f"ports drawn nowhere: {', '.join(missing)}")
 

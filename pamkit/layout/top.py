@@ -4,7 +4,7 @@ from pamkit import block, kit
 from pamkit.layout import core, wires
 from pamkit.layout.array import snap
 from pamkit.layout.canvas import Canvas, LayoutError
-from pamkit.layout.core import TRACK, TRACK_PITCH, VIA3, WIRE, WIRE_PITCH
+from pamkit.layout.core import STRAP, STRAPPED, TRACK, TRACK_PITCH, VIA3, WIRE, WIRE_PITCH
 
 # parts from the top down, each centred on the axis
 ROWS = ("ota_core", "ota_cmfb", "ota_bias")
@@ -60,6 +60,8 @@ class Block:
         ports that only it has; a differential pair's halves share a bus height."""
         found = []
         for net in self.parts[name].subckt.ports:
+            if net in STRAPPED:
+                continue
             if net not in self.nets_of(SPINE) and net not in self.ports:
                 raise LayoutError(f"{name}: net {net} reaches neither the core nor a port of the block")
             key = min(net, self.parts[name].partner(net))
@@ -131,10 +133,21 @@ class Block:
         self.edge = y + EDGE
 
     def pin(self):
-        """Each port other than the rails at the top end of its tracks on the top edge, the rails labelled whole,
-        and each part's nets by their names."""
+        """Each port other than the rails at the top end of its tracks on the top edge, a strapped port at the
+        bottom end of its straps on the bottom edge, the rails labelled whole, and each part's nets by their names."""
         tracks = self.block_tracks()
+        self.floor = self.canvas.cell.bbox().bottom - EDGE
+        strapped = {}
+        for name, part in self.parts.items():
+            for net, bottom in part.straps.items():
+                strapped[net] = strapped.get(net, []) + [bottom + self.offsets[name]]
         for net in self.ports:
+            if net in strapped:
+                top = min(strapped[net]) + STRAP
+                for x in STRAPPED[net]:
+                    self.canvas.box("met5", x - STRAP // 2, self.floor, x + STRAP // 2, top)
+                    self.canvas.pin("met5", net, x - STRAP // 2, self.floor, x + STRAP // 2, self.floor + STRAP)
+                continue
             if net in self.rail_boxes:
                 box = self.rail_boxes[net]
                 self.canvas.pin("met4", net, box.left, box.bottom, box.right, box.top)
@@ -148,15 +161,18 @@ class Block:
 
         # every part's nets named in the top cell too, where the checks of matched sets read them
         layer = self.canvas.index("met3", "label")
+        bar = self.canvas.index("met4", "label")
         for name, part in self.parts.items():
             for (net, _), x in sorted(part.tracks.items()):
                 self.canvas.cell.shapes(layer).insert(db.Text(net, db.Trans(x, part.top + self.offsets[name] - TRACK)))
+            for net, y in sorted(part.bars):
+                self.canvas.cell.shapes(bar).insert(db.Text(net, db.Trans(STRAPPED[net][0], y + self.offsets[name])))
 
     def outline(self):
-        """The block's boundary, EDGE outside every shape on the sides and the bottom, so that no track or rail
-        meets a neighbour's edge, and on the top edge, where the port pins end."""
+        """The block's boundary, EDGE outside every shape on the sides, so that no track or rail meets a
+        neighbour's edge, and on the top and bottom edges, where the port pins end."""
         box = self.canvas.cell.bbox()
-        self.canvas.box("boundary", snap(box.left - EDGE), snap(box.bottom - EDGE),
+        self.canvas.box("boundary", snap(box.left - EDGE), snap(self.floor),
                         snap(box.right + EDGE + kit.GRID - 1), box.top)
 
     def metal3(self, net, x, low, high):

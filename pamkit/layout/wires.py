@@ -15,6 +15,7 @@ CURRENT_DENSITY = {
     "met2": 2.8,
     "met3": 6.8,
     "met4": 6.8,
+    "met5": 10.17,
 }
 
 # cut, mA per cut
@@ -23,10 +24,11 @@ CUT_CURRENT = {
     "via": 0.29,
     "via2": 0.48,
     "via3": 0.48,
+    "via4": 2.49,
 }
 
 # li1 has no current limit in the kit, so li is refused rather than given a guessed one
-ROUTING = ("li", "met1", "met2", "met3", "met4")
+ROUTING = ("li", "met1", "met2", "met3", "met4", "met5")
 
 
 def amperes(current):
