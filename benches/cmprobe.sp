@@ -32,7 +32,7 @@ let loopgain = -1/(1 - 1/(2*(ac1.b*c - ac1.a*d) + ac1.a + d))
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 meas ac dc_gain_db find gain_db at=10
-meas ac phase_low find phase_deg at=10
+meas ac phase_sense find phase_deg at=100k
 
 * unity crossing, the first fall through 0 dB read on the curve through the five points around it as
 * in the loop bench
@@ -52,23 +52,28 @@ if above lt count - 1
   if first gt count - 5
     let first = count - 5
   end
+
   let g0 = gain_db[first]
   let g1 = gain_db[first+1]
   let g2 = gain_db[first+2]
   let g3 = gain_db[first+3]
   let g4 = gain_db[first+4]
-  let w1 = g0*g2*g3*g4/((g0-g1)*(g2-g1)*(g3-g1)*(g4-g1))
-  let w2 = g0*g1*g3*g4/((g0-g2)*(g1-g2)*(g3-g2)*(g4-g2))
-  let w3 = g0*g1*g2*g4/((g0-g3)*(g1-g3)*(g2-g3)*(g4-g3))
-  let w4 = g0*g1*g2*g3/((g0-g4)*(g1-g4)*(g2-g4)*(g3-g4))
-  let t = w1 + 2*w2 + 3*w3 + 4*w4
-
-  * a curve that leaves the interval of the crossing falls back to the straight line
+  * the crossing is the root of the curve through the five gains within the interval of the fall,
+  * found by bisection; a curve fitted the other way, t against gain, runs wild where the gain
+  * flattens two points past the crossing
   let left = above - first
-  let outside = (t lt left) + (t gt left + 1)
-  if outside gt 0
-    let t = left + gain_db[above]/(gain_db[above] - gain_db[above+1])
+  let low = left
+  let high = left + 1
+  repeat 40
+    let t = (low + high)/2
+    let g = g0*(t-1)*(t-2)*(t-3)*(t-4)/24 - g1*t*(t-2)*(t-3)*(t-4)/6 + g2*t*(t-1)*(t-3)*(t-4)/4 - g3*t*(t-1)*(t-2)*(t-4)/6 + g4*t*(t-1)*(t-2)*(t-3)/24
+    if g gt 0
+      let low = t
+    else
+      let high = t
+    end
   end
+  let t = (low + high)/2
   let x = log10(real(frequency))
   let ugf = 10^(x[first] + t*(x[first+1] - x[first]))
   let p0 = phase_deg[first]
@@ -86,10 +91,12 @@ if ugf gt 0
   print ugf_mhz
 end
 
-* the phase margin is withheld when the outputs sit over 20 mV from vcm, or when the loop gain is not
-* near 0 deg at 10 Hz: a CMFB of the wrong sense can rest at its unstable balance from the nodeset
+* the phase margin is withheld when the outputs sit over 20 mV from vcm, or when the loop's phase at
+* 100 kHz is not between 0 and -180 deg: a CMFB of the wrong sense can rest at its unstable balance
+* from the nodeset. The sense is read above the loop's first pole and not at 10 Hz, because with the
+* inputs held the open differential path of an extracted block adds to the loop gain there
 let cm_off = abs(ac1.cm_error_mv)
-let phase_off = abs(phase_low)
+let phase_off = abs(phase_sense + 90)
 if cm_off le 20
   if phase_off lt 90
     if ugf gt 0
