@@ -127,12 +127,21 @@ def test_missing_or_garbled_input_common_mode_fails(tmp_path, change):
 def test_every_bench_takes_the_shift_from_the_parameter_file():
     from pamkit import benchdeck
 
-    decks = sorted(path for path in benchdeck.BENCHES.glob("*.sp") if path.name != "fixture.sp")
+    # parts that benches include, such as the fixture and the CMFB probe, are no benches of their own
+    paths = sorted(benchdeck.BENCHES.glob("*.sp"))
+    included = {name for path in paths for name in benchdeck.INCLUDE.findall(path.read_text())}
+    assert {"fixture", "cmprobe"} <= included
+    decks = [path for path in paths if path.stem not in included]
     assert len(decks) >= 4
     for path in decks:
         text = path.read_text()
         assert text.count(benchdeck.PARAMETERS) == 1, path.name
         assert not re.search(r"^\.param\s+shift\b", text, re.M), path.name
+    for path in paths:
+        if path.stem in included:
+            text = path.read_text()
+            assert benchdeck.PARAMETERS not in text, path.name
+            assert not re.search(r"^\.param\s+shift\b", text, re.M), path.name
 
 
 def test_bench_without_its_parameter_include_fails(tmp_path, monkeypatch):
@@ -147,6 +156,57 @@ def test_bench_without_its_parameter_include_fails(tmp_path, monkeypatch):
         benchdeck.bench_deck("loop", "tt", 27, 1.14, "", ".param shift=-0.37\n")
     made = benchdeck.bench_deck("cmloop", "tt", 27, 1.14, "", ".param shift=-0.3\n")
     assert ".param shift=-0.3\n" in made and benchdeck.PARAMETERS not in made
+
+
+@pytest.mark.parametrize("bench", ["cmloop", "cmheld"])
+def test_bench_including_a_missing_part_fails(tmp_path, monkeypatch, bench):
+    from pamkit import benchdeck
+
+    folder = tmp_path / "benches"
+    shutil.copytree(benchdeck.BENCHES, folder)
+    monkeypatch.setattr(benchdeck, "BENCHES", folder)
+    made = benchdeck.bench_deck(bench, "tt", 27, 1.14, "", ".param shift=-0.3\n")
+    assert "$ROOT/benches/" not in made and "iprobe 0 cmfb_in dc 0 ac 0" in made
+    (folder / "cmprobe.sp").unlink()
+    with pytest.raises(benchdeck.BenchError, match="cmprobe"):
+        benchdeck.bench_deck(bench, "tt", 27, 1.14, "", ".param shift=-0.3\n")
+
+
+def test_bench_including_a_missing_file_fails(tmp_path, monkeypatch):
+    from pamkit import benchdeck
+
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (folder / "small.sp").write_text(f"small: a deck with one part that is missing\n{benchdeck.PARAMETERS}\n"
+                                     ".include $ROOT/benches/absent.sp\n.end\n")
+    monkeypatch.setattr(benchdeck, "BENCHES", folder)
+    with pytest.raises(benchdeck.BenchError, match="absent"):
+        benchdeck.bench_deck("small", "tt", 27, 1.14, "", ".param shift=-0.3\n")
+    (folder / "absent.sp").write_text("rpart a 0 1k\n")
+    assert "rpart a 0 1k\n.end\n" in benchdeck.bench_deck("small", "tt", 27, 1.14, "", ".param shift=-0.3\n")
+
+
+def currents_with(tmp_path, role, value):
+    path = tmp_path / "ota.toml"
+    text = DESIGN.read_text()
+    line = re.search(rf"^\[role\.{role}\]\n(?:\w+ = \S+\n)*?(current = \S+)\n", text, re.M)
+    assert line, role
+    path.write_text(text[:line.start(1)] + f"current = {value}" + text[line.end(1):])
+    return path
+
+
+def test_design_currents_of_the_chosen_point():
+    currents = block.load_currents(DESIGN)
+    assert set(currents) == set(model.ROLES)
+    assert all(currents[role] == 0 for role in model.UNBIASED)
+    assert all(current > 0 for role, current in currents.items() if role not in model.UNBIASED)
+
+
+@pytest.mark.parametrize("role, value", [("bottom_decap", "1e-9"), ("bottom_decap", "-1e-9"), ("sink", "0"),
+                                         ("bottom_bias", "0")])
+def test_current_in_the_capacitor_or_none_in_another_role_fails(tmp_path, role, value):
+    with pytest.raises(block.BlockError):
+        block.load_currents(currents_with(tmp_path, role, value))
 
 
 def rows(**values):

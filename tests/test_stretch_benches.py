@@ -134,7 +134,8 @@ def test_cmrr_of_a_planted_mismatch_against_the_open_loop(tmp_path):
     assert planted["cmrr_db"] == pytest.approx(hand, abs=CMRR_DB)
 
 
-@pytest.mark.parametrize("ohms, reported", [("1.7k", False), ("2.25k", True)])
+# the loads put the CMFB gain of the chosen point at 19.2 and 21.2 dB
+@pytest.mark.parametrize("ohms, reported", [("3.3k", False), ("4.3k", True)])
 def test_cmfb_gain_under_20_db_withholds_the_cmrr(tmp_path, ohms, reported):
     found = figures(tmp_path, f"load_{ohms}", loaded_break(bench_deck("cmrr", "tt", 27, 1.2), ohms))
     assert abs(found["cmfb_gain_db"] - 20) < 1.5
