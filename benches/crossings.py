@@ -1,7 +1,7 @@
-"""Corner crossings of the block's schematic, outside CI: the loop, cmloop and supply benches at sf and fs.
+"""Corner crossings of the block's schematic, outside CI: the loop, cmloop, cmheld and supply benches at sf and fs.
 
 The specification's corners are tt, ss and ff, each at -40, 27 and 125 C and at 1.14 and 1.26 V, and signoff
-judges those. This script runs the three benches on cells/ota.spice with its bench parameters
+judges those. This script runs the four benches on cells/ota.spice with its bench parameters
 (cells/ota_bench.spice) at the skewed process corners sf and fs, at the same temperatures and supplies, one
 ngspice run a core, and prints each bench's figures at each point with the worst of each binding row. A run
 that prints no figure is listed as such and counts as a miss.
@@ -25,8 +25,8 @@ PROCESSES = ("sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (1.14, 1.26)
 # the binding rows that these benches measure
-ROWS = ("dc_gain", "ugf", "pm", "cmfb_pm", "supply_current")
-BENCHES = ("loop", "cmloop", "supply")
+ROWS = ("dc_gain", "ugf", "pm", "cmfb_pm", "cmfb_pm_held", "supply_current")
+BENCHES = ("loop", "cmloop", "cmheld", "supply")
 
 
 def limits():

@@ -20,6 +20,7 @@ def test_limits_are_read_from_the_specification():
     assert rows["dc_gain"] == ("loop", "dc_gain_db", "min", 50.0)
     assert rows["supply_current"] == ("supply", "idd_ua", "max", 150.0)
     assert rows["cmfb_pm"][:3] == ("cmloop", "pm_deg", "min")
+    assert rows["cmfb_pm_held"][:3] == ("cmheld", "pm_deg", "min")
 
 
 @pytest.mark.parametrize("swap", [False, True])
