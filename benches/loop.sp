@@ -67,7 +67,7 @@ let above = vecmin(vector(count - 1) + count*(1 - fall))
 * figure and the run is not voided
 let ugf = -1
 if above lt count - 1
-  let first = above - 1
+  let first = above - 2
   if first lt 0
     let first = 0
   end

@@ -69,7 +69,7 @@ def test_li_is_refused_for_want_of_a_limit():
 
 
 @pytest.mark.parametrize("call", [
-    lambda: wires.least_width("met5", 1e-3),
+    lambda: wires.least_width("met6", 1e-3),
     lambda: wires.least_width("poly", 1e-3),
     lambda: wires.least_cuts("licon", 1e-3),
     lambda: wires.least_cuts("met1", 1e-3),
@@ -99,3 +99,12 @@ def test_non_number_current_fails(current):
 def test_non_number_width_fails():
     with pytest.raises(LayoutError, match="not a number"):
         wires.check_width("met1", "360", 1e-3, "out")
+
+
+def test_metal_5_and_via4_at_and_just_past_their_limits():
+    # 10.17 mA/um and 2.49 mA a cut, from the kit's technology LEF
+    at_width = 1.6 * 10.17e-3
+    assert wires.least_width("met5", at_width) == 1600
+    assert wires.least_width("met5", at_width * 1.001) == 1605
+    assert wires.least_cuts("via4", 2.49e-3) == 1
+    assert wires.least_cuts("via4", 2.4901e-3) == 2
