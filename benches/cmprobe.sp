@@ -33,6 +33,9 @@ let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 meas ac dc_gain_db find gain_db at=10
 meas ac phase_sense find phase_deg at=100k
+* the phase is unwrapped from 10 Hz, where it can start near +180 or -180 deg on an extracted block
+* with the inputs held (below), so it is read modulo 360 deg: at 100 kHz within [-180, 180)
+let phase_sense = phase_sense - 360*floor((phase_sense + 180)/360)
 
 * unity crossing, the first fall through 0 dB read on the curve through the five points around it as
 * in the loop bench
@@ -82,6 +85,7 @@ if above lt count - 1
   let p3 = phase_deg[first+3]
   let p4 = phase_deg[first+4]
   let phase_at_ugf = p0*(t-1)*(t-2)*(t-3)*(t-4)/24 - p1*t*(t-2)*(t-3)*(t-4)/6 + p2*t*(t-1)*(t-3)*(t-4)/4 - p3*t*(t-1)*(t-2)*(t-4)/6 + p4*t*(t-1)*(t-2)*(t-3)/24
+  let phase_at_ugf = phase_at_ugf - 360*ceil(phase_at_ugf/360)
   print ugf
   print phase_at_ugf
 end
