@@ -572,8 +572,8 @@ Cases 77 to 90 come from a review of the whole block's layout by a helper with n
      - open; listed here
    * - 85. The cmfb_out and cmfb_in pins are 4.8 um apart with five pins between them, so the user's joining wire must hop the port row
      - low
-     - not mended; the two pins side by side
-     - open; listed here
+     - the two ports leave on metal 5 straps to the bottom edge, cmfb_in on the axis between the two cmfb_out pins, 3.2 um apart (7d3df7e)
+     - mended; tests/test_top.py
    * - 86. The block covers 138948 um2 at 252e086, against 5000 um2 on the area row and 22696 um2 in the model, most of it empty beside the CMFB and the bias
      - low (a stretch row)
      - not mended; the CMFB and the bias beside the narrower bands of the core
@@ -598,3 +598,70 @@ Cases 77 to 90 come from a review of the whole block's layout by a helper with n
      - medium
      - the bench carries the differential and the CMFB probe in two AC runs, the CMFB's injection flipped in sign between them, and reads both loop gains from the voltage injection alone, which on the schematic agrees with the four separate Tian runs within 4e-7 dB at 36 samples; a resistive load at cmfb_in, which the block has not, reads high, so the test that loads the break to 20 dB fails
      - listed miss; tests/test_benches.py, the loaded break (xfail, not strict)
+
+CMFB loop with the inputs held
+------------------------------
+
+Case 92 is the fault of the held loop. Cases 93 to 104 come from a review by a helper with no part in the work, which read the plan, the specification and the requirement and ran standalone decks on the schematic and on the extraction at ead90af, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 40 22
+
+   * - failing case
+     - severity
+     - fix, and the test or run that covers it
+     - state
+   * - 92. Inputs held, 2 pF alone on each output: the CMFB loop had 38.3 deg on the schematic, 28.0 extracted
+     - high
+     - held loop in the model, VB3 capacitor, metal 5 ports: 54.4 and 39.4 deg
+     - open; cmheld
+   * - 93. On the extraction the held loop misses at all 18 points, 39.43 to 44.24 deg. As lumped capacitance on the schematic at ss, -40 C, 1.14 V, node Y's 243 fF of wiring costs 13.2 deg, cmfb_in's and cmfb_out's 140 fF 9.2 deg, the folding nodes 3.8 deg and the sense tails 1.7 deg
+     - high
+     - not mended; node Y kept inside the CMFB cell with no track, its pole at three times the loop's crossing or more, and the wiring of Y, the CMFB nets and the folding nodes in the sizing model
+     - open; ota:spec:cmfb_pm_held
+   * - 94. In a switched-capacitor stage in its amplifying phase on the extraction the CMFB margin falls towards the held loop's as Cf falls: 49.6 to 54.2 deg at a gain of 1 (1 pF and 1 pF), 43.0 to 43.3 deg at a gain of 8 and 41.4 to 41.6 deg at 16
+     - high
+     - as case 93
+     - open; the reviewer's deck, not in CI
+   * - 95. In a resistive gain of 4 with the inputs below the outputs, 100 and 400 kOhm, the extracted CMFB margin is 38.1 to 43.0 deg; with 20 and 80 kOhm the outputs rest 15 to 35 mV below vcm and the CMFB gain at 10 Hz is 22 to 24 dB
+     - high
+     - as case 93 for the margin; the least feedback resistance in the datasheet
+     - open; pamkit:view:datasheet
+   * - 96. The pm row, met on the earlier block's extraction, misses on this one's at 15 of 18 points, 58.73 deg at its least (ss, 125 C, 1.26 V), while the unity-gain frequency is now met there, 20.35 MHz at its least
+     - high
+     - not mended; the point chosen again with the layout's wiring in the model, without trading the differential margin for the common-mode one
+     - open; ota:spec:pm
+   * - 97. The model's CMFB loop reads 10.3 to 10.9 deg above the cmheld bench on the schematic at every point and its crossing 26 % higher (13.26 against 10.52 MHz at ss, -40 C, 1.14 V); an ideal ibias explains the crossing, and holding all five bias nodes gains at most 1.4 deg
+     - high
+     - not mended; ibias as a node of the model and the wiring added, and an agreement test of cmfb_pm within 2 deg and cmfb_ugf within 10 %
+     - open; pamkit:sizing:forward
+   * - 98. The VB3 capacitor reads 1029 to 1049 fF over the 18 points and the block starts from its supply ramp, but on the extraction it adds only 0.4 to 0.6 deg to the held loop, since the extracted VB3 net already carries 690 fF
+     - low
+     - kept; on the schematic it lifts the held loop from 47.0 to 54.4 deg at ss, -40 C, 1.14 V. Its size could come from the extracted net
+     - tests/test_decap.py
+   * - 99. A capacitance on the ibias pin costs the extracted held loop 4.3 to 5.8 deg at 10 pF and 7.3 to 9.0 deg at 1 uF, while every bench feeds ibias from an ideal source
+     - medium
+     - not mended; the largest pin capacitance and a high-impedance reference in the datasheet, or a filter on the sinks' gate line inside the block
+     - open; pamkit:view:datasheet
+   * - 100. The CMFB probe unwrapped its phase from 10 Hz, where the extracted block with the inputs held sits near +-180 deg, so its sense check at 100 kHz could be 360 deg off and withhold a sound loop's margin
+     - medium
+     - the phase is read modulo 360 deg at 100 kHz and at the crossing (1262940)
+     - mended; tests/test_crossing_fit.py, a planted loop at -178 deg
+   * - 101. At 3 points a decade the extracted cmheld phase reads 0.6 to 0.7 deg low at 125 C against 40 points a decade (40.41 against 41.09 deg), while tests/test_bench_resolution.py holds 0.2 deg only for loop and cmloop at tt on the schematic
+     - low
+     - not mended; a second AC run over one decade around the first fall, and the resolution test on cmheld at ss, 125 C, 1.14 V
+     - open; listed here
+   * - 102. With the inputs held, 1 mV at an input drives the outputs 424 to 572 mV apart, the common mode 67 to 109 mV off and the CMFB gain at 10 Hz to -4.3 dB at ss, -40 C, 1.14 V, so the held figure exists only at balance
+     - medium
+     - not mended; a wider linear range of the sense pairs, or the datasheet's statement that with held inputs the common mode is not held
+     - open; pamkit:view:datasheet
+   * - 103. The CMFB ports sit on metal 5 at the bottom edge, 405 um below the signal pins on the power grid's layer, the signal inputs are 534 um apart, and 100 fF of user wire on cmfb_in costs the extracted held loop 4.7 deg
+     - low
+     - not mended; metal 5 obstructed over the straps in the LEF, and the datasheet's largest wire between the two pins
+     - open; pamkit:view:lef
+   * - 104. The block covers 219866 um2, 8.1 times the model's 27217 um2
+     - low (a stretch row)
+     - not mended; area_overhead fitted to the drawn floorplan
+     - printed by signoff run as the area stretch row, missed
+

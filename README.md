@@ -2,7 +2,7 @@
 
 pamkit is a Python library of SKY130 analog layout primitives with a gm/ID lookup-table sizing engine. It is proved on a fully differential folded-cascode OTA with continuous-time common-mode feedback at 1.2 V, whose specification is signoff/ota.limits.toml.
 
-This release holds every layout primitive that the block is built from (finger rows, common-centroid pairs, interdigitated mirrors, the MIM capacitor array and the guard ring with its deep n-well option), their test cells, the centroid check and the guard-ring rule, the device tables with their lookup, the sizing engine with its refinement in ngspice, the block's schematic with the eight benches of its specification (doc/block.rst), and the layout of the whole block from its three parts, the core, the CMFB and the bias, each clean in DRC and LVS and extracted with wire resistance, with the mirror-symmetry check (doc/layout.rst). The block's rows were judged on its extraction outside CI (doc/block.rst, section Extracted block); CI judges them on the schematic until the benches on the extraction fit its time, and each open item is listed in signoff/pending.
+This release holds every layout primitive that the block is built from (finger rows, common-centroid pairs, interdigitated mirrors, the MIM capacitor array and the guard ring with its deep n-well option), their test cells, the centroid check and the guard-ring rule, the device tables with their lookup, the sizing engine with its refinement in ngspice, the block's schematic with the nine benches of its specification (doc/block.rst), and the layout of the whole block from its three parts, the core, the CMFB and the bias, each clean in DRC and LVS and extracted with wire resistance, with the mirror-symmetry check (doc/layout.rst). The block's rows were judged on its extraction outside CI (doc/block.rst, section Extracted block); CI judges them on the schematic until the benches on the extraction fit its time, and each open item is listed in signoff/pending.
 
 ## Set-up and commands
 
@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | designs/ota.toml | the chosen point, written by `make choose` |
 | pamkit/block.py | the netlists of the block and of its parts out of the primitives |
 | pamkit/benchdeck.py | the benches as standalone ngspice decks, for the refinement and the tests |
-| benches/ | the block's ngspice benches, the fixture that each includes, and crossings.py, which runs them at sf and fs |
+| benches/ | the block's ngspice benches, the fixture and the CMFB probe that they include, and crossings.py, which runs them at sf and fs |
 | pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, capacitor array, guard ring, the test cells' builder, the placement and routing of the block's parts, the block assembled from them (top.py), and the wire widths from the current density |
 | pamkit/netlist.py | SPICE writer shared by the primitives |
 | pamkit/checks/ | the centroid check, the mirror-symmetry check, the guard-ring rule and the lookup check |
