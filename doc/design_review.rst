@@ -602,7 +602,7 @@ Cases 77 to 90 come from a review of the whole block's layout by a helper with n
 CMFB loop with the inputs held
 ------------------------------
 
-Case 92 is the fault of the held loop. Cases 93 to 104 come from a review by a helper with no part in the work, which read the plan, the specification and the requirement and ran standalone decks on the schematic and on the extraction at ead90af, outside CI.
+Case 92 is the fault of the held loop, and cases 105 and 106 are tests of the present point that fail. Cases 93 to 104 come from a review by a helper with no part in the work, which read the plan, the specification and the requirement and ran standalone decks on the schematic and on the extraction at ead90af, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -664,4 +664,12 @@ Case 92 is the fault of the held loop. Cases 93 to 104 come from a review by a h
      - low (a stretch row)
      - not mended; area_overhead fitted to the drawn floorplan
      - printed by signoff run as the area stretch row, missed
+   * - 105. At the present point the supply bench's 1 us steps turn a block with swapped inputs, whose positive feedback should latch it, into a ring at the step rate (0.13 mV at 70 us), so the bench reads its supply current; with 20 ns steps it latches and the figure is withheld
+     - medium
+     - not mended; a shorter largest step in the supply bench, whose cost on the extraction is not measured; the loop bench withholds pm_deg of such a block
+     - listed miss; tests/test_benches.py (xfail)
+   * - 106. The model's DC gain at the present point is 1.2 dB below the loop bench's at tt, 27 C (61.7 against 62.9 dB at 1.14 V), past the agreement test's 1.0 dB, because its VB3 is 14 mV low and its folding and top-drain nodes sit 11 to 15 mV nearer the sinks' and sources' knees
+     - low
+     - not mended; the model's VB3 diode stack brought within a few mV of ngspice's
+     - listed miss; tests/test_model_agreement.py (xfail)
 
