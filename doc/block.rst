@@ -49,16 +49,18 @@ Every device is a whole number of 2 um fingers at one of the tables' lengths (de
    * - CMFB
      - two native pairs (nfet_03v3_nvt) that compare each output with vcm on NMOS sense tails; their vcm-side drains meet at node Y, fed by a PMOS CMFB source on VBS, and the rest of its current flows through a PMOS cascode on VB4 into the NMOS CMFB diode at cmfb_out
    * - bias
-     - ibias into the sink replica under its cascode replica on VB3; NMOS legs from the sink replica's gate into the PMOS tail and source replicas (VBP, VBS) and the PMOS VB4 diode; a PMOS leg from VBP into the NMOS VB3 diode stack
+     - ibias into the sink replica under its cascode replica on VB3; NMOS legs from the sink replica's gate into the PMOS tail and source replicas (VBP, VBS) and the PMOS VB4 diode; a PMOS leg from VBP into the NMOS VB3 diode stack; an NMOS gate capacitor of at least 1 pF from VB3 to vss (bottom_decap)
    * - start-up
      - none: with ibias flowing, the bias has no state without current (judged by reading), since the ibias pin rises onto the legs' gates until VB3 turns the cascode replica on; the supply bench starts the block from a supply ramp at every corner (section Results)
+
+VB3 comes from one diode stack at the leg current, so its impedance is tens of kOhm, and the bottom cascodes' gate capacitance carries the common mode of the folding nodes onto it. The gate capacitor bottom_decap, 18 fingers of nfet_01v8_lvt at L = 4 um, holds VB3 near the CMFB loop's crossing. A run of tests/test_decap.py at ead90af reads 1.04 pF on it at tt and 27 C with its gate at VB3, which is 0.786 V in the loop bench at 1.14 V. Without it the cmheld bench reads a phase margin of 46.9 deg at ss, -40 C and 1.14 V on the schematic, against 54.4 deg with it (standalone cmheld decks of pamkit/benchdeck.py at ead90af, with and without the capacitor's instance).
 
 Benches
 -------
 
-Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota`` and includes benches/fixture.sp: the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.2749 V, so the input common mode is 0.295 V at 1.14 V and 0.355 V at 1.26 V. Every figure holds at that input common mode only: with the inputs at the output common mode (shift = 0) the loop bench gave 48.2 dB and 15.6 MHz at ss, -40 C and 1.14 V, so the block is not a unity-gain buffer at vcm. Every bench runs under the KLU solver ([spice] of signoff/ota.toml, and pamkit/benchdeck.py for the standalone decks), which gives the figures of SPARSE to five digits in 23 to 41 % less time (design review, case 57), except the noise bench, which selects SPARSE because ngspice has no noise analysis under KLU. The loop, cmloop and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp. The settle bench sets no nodeset on the outputs, because its final value and the start of its transient hold each output 0.1 V from vdd/2, and from a nodeset at vdd/2 the extracted block needs gmin stepping for each of them.
+Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota``. Every bench but cmheld includes benches/fixture.sp, which holds the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. The cmheld bench does not include the fixture. DC sources hold both of its inputs at vdd/2 + shift, and each output carries {cload} alone. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.3577 V, so the input common mode is 0.2123 V at 1.14 V and 0.2723 V at 1.26 V. Every figure holds at that input common mode only. With the inputs at the output common mode (shift = 0) the outputs of the loop bench rest 109 mV below vcm at ss, -40 C and 1.14 V (a standalone loop deck of pamkit/benchdeck.py on the netlist of e9fa19e, which is the present one), far past the 20 mV at which the benches withhold their figures, so the block is no unity-gain buffer at vcm. Every bench runs under the KLU solver ([spice] of signoff/ota.toml, and pamkit/benchdeck.py for the standalone decks), which gives the figures of SPARSE to five digits in 23 to 41 % less time (design review, case 57), except the noise bench, which selects SPARSE because ngspice has no noise analysis under KLU. The loop, cmloop, cmheld and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp. The settle bench sets no nodeset on the outputs, because its final value and the start of its transient hold each output 0.1 V from vdd/2, and from a nodeset at vdd/2 the extracted block needs gmin stepping for each of them.
 
-The benches are written for their run time on an extracted netlist, where ngspice sets the netlist up again for every analysis after the first (about 2.4 s on the extracted core, against 0.03 s for an AC point). The AC benches and the noise bench therefore take their operating point from their first AC or noise run (option keepopinfo) and run no op of their own, and every bench except the noise bench keeps only the vectors that its figures use. In the HSPICE compatibility mode that the kit needs, ngspice solves every point of a DC sweep afresh from the nodeset, which takes seconds a point on the extracted core, so the swing bench ramps its input in a transient, where each step starts from the one before.
+The benches are written for their run time on an extracted netlist, where ngspice sets the netlist up again for every analysis after the first, which takes far longer than an AC point. The AC benches and the noise bench therefore take their operating point from their first AC or noise run (option keepopinfo) and run no op of their own, and every bench except the noise bench keeps only the vectors that its figures use. In the HSPICE compatibility mode that the kit needs, ngspice solves every point of a DC sweep afresh from the nodeset, which takes seconds a point on the extracted core, so the swing bench ramps its input in a transient, where each step starts from the one before.
 
 .. list-table::
    :header-rows: 1
@@ -68,13 +70,17 @@ The benches are written for their run time on an extracted netlist, where ngspic
      - figures
      - withheld (may_fail)
    * - loop
-     - AC at 3 points a decade from 10 Hz to 1 GHz, Tian's double injection through the feedback sources, each quantity the differential half of the two sides; the unity crossing is read on the curve through the five points around the first fall through 0 dB, with log frequency as a polynomial in the gain and the phase as a polynomial in log frequency
+     - AC at 3 points a decade from 10 Hz to 1 GHz, Tian's double injection through the feedback sources, each quantity the differential half of the two sides; the unity crossing is the root, found by bisection within the interval of the first fall through 0 dB, of the curve of gain through five points centred on the fall (the last point above 0 dB with two points before it and two after it, moved inwards at the ends of the sweep), and the phase is read on the curve through the same points
      - dc_gain_db (10 Hz), ugf_mhz, pm_deg, cm_error_mv
      - ugf_mhz and pm_deg when the loop has no crossing; pm_deg when the loop gain's phase at 10 Hz is 90 deg or more from 0, as in a block whose feedback is positive
    * - cmloop
-     - AC at 3 points a decade from 10 Hz to 1 GHz, Tian's double injection between cmfb_out and cmfb_in, the unity crossing read as in the loop bench
+     - AC at 3 points a decade from 10 Hz to 1 GHz, Tian's double injection between cmfb_out and cmfb_in (benches/cmprobe.sp), the unity crossing read as in the loop bench. The phase is read modulo 360 deg, within [-180, 180) at 100 kHz and within (-360, 0] at the crossing, because on an extracted block with the inputs held it can start near +180 or -180 deg at 10 Hz
      - dc_gain_db, ugf_mhz, pm_deg, cm_error_mv
-     - pm_deg when abs(cm_error_mv) > 20, or when the loop gain's phase at 10 Hz is 90 deg or more from 0
+     - pm_deg when abs(cm_error_mv) > 20, or when the loop gain's phase at 100 kHz is not between 0 and -180 deg
+   * - cmheld
+     - the cmloop probe without the fixture. DC sources hold each input at vdd/2 + shift and each output carries {cload} alone, as when sources drive the inputs. The differential path is open, and at 10 Hz it adds to the loop gain of an extracted block, so dc_gain_db there is not the CMFB's alone
+     - dc_gain_db, ugf_mhz, pm_deg, cm_error_mv
+     - as cmloop
    * - supply
      - transient: vdd ramps from 0 in 10 us, ibias (through a PMOS mirror, pfet_01v8_lvt at L = 4 um and W = 8 um, from an ideal reference) and vcm from 20 to 30 us, read at 70 us, with no .nodeset or .ic; steps of up to 1 us at reltol 1e-4
      - idd_ua (the mirror's diode current included), ibias_ua, cm_error_mv, and the largest common-mode and differential output errors from 60 to 70 us (cm_worst_mv, dm_worst_mv)
@@ -100,9 +106,9 @@ The benches are written for their run time on an extracted netlist, where ngspic
      - vpp_diff between the ends where the gain falls 6 dB below gain_db, the gain of a 10 Hz injection at rest; vod_low and vod_high, the ends; cm_shift_mv, the output common mode's move from rest at the low end and then at the high end
      - the range when abs(cm_error_mv) > 20, or when the gain stays within 6 dB to the end of a ramp
 
-tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and reads +3.0 and -3.0 mV against 0.0 without it.
+tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and in its run at ead90af reads +3.0 and -3.0 mV against 0.0 mV without it. The same file swaps the inputs of the supply bench at ss, -40 C and 1.14 V, so that the feedback is positive, and requires idd_ua withheld. That test is a listed miss, because under the bench's steps of up to 1 us the swapped block rests at its balance (dm_worst_mv 0.13 mV in a run of the test at ead90af) and its supply current is read. The supply bench therefore does not tell a latched block from a working one (design review, case 105).
 
-Each bench without a binding row is held against a hand calculation or a second simulation at tt, 27 C and 1.2 V in tests/test_stretch_benches.py.
+Each bench without a binding row is held against a hand calculation or a second simulation at tt, 27 C and 1.2 V in tests/test_stretch_benches.py. The readings below are those of a run of that file at ead90af, in which every test passed but the listed miss named after the table.
 
 .. list-table::
    :header-rows: 1
@@ -112,16 +118,18 @@ Each bench without a binding row is held against a hand calculation or a second 
      - reading, tolerance
    * - noise
      - the model's noise at the block's point (each device of the input pair, sinks, correction devices and top sources, 4kT gamma gm and flicker, referred by the input device's gm), and the input pair's thermal noise alone as a floor
-     - 10.96 against 11.42 nV/rtHz, 15 %
+     - 12.47 against 13.13 nV/rtHz, 15 %
    * - settle
-     - slew_v_us against (I_tail / 2 + min(I_tail / 2, I_source)) / c_out with the model's currents and output capacitance; ts_ns of a 40 mV step, which stays linear, against ln(1000) closed-loop time constants of the loop bench's unity-gain frequency
-     - 16.9 against 15.6 V/us, 20 %; 27.4 ns against 40.2 ns, from half to all of it
+     - slew_v_us against (I_tail / 2 + min(I_tail / 2, I_source)) / c_out with the model's currents and output capacitance; ts_ns against the model's settling time; ts_ns of a 40 mV step, which stays linear, against ln(1000) closed-loop time constants of the loop bench's unity-gain frequency
+     - 19.4 against 18.9 V/us, 20 %; 48.1 against 38.0 ns, 25 %; 30.3 ns against 37.4 ns, from half to all of it
    * - swing
      - each end of the range held as an operating point, with the gain of a 10 Hz injection there and the output common mode
-     - 6 dB below gain_db within 0.5 dB; the common mode within 3 mV of cm_shift_mv
+     - 5.82 dB below gain_db at both ends, against 6 dB within 0.5 dB; the common mode 0.17 mV from cm_shift_mv, within 3 mV
    * - cmrr
      - one finger of one input device widened from 2 to 3 um and no other mismatch, against the same sample with the feedback opened at 10 Hz by a 10\ :sup:`12` H choke, where Add = vod / vid and Acd = vod / vic are read directly
-     - 103.75 dB both ways, 0.5 dB; without the finger the bench reads 266 dB
+     - 99.85 dB both ways, 0.5 dB; without the finger the bench reads 276 dB
+
+The same file holds the model's swing (allowed_swing) against the swing bench within 25 %. That test is a listed miss, since the model reads 0.429 V against the bench's 0.582 V in that run.
 
 tests/test_bench_resolution.py holds each bench's coarse sweep, ramp or time step against a finer run of the same deck at tt, 27 C and 1.2 V.
 
@@ -132,7 +140,7 @@ tests/test_bench_resolution.py holds each bench's coarse sweep, ramp or time ste
      - held against
      - tolerance
    * - loop, cmloop
-     - the same deck at 40 points a decade
+     - the same deck at 40 points a decade. tests/test_crossing_fit.py holds the CMFB probe against the hand calculation on a loop whose gain flattens past its crossing and on one whose phase starts near +180 deg at 10 Hz (0.3 % and 0.2 deg). The cmheld bench reads through the probe of cmloop (benches/cmprobe.sp) and has no resolution test of its own
      - dc_gain_db 0.02 dB, ugf_mhz 0.3 %, pm_deg 0.2 deg
    * - supply
      - steps of 0.1 us at the default reltol
@@ -147,12 +155,12 @@ tests/test_bench_resolution.py holds each bench's coarse sweep, ramp or time ste
      - a DC sweep in 25 mV steps around the high end of the range
      - vod_high 0.2 %
 
-A step applied through the feedback sources first divides between the input gates and the loads: about a third of it reaches the outputs within the 0.1 ns edge (vod jumps from -0.200 to -0.057 V at tt, 27 C), which is why the slew rate is taken from 1 ns after the step.
+A step applied through the feedback sources first divides between the input gates and the loads, and about a quarter of it reaches the outputs within the 0.1 ns edge (vod moves from -0.200 V at 4.9 ns to -0.103 V at 5.1 ns in the settle deck at tt, 27 C and 1.2 V, run standalone at ead90af), which is why the slew rate is taken from 1 ns after the step.
 
 Results
 -------
 
-The block is point 1 of the set with the margins of the exploration at 7d08f2f (doc/sizing.rst), written to designs/ota.toml by ``make choose``. Its input common mode is 0.295 V at 1.14 V (shift = -0.2749 V), and 0.355 V at 1.26 V. ``signoff run signoff/ota.toml --only spec -v`` on the netlists of beb25a7, which the later commits did not change, ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point, and every offset sample gave a figure. A part of the margin of 1 meets the row with the margin of designs/ota-space.toml (3 dB, 10 %, 5 deg, 10 deg, 5 % and a quarter of the offset limit), and 0 at its limit. Two rows miss their margin: the CMFB phase margin (0.88 of it) and the supply current (0.91 of it, 143.2 uA against 142.5 uA); the design review, cases 49 to 52, gives the points tried for a block with every margin. The model's worst figures are those of designs/ota.toml; the model's supply current leaves out the 2.5 uA of the bench mirror's diode.
+The block is point 3 of the set with the margins of the exploration at adab7be (doc/sizing.rst), written to designs/ota.toml by ``make choose`` at 51c74e8. Of the four points with every margin in the model it meets the most stretch rows in the model (two) and has the greatest least part of its margins among those. ``signoff run signoff/ota.toml --only spec -v -j 3`` at ead90af ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point, and every run, offset samples included, gave its figures. A part of the margin of 1 meets the row with the margin of designs/ota-space.toml (3 dB, 10 %, 5 deg, 10 deg, 5 % and a quarter of the offset limit), and 0 meets it at its limit. The CMFB margin of 10 deg is applied to both CMFB rows, because the model's cmfb_pm is the loop with the inputs held (doc/model.rst). Two rows miss their margin, pm (0.71 of it) and cmfb_pm_held (0.94 of it). The model's worst figures are those of designs/ota.toml. The model has no figure for the CMFB loop in the fixture's unity feedback, and its supply current leaves out the 2.5 uA of the bench mirror's diode.
 
 .. list-table::
    :header-rows: 1
@@ -166,50 +174,57 @@ The block is point 1 of the set with the margins of the exploration at 7d08f2f (
      - at
    * - dc_gain
      - at least 50 dB
-     - 56.82 dB
+     - 58.61 dB
      - ff, 125 C, 1.14 V
-     - 2.27
-     - 56.30 dB
+     - 2.87
+     - 58.28 dB
      - ff, 125 C, 1.14 V
    * - ugf
      - at least 20 MHz
-     - 22.98 MHz
-     - ss, 125 C, 1.14 V
-     - 1.49
-     - 22.64 MHz
+     - 24.74 MHz
+     - ff, 125 C, 1.14 V
+     - 2.37
+     - 24.68 MHz
      - ss, 125 C, 1.14 V
    * - pm
      - at least 60 deg
-     - 65.7 deg
-     - ss, -40 C, 1.26 V
-     - 1.14
-     - 66.6 deg
-     - ss, -40 C, 1.26 V
+     - 63.55 deg
+     - ss, 27 C, 1.26 V
+     - 0.71
+     - 70.52 deg
+     - ss, -40 C, 1.14 V
    * - cmfb_pm
      - at least 45 deg
-     - 53.8 deg
-     - ss, -40 C, 1.26 V
-     - 0.88
-     - 58.5 deg
+     - 61.71 deg
+     - ss, -40 C, 1.14 V
+     - 1.67
+     - none
+     -
+   * - cmfb_pm_held
+     - at least 45 deg
+     - 54.37 deg
+     - ss, -40 C, 1.14 V
+     - 0.94
+     - 64.95 deg
      - ss, -40 C, 1.14 V
    * - supply_current
      - at most 150 uA
-     - 143.2 uA
+     - 141.91 uA
      - ff, 125 C, 1.26 V
-     - 0.91
-     - 139.7 uA
+     - 1.08
+     - 138.31 uA
      - ff, 125 C, 1.26 V
    * - offset
      - -6 to 6 mV, mean and 3 sigma
-     - 2.90 mV
+     - 4.43 mV
      - ff, -40 C
-     - 2.07
-     - 3.02 mV (3 sigma)
+     - 1.05
+     - 4.33 mV (3 sigma)
      - ff, -40 C, 1.26 V
 
-The supply bench read idd_ua at all 18 points, which it withholds unless the outputs end within 20 mV of vcm, so the block started from a supply ramp at every point. Without mismatch the loop bench's output common mode lies from 12.7 mV below to 5.2 mV above vcm over the 18 points, and the supply bench ends 13.0 mV below vcm at ff, 125 C and 1.14 V (the only supply points read).
+The supply bench read idd_ua at all 18 points, which it withholds unless the outputs end within 20 mV of vcm, and the currents it read are those of the working state, so the block started from a supply ramp at every point. Without mismatch the loop bench's output common mode lies from 6.26 mV below vcm (ss, 125 C, 1.14 V) to 3.79 mV above it (ff, -40 C, 1.26 V) over the 18 points. The CMFB loop's phase margin in the fixture's unity feedback (cmfb_pm) is at least 5.6 deg above that with the inputs held (cmfb_pm_held) at every point. Over the 270 offset samples the CMFB loop gain at 10 Hz is 27.4 dB at least and the differential loop gain 60.2 dB at least.
 
-``signoff sim signoff/ota.toml noise settle swing cmrr`` at ecdf92a ran the four benches of the stretch rows on the schematic at each corner's own temperature and supply (tt, 27 C, 1.2 V; ss, 125 C, 1.14 V; ff, -40 C, 1.26 V), and the cmrr bench on 30 fixed-seed mismatch samples at tt. The stretch rows gate nothing. Three are met, and the swing row misses at every corner. The model's figures are those of the block's point at the same corner and supply. The model has no CMRR.
+The same run ran the benches of the stretch rows on the schematic at each corner's own temperature and supply (tt at 27 C and 1.2 V, ss at 125 C and 1.14 V, ff at -40 C and 1.26 V), and the cmrr bench on 30 fixed-seed mismatch samples at tt. The stretch rows gate nothing. Noise, cmrr and settling are met, and the swing row misses at every corner. The model's figures are those of the block's point at the same corner and supply (``model.evaluate`` at ead90af on designs/ota.toml). The model has no CMRR. The area row is read on the layout and misses (doc/layout.rst, section Block).
 
 .. list-table::
    :header-rows: 1
@@ -222,43 +237,43 @@ The supply bench read idd_ua at all 18 points, which it withholds unless the out
      - model at tt, ss, ff
    * - noise
      - at most 20 nV/rtHz at 1 MHz
-     - 10.96
-     - 13.84
-     - 9.07
-     - 11.42, 14.20, 9.60
+     - 12.47
+     - 15.69
+     - 10.23
+     - 13.13, 16.21, 10.97
    * - settling
      - at most 100 ns to 0.1 %
-     - 56.2
-     - 56.3
-     - 49.6
-     - 46.0, 51.3, 42.7
+     - 48.1
+     - 44.7
+     - 43.2
+     - 38.0, 41.7, 34.8
    * - swing
      - at least 0.8 V peak to peak
-     - 0.592 (missed)
-     - 0.585 (missed)
-     - 0.647 (missed)
-     - 0.377, 0.477, 0.313
+     - 0.582 (missed)
+     - 0.501 (missed)
+     - 0.617 (missed)
+     - 0.429, 0.530, 0.366
    * - cmrr
      - at least 60 dB, every sample
-     - 76.1 (sample 25), up to 129.2
+     - 73.84 (sample 14), up to 119.18
      - not run
      - not run
      - none
 
-Beside them the benches read a slew rate of 16.9, 15.9 and 17.7 V/us (model 15.6, 15.0 and 16.2 V/us), an integrated input noise of 50.2, 64.2 and 41.4 uV from 1 Hz to 20 MHz, and an output common mode that rises 63.5, 25.2 and 101.9 mV from rest at either end of the swing range. The swing is set by the CMFB's sense pairs: once a native pair has steered most of its tail, the output common mode climbs and the gain falls, as case 20 of the plan's fourth review foresaw. The model's swing is four times the CMFB's linear range at 90 % steering, which reads 18 to 52 % below the bench, and its swing from the output devices' headroom alone is 1.16, 0.86 and 1.40 V (design review, case 55). Over the 30 cmrr samples the CMFB loop gain at 10 Hz is 36.0 dB at least and the differential gain 59.4 dB at least. The model's estimate of the drawn area is 22700 um2, against the 5000 um2 of the area row; the layout is not drawn.
+Beside them the benches read a slew rate of 19.4, 17.8 and 20.2 V/us (model 18.9, 18.3 and 19.5 V/us), an integrated input noise of 57.1, 72.5 and 46.6 uV from 1 Hz to 20 MHz, and an output common mode that rises 42.0, 10.9 and 77.5 mV from rest at either end of the swing range. The swing is set by the CMFB's sense pairs. Once a native pair has steered most of its tail, the output common mode climbs and the gain falls, as case 20 of the plan's fourth review foresaw. The model's swing is four times the CMFB's linear range at 90 % steering, which reads from 41 % below to 6 % above the bench, and its swing from the output devices' headroom alone is 1.17, 0.77 and 1.41 V (design review, case 55). Over the 30 cmrr samples the CMFB loop gain at 10 Hz is 34.3 dB at least and the differential gain 63.1 dB at least.
 
-The input common mode of the benches is 0.295 V at 1.14 V. ``benches/crossings.py --processes tt ss ff --input-common-mode V`` at 53f0b97 ran the loop, cmloop and supply benches at the specification's 18 points with other input common modes (V at 1.14 V, each 0.06 V higher at 1.26 V). Every binding row of those benches held at 0.15 and 0.45 V, as at 0.295 V. At 0.10 V the unity-gain frequency fell to 19.4 MHz (ff, 125 C, 1.14 V), and at 0.05 V the DC gain to 47.3 dB there too; at 0.50 V one cmloop and one supply run gave no figure, and at 0.55 V four of each, where the output common mode left vcm by 64 mV (ss, -40 C, 1.14 V), because the tail has no headroom left. So the rows hold from about 0.15 to 0.45 V at 1.14 V; the points between the tried values were not run, and the offset row was run at 0.295 V only.
+At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``make crossings`` (benches/crossings.py) at 17372ed ran the loop, cmloop, cmheld and supply benches on the schematic and found every binding row of those benches met. The worst figures are dc_gain 56.21 dB (fs, 125 C, 1.14 V), ugf 23.55 MHz (fs, 125 C, 1.14 V), pm 63.90 deg (fs, -40 C, 1.26 V), cmfb_pm 61.70 deg (sf, -40 C, 1.26 V), cmfb_pm_held 53.28 deg (sf, -40 C, 1.14 V) and the supply current 146.19 uA at most (fs, 125 C, 1.26 V). The probes of 17372ed read the crossing on the five points from one before the last point above 0 dB, one point earlier than the present probes, and the crossings have not been run with the present probes. signoff judges none of these points (design review, section Corner crossings).
 
-At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``make crossings`` (benches/crossings.py) at 53f0b97 found every binding row of the loop, cmloop and supply benches met: dc_gain 55.16 dB (fs, 125 C, 1.14 V), ugf 23.05 MHz (sf, 125 C, 1.14 V), pm 66.3 deg (fs, -40 C, 1.14 V), cmfb_pm 53.3 deg (sf, -40 C, 1.26 V) and the supply current 147.1 uA at most (fs, 125 C, 1.26 V). signoff judges none of these points (design review, section Corner crossings).
+Two studies have not been run at this point. The range of input common mode over which the rows hold has not been measured, and the offset bench has not been run on more than its 30 samples a corner and temperature.
 
-``signoff sim signoff/ota.toml offset --schematic --corner tt --samples 300 --at temp=27`` at 53f0b97 ran the offset bench on 300 fixed-seed mismatch samples at tt, 27 C and 1.2 V: every sample gave a figure, the mean is 0.05 mV and the sigma 0.93 mV, so the mean and three sigma span -2.74 to 2.84 mV against the limit of 6 mV. The least CMFB loop gain at 10 Hz over the samples is 36.0 dB, the least differential gain 59.2 dB, and the output common mode lies within 14.0 mV of vcm in every sample.
+From 1262940 on, the CMFB probe reads its phases modulo 360 deg. That leaves every figure of the schematic run above and of the extracted run below as it is, since every phase that their cmloop and cmheld runs read lies within the ranges kept.
 
 ``signoff sim signoff/ota.toml BENCH --schematic`` prints each bench's figures at every point and leaves them in build/signoff/ota.sim.BENCH/spec/values.csv.
 
 Extracted block
 ---------------
 
-Once the block is listed with its layout (doc/layout.rst), signoff simulates every bench on its RC extraction. The block is drawn, but signoff/ota.toml lists it without its layout for now, because on its extraction the benches take about 75 minutes of ``.ci/run`` on 2 cores against 60 (design review, case 79), so CI judges the rows on the schematic and the figures below come from runs outside CI. ``signoff run signoff/ota.toml --only spec -v -j 5`` on the layout of b66cb67 with the benches of the following commit (the swing bench as it stood before its end search was moved to the first 25 mV step) gave the extracted figures below at the same 18 points and 30 samples. The schematic column is the ROW/schematic items of ``.ci/run`` at 732d076, with the same benches.
+Once the block is listed with its layout (doc/layout.rst), signoff simulates every bench on its RC extraction. signoff/ota.toml lists the block without its layout, because on its extraction the benches take longer than CI's 60 minutes on 2 cores (design review, case 79). CI therefore judges the rows on the schematic, and the extracted figures below come from a run outside CI, ``signoff run signoff/x_ota.toml --only spec -v -j 7`` at ead90af, in which signoff/x_ota.toml is signoff/ota.toml with the empty layout of the cell ota removed (a copy that is not committed). It extracted the block and ran every bench on the extraction at the same 18 points and 30 samples as the schematic run of section Results, whose figures form the schematic column. Every run on the extraction, the offset and cmrr samples included, gave its figures. Each difference below is between the two worst figures, which need not lie at the same point.
 
 .. list-table::
    :header-rows: 1
@@ -268,56 +283,78 @@ Once the block is listed with its layout (doc/layout.rst), signoff simulates eve
      - schematic, worst
      - extracted, worst
      - where (extracted)
+     - difference
    * - dc_gain
      - at least 50 dB
-     - 56.82 dB
-     - 56.58 dB
+     - 58.61 dB
+     - 58.30 dB
      - ff, 125 C, 1.14 V
+     - -0.32 dB
    * - ugf
      - at least 20 MHz
-     - 22.97 MHz
-     - 18.27 MHz, missed at the six points at 125 C
-     - ss, 125 C, 1.14 V
+     - 24.74 MHz
+     - 20.35 MHz
+     - ff, 125 C, 1.14 V
+     - -17.7 %
    * - pm
      - at least 60 deg
-     - 65.65 deg
-     - 60.35 deg
-     - ss, -40 C, 1.26 V
+     - 63.55 deg
+     - 58.73 deg, missed at 15 of 18 points
+     - ss, 125 C, 1.26 V
+     - -4.82 deg
    * - cmfb_pm
      - at least 45 deg
-     - 53.82 deg
-     - 49.03 deg
-     - ss, 27 C, 1.26 V
+     - 61.71 deg
+     - 56.35 deg
+     - ss, 27 C, 1.14 V
+     - -5.37 deg
+   * - cmfb_pm_held
+     - at least 45 deg
+     - 54.37 deg
+     - 39.43 deg, missed at all 18 points
+     - ss, 27 C, 1.14 V
+     - -14.94 deg
    * - supply_current
      - at most 150 uA
-     - 143.17 uA
-     - 142.79 uA
+     - 141.91 uA
+     - 141.32 uA
      - ff, 125 C, 1.26 V
+     - -0.59 uA
    * - offset
      - -6 to 6 mV, mean and 3 sigma
-     - 2.69 mV
-     - 2.59 mV
+     - 4.43 mV
+     - 4.33 mV
      - ff, -40 C
+     - -0.10 mV
    * - noise (stretch)
      - at most 20 nV/rtHz
-     - 13.84
-     - 13.99
+     - 15.69
+     - 15.88
      - ss
+     - +0.19
    * - cmrr (stretch)
      - at least 60 dB
-     - 77.86 dB
-     - 79.25 dB
-     - tt, sample 17
+     - 73.84 dB
+     - 75.39 dB
+     - tt, sample 10
+     - +1.55 dB
    * - settling (stretch)
      - at most 100 ns
-     - 56.33 ns
-     - 81.87 ns
+     - 48.13 ns
+     - 67.84 ns
      - ss
+     - +19.71 ns
    * - swing (stretch)
      - at least 0.8 V
-     - 0.585 V
-     - 0.565 V, missed
+     - 0.501 V
+     - 0.496 V, missed
      - ss
+     - -0.005 V
+   * - area (stretch)
+     - at most 5000 um2
+     - not read
+     - 219866 um2, missed
+     - bounding box of ota
+     -
 
-The layout's wiring costs the loop about a fifth of its unity-gain frequency, and the unity-gain frequency row misses at 125 C, where the input pair's transconductance is lowest. It stays open in signoff/pending until the wiring is fed back into the sizing model and the block is sized again. The phase margin holds by 0.35 deg only after the pairs' trunks were spaced (design review, case 74). The offset bench's two combined runs read the same figures as the four separate Tian runs before them: on the schematic at the 9 corner and temperature points with 4 samples each, gain_db, cmfb_gain_db and vos_mv agreed within 4e-7 dB, 0 dB and 1e-10 mV. The extracted figures above were made with the three-run form of the offset bench, which agrees with both to the same digits.
-
+The CMFB loop's phase margin holds on the extraction only with the fixture's unity feedback, where the input gates load the outputs. There cmfb_pm is met at every point, and with the inputs held by DC sources (cmfb_pm_held) the loop misses 45 deg at all 18 points. The layout's wiring costs the differential loop 17.7 % of its unity-gain frequency at the worst point, so the ugf row holds by 1.7 %, short of its 10 % margin, and the pm row misses at 15 of 18 points. The wiring that the extraction puts on the CMFB's nodes is given in doc/layout.rst, section Block. Without mismatch the loop bench's output common mode on the extraction lies from 3.45 mV below to 6.81 mV above vcm over the 18 points, and over the 270 offset samples the CMFB loop gain at 10 Hz is 26.7 dB at least and the differential loop gain 60.2 dB at least. The settle bench reads a slew rate of 15.4, 14.2 and 16.3 V/us on the extraction at tt, ss and ff.

@@ -17,43 +17,45 @@ The core holds the PMOS input pair and tail, the NMOS sinks with the correction 
      - width x height (um)
    * - tail
      - tail, vbp
-     - ota_tail, 302 fingers in 4 rows, L = 4 um
-     - 341.67 x 26.04
-
+     - ota_tail, 471 fingers in 4 rows, L = 3 um
+     - 401.85 x 26.04
    * - input
      - input pair, inp and inn, from tail to foldn and foldp
-     - ota_input, pair of 380 fingers a device, L = 0.75 um
-     - 407.13 x 18.49
+     - ota_input, pair of 204 fingers a device, L = 0.75 um
+     - 224.09 x 18.49
    * - source
      - top sources, vbs, on ptopp and ptopn
-     - ota_source, pair of 88 fingers a device, L = 2 um
-     - 215.95 x 18.49
+     - ota_source, pair of 116 fingers a device, L = 4 um
+     - 516.07 x 18.49
    * - top
      - top cascodes, vb4, from ptopp to outp and ptopn to outn
-     - ota_top, 11 fingers, L = 1.5 um, twice
-     - 54.24 x 8.00
+     - ota_top, 23 fingers, L = 1.5 um, twice
+     - 47.60 x 8.00
    * - bottom
      - bottom cascodes, vb3, from outp to foldp and outn to foldn
-     - ota_bottom, 9 fingers, L = 0.75 um, twice
-     - 30.36 x 7.88
+     - ota_bottom, 11 fingers, L = 3 um, twice
+     - 45.51 x 7.88
    * - sink
      - sinks, ibias, on foldp and foldn
-     - ota_sink, pair of 44 fingers a device, L = 4 um
-     - 207.08 x 18.38
+     - ota_sink, pair of 32 fingers a device, L = 3 um
+     - 121.60 x 18.38
    * - correction
      - correction devices, cmfb_in, on foldp and foldn
-     - ota_correction, pair of 16 fingers a device, L = 0.75 um
-     - 28.46 x 18.38
-The input pair and the tail sit inside an n-tap guard ring (``ring.tap_ring``) on the pair's body net, vdd at the present point. The ring's tap stands in an n-well frame of its own, 2 um outside both cells and a well space (1.27 um) clear of their wells, and the band below the ring is moved down by what the frame needs beyond the 3 um band gap. A ring in one n-well with the devices makes that well one resistive sheet, and the RC extraction couples every body and tap contact on it to the others. The core extracted that way held 111737 resistors, 90477 of them on vdd. With the frame it holds 36473, 15204 of them on vdd (``signoff run signoff/ota.toml --only drc,lvs,pex`` at 252e086, before the pairs' trunks were spaced). In a trial with the frame 2.5 um out and only the core extracted, the loop bench read 20.25 MHz and 57.12 deg against 20.26 MHz and 57.13 deg with the shared well, at tt, 27 C and 1.14 V, and ran in 33 s against 74 s. The CMFB and the bias are placed and routed the same way (section Other parts).
+     - ota_correction, pair of 4 fingers a device, L = 0.75 um
+     - 15.98 x 18.38
+
+The cells' sizes are their bounding boxes in the GDS that ``pamkit layout --design designs/ota.toml`` writes at ead90af.
+
+The input pair and the tail sit inside an n-tap guard ring (``ring.tap_ring``) on the pair's body net, vdd at the present point. The ring's tap stands in an n-well frame of its own, 2 um outside both cells and a well space (1.27 um) clear of their wells, and the band below the ring is moved down by what the frame needs beyond the 3 um band gap. A ring in one n-well with the devices would make that well one resistive sheet, on which the RC extraction couples every body and tap contact to the others, and the frame keeps the ring's well apart. The CMFB and the bias are placed and routed the same way (section Other parts).
 
 Routing
 ~~~~~~~
 
-Every pin of a primitive (pamkit/layout/canvas.py, ``Pin``) is a net, a layer, a box and a side, moved into place with its cell. A net reaches a vertical metal 3 track in a channel 2 um outside the widest band. The first net of each differential pair (outp, ptopp, foldp, inp) is routed in the left channel only, the second in the right channel only, and every other net in both. A metal 3 strap of a pin takes a via3 where it is met. A metal 2 trunk or the ring's metal 1 is first carried out past its cell on its own layer and lifted on a metal 3 riser. From there a 0.4 um metal 4 wire runs out to the net's track. The metal 4 wires of one cell and side are at least 0.7 um apart in y and stay within the pin's own band, so that a riser never reaches beside a wider cell above or below, and a pin and its mirror partner on the other side (the other net of its pair, or the same net) take the same y, so the two halves of every differential net are drawn as mirror images. A shared net with tracks in both channels is joined across the core by a metal 4 wire above every cell. Nothing else crosses the axis.
+Every pin of a primitive (pamkit/layout/canvas.py, ``Pin``) is a net, a layer, a box and a side, moved into place with its cell. A net reaches a vertical metal 3 track in a channel 2 um outside the widest band, except cmfb_in and cmfb_out, the two ends of the CMFB loop, which leave on metal 5 straps (section Straps). The first net of each differential pair (outp, ptopp, foldp, inp) is routed in the left channel only, the second in the right channel only, and every other net in both. A metal 3 strap of a pin takes a via3 where it is met. A metal 2 trunk or the ring's metal 1 is first carried out past its cell on its own layer and lifted on a metal 3 riser. From there a 0.4 um metal 4 wire runs out to the net's track. The metal 4 wires of one cell and side are at least 0.7 um apart in y and stay within the pin's own band, so that a riser never reaches beside a wider cell above or below, and a pin and its mirror partner on the other side (the other net of its pair, or the same net) take the same y, so the two halves of every differential net are drawn as mirror images. A shared net with tracks in both channels is joined across the core by a metal 4 wire above every cell. Apart from these wires, only the bars and straps of cmfb_in and cmfb_out reach the axis.
 
-The plan puts power on metal 1 and metal 2 rails and signals on metal 2 and metal 3. The core departs from it: the primitives already use metal 2 for their trunks and metal 3 for their straps on both sides, so every net of the core, vdd and vss among them, leaves its cell on metal 4 and runs in the channels on metal 3 (design review, case 65).
+The plan puts power on metal 1 and metal 2 rails and signals on metal 2 and metal 3. The core departs from it: the primitives already use metal 2 for their trunks and metal 3 for their straps on both sides, so every net of the core, vdd and vss among them, leaves its cell on metal 4 and runs in the channels on metal 3 (design review, case 65), and cmfb_in runs on metal 5.
 
-Each wire and cut is checked against the current of its net (pamkit/layout/wires.py). A net's current is the sum of the design currents of every drain and source on it, the most any of its wires can carry. The generator refuses a wire narrower than that current needs at the kit's current density and a single cut that cannot carry it. The kit states its limits only in the technology LEF of the sky130_fd_sc_hd library (DCCURRENTDENSITY AVERAGE of each layer, at a junction temperature of 90 C) and gives no derating to 125 C, so the rule uses them as stated. The currents are those of the design file, at the point's design corner and not at 125 C. At the present point the largest is 160 uA on the tail net, against 290 uA for one via and 840 uA for the narrowest wire that the core draws itself, a 0.3 um metal 2 trunk carried out at 2.8 mA/um. The primitives' own wires inside their cells are not checked.
+Each wire and cut is checked against the current of its net (pamkit/layout/wires.py). A net's current is the sum of the design currents of every drain and source on it, the most any of its wires can carry. The generator refuses a wire narrower than that current needs at the kit's current density and a single cut that cannot carry it. The kit states its limits only in the technology LEF of the sky130_fd_sc_hd library (DCCURRENTDENSITY AVERAGE of each layer, at a junction temperature of 90 C) and gives no derating to 125 C, so the rule uses them as stated. The currents are those of the design file, at the point's design corner and not at 125 C. At the present point the largest is 147 uA on the tail net, against 290 uA for one via and 840 uA for the narrowest wire that the core draws itself, a 0.3 um metal 2 trunk carried out at 2.8 mA/um. The primitives' own wires inside their cells are not checked.
 
 .. list-table::
    :header-rows: 1
@@ -64,13 +66,20 @@ Each wire and cut is checked against the current of its net (pamkit/layout/wires
      - 2.8 mA/um
    * - met3, met4
      - 6.8 mA/um
-   * - mcon, via, via2, via3
-     - 0.36, 0.29, 0.48 and 0.48 mA a cut
+   * - met5
+     - 10.17 mA/um
+   * - mcon, via, via2, via3, via4
+     - 0.36, 0.29, 0.48, 0.48 and 2.49 mA a cut
+
+Straps
+~~~~~~
+
+cmfb_in and cmfb_out have no tracks. A track runs the height of the block beside other nets, and its capacitance on the CMFB diode node would move that node's pole towards the CMFB loop's crossing. In each part, every pin of such a net rises to a 0.4 um metal 4 bar in the gap below its band, and a via4 joins the bar to metal 5 straps, 1.6 um wide, that run down to the part's bottom edge. cmfb_in has one strap on the axis, and cmfb_out two, 3.2 um to either side of it. In the core the bar of cmfb_in lies below the correction devices, and in the CMFB one bar of cmfb_out lies below the CMFB cascode and one below the CMFB diode. The net's name is labelled on each bar.
 
 Ports
 ~~~~~
 
-The core's ports are labelled on metal 3 pins at the top end of their tracks, on the core's top edge. In each channel the first port takes the outermost track, so that the ports read in the order of the subcircuit from each edge inwards. The inner nets (foldp, foldn, ptopp, ptopn, tail) are labelled on their tracks without a pin.
+The core's ports are labelled on metal 3 pins at the top end of their tracks, on the core's top edge, and cmfb_in on a metal 5 pin at the bottom end of its strap, on the core's bottom edge. In each channel the first port takes the outermost track, so that the ports read in the order of the subcircuit from each edge inwards. The inner nets (foldp, foldn, ptopp, ptopn, tail) are labelled on their tracks without a pin.
 
 .. list-table::
    :header-rows: 1
@@ -83,20 +92,22 @@ The core's ports are labelled on metal 3 pins at the top end of their tracks, on
      - left channel
    * - inn, outn
      - right channel
-   * - ibias, cmfb_in, vbp, vbs, vb3, vb4
+   * - ibias, vbp, vbs, vb3, vb4
      - both channels
+   * - cmfb_in
+     - none, a metal 5 strap on the axis
 
 Picture
 ~~~~~~~
 
 .. image:: layout/ota_core.png
 
-Each picture is drawn from its part's GDS with KLayout's own layer colours, for example ``python doc/layout/picture.py build/gds/ota_core.gds ota_core doc/layout/ota_core.png``. The core covers 437.87 um by 145.11 um, 63539 um2. The input pair's 380 fingers a device in two rows set its width, since the pair primitive needs a row count that divides the 190 units of a device and keeps every row within the tap distance.
+Each picture is drawn from its part's GDS with KLayout's own layer colours, for example ``python doc/layout/picture.py build/gds/ota_core.gds ota_core doc/layout/ota_core.png``, and the four pictures on this page are those that doc/layout/picture.py draws from the GDS of ``pamkit layout`` at ead90af. The core covers 538.07 um by 148.20 um, 79742 um2. The top sources' pair, 116 fingers a device at L = 4 um in two rows, is the widest band and sets its width.
 
 Other parts
 -----------
 
-The CMFB (ota_cmfb) stacks its PMOS source and cascode, the two native pairs in one p-tap guard ring on vss, their NMOS tails as one common-centroid pair and the CMFB diode. Each native pair is a common-centroid pair of its output-side and vcm-side devices, the outp pair on the left and the outn pair on the right as its mirror image, so that outp and outn, and sensep and sensen, are routed as mirror images, and vcm, y and the rest in both channels. The bias (ota_bias) stacks its replicas, legs and diodes, each a row of single fingers on the axis, PMOS above NMOS, with every net in both channels.
+The CMFB (ota_cmfb) stacks its PMOS source and cascode, the two native pairs in one p-tap guard ring on vss, their NMOS tails as one common-centroid pair and the CMFB diode, with cmfb_out on its straps (section Straps). Each native pair is a common-centroid pair of its output-side and vcm-side devices, the outp pair on the left and the outn pair on the right as its mirror image, so that outp and outn, and sensep and sensen, are routed as mirror images, and vcm, y and the rest in both channels. The bias (ota_bias) stacks its replicas, legs and diodes and the gate capacitor on VB3, each a row of single fingers on the axis, PMOS above NMOS, with every net in both channels.
 
 .. list-table::
    :header-rows: 1
@@ -107,23 +118,23 @@ The CMFB (ota_cmfb) stacks its PMOS source and cascode, the two native pairs in 
      - ports
    * - ota_cmfb
      - cmfb_source, cmfb_cascode, sense (in the ring), sense_tail, cmfb_diode
-     - 140.35 x 86.06, 12079 um2
+     - 238.75 x 87.57, 20907 um2
      - vdd, vss, outp, outn, vcm, ibias, cmfb_out, vbs, vb4
    * - ota_bias
-     - tail_replica, source_replica, top_bias, leg_bottom, sink_replica, bottom_replica, leg_tail, leg_source, leg_cascode, bottom_bias
-     - 122.16 x 114.19, 13949 um2
+     - tail_replica, source_replica, top_bias, leg_bottom, sink_replica, bottom_replica, leg_tail, leg_source, leg_cascode, bottom_bias, bottom_decap
+     - 203.87 x 140.04, 28549 um2
      - vdd, vss, ibias, vbp, vbs, vb3, vb4
 
 .. image:: layout/ota_cmfb.png
 
 .. image:: layout/ota_bias.png
 
-The bias is a tall stack of ten bands, the first floorplan that the generator gives and not a compact one. Each leg still has a cell of its own, apart from the device it copies.
+The bias is a tall stack of eleven bands, the first floorplan that the generator gives and not a compact one. Each leg still has a cell of its own, apart from the device it copies. The last band is the gate capacitor on VB3, 18 fingers at L = 4 um in one row, 88.54 um wide.
 
 Block
 -----
 
-The block (``ota``, pamkit/layout/top.py) places the core, the CMFB and the bias in rows from the top, each centred on the axis at x = 0, and joins them on metal. The core's tracks are the spine of the block. Its side channels lie outside the widest band, so its tracks run down past the narrower parts below it. In the gap above each lower part, every port of that part has a 0.4 um metal 4 bus on each side where the part has a track, 0.7 um from the next, from the part's track (carried up on metal 3) to the core's track of the same net (carried down). A differential pair's two nets share one height, outp on the left and outn on the right, so the block's own wiring is a mirror image about the axis. vcm and cmfb_out, which the core lacks, run out to tracks of the block's own beyond the core's outermost tracks and up to the top edge.
+The block (``ota``, pamkit/layout/top.py) places the core, the CMFB and the bias in rows from the top, each centred on the axis at x = 0, and joins them on metal. The core's tracks are the spine of the block. Its side channels lie outside the widest band, so its tracks run down past the narrower parts below it. In the gap above each lower part, every port of that part has a 0.4 um metal 4 bus on each side where the part has a track, 0.7 um from the next, from the part's track (carried up on metal 3) to the core's track of the same net (carried down). A differential pair's two nets share one height, outp on the left and outn on the right, so the block's own wiring is a mirror image about the axis. vcm, which the core lacks, runs out to tracks of the block's own beyond the core's outermost tracks and up to the top edge. cmfb_in and cmfb_out have no buses. Their metal 5 straps run on from the bottom of their parts, past the parts below, to pins on the block's bottom edge, cmfb_in on the axis and cmfb_out 3.2 um to either side of it.
 
 .. list-table::
    :header-rows: 1
@@ -136,14 +147,61 @@ The block (``ota``, pamkit/layout/top.py) places the core, the CMFB and the bias
      - metal 3 pin on the top edge, left channel
    * - inn, outn
      - metal 3 pin on the top edge, right channel
-   * - ibias, cmfb_in, vcm, cmfb_out
+   * - ibias, vcm
      - metal 3 pins on the top edge, both sides
+   * - cmfb_in
+     - metal 5 pin on the bottom edge, on the axis
+   * - cmfb_out
+     - two metal 5 pins on the bottom edge, 3.2 um to either side of the axis
 
-Every net of a part is also labelled by its name in the block's top cell, on its track, where the checks of the block read them. Each well and the substrate are tapped within the parts, every row of fingers between its own tap rails within the latch-up distance, and the block adds no well of its own. The rails and the buses are checked against the block's currents as the parts' wires are. At the present point vdd carries at most 131 uA by the design currents, against 13.6 mA for a rail and 480 uA for the single via3 at each track.
+Every net of a part is also labelled by its name in the block's top cell, on its track, where the checks of the block read them. Each well and the substrate are tapped within the parts, every row of fingers between its own tap rails within the latch-up distance, and the block adds no well of its own. The rails and the buses are checked against the block's currents as the parts' wires are. At the present point vdd carries at most 129 uA by the design currents, against 13.6 mA for a rail and 480 uA for the single via3 at each track.
 
 .. image:: layout/ota.png
 
-The block covers 443.47 um by 375.86 um inside its boundary, 166683 um2 (ota.area_um2, ``signoff run signoff/ota.toml --only drc,lvs,pex`` at 34e2a68). The area row of the specification asks at most 5000 um2, a stretch row that the block misses 33 times over, and the model's estimate at the chosen point is 22696 um2 (designs/ota.toml, area). The model takes the area of the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml), while the drawn block is 7.3 times its estimate, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 438 um wide core. signoff/ota.toml lists the block without its layout until its benches on the extraction fit CI's time (design review, case 79), so CI does not run the block's own DRC, LVS and extraction, which were run as named here. The block is clean in Magic and KLayout DRC and in LVS (1724 devices, 10 ports), and its RC extraction holds 8841 fF of wiring and 63139 resistors, 32418 of them on vss and 19724 on vdd.
+``signoff run`` with the block listed with its layout and ``--only drc,lvs,pex``, at 7d3df7e, found all 13 cells of the library clean in Magic and KLayout DRC and in LVS and extracted them. The bounding boxes that it read, by which the area row is judged, are these. The layout has not changed since that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width x height (um)
+     - area (um2)
+   * - ota_core
+     - 538.07 x 148.20
+     - 79742
+   * - ota_cmfb
+     - 238.75 x 87.57
+     - 20907
+   * - ota_bias
+     - 203.87 x 140.04
+     - 28549
+   * - ota
+     - 542.07 x 405.61
+     - 219866
+
+The area row of the specification asks at most 5000 um2, a stretch row that the block misses 44 times over. The model's estimate at the chosen point is 27217 um2 (designs/ota.toml, area), the finger rows with their dummies three times over (area_overhead in designs/ota-space.toml). The three parts together cover 129198 um2, 4.7 times the estimate, and the block 8.1 times, most of it in the gaps beside the narrower bands of the core and beside the CMFB and the bias, which stand in rows under the 538 um wide core. signoff/ota.toml lists the block without its layout until its benches on the extraction fit CI's time (design review, case 79), so CI does not run the block's own DRC, LVS and extraction, which were run as named here.
+
+The block's schematic and its extraction each hold 1596 transistors, dummies included (1283 in the core, 129 in the CMFB and 184 in the bias). The spec run of doc/block.rst, section Extracted block, extracted the block again at ead90af, and its extracted netlist holds the same elements and values as that of 7d3df7e. In that run netgen, which merges parallel fingers before it compares, matched the two netlists as 80 devices on the block's 10 ports. It holds 11385 fF of wiring capacitance and 52552 resistors, 22246 of them on vdd and 20927 on vss. Its capacitors summed by net give this wiring on the nodes of the two loops and of the bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+   * - cmfb_out
+     - 78.3, of it 31.0 to cmfb_in
+   * - cmfb_in
+     - 62.4
+   * - node Y of the CMFB (xi2_y)
+     - 242.6, of it 82.7 to vdd and 71.2 to vss
+   * - foldp, foldn
+     - 345.5, 347.5
+   * - outp, outn
+     - 204.9, 204.9
+   * - VB3
+     - 689.9
+   * - ibias
+     - 790.2
 
 Checks
 ------
@@ -173,13 +231,15 @@ Checks
      - in the core and the CMFB, every device or pair of devices mirrors about the axis within 5 nm and 0.1 % of gate area, and each differential net's own routing mirrors onto the other net's with an XOR under 2 % of its area
      - ``make check-symmetry``
    * - block wiring
-     - the block's own metal 3, metal 4 and via3 are their own mirror image about the axis, and every port is pinned at the top edge
+     - the block's own metal 3, metal 4, via3 and metal 5 are their own mirror image about the axis, every port but cmfb_in and cmfb_out is pinned at the top edge, and those two have no track and are pinned on metal 5 at the bottom edge
      - tests/test_top.py
 
-The symmetry check (pamkit/checks/symmetry.py) compares only the routing that the core itself draws. A common-centroid pair stacks its two drains' and two gates' trunks by rows and not mirrored, so its own wiring is not a mirror image: in the extraction below, foldn couples to inn by 26.3 fF and foldp to inp by 1.79 fF, while each net's whole capacitance differs from its partner's by at most 2.6 % (inp 346.6 fF, inn 355.6 fF). tests/test_core.py holds the whole hierarchy to the check's tolerance as a listed miss (design review, case 64).
+The symmetry check (pamkit/checks/symmetry.py) compares only the routing that the core itself draws. A common-centroid pair stacks its two drains' and two gates' trunks by rows and not mirrored, so its own wiring is not a mirror image. In the block's extraction of section Block, foldn couples to inn by 11.1 fF and foldp to inp by 2.8 fF, while each differential net's whole capacitance differs from its partner's by at most 1.9 % (sensep 72.5 fF, sensen 73.8 fF). tests/test_core.py holds the whole hierarchy to the check's tolerance as a listed miss (design review, case 64).
 
-``signoff run signoff/ota.toml --only drc,lvs,pex,rebuilt -v`` at f1d0ffe found the three parts clean in both DRC decks and matched in LVS (ota_core 1430 devices and 12 ports, ota_cmfb 177 and 9, ota_bias 117 and 7), and extracted them with 5902, 861 and 924 fF of wiring (111737, 9087 and 13234 resistors); the couplings above are that extraction's capacitors summed by net. ``make check-centroid`` and ``make check-symmetry`` at the same commit passed on the core and the CMFB with every pair 0.0 nm from its centroid and from its mirror, and every net pair 0.000 % apart. The planted fault off_centroid_core swaps the first two units of the input pair's first row in the core only. ``signoff run signoff/ota.toml --only faults`` on the tree of 6696742 with the fault's entry counted it caught: the centroid check read 21.9 nm on ota_core, and the mirror-symmetry check does not see a swap, which moves the two devices' centroids apart by equal and opposite amounts. The planted fault no_guard_ring_core draws the core without its ring, and the guard-ring rule must then fail on ota_core; a copy of pamkit and designs patched by hand read 1074 misses in 1074 gates of the input stage, while the CMFB still passed.
+``pamkit check centroid``, ``pamkit check symmetry`` and ``pamkit check ring``, as the three make targets call them, passed on ota_core, ota_cmfb and ota in the GDS that ``pamkit layout`` writes at ead90af (the symmetry check on the two parts only). Every pair lies 0.0 nm from its centroid and from its mirror, every differential net pair is 0.000 % apart, and the ring check finds 891 gates of the core and 40 of the CMFB inside their rings. The make targets also check the library's primitive cells, which that run left out.
+
+The planted fault off_centroid_core swaps the first two units of the input pair's first row in the core only. In a copy of the tree at ead90af with the patch applied, the centroid check read 40.8 nm on ota_core and on ota, and the mirror-symmetry check passed on ota_core, because the swap moves the two devices' centroids apart by equal and opposite amounts. The planted fault no_guard_ring_core draws the core without its ring, and the guard-ring rule must then fail on ota_core. The patched copy read 891 misses in 891 gates on ota_core, and the CMFB still passed.
 
 The symmetry check is not run on the block. It judges the routing of each differential net in the cell it is given, and the block's top cell draws only its buses and port tracks, so the nets that the parts route inside themselves have no shapes there, and the check stops with an error. The block's own wiring is held to its mirror image by tests/test_top.py instead.
 
-The planted fault no_guard_ring_block leaves the tap of the input stage's ring out of the block's copy of the core, and the guard-ring rule must then fail on ota while ota_core alone passes. A copy of the tree at 5376fab with the patch applied read 1074 misses in 1130 gates on ota and a pass on ota_core (``pamkit check ring`` on each GDS).
+The planted fault no_guard_ring_block leaves the tap of the input stage's ring out of the block's copy of the core, and the guard-ring rule must then fail on ota while ota_core alone passes. A copy of the tree at ead90af with the patch applied read 891 misses in 931 gates on ota and a pass on ota_core (``pamkit check ring`` on each GDS).

@@ -33,7 +33,7 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
    * - correction
      - nfet_01v8_lvt
      - 2
-     - drawn length (0.5 to 1 um); with cmfb_diode, the finger ratio nearest to correction_mirror (within a factor of 2) that centres the CMFB
+     - drawn length (0.35, 0.5 or 0.75 um); at no more than the sinks' current per square; with cmfb_diode, the finger ratio nearest to correction_mirror (within a factor of 2) that centres the CMFB, with the fewest fingers
    * - bottom, top
      - nfet, pfet_01v8_lvt
      - 2 + 2
@@ -70,22 +70,28 @@ An earlier form, with the native pairs loaded by PMOS diodes that drive the top 
      - nfet, nfet, nfet, pfet
      - 4
      - mirror legs of the reference into the four diodes in whole fingers of its replica. The legs into the tail and source replicas carry family_leg_ratio (2) of the reference, so that the replicas have the area to match, and the legs into the VB4 and VB3 diodes carry leg_ratio (0.5)
+   * - bottom_decap
+     - nfet_01v8_lvt
+     - 1
+     - gate capacitor from VB3 to vss, with drain, source and body on vss; the tables' longest length (4 um) and the fewest fingers that give bottom_decap (1 pF) at the VB3 that the design corner wants
 
 A stack of n fingers in series with joined gates is taken as one device of 1/n of the width at the table length, which holds for the long lengths it is used at (design review, case 23, gives the error).
+
+VB3, the bottom cascodes' gate, comes from one diode stack at the leg current, so its impedance is tens of kOhm, and the gate capacitance of the bottom cascodes carries the common mode of the folding nodes onto it. The gate capacitor bottom_decap holds VB3 near the CMFB loop's crossing, where the model takes every bias as held. Its capacitance per finger is read from the table of nfet_01v8_lvt (cgg) at the design corner, at the gate voltage that the VB3 diode is sized for and at the tables' least VDS, 50 mV, since the capacitor has no VDS of its own. It carries no current, so it has no saturation check, and it enters no figure but the area.
 
 Currents
 --------
 
 A mirror copies its family's gate voltage at its own drain voltage, so its current is not the reference times its ratio of fingers. The model copies every mirror this way at every corner and supply: the sink replica's gate for the sinks, the sense tails and the NMOS legs, and the tail and source replicas' gates, each at the current of its leg, for the PMOS devices. The rest follows: each input device carries half the tail, the cascodes the top source's current, the correction devices what the input device and the top source bring to the folding node less what the sink takes, and the CMFB diode its current at the correction devices' gate voltage. The node voltages depend on the currents and the copies on the node voltages, so the model makes seven passes, each moving the currents 0.6 of the way to their copies (a tail near the edge of saturation copies a current that swings with its own drain voltage, and undamped passes alternate). A point where one more pass would move a main current or the CMFB diode's by more than 0.3 % fails the check "mirror copies settle". Every figure, small-signal ones included, uses the settled currents.
 
-The sizing first sets each mirror to the reference current times a ratio of whole fingers. It then centres the design at tt, 27 C and the middle supply (1.2 V): it trims the fingers of the tail, the sinks, the sense tails and the top sources so that their copied currents meet their targets, gives the CMFB source the sense tails' current plus the diode's, less the natives' output-conductance lift, and picks the CMFB diode and correction fingers so that the diode carries just that. The output common mode then sits at vcm at that corner to within the finger steps (tests/test_sizing.py, test_centred_design_sits_at_vcm_at_the_middle_supply: 90 % of the kept points within 2 mV).
+The sizing first sets each mirror to the reference current times a ratio of whole fingers. It then centres the design at tt, 27 C and the middle supply (1.2 V): it trims the fingers of the tail, the sinks, the sense tails and the top sources so that their copied currents meet their targets, gives the CMFB source the sense tails' current plus the diode's, less the natives' output-conductance lift, and picks the CMFB diode and correction fingers so that the diode carries just that. The ratio of correction to diode fingers stays within a factor of 2 of correction_mirror, and of the ratios that come within 0.2 % of the nearest, the one with the fewest diode fingers is taken, because the gates of the diode and the correction devices load the CMFB diode node. The correction devices share the sinks' drain voltage, so they keep at least the fingers that hold them to the sinks' current per square (current times length over fingers), which is the inversion level that sets VDSAT. At a shorter length than the sinks' this allows fewer fingers than the sinks' current per finger would. The first sizing of the diode and correction fingers, before the centring, follows the same rule. The output common mode then sits at vcm at that corner to within the finger steps (tests/test_sizing.py, test_centred_design_sits_at_vcm_at_the_middle_supply: 90 % of the kept points within 2 mV).
 
 Node voltages
 -------------
 
-The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the point's input common mode, drawn uniformly over the range of the design space (0 to 0.6 V at 1.14 V). A point whose input common mode leaves the tail less than its VDSAT plus the saturation margin at the design corner fails the design check ``tail headroom``, so the points that stay span the range where the tail keeps its headroom at 1.14 V. The chosen point's value goes into designs/ota.toml, and every bench takes its fixture's shift from it (Block, section Benches). At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. The natives' common source may rise above vcm up to their own drain, because at 0.5 um a native's VGS at its current is negative (down to -0.25 V at tt and 27 C). Every device, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
+The nodes are set at the lowest supply, VDD = 1.14 V, with the output common mode at VDD/2 and the point's input common mode, drawn uniformly over the range of the design space (0 to 0.6 V at 1.14 V). A point whose input common mode leaves the tail less than its VDSAT plus the saturation margin at the design corner fails the design check ``tail headroom``, so the points that stay span the range where the tail keeps its headroom at 1.14 V. The chosen point's value goes into designs/ota.toml, and every bench takes its fixture's shift from it (Block, section Benches). At the design corner (tt, 27 C) the sink gets VDSAT plus 50 mV, the top source gets VDSAT plus 50 mV below vdd, the cascodes take the rest, and the input pair's source sits at the input common mode plus its VSG. Each point is then evaluated at every corner table and at both supplies of the design space, 1.14 and 1.26 V, with the output common mode at VDD/2 and the input common mode the same step below it as at 1.14 V, because the benches set it by a series source from the outputs. The bias diodes' gate voltages follow from their copied currents, and the folding node, the top node and the tail node from them. A node is held inside the tables' VDS range while the nodes settle, so a device with no room ends on the edge of the range and fails its saturation check. The natives' common source may rise above vcm up to their own drain, because at 0.5 um a native's VGS at its current is negative (down to -0.25 V at tt and 27 C). Every device that carries current, CMFB and bias included, must keep VDS at least VDSAT plus saturation_check (25 mV) at every corner and supply. The correction devices must carry a positive current, and the CMFB source's surplus over the diode must lie between zero and the two sense tails' current. Without mismatch the output common mode must lie within 20 mV of vcm (cm_error), as the loop, cmloop and supply benches require at rest, and the CMFB loop gain at 10 Hz must be at least 20 dB (cmfb_gain), which is how the offset bench tells a working sample under mismatch. The error adds the natives' output conductance times the difference between their output-side drains on vdd and their vcm-side drains on node Y. The spread of the common mode over mismatch (cm_spread) is a figure of each point and bounds nothing, because a sample whose CMFB still has its gain works however far its common mode has moved.
 
-The exploration sizes every drawn point at the design corner and drops the points that the sizing cannot complete. It then takes the pairs of corner and supply in a fixed order, and a point reaches a pair only when every earlier pair has kept it. The four pairs that reject the most go first: ff, 125 C and 1.14 V, then ss, -40 C and 1.14 V, ss, 125 C and 1.14 V, and ff, 125 C and 1.26 V (in a draw of 8000 points, seed 1, of the points that the design corner sized, the first kept 8 % alone and the four together 4.8 %); the other pairs follow in the order of the table, and each point's figures are kept in that order whatever the order of evaluation. At each pair the currents and nodes are settled first, and each device's VGS and VDSAT are looked up at its settled bias. The saturation checks need nothing more, so they are made first, and the small-signal lookups, the figures and the other checks are taken only for the points at which every device is in saturation. The layout checks are made last, on the points that every pair keeps. A rejected point is counted under the first check it fails in this order, and at each pair in the order of the checks that ``model.evaluate`` returns. Evaluating the four pairs first moved rejections from one count to another and left the kept points of the fixed draw below, with their sizes and figures, equal to within a relative 2e-12, and cmfb_pm to within 5e-10. tests/test_sizing.py holds the rejection counts, the sizes and the figures at every pair of a fixed draw of 600 points (seed 11) to those of tests/cases/kept_points.json, written by tests/cases/kept_points.py, within a relative 1e-9.
+The exploration sizes every drawn point at the design corner and drops the points that the sizing cannot complete. It then takes the pairs of corner and supply in a fixed order, and a point reaches a pair only when every earlier pair has kept it. The four pairs that reject the most go first: ff, 125 C and 1.14 V, then ss, -40 C and 1.14 V, ss, 125 C and 1.14 V, and ff, 125 C and 1.26 V (doc/sizing.rst, section Rejections); the other pairs follow in the order of the table, and each point's figures are kept in that order whatever the order of evaluation. At each pair the currents and nodes are settled first, and each device's VGS and VDSAT are looked up at its settled bias. The saturation checks need nothing more, so they are made first, and the small-signal lookups, the figures and the other checks are taken only for the points at which every device is in saturation. The layout checks are made last, on the points that every pair keeps. A rejected point is counted under the first check it fails in this order, and at each pair in the order of the checks that ``model.evaluate`` returns. tests/test_sizing.py holds the rejection counts, the sizes and the figures at every pair of a fixed draw of 600 points (seed 11) to those of tests/cases/kept_points.json, written by tests/cases/kept_points.py, within a relative 1e-9.
 
 Figures
 -------
@@ -101,7 +107,7 @@ Figures
    * - output load
      - cload (2 pF), the drain capacitances of both cascodes, the gate capacitance of the input device on the opposite side and the gate capacitance of one native device
    * - cmfb_ugf, cmfb_pm
-     - the CMFB loop broken at the correction gates: the native gm, the node Y, the diode node and the same transfer from the folding node to the output
+     - the CMFB loop broken at the correction gates with the inputs held, as DC sources hold them in the cmheld bench: the native gm, the node Y, the diode node and the transfer from the folding node to the output, each output loaded as above less the input device's gate capacitance. The row cmfb_pm_held is this loop. The loop in the fixture's unity feedback (row cmfb_pm), whose outputs also carry the input gates, has no figure of its own in the model
    * - fold_pole
      - (gm + gmb) of the bottom cascode over the folding node's capacitance
    * - swing
@@ -111,13 +117,13 @@ Figures
    * - offset
      - three times the input-referred sigma of the threshold mismatch of the input, sink, correction and top source pairs, each pair with sqrt(2) times the kit's matching constant over sqrt(W L)
    * - cmfb_gain
-     - the magnitude of the CMFB loop gain at 10 Hz, broken at the gates of the correction devices
+     - the magnitude of the CMFB loop gain at 10 Hz, broken at the gates of the correction devices, from the same loop as cmfb_pm
    * - cm_sigma, cm_spread
      - the sigma of the output common mode from the threshold mismatch of the natives, the sense tails, the CMFB source, cascode and diode, the correction devices, the tail, sink and top-source mirrors and their replicas and legs, each through its first-order effect on the CMFB's balance; cm_spread is the error plus three sigma
    * - supply_current
      - tail, both top sources, the CMFB source and the output-side native current, the four legs and the reference, all as copied at the corner
    * - area
-     - the finger rows with a dummy at each end, times area_overhead (3)
+     - the finger rows of every role with a dummy at each end, the gate capacitor's included, times area_overhead (3)
    * - noise_share_input, noise_share_sink, noise_share_correction, noise_share_source
      - each pair's part of the noise power at 1 MHz; over the corners the input pair's least part and the others' greatest is kept
    * - cmfb_range
@@ -136,17 +142,15 @@ Stretch figures
 
 The stretch rows of signoff/ota.limits.toml reject no point. The model gives a figure for each of them but the CMRR, and the exploration keeps each figure's worst over the corners and supplies. The exploration's report gives them in a second table for each Pareto set.
 
-The input-referred noise density at 1 MHz is the sum over the input, sink, correction and top-source pairs of 2 (4 k T gamma gm + kf gm\ :sup:`2` / (W f)) / gm1\ :sup:`2`, with gamma and kf read at each device's VGS and VDS, and a pair's share is its term over that sum. The tail, the CMFB and the bias reach both sides alike and leave the differential output. The cascodes are left out, because the node below each one degenerates its source: its channel noise reaches the output divided by 1 + (gm + gmb + gds) Z, where Z is the impedance of the folding node or of node P. In the .noise run of the chosen point's schematic in unity feedback at tt and 27 C, the four cascodes carry 0.2 % of the output noise at 1 MHz.
+The input-referred noise density at 1 MHz is the sum over the input, sink, correction and top-source pairs of 2 (4 k T gamma gm + kf gm\ :sup:`2` / (W f)) / gm1\ :sup:`2`, with gamma and kf read at each device's VGS and VDS, and a pair's share is its term over that sum. The tail, the CMFB and the bias reach both sides alike and leave the differential output. The cascodes are left out, because the node below each one degenerates its source: its channel noise reaches the output divided by 1 + (gm + gmb + gds) Z, where Z is the impedance of the folding node or of node P. In the .noise run of tests/test_sizing_stretch.py at ead90af, on the chosen point's schematic in unity feedback at tt, 27 C and 1.14 V, the four cascodes carry 0.58 % of the output noise at 1 MHz.
 
 The CMFB's linear range (cmfb_range) is the excursion of one output from vcm at which its native pair steers 0.9 of its tail current, so that one device carries 0.95 of the current and the other 0.05. The vcm-side device has its gate on vcm and its drain on node Y, and its VGS at its share of the tail, from the native's table at its own VDS and VSB, sets the common source (12 passes from the balanced source). The output-side device, drain on vdd, then gives the output's gate voltage at its share. Node Y and the sense tail's current are held at their balanced values, because the vcm-side currents of the two pairs keep their sum when the outputs move apart. The excursion is found for a rising and for a falling output, and the smaller one is kept. A vcm-side device whose source rises to node Y is held on the edge of the tables' VDS range, as in the node voltages. Past this range the natives' gm, and with it the CMFB loop gain, falls towards zero. Each output of a fully differential stage moves by a quarter of the peak-to-peak differential swing, so the natives allow a swing of 4 cmfb_range, and allowed_swing is the lesser of this and the headroom figure swing.
 
-In a large step the input device of one side takes the whole tail. The output of the other side falls with half the tail current, and the rising output rises with the lesser of half the tail and the top source's current, because its bottom cascode turns off once the input device brings the whole tail to its folding node. The falling output's bottom cascode carries the input current and the branch current that its sink draws, less the branch current that its top source gives, so it falls with half the tail. The differential output moves with the sum of the two rates, however the CMFB shares it between the outputs, and the differential slew rate is::
+In a large step the input device of one side takes the whole tail. The output of the other side falls with half the tail current, and the rising output rises with the lesser of half the tail and the top source's current, because its bottom cascode turns off once the input device brings the whole tail to its folding node. The falling output's bottom cascode carries the input current and the branch current that its sink draws, less the branch current that its top source gives, so it falls with half the tail. The differential output moves with the sum of the two rates, however the CMFB shares it between the outputs, and with the settled currents and the output load of the loop gain the differential slew rate is::
 
     slew_rate = (I_tail / 2 + min(I_tail / 2, I_source)) / c_out
 
-Before this change the model took the slower rate for both outputs, 2 min(I_tail / 2, I_source) / c_out, which is the same where the top source carries half the tail or more. At the block of 53f0b97, whose top sources carry about a fifth of it, that gave 6.28 V/us and the sum gives 15.4 V/us, against 25.7 V/us in the transient of tests/test_sizing_stretch.py at tt, 27 C and 1.14 V, so the transient test is a listed miss (design review, case 53).
-
-with the settled currents and the output load of the loop gain. Slewing ends where the linear rate, omega_c e with omega_c = 2 pi ugf, meets the slew rate, at the differential error e_L = slew_rate / omega_c. A step V = 0.4 V therefore slews for (V - e_L) / slew_rate, and its linear part starts from e_0 = min(V, e_L) falling at omega_c e_0. The loop is taken as the two-pole loop omega_u / (s (1 + s / omega_2)) with the model's crossing omega_c and phase margin phi, so omega_2 = omega_c tan(phi) and omega_u omega_2 = omega_c\ :sup:`2` / cos(phi). In unity feedback the error is then::
+Slewing ends where the linear rate, omega_c e with omega_c = 2 pi ugf, meets the slew rate, at the differential error e_L = slew_rate / omega_c. A step V = 0.4 V therefore slews for (V - e_L) / slew_rate, and its linear part starts from e_0 = min(V, e_L) falling at omega_c e_0. The loop is taken as the two-pole loop omega_u / (s (1 + s / omega_2)) with the model's crossing omega_c and phase margin phi, so omega_2 = omega_c tan(phi) and omega_u omega_2 = omega_c\ :sup:`2` / cos(phi). In unity feedback the error is then::
 
     e(t) = e_0 exp(-sigma t) (cosh(beta t) + (sigma - omega_c) sinh(beta t) / beta),  sigma = omega_2 / 2,  beta\ :sup:`2` = sigma\ :sup:`2` - omega_u omega_2
 
@@ -155,10 +159,12 @@ The poles are real for phi of 76.3 deg and more, and e(t) is then used as it sta
 Limits of the model
 -------------------
 
-* The tail and top sources copy plain PMOS diodes whose VSD is their VSG, while the tail sits at the input common mode plus the input device's VSG below vdd. Over the corners the copy moves the correction current from about 0.44 (ss, -40 C) to 1.5 (ff, 125 C, 1.26 V) of its value at tt, which moves the output common mode and the CMFB diode's pole (design review, cases 19 and 26).
+* The tail and top sources copy plain PMOS diodes whose VSD is their VSG, while the tail sits at the input common mode plus the input device's VSG below vdd. At the chosen point the copy moves the correction current from 0.76 (ss, -40 C, 1.14 V) to 1.26 (ff, 125 C, 1.26 V) of its value at tt, 27 C and 1.2 V (``model.evaluate`` at ead90af on designs/ota.toml, at tt, ss and ff, -40, 27 and 125 C and 1.14, 1.2 and 1.26 V), which moves the output common mode and the CMFB diode's pole (design review, cases 19 and 26).
 * Mismatch enters the offset and the common-mode spread, but not the range of the correction (case 19).
 * A series stack is taken as one device of 1/n of the width (case 23).
 * The common-mode input of the input pair, the poles of the native pairs' common sources and the well capacitance of the input pair are left out of both loops.
+* Every bias node is taken as held in both loops. VB3 is held near the CMFB loop's crossing by the gate capacitor, and the capacitor itself enters no figure but the area.
+* The CMFB figures are those of the loop with the inputs held (row cmfb_pm_held). The loop in the fixture's unity feedback (row cmfb_pm) is not modelled. On the schematic its phase margin is the larger of the two at every point run (doc/block.rst, section Results).
 * allowed_swing takes the natives' linear range as a bound of the output swing. The swing row of the specification is read from the differential gain, which the natives do not carry, so the row's figure and allowed_swing need not agree.
 * The slew rate holds the output common mode, and the slewing ends at a sharp edge. The input pair's own nonlinearity and the recovery of a folding node whose cascode has turned off are left out.
 
@@ -167,7 +173,7 @@ The result of the exploration is on doc/sizing.rst. The unity-gain frequency is 
 Explorations
 ------------
 
-Each full run of ``make size`` (10^6 points, the seed of the design space) so far, with the model and the design space of its commit. The pages of the runs at c5441f1 and 8cd3c74 were written over by the next run and are not kept, and the runs at 06ea706 and 77bb8fb are on the doc/sizing.rst of the commit after each. In the run at 83ca944, 1 point met every row with 0.3 of each margin and none with 0.5 (the doc/sizing.rst of that commit). The run at 7d08f2f is the first with points that meet every row with its whole margin in the model: 15 of them, and 104 with half of each margin (doc/sizing.rst).
+The exploration on doc/sizing.rst is the run of ``make size`` at adab7be, the last row of the table below, and the block is point 3 of its set with the margins (doc/block.rst, section Results). The table holds every full run of ``make size`` (10^6 points, the seed of the design space), each with the model and the design space of its commit. The pages of the earlier runs are in the history of doc/sizing.rst, except those of c5441f1 and 8cd3c74, which the next run wrote over before they were committed.
 
 .. list-table::
    :header-rows: 1
@@ -218,39 +224,20 @@ Each full run of ``make size`` (10^6 points, the seed of the design space) so fa
      - 405
      - 15
      - 70 (9 with the margins)
-
-Four attempts took points of that run to the schematic (``signoff run --only spec`` at all 18 points, and ``make refine``), and none gave a block with every margin that CI can run; the design review, cases 49 to 51, holds them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 48 30
-
-   * - point
-     - on the schematic
-     - outcome
-   * - 1, by the least part (beb25a7)
-     - every row met; cmfb_pm 53.8 deg and supply current 143.2 uA miss their margins (least part 0.88)
-     - the block
-   * - 3, refined (beb25a7)
-     - every benched row with its margin; offset run stopped at 211 of 270 runs
-     - 2632 devices, too slow for CI
-   * - 8, by the smallest area (7df71f2)
-     - every row met; pm 63.5 deg and cmfb_pm 46.2 deg miss their margins (least part 0.12)
-     - not taken
-   * - 7, refined (b219df1)
-     - every benched row with its margin; all 30 offset samples at ss, -40 C withheld for a CMFB loop gain under 20 dB
-     - fails the offset row
-
-The model's CMFB loop is the cause they share: its phase margin is 4.7 to 13.4 deg above the schematic's, and its loop gain at low frequency at least 20 dB above the cmloop bench's at ss, -40 C, 1.14 V for point 1 (46.1 dB at the model's worst corner against 25.4 dB; design review, case 49).
+   * - adab7be
+     - the CMFB loop taken with the inputs held, the correction devices at the sinks' current per square with the fewest fingers, correction lengths 0.35, 0.5 and 0.75 um, the gate capacitor on VB3; 206 s
+     - 237
+     - 4
+     - 40 (4 with the margins)
 
 Proof
 -----
 
-tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file. It also checks that a mirror copied at its replica's own drain voltage carries the reference times its ratio of fingers (a hand calculation), that the settled currents do not move on another pass at three corners, that unsettled copies fail, that the design is centred, that a draw split over worker processes gives the same result, and that the common mode moves as the common-mode sigma's weights say when one copied current is moved and the model settles. tests/test_model_agreement.py runs the loop bench on the schematic of the chosen point (designs/ota.toml) at tt and 27 C at both supplies and holds the model's DC gain within 1 dB and its unity-gain frequency within 10 % of ngspice's. tests/test_sizing_copies.py runs ngspice on the sink and tail mirrors of one kept point, with the model's node voltages held by sources, and finds the model's copied currents within 0.2 % (at that point the tail's copy at its replica's drain voltage differs by more than twice that).
+tests/test_sizing.py compares, at the fastest point of a fixed small draw, the model's DC gain with a Norton hand calculation from the looked-up conductances (within 0.01 dB), its unity-gain frequency with the current that the bottom cascode passes over 2 pi times the output load (within 10 %) and its offset sigma with a sum written out from the matching constants in the model file (within 1e-6). The same file holds a point just past each saturation limit and the common-mode limit, the worst over corners with unequal values in both orders, and the refusal of a missing or garbled table, design space and limits file. It also checks that a mirror copied at its replica's own drain voltage carries the reference times its ratio of fingers (a hand calculation), that the settled currents do not move on another pass at three corners, that unsettled copies fail, that the design is centred, that a draw split over worker processes gives the same result, and that the common mode moves as the common-mode sigma's weights say when one copied current is moved and the model settles. tests/test_model_agreement.py runs the loop bench on the schematic of the chosen point (designs/ota.toml) at tt and 27 C at both supplies and holds the model's DC gain within 1 dB and its unity-gain frequency within 10 % of ngspice's. At the chosen point the test is a listed miss (design review, case 106). In its run at ead90af the model reads 61.70 and 63.01 dB against ngspice's 62.87 and 64.19 dB at 1.14 and 1.26 V, and its unity-gain frequency lies within 1.1 % of ngspice's. The test file gives the cause, the model's folding and top-drain nodes 11 to 15 mV nearer the sinks' and sources' knees than ngspice's, where their output conductance rises fast. tests/test_sizing_copies.py runs ngspice on the sink and tail mirrors of one kept point, with the model's node voltages held by sources, and finds the model's copied currents within 0.2 % (at that point the tail's copy at its replica's drain voltage differs by more than twice that).
 
 For the stretch figures, tests/test_sizing.py checks on every kept point of the small draw that each figure is finite, that the noise shares sum to one and that allowed_swing is the lesser of its two bounds. At one kept point it compares the input pair's share with a hand calculation from the noise factors, and puts the found CMFB excursion back on the natives' gates, solving the common source on the forward ID lookup: one direction then steers 0.95 of the tail to within 0.001 and the other no more. At one point with complex poles and one with real poles it compares the slew rate with the looked-up tail and top-source currents over c_out and the settling time with a scalar calculation of its formula (both within 1e-6), and checks that the exact two-pole error stays within 0.1 % past the settling time. A test with every CMFB range and decay time made NaN finds the same checks.
 
-tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of tests/test_sizing_copies.py (400 points, seed 11, tt, 27 C and 1.14 V) and on the schematic of the chosen point at the same corner, one run folder each. The figures below are from its run on the tree of ac040b5, whose chosen point was the one sized at 12be0f5. On the block of 53f0b97 the noise comparison passed in the ``.ci/run`` at 581f7da, and the slew rate is a listed miss (design review, case 53).
+tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of tests/test_sizing_copies.py (400 points, seed 11, tt, 27 C and 1.14 V) and on the schematic of the chosen point at the same corner, one run folder each. The figures below are from its run at ead90af, in which every comparison passed. The slew-rate and settling test is still marked as a listed miss (design review, case 53), and at the present point it passes.
 
 .. list-table::
    :header-rows: 1
@@ -263,28 +250,28 @@ tests/test_sizing_stretch.py runs ngspice at the first kept point of the draw of
      - required
    * - cmfb_range (mV), kept point
      - DC sweep of one native pair, tail current, vcm and node Y held
-     - 94.31
-     - 94.31
+     - 94.05
+     - 94.05
      - within 3 %
    * - noise (nV/rtHz), kept point
      - .noise of one half's input, sink, correction and top-source fingers, every gate and drain held
-     - 24.01
-     - 23.75
+     - 23.83
+     - 23.52
      - within 10 %
    * - noise (nV/rtHz), chosen point
      - .noise of the schematic in the loop bench's unity feedback
-     - 19.14
-     - 18.62
+     - 13.13
+     - 12.52
      - within 10 %
    * - slew_rate (V/us), chosen point
      - transient of a 0.4 V differential step, between a quarter and a half of the step
-     - 20.28
-     - 19.23
+     - 18.68
+     - 18.20
      - within 15 %
    * - settling (ns), chosen point
      - the same transient, to 0.1 % of the step
-     - 47.2
-     - 42.8
+     - 38.4
+     - 42.1
      - within 25 %
 
-Both .noise runs also give each pair's share within 0.05 of the model's, and in the schematic's run the cascodes carry less than 1 % of the output noise.
+Both .noise runs also give each pair's share within 0.05 of the model's (0.016 at most at the kept point and 0.034 at the chosen point), and in the schematic's run the cascodes carry less than 1 % of the output noise.
