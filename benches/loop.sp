@@ -54,10 +54,8 @@ meas ac phase_low find phase_deg at=10
 
 * unity crossing
 * The sweep has 3 points a decade, too few for a straight line between two points. The first fall
-* through 0 dB is read on the curve through the five points around it, with log frequency taken as a
-* polynomial in the gain, and the phase on the polynomial in log frequency through the same points.
-* Over the 18 points on the schematic this reads the unity-gain frequency within 0.2 % and the phase
-* within 0.1 deg of a sweep at 40 points a decade.
+* through 0 dB is the root of the curve of gain through the five points centred on it, and the phase
+* is read on the curve through the same points.
 let count = length(gain_db)
 let positive = gain_db gt 0
 let fall = positive[0,count-2]*(1 - positive[1,count-1])

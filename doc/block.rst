@@ -262,7 +262,7 @@ The same run ran the benches of the stretch rows on the schematic at each corner
 
 Beside them the benches read a slew rate of 19.4, 17.8 and 20.2 V/us (model 18.9, 18.3 and 19.5 V/us), an integrated input noise of 57.1, 72.5 and 46.6 uV from 1 Hz to 20 MHz, and an output common mode that rises 42.0, 10.9 and 77.5 mV from rest at either end of the swing range. The swing is set by the CMFB's sense pairs. Once a native pair has steered most of its tail, the output common mode climbs and the gain falls, as case 20 of the plan's fourth review foresaw. The model's swing is four times the CMFB's linear range at 90 % steering, which reads from 41 % below to 6 % above the bench, and its swing from the output devices' headroom alone is 1.17, 0.77 and 1.41 V (design review, case 55). Over the 30 cmrr samples the CMFB loop gain at 10 Hz is 34.3 dB at least and the differential gain 63.1 dB at least.
 
-At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``make crossings`` (benches/crossings.py) at 17372ed ran the loop, cmloop, cmheld and supply benches on the schematic and found every binding row of those benches met. The worst figures are dc_gain 56.21 dB (fs, 125 C, 1.14 V), ugf 23.55 MHz (fs, 125 C, 1.14 V), pm 63.90 deg (fs, -40 C, 1.26 V), cmfb_pm 61.70 deg (sf, -40 C, 1.26 V), cmfb_pm_held 53.28 deg (sf, -40 C, 1.14 V) and the supply current 146.19 uA at most (fs, 125 C, 1.26 V). The probes of 17372ed read the crossing on the five points from one before the last point above 0 dB, one point earlier than the present probes, and the crossings have not been run with the present probes. signoff judges none of these points (design review, section Corner crossings).
+At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``make crossings`` (benches/crossings.py) at 1262940 ran the loop, cmloop, cmheld and supply benches on the schematic and found every binding row of those benches met. The worst figures are dc_gain 56.21 dB (fs, 125 C, 1.14 V), ugf 23.54 MHz (fs, 125 C, 1.14 V), pm 63.78 deg (fs, -40 C, 1.26 V), cmfb_pm 61.58 deg (sf, -40 C, 1.14 V), cmfb_pm_held 53.24 deg (sf, -40 C, 1.14 V) and the supply current 146.19 uA at most (fs, 125 C, 1.26 V). signoff judges none of these points (design review, section Corner crossings).
 
 Two studies have not been run at this point. The range of input common mode over which the rows hold has not been measured, and the offset bench has not been run on more than its 30 samples a corner and temperature.
 

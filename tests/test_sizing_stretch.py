@@ -234,11 +234,12 @@ def with_sources(fixture, value):
     return fixture
 
 
-# a listed miss (design review, case 53): at the block of 53f0b97 the model's slew rate is 15.4 V/us and this transient's
-# 25.7 V/us, outside SLEW, and the settling comparison after it is not reached. About a third of the step reaches the
-# outputs at once through the input gates, and the quarter-to-half window starts inside that jump; the settle bench
-# reads the steepest slope from 1 ns after the step (tests/test_stretch_benches.py)
-@pytest.mark.xfail(reason="model slew rate 15.4 V/us against 25.7 V/us in the transient at the chosen point", strict=False)
+# a listed miss (design review, case 53): part of the step reaches the outputs at once through the input gates, and the
+# quarter-to-half window starts inside that jump, so the transient's rate depends on the point; at the point of e9fa19e
+# it reads 18.20 V/us against the model's 18.68 V/us and passes. The settle bench reads the steepest slope from 1 ns
+# after the step (tests/test_stretch_benches.py)
+@pytest.mark.xfail(reason="the transient's window starts inside the jump that reaches the outputs through the input gates",
+                   strict=False)
 def test_slew_rate_and_settling_agree_with_a_transient_of_the_block(tmp_path, chosen):
     """A 0.4 V differential step in unity feedback: each series source of the fixture moves by 0.2 V."""
     space, figures = chosen

@@ -103,7 +103,7 @@ def test_swing_ends_against_a_second_simulation(tmp_path, swing, end, index):
 
 # a listed miss (design review, case 55): the model's swing, four times the CMFB's linear range at 90 % steering,
 # is 0.38 V against the bench's 0.59 V
-@pytest.mark.xfail(reason="model swing 0.38 V against 0.59 V from the swing bench at tt, 27 C", strict=False)
+@pytest.mark.xfail(reason="model swing 0.43 V against 0.58 V from the swing bench at tt, 27 C", strict=False)
 def test_model_swing_against_the_bench(swing, typical):
     found, _ = typical
     assert found["allowed_swing"] == pytest.approx(swing["vpp_diff"], rel=SWING)
