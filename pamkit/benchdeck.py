@@ -23,7 +23,7 @@ def bench_deck(bench, process, temperature, vdd, netlist, parameters, fixture=No
 
     parameters is the text of the point's bench parameter file (block.bench_parameters), which takes the
     place of the bench's include of cells/ota_bench.spice; fixture replaces benches/fixture.sp, and every
-    other include of benches/ is inlined from its file.
+    other include of benches/ is inlined from its file, with the includes of that file in turn.
     """
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
     if body.count(PARAMETERS) != 1:
@@ -36,7 +36,8 @@ def bench_deck(bench, process, temperature, vdd, netlist, parameters, fixture=No
         path = BENCHES / f"{match[1]}.sp"
         if not path.is_file():
             raise BenchError(f"benches/{bench}.sp includes benches/{match[1]}.sp, which is missing")
-        return path.read_text().rstrip("\n")
+        # a part may include a part of its own, as the CMFB probe includes the crossing
+        return INCLUDE.sub(inlined, path.read_text().rstrip("\n"))
 
     body = INCLUDE.sub(inlined, body)
     lines = build.header_lines(f"{bench} bench at {process}, {temperature} C, {vdd} V", process, temperature)

@@ -18,7 +18,8 @@ def probe(folder, case):
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
     shutil.copy(CASES / case, folder / case)
-    shutil.copy(BENCHES / "cmprobe.sp", folder / "probe.sp")
+    probe = (BENCHES / "cmprobe.sp").read_text()
+    (folder / "probe.sp").write_text(probe.replace(".include $ROOT/benches/crossing.sp", (BENCHES / "crossing.sp").read_text()))
     result = subprocess.run([ngspice, "-b", case], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return printed(result.stdout)
