@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | designs/ota.toml | the chosen point, written by `make choose` |
 | pamkit/block.py | the netlists of the block and of its parts out of the primitives |
 | pamkit/benchdeck.py | the benches as standalone ngspice decks, for the refinement and the tests |
-| benches/ | the block's ngspice benches, the fixture and the CMFB probe that they include, and crossings.py, which runs them at sf and fs |
+| benches/ | the block's ngspice benches, the fixture, the CMFB probe and the crossing fit that they include, and crossings.py, which runs them at sf and fs |
 | pamkit/layout/ | finger rows, common-centroid pair, interdigitated mirror, capacitor array, guard ring, the test cells' builder, the placement and routing of the block's parts, the block assembled from them (top.py), and the wire widths from the current density |
 | pamkit/netlist.py | SPICE writer shared by the primitives |
 | pamkit/checks/ | the centroid check, the mirror-symmetry check, the guard-ring rule and the lookup check |
