@@ -55,8 +55,8 @@ XM14 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps
 XM15 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM16 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM17 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM18 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM19 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM18 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM19 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM20 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM21 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM22 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
@@ -73,8 +73,8 @@ XM32 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps
 XM33 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM34 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM35 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM36 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM37 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM36 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM37 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM38 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM39 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM40 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
@@ -87,12 +87,12 @@ XM46 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps
 XM47 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM48 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM49 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM50 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM51 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM50 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM51 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM52 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM53 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM54 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM55 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM54 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM55 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM56 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM57 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM58 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
@@ -104,7 +104,11 @@ XM63 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps
 XM64 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM65 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM66 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM67 d d d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM67 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM68 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM69 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM70 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM71 d d d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_cmfb_source
 * ota_cmfb_cascode: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_cmfb_cascode d g s b

@@ -163,7 +163,7 @@ def primitive(role, sizes, pair=False):
     key = model.ROLES[role][0]
     if pair:
         return primitives.pair(f"ota_{role}", key, length, fingers)
-    return primitives.columns(f"ota_{role}", key, length, fingers, series)
+    return primitives.columns(f"ota_{role}", key, length, fingers, series, spread=role in model.SPREAD)
 
 
 def paired(role, sizes):

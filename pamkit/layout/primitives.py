@@ -70,10 +70,11 @@ def pair(name, device, length, fingers, rows=2, width=None, ports=("d1", "d2", "
     return FingerArray(name, device, length, pair_rows(fingers, rows, ports), ports, ports[5], width, mirror).build()
 
 
-def column_rows(fingers, series):
+def column_rows(fingers, series, spread=False):
     """Rows of a device drawn as columns of series fingers, each column sharing its ends with the next.
 
     At most MOST_ROWS rows, each of whole columns and an even count of them, so that every row starts on a source.
+    A spread device takes MOST_ROWS rows however few its fingers, so that its trunks are as short as they can be.
     """
     if fingers < 1 or series < 1:
         raise LayoutError(f"{fingers} columns of {series} fingers in series is no device")
@@ -85,7 +86,7 @@ def column_rows(fingers, series):
         diffusions.append("d" if column % 2 == 0 else "s")
         gates += ["g"] * series
     rows, start = [], 0
-    columns = max(ROW_FINGERS // series, -(-fingers // MOST_ROWS))
+    columns = -(-fingers // MOST_ROWS) if spread else max(ROW_FINGERS // series, -(-fingers // MOST_ROWS))
     per_row = series * max(2, columns + columns % 2)
     while start < len(gates):
         stop = min(start + per_row, len(gates))
@@ -94,13 +95,13 @@ def column_rows(fingers, series):
     return rows
 
 
-def columns(name, device, length, fingers, series=1, width=None, ports=("d", "g", "s", "b")):
+def columns(name, device, length, fingers, series=1, width=None, ports=("d", "g", "s", "b"), spread=False):
     """One device as rows of columns of series fingers."""
-    return FingerArray(name, device, length, column_rows(fingers, series), ports, ports[3], width).build()
+    return FingerArray(name, device, length, column_rows(fingers, series, spread), ports, ports[3], width).build()
 
 
 @functools.lru_cache(maxsize=None)
-def fits(device, length, fingers, series=1, matched=False):
+def fits(device, length, fingers, series=1, matched=False, spread=False):
     """True where the generators draw the device, as a common-centroid pair of fingers a side when matched.
 
     The checks are the generators' own, made before anything is drawn: fingers, rows and tap distance.
@@ -111,7 +112,7 @@ def fits(device, length, fingers, series=1, matched=False):
             rows = pair_rows(fingers, 2, ports)
         else:
             ports = ("d", "g", "s", "b")
-            rows = column_rows(fingers, series)
+            rows = column_rows(fingers, series, spread)
         FingerArray("fits", device, length, rows, ports, "b").plan()
     except LayoutError:
         return False

@@ -68,6 +68,9 @@ DRAWN = tuple(role for role, (_, _, drawn) in ROLES.items() if drawn)
 # devices of matched sets, each drawn in a common-centroid primitive that needs a multiple of four fingers
 MATCHED = ("input", "sink", "correction", "source", "sense_tail", "sense")
 CENTROID_FINGERS = 4
+# roles drawn over the most rows the generator allows: the CMFB source, whose drain is node Y, a low-impedance
+# node whose wiring sets a pole near the CMFB loop's crossing
+SPREAD = ("cmfb_source",)
 # roles whose length alone is drawn: the CMFB's NMOS (correction devices and diode), whose gate
 # capacitance sets the CMFB diode node's pole
 LENGTH_DRAWN = ("correction",)
@@ -568,7 +571,7 @@ def layout_fits(role, sizes, sized):
     combos, where = np.unique(np.stack([length, fingers, series]), axis=1, return_inverse=True)
     for index, (value, number, stack) in enumerate(combos.T):
         found[where.ravel() == index] = primitives.fits(ROLES[role][0], float(value), int(number), int(stack),
-                                                        role in MATCHED)
+                                                        role in MATCHED, role in SPREAD)
     return found & sized
 
 
