@@ -109,6 +109,7 @@ class Space:
     area_overhead: float
     margins: dict
     lengths: dict = field(default_factory=dict)
+    wiring: dict = field(default_factory=dict)
 
     @property
     def output_common_mode(self):
@@ -130,6 +131,28 @@ def narrowed_lengths(entries):
         if not lengths[role]:
             raise ValueError(f"lengths.{role} holds no length")
     return lengths
+
+
+# nodes of the small-signal model that carry the layout's wiring: the folding nodes, the outputs, the top
+# sources' drains, node Y under the CMFB source and the CMFB diode node with the correction gates
+WIRED = ("fold", "output", "top", "y", "cmfb")
+
+
+def wiring_of(entry):
+    """The wiring capacitance (F) on each node of WIRED, and its written source."""
+    source = entry.get("source")
+    if not isinstance(source, str) or not source.strip():
+        raise ValueError("wiring gives no source for its capacitances")
+    missing = [node for node in WIRED if node not in entry]
+    if missing:
+        raise ValueError(f"wiring gives no capacitance for {', '.join(missing)}")
+    extra = sorted(set(entry) - set(WIRED) - {"source"})
+    if extra:
+        raise ValueError(f"wiring names no node {', '.join(extra)}")
+    wiring = {node: float(entry[node]) for node in WIRED}
+    if any(not 0 <= value < 1e-11 for value in wiring.values()):
+        raise ValueError("a wiring capacitance lies outside 0 to 10 pF")
+    return wiring
 
 
 def drawn_range(data, name):
@@ -172,6 +195,7 @@ def load_space(path):
             area_overhead=float(data["rules"]["area_overhead"]),
             margins={name: float(value) for name, value in data["margins"].items()},
             lengths=narrowed_lengths(data.get("lengths", {})),
+            wiring=wiring_of(data["wiring"]),
         )
     except FileNotFoundError:
         raise SizingError(f"{path}: no such design space file") from None
@@ -932,9 +956,10 @@ def small_signal(space, sizes, device):
     to_fold, to_top = equations()
     one, sink, bottom, top, source = (device[role] for role in ("input", "sink", "bottom", "top", "source"))
     sense, correction = device["sense"], device["correction"]
-    c_out = space.cload + bottom["cdd"] + top["cdd"] + one["cgg"] + sense["cgg"]
-    c_fold = one["cdd"] + sink["cdd"] + correction["cdd"] + bottom["css"]
-    c_top = source["cdd"] + top["css"]
+    wire = space.wiring
+    c_out = space.cload + wire["output"] + bottom["cdd"] + top["cdd"] + one["cgg"] + sense["cgg"]
+    c_fold = wire["fold"] + one["cdd"] + sink["cdd"] + correction["cdd"] + bottom["css"]
+    c_top = wire["top"] + source["cdd"] + top["css"]
     network = (one["gds"], sink["gds"] + correction["gds"], bottom["gm"], bottom["gmb"], bottom["gds"], top["gm"],
                top["gmb"], top["gds"], source["gds"], c_fold, c_out, c_top)
     fold = to_fold(*network)
@@ -947,8 +972,8 @@ def small_signal(space, sizes, device):
 
     # the CMFB loop, broken at the gates of the correction devices
     cmfb_source, cascode, diode = (device[role] for role in ("cmfb_source", "cmfb_cascode", "cmfb_diode"))
-    c_drain = cmfb_source["cdd"] + cascode["css"] + 2 * sense["cdd"]
-    c_gate = diode["cgg"] + diode["cdd"] + cascode["cdd"] + 2 * correction["cgg"]
+    c_drain = wire["y"] + cmfb_source["cdd"] + cascode["css"] + 2 * sense["cdd"]
+    c_gate = wire["cmfb"] + diode["cgg"] + diode["cdd"] + cascode["cdd"] + 2 * correction["cgg"]
     cascode_gm = cascode["gm"] + cascode["gmb"]
 
     # the CMFB loop with the inputs held, as by sources: each output carries its load without the input gates
