@@ -5,7 +5,7 @@ Sizing
 
 The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the design space in designs/ota-space.toml. Each cascode branch carries a drawn fraction of the current of one input device, from 0.25 to 1. Each point is sized and centred at tt and 27 C and then evaluated on all nine corner tables at 1.14 and 1.26 V with its widths held, every device at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2. The input common mode is drawn from 0 to 0.6 V at 1.14 V, and a point whose tail it leaves less than VDSAT plus the saturation margin at the design corner is rejected (``design: tail headroom``). The benches hold it by a series source from each output to the opposite input, so it rises by half of any rise of the supply. A point's figure is its worst over the corners and supplies.
 
-Every number on this page was made by ``pamkit size --explore`` at commit adab7be. It drew 1000000 points in 206 s and kept 19191 that every corner could bias.
+Every number on this page was made by ``pamkit size --explore`` at commit 166c123 with uncommitted changes. It drew 1000000 points in 288 s and kept 16466 that every corner could bias.
 
 Rejections
 ----------
@@ -18,57 +18,57 @@ A point is counted under the first check it fails: at the design corner while it
    * - check
      - points
    * - ``ff_125_1.14: bottom_bias saturation``
-     - 224353
+     - 224380
    * - ``design: input sized``
-     - 142470
+     - 142414
    * - ``ff_125_1.14: source_replica saturation``
-     - 126497
+     - 126544
    * - ``design: tail headroom``
-     - 91768
+     - 91688
    * - ``ff_125_1.14: input saturation``
-     - 59514
+     - 59489
    * - ``ff_125_1.14: top_bias saturation``
-     - 52453
+     - 52388
    * - ``ff_125_1.14: bottom_replica saturation``
-     - 50038
+     - 50032
    * - ``ff_125_1.14: source saturation``
-     - 38901
+     - 38745
    * - ``design: bottom sized``
-     - 37617
+     - 37623
    * - ``ff_125_1.14: tail_replica saturation``
-     - 22162
-   * - ``ff_125_1.14: top saturation``
-     - 21617
+     - 22174
    * - ``ff_125_1.14: correction saturation``
-     - 21483
+     - 21690
+   * - ``ff_125_1.14: top saturation``
+     - 21657
    * - ``ff_125_1.14: sink saturation``
-     - 18061
+     - 18009
    * - ``ff_125_1.14: leg_bottom saturation``
-     - 16369
+     - 16405
    * - ``ss_-40_1.14: tail saturation``
-     - 10482
+     - 10056
    * - ``ff_125_1.14: sense saturation``
-     - 9395
+     - 9299
    * - ``ff_125_1.14: sink_replica saturation``
-     - 6229
+     - 6193
    * - ``ff_125_1.14: cmfb_source saturation``
-     - 5819
-   * - ``ss_-40_1.14: sink saturation``
-     - 3068
+     - 5817
    * - ``ff_125_1.14: cmfb common mode``
-     - 2775
+     - 4578
+   * - ``ss_-40_1.14: sink saturation``
+     - 3030
    * - ``ss_-40_1.14: correction saturation``
-     - 2527
+     - 2294
    * - ``ss_-40_1.14: sink_replica saturation``
-     - 2383
-   * - ``ff_125_1.14: leg_cascode saturation``
-     - 2209
+     - 2280
    * - ``ss_-40_1.14: leg_cascode saturation``
-     - 2187
+     - 2188
+   * - ``ff_125_1.14: leg_cascode saturation``
+     - 2164
    * - ``design: sense sized``
-     - 1742
-   * - 42 other checks
-     - 8690
+     - 1874
+   * - 45 other checks
+     - 10523
 
 Rows met
 --------
@@ -84,38 +84,38 @@ Points among the kept ones whose worst figure meets each row, with the margin of
      - at the limit
    * - ``dc_gain``
      - 3
-     - 4999
-     - 9797
+     - 4316
+     - 8458
    * - ``ugf``
      - 0.1
-     - 2137
-     - 4318
+     - 111
+     - 644
    * - ``pm``
      - 5
-     - 10222
-     - 12191
+     - 7320
+     - 9820
    * - ``cmfb_pm``
      - 10
-     - 3894
-     - 7456
+     - 3385
+     - 6667
    * - ``supply_current``
      - 0.05
-     - 9126
-     - 16301
+     - 7268
+     - 12592
    * - ``offset``
      - 0.25
-     - 3010
-     - 5932
+     - 2349
+     - 4900
    * - ``cm_error``
      - 0.005
-     - 17647
-     - 19191
+     - 12296
+     - 16466
    * - ``cmfb_gain``
      - 6
-     - 19189
-     - 19191
+     - 16454
+     - 16466
 
-Points that meet every row: 4 with the margin, 237 at the limit.
+Points that meet every row: 0 with the margin, 16 at the limit.
 
 Of the points that meet every row at its limit, these miss the margin of each row:
 
@@ -125,19 +125,19 @@ Of the points that meet every row at its limit, these miss the margin of each ro
    * - row
      - points short of the margin
    * - ``dc_gain``
-     - 121
+     - 11
    * - ``ugf``
-     - 93
+     - 14
    * - ``pm``
-     - 38
+     - 8
    * - ``cmfb_pm``
-     - 133
+     - 3
    * - ``supply_current``
-     - 84
+     - 10
    * - ``offset``
-     - 185
+     - 13
    * - ``cm_error``
-     - 18
+     - 2
    * - ``cmfb_gain``
      - 0
 
@@ -149,26 +149,28 @@ Points that meet every row with a part of each margin:
    * - part of each margin
      - points
    * - 0
-     - 237
-   * - 0.1
-     - 175
-   * - 0.2
-     - 125
-   * - 0.3
-     - 89
-   * - 0.5
-     - 40
-   * - 0.75
      - 16
+   * - 0.1
+     - 12
+   * - 0.2
+     - 7
+   * - 0.3
+     - 6
+   * - 0.5
+     - 1
+   * - 0.75
+     - 0
    * - 1
-     - 4
+     - 0
 
 Pareto sets
 -----------
 
 The Pareto set holds the points that meet every row with the margin and that no other such point beats in supply current, offset, area and phase margin together. The same set is also taken over the points that meet every row at its limit, for the refinement in ngspice when the first is empty. build/sizing/pareto.npz holds both, the second under names that start with ``limit_``. Each figure below is the worst over the corners, with its corner. The second table of each set holds the figures of the stretch rows, which reject no point: the swing that the headroom and the CMFB's linear range allow, the input noise at 1 MHz with each pair's share of it (the input pair's least share and the others' greatest), the differential slew rate and the settling time to 0.1 % of a 0.4 V differential step (doc/model.rst).
 
-Set with the margins: 4 points.
+Set with the margins: 0 points.
+
+Set at the limits: 9 points.
 
 .. list-table::
    :header-rows: 1
@@ -185,262 +187,104 @@ Set with the margins: 4 points.
      - ``cmfb_gain`` (dB)
      - ``cm_spread`` (mV)
    * - 1
-     - 142 (``ff_125_1.26``)
-     - 4.32 (``ff_125_1.26``)
-     - 5.23e+04 (``tt_27_1.14``)
-     - 75.9 (``ss_-40_1.26``)
-     - 22.1 (``ss_125_1.14``)
-     - 54.1 (``ff_125_1.14``)
-     - 57.6 (``ss_-40_1.14``)
-     - 6.06 (``ff_-40_1.26``)
-     - 43 (``ff_125_1.14``)
-     - 27.2 (``ff_125_1.14``)
+     - 141 (``ff_125_1.26``)
+     - 5.88 (``ff_-40_1.26``)
+     - 1e+04 (``tt_27_1.14``)
+     - 69.1 (``ss_-40_1.26``)
+     - 20.4 (``ss_125_1.14``)
+     - 50.7 (``ff_125_1.14``)
+     - 61.4 (``ss_-40_1.14``)
+     - -13.3 (``ss_125_1.14``)
+     - 38.7 (``ff_125_1.14``)
+     - 38.8 (``ss_125_1.14``)
    * - 2
-     - 142 (``ff_125_1.26``)
-     - 4.41 (``ff_-40_1.26``)
-     - 2.05e+04 (``tt_27_1.14``)
-     - 66.4 (``ss_-40_1.26``)
-     - 22.1 (``ss_125_1.14``)
-     - 54.9 (``ff_125_1.14``)
-     - 55.3 (``ss_-40_1.14``)
-     - -6.3 (``ss_125_1.14``)
-     - 45.4 (``ff_125_1.14``)
-     - 29 (``ff_125_1.14``)
-   * - 3
-     - 142 (``ff_125_1.26``)
-     - 3.81 (``ff_125_1.26``)
-     - 5.93e+04 (``tt_27_1.14``)
-     - 70.7 (``ss_-40_1.26``)
-     - 23.4 (``ss_125_1.14``)
-     - 55.5 (``ff_125_1.14``)
-     - 58.7 (``ss_-40_1.14``)
-     - 7.85 (``ff_125_1.26``)
-     - 45.9 (``ff_125_1.14``)
-     - 26.2 (``ff_125_1.26``)
-   * - 4
-     - 138 (``ff_125_1.26``)
-     - 4.33 (``ff_-40_1.26``)
-     - 2.72e+04 (``tt_27_1.14``)
-     - 70.5 (``ss_-40_1.14``)
-     - 24.7 (``ss_125_1.14``)
-     - 58.3 (``ff_125_1.14``)
-     - 64.9 (``ss_-40_1.14``)
-     - 7.09 (``ff_125_1.26``)
-     - 47.1 (``ff_125_1.14``)
-     - 30.3 (``ff_125_1.26``)
-
-.. list-table::
-   :header-rows: 1
-
-   * - point
-     - ``swing`` (V)
-     - ``cmfb_range`` (mV)
-     - ``allowed_swing`` (V)
-     - ``noise`` (nV/rtHz)
-     - ``noise_share_input`` (%)
-     - ``noise_share_sink`` (%)
-     - ``noise_share_correction`` (%)
-     - ``noise_share_source`` (%)
-     - ``slew_rate`` (V/us)
-     - ``settling`` (ns)
-     - ``area`` (um2)
-   * - 1
-     - 0.758 (``ss_125_1.14``)
-     - 85.5 (``ff_-40_1.26``)
-     - 0.342 (``ff_-40_1.26``)
-     - 17.2 (``ff_125_1.14``)
-     - 18.9 (``ss_-40_1.14``)
-     - 53.9 (``ss_-40_1.14``)
-     - 24.4 (``ff_125_1.26``)
-     - 8.86 (``ff_125_1.14``)
-     - 16.7 (``ss_-40_1.14``)
-     - 45.4 (``ff_125_1.14``)
-     - 5.23e+04 (``tt_27_1.14``)
-   * - 2
-     - 0.786 (``ff_125_1.14``)
-     - 77.4 (``ff_-40_1.26``)
-     - 0.31 (``ff_-40_1.26``)
-     - 14.8 (``ff_125_1.14``)
-     - 21.2 (``ss_-40_1.14``)
-     - 54.1 (``ss_-40_1.14``)
-     - 24.2 (``ff_125_1.26``)
-     - 6.44 (``ss_-40_1.14``)
-     - 15.1 (``ss_-40_1.14``)
-     - 50.4 (``ss_-40_1.14``)
-     - 2.05e+04 (``tt_27_1.14``)
-   * - 3
-     - 1.04 (``ff_125_1.14``)
-     - 86.7 (``ff_-40_1.26``)
-     - 0.347 (``ff_-40_1.26``)
-     - 14.8 (``ss_125_1.14``)
-     - 21.4 (``ss_-40_1.14``)
-     - 54 (``ss_-40_1.14``)
-     - 26.4 (``ff_125_1.26``)
-     - 5.97 (``ss_-40_1.14``)
-     - 14.6 (``ss_-40_1.14``)
-     - 45.4 (``ss_125_1.14``)
-     - 5.93e+04 (``tt_27_1.14``)
-   * - 4
-     - 0.751 (``ff_125_1.14``)
-     - 91.6 (``ff_-40_1.26``)
-     - 0.366 (``ff_-40_1.26``)
-     - 16.3 (``ff_125_1.14``)
-     - 21.4 (``ss_-40_1.14``)
-     - 55 (``ss_-40_1.14``)
-     - 22.2 (``ff_125_1.26``)
-     - 7.13 (``ss_-40_1.14``)
-     - 18.1 (``ss_-40_1.14``)
-     - 41.7 (``ss_125_1.14``)
-     - 2.72e+04 (``tt_27_1.14``)
-
-Set at the limits: 40 points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - point
-     - ``supply_current`` (uA)
-     - ``offset`` (mV)
-     - ``area`` (um2)
-     - ``pm`` (deg)
-     - ``ugf`` (MHz)
-     - ``dc_gain`` (dB)
-     - ``cmfb_pm`` (deg)
-     - ``cm_error`` (mV)
-     - ``cmfb_gain`` (dB)
-     - ``cm_spread`` (mV)
-   * - 1
-     - 136 (``ff_125_1.26``)
-     - 5.94 (``ff_-40_1.26``)
-     - 4.36e+04 (``tt_27_1.14``)
-     - 81.5 (``ss_-40_1.26``)
-     - 21.1 (``ss_125_1.14``)
-     - 53.7 (``ff_125_1.14``)
-     - 50.1 (``ss_125_1.14``)
-     - -11.1 (``ff_125_1.14``)
-     - 45.4 (``ff_125_1.14``)
-     - 34.5 (``ff_125_1.14``)
-   * - 2
-     - 143 (``ff_125_1.26``)
-     - 3.42 (``ff_-40_1.26``)
-     - 3.27e+04 (``tt_27_1.14``)
-     - 73.6 (``ss_-40_1.26``)
-     - 20.9 (``ss_125_1.14``)
-     - 54.2 (``ss_-40_1.14``)
-     - 45.6 (``ss_-40_1.14``)
-     - -10.8 (``ss_-40_1.14``)
-     - 46.3 (``ff_125_1.14``)
-     - 22.1 (``ss_-40_1.14``)
-   * - 3
-     - 138 (``ff_125_1.26``)
-     - 5.9 (``ff_-40_1.26``)
-     - 9.88e+03 (``tt_27_1.14``)
-     - 78.4 (``ss_-40_1.26``)
-     - 25.1 (``ss_125_1.14``)
-     - 50.8 (``ff_125_1.14``)
-     - 62 (``ss_-40_1.14``)
-     - -10.9 (``ff_125_1.14``)
-     - 44.1 (``ff_125_1.14``)
-     - 31.5 (``ff_125_1.14``)
-   * - 4
-     - 132 (``ff_125_1.26``)
-     - 4.89 (``ff_-40_1.26``)
-     - 2.04e+04 (``tt_27_1.14``)
-     - 78.9 (``ss_-40_1.26``)
-     - 26.3 (``ss_125_1.14``)
-     - 51.6 (``ff_125_1.14``)
-     - 63.5 (``ss_-40_1.14``)
-     - -9.74 (``ss_-40_1.14``)
-     - 40.8 (``ff_125_1.14``)
-     - 27.4 (``ss_-40_1.14``)
-   * - 5
-     - 139 (``ff_125_1.26``)
-     - 3.28 (``ff_-40_1.26``)
-     - 1.81e+04 (``tt_27_1.14``)
-     - 71.3 (``ss_-40_1.26``)
-     - 23.5 (``ss_125_1.14``)
+     - 144 (``ff_125_1.26``)
+     - 3.87 (``ff_-40_1.26``)
+     - 1.8e+04 (``tt_27_1.14``)
+     - 65.4 (``ss_27_1.26``)
+     - 20.7 (``ss_125_1.14``)
      - 52.5 (``ff_125_1.14``)
-     - 55 (``ss_125_1.14``)
-     - -11.1 (``ff_125_1.14``)
-     - 43.3 (``ff_125_1.14``)
-     - 25.4 (``ff_125_1.14``)
-   * - 6
-     - 145 (``ff_125_1.26``)
-     - 4.68 (``ff_-40_1.26``)
-     - 1.89e+04 (``tt_27_1.14``)
-     - 80.8 (``ss_-40_1.26``)
-     - 20.9 (``ss_125_1.14``)
-     - 52.2 (``ff_125_1.14``)
-     - 68.8 (``ss_-40_1.14``)
-     - -4.98 (``ss_125_1.14``)
-     - 42.8 (``ff_125_1.14``)
-     - 26.3 (``ss_125_1.14``)
-   * - 7
-     - 139 (``ff_125_1.26``)
-     - 5.71 (``ss_-40_1.26``)
-     - 2.16e+04 (``tt_27_1.14``)
-     - 82.7 (``ss_-40_1.26``)
-     - 23.1 (``ss_125_1.14``)
-     - 50.1 (``ff_125_1.14``)
-     - 46.8 (``ss_-40_1.14``)
-     - -12.9 (``ff_125_1.14``)
-     - 43.6 (``ff_125_1.14``)
-     - 26.8 (``ff_125_1.14``)
-   * - 8
-     - 137 (``ff_125_1.26``)
-     - 4.83 (``ff_-40_1.26``)
-     - 1.52e+04 (``tt_27_1.14``)
-     - 73.9 (``ss_-40_1.14``)
-     - 23.7 (``ff_125_1.14``)
-     - 51.2 (``ff_125_1.14``)
-     - 74.2 (``ss_-40_1.14``)
-     - 5.5 (``ff_-40_1.26``)
-     - 40.4 (``ff_125_1.14``)
-     - 29.9 (``ff_-40_1.26``)
-   * - 9
-     - 129 (``ff_125_1.26``)
-     - 4.85 (``ff_-40_1.26``)
-     - 2.09e+04 (``tt_27_1.14``)
-     - 78.6 (``ss_-40_1.26``)
-     - 24.4 (``ss_125_1.14``)
-     - 54.4 (``ff_125_1.14``)
-     - 55.3 (``ss_125_1.14``)
-     - 6.69 (``ff_-40_1.26``)
-     - 45.4 (``ff_125_1.14``)
-     - 21.9 (``ff_125_1.14``)
-   * - 10
-     - 132 (``ff_125_1.26``)
-     - 3.95 (``ff_-40_1.26``)
-     - 1.72e+04 (``tt_27_1.14``)
-     - 77.4 (``ss_-40_1.14``)
-     - 24.8 (``ss_125_1.14``)
-     - 56.3 (``ff_125_1.14``)
-     - 48.9 (``ss_125_1.14``)
-     - -7.72 (``ss_125_1.14``)
-     - 46.6 (``ff_125_1.14``)
-     - 23.9 (``ss_125_1.14``)
-   * - 11
+     - 55.3 (``ss_-40_1.14``)
+     - -11.4 (``ss_125_1.14``)
+     - 39.9 (``ff_125_1.14``)
+     - 30.2 (``ss_125_1.14``)
+   * - 3
+     - 141 (``ff_125_1.26``)
+     - 4.28 (``ff_125_1.26``)
+     - 2.28e+04 (``tt_27_1.14``)
+     - 69.1 (``ss_27_1.26``)
+     - 20.6 (``ss_125_1.14``)
+     - 52.3 (``ff_125_1.14``)
+     - 58.5 (``ss_-40_1.14``)
+     - 10.2 (``ff_125_1.26``)
+     - 38.9 (``ff_125_1.14``)
+     - 35.9 (``ff_125_1.26``)
+   * - 4
+     - 128 (``ff_125_1.26``)
+     - 5.8 (``ff_-40_1.26``)
+     - 2.63e+04 (``tt_27_1.14``)
+     - 67 (``ss_-40_1.26``)
+     - 20.8 (``ss_125_1.14``)
+     - 50.9 (``ff_125_1.14``)
+     - 48 (``ss_-40_1.14``)
+     - 6.09 (``ff_-40_1.26``)
+     - 40.6 (``ff_125_1.14``)
+     - 30.9 (``ff_-40_1.26``)
+   * - 5
      - 146 (``ff_125_1.26``)
-     - 5 (``ff_-40_1.26``)
-     - 3.43e+04 (``tt_27_1.14``)
-     - 82.2 (``ss_27_1.14``)
-     - 20 (``ff_125_1.14``)
-     - 52.1 (``ff_125_1.14``)
-     - 54.2 (``ss_27_1.14``)
-     - 2.76 (``ff_-40_1.26``)
-     - 47.1 (``ff_125_1.14``)
-     - 17.7 (``ff_125_1.26``)
-   * - 12
-     - 137 (``ff_125_1.26``)
-     - 4.54 (``ff_-40_1.26``)
-     - 2.42e+04 (``tt_27_1.14``)
-     - 79.7 (``ss_-40_1.14``)
-     - 27.3 (``ff_125_1.14``)
-     - 51.9 (``ff_125_1.14``)
-     - 66.3 (``ss_-40_1.14``)
-     - -5.72 (``ss_125_1.14``)
-     - 42.2 (``ff_125_1.14``)
-     - 24.7 (``ss_125_1.14``)
+     - 4.77 (``ff_27_1.26``)
+     - 1.12e+04 (``tt_27_1.14``)
+     - 62.4 (``ss_-40_1.26``)
+     - 21.6 (``ff_125_1.14``)
+     - 53.6 (``ff_125_1.14``)
+     - 62.1 (``ss_27_1.14``)
+     - -9.81 (``ss_125_1.14``)
+     - 39.9 (``ff_125_1.14``)
+     - 40 (``ss_125_1.14``)
+   * - 6
+     - 140 (``ff_125_1.26``)
+     - 5.52 (``ff_27_1.26``)
+     - 1.58e+04 (``tt_27_1.14``)
+     - 65.1 (``ss_125_1.26``)
+     - 20.1 (``ss_125_1.14``)
+     - 50.1 (``ff_125_1.14``)
+     - 59.2 (``ss_-40_1.14``)
+     - -13.3 (``ss_-40_1.14``)
+     - 38.4 (``ff_125_1.14``)
+     - 32.1 (``ss_-40_1.14``)
+   * - 7
+     - 146 (``ff_125_1.26``)
+     - 5.73 (``ff_27_1.26``)
+     - 7e+04 (``tt_27_1.14``)
+     - 69.3 (``ss_-40_1.26``)
+     - 20.6 (``ss_125_1.14``)
+     - 50.8 (``ss_-40_1.14``)
+     - 60.4 (``ss_27_1.14``)
+     - -7.98 (``ss_125_1.14``)
+     - 40.6 (``ss_-40_1.14``)
+     - 28.4 (``ff_125_1.26``)
+   * - 8
+     - 146 (``ff_125_1.26``)
+     - 4.59 (``ff_-40_1.26``)
+     - 2.79e+04 (``tt_27_1.14``)
+     - 69.2 (``ss_125_1.26``)
+     - 23 (``ss_125_1.14``)
+     - 53.4 (``ff_125_1.14``)
+     - 67.5 (``ss_-40_1.14``)
+     - -16.1 (``ss_-40_1.14``)
+     - 37.5 (``ff_125_1.14``)
+     - 41.8 (``ss_-40_1.14``)
+   * - 9
+     - 143 (``ff_125_1.26``)
+     - 3.86 (``ff_-40_1.26``)
+     - 1.86e+04 (``tt_27_1.14``)
+     - 61.8 (``ss_125_1.26``)
+     - 20.2 (``ss_125_1.14``)
+     - 53 (``ff_125_1.14``)
+     - 59.9 (``ss_-40_1.14``)
+     - -11.4 (``ss_-40_1.14``)
+     - 40.1 (``ff_125_1.14``)
+     - 27.9 (``ss_-40_1.14``)
 
 .. list-table::
    :header-rows: 1
@@ -458,149 +302,113 @@ Set at the limits: 40 points.
      - ``settling`` (ns)
      - ``area`` (um2)
    * - 1
-     - 1.01 (``ff_125_1.14``)
-     - 72.5 (``ff_-40_1.14``)
-     - 0.29 (``ff_-40_1.14``)
-     - 19.1 (``ff_125_1.14``)
-     - 18.6 (``ss_-40_1.14``)
-     - 54.4 (``ss_-40_1.14``)
-     - 23.1 (``ff_27_1.26``)
-     - 8.56 (``ss_-40_1.14``)
-     - 15.6 (``ss_-40_1.14``)
-     - 53.1 (``ss_125_1.14``)
-     - 4.36e+04 (``tt_27_1.14``)
-   * - 2
-     - 0.676 (``ff_125_1.14``)
-     - 79.7 (``ff_-40_1.14``)
-     - 0.319 (``ff_-40_1.14``)
-     - 18.2 (``ss_125_1.14``)
-     - 13.9 (``ss_-40_1.14``)
-     - 61.8 (``ss_-40_1.14``)
-     - 22.2 (``ff_-40_1.26``)
-     - 8.6 (``ss_-40_1.14``)
-     - 15.4 (``ss_-40_1.14``)
-     - 44.1 (``ff_125_1.14``)
-     - 3.27e+04 (``tt_27_1.14``)
-   * - 3
      - 0.371 (``ff_125_1.14``)
-     - 75.1 (``ff_-40_1.14``)
+     - 74.9 (``ff_-40_1.14``)
      - 0.3 (``ff_-40_1.14``)
-     - 20.4 (``ff_125_1.14``)
-     - 18.4 (``ss_-40_1.14``)
-     - 54.4 (``ss_-40_1.14``)
-     - 24.7 (``ff_27_1.26``)
-     - 8.11 (``ss_-40_1.14``)
-     - 19.2 (``ss_-40_1.14``)
-     - 43.7 (``ff_125_1.14``)
-     - 9.88e+03 (``tt_27_1.14``)
-   * - 4
-     - 0.46 (``ff_125_1.14``)
-     - 83.9 (``ff_-40_1.26``)
-     - 0.336 (``ff_-40_1.26``)
-     - 16.8 (``ff_125_1.14``)
-     - 16.9 (``ss_-40_1.14``)
-     - 54.3 (``ss_-40_1.14``)
-     - 26.9 (``ff_-40_1.26``)
-     - 8.75 (``ss_-40_1.14``)
-     - 17.2 (``ss_-40_1.14``)
-     - 41.9 (``ss_125_1.14``)
-     - 2.04e+04 (``tt_27_1.14``)
-   * - 5
-     - 0.388 (``ff_125_1.14``)
+     - 20.6 (``ff_125_1.14``)
+     - 18.3 (``ss_-40_1.14``)
+     - 54.9 (``ss_-40_1.14``)
+     - 24.1 (``ff_27_1.26``)
+     - 8.2 (``ss_-40_1.14``)
+     - 16.5 (``ss_-40_1.14``)
+     - 49.9 (``ss_125_1.14``)
+     - 1e+04 (``tt_27_1.14``)
+   * - 2
+     - 0.519 (``ff_125_1.14``)
+     - 91.8 (``ff_-40_1.14``)
+     - 0.367 (``ff_-40_1.14``)
+     - 18.7 (``ss_125_1.14``)
+     - 14.6 (``ss_-40_1.14``)
+     - 62.3 (``ss_-40_1.14``)
+     - 20.2 (``ff_-40_1.26``)
+     - 8.33 (``ss_-40_1.14``)
+     - 16.4 (``ss_-40_1.14``)
+     - 55.3 (``ss_125_1.14``)
+     - 1.8e+04 (``tt_27_1.14``)
+   * - 3
+     - 1.22 (``ff_125_1.14``)
      - 84.6 (``ff_-40_1.26``)
      - 0.338 (``ff_-40_1.26``)
-     - 15.1 (``ff_125_1.14``)
-     - 20.3 (``ss_-40_1.14``)
-     - 53.8 (``ss_-40_1.14``)
-     - 23.3 (``ff_-40_1.26``)
-     - 6.29 (``ss_-40_1.14``)
-     - 15.3 (``ss_-40_1.14``)
-     - 45.3 (``ss_125_1.14``)
-     - 1.81e+04 (``tt_27_1.14``)
-   * - 6
-     - 0.475 (``ff_125_1.14``)
-     - 81.6 (``ff_-40_1.26``)
-     - 0.326 (``ff_-40_1.26``)
-     - 17.7 (``ss_125_1.14``)
-     - 16.4 (``ss_-40_1.14``)
-     - 49.2 (``ss_-40_1.14``)
-     - 28.1 (``ff_125_1.26``)
-     - 10.5 (``ss_-40_1.14``)
-     - 15.8 (``ss_-40_1.14``)
-     - 52.6 (``ss_125_1.14``)
-     - 1.89e+04 (``tt_27_1.14``)
-   * - 7
-     - 0.547 (``ff_125_1.14``)
-     - 68.5 (``ff_-40_1.14``)
-     - 0.274 (``ff_-40_1.14``)
-     - 22.2 (``ff_125_1.14``)
-     - 18.2 (``ss_-40_1.14``)
-     - 55.5 (``ss_-40_1.14``)
-     - 20.3 (``ff_27_1.26``)
-     - 10.5 (``ss_125_1.14``)
-     - 20.8 (``ss_-40_1.14``)
-     - 47.5 (``ss_125_1.14``)
-     - 2.16e+04 (``tt_27_1.14``)
-   * - 8
-     - 0.834 (``ff_125_1.14``)
-     - 89.9 (``ff_-40_1.26``)
-     - 0.36 (``ff_-40_1.26``)
-     - 15.6 (``ff_125_1.14``)
-     - 19.2 (``ss_-40_1.14``)
-     - 55.5 (``ss_-40_1.14``)
-     - 23.3 (``ff_-40_1.26``)
-     - 6.73 (``ss_-40_1.14``)
-     - 17.8 (``ss_-40_1.14``)
-     - 43.4 (``ff_125_1.14``)
-     - 1.52e+04 (``tt_27_1.14``)
-   * - 9
-     - 0.292 (``ff_125_1.14``)
-     - 84.9 (``ff_-40_1.14``)
-     - 0.292 (``ff_125_1.14``)
-     - 19 (``ff_125_1.14``)
-     - 22.2 (``ss_-40_1.14``)
-     - 51.8 (``ss_-40_1.14``)
-     - 24.6 (``ff_27_1.26``)
-     - 6.32 (``ss_125_1.14``)
-     - 18.6 (``ss_-40_1.14``)
-     - 44.2 (``ff_125_1.14``)
-     - 2.09e+04 (``tt_27_1.14``)
-   * - 10
-     - 0.845 (``ff_125_1.14``)
-     - 82.1 (``ff_-40_1.26``)
-     - 0.328 (``ff_-40_1.26``)
-     - 17.1 (``ff_125_1.14``)
-     - 21.4 (``ss_-40_1.14``)
-     - 51.9 (``ss_-40_1.14``)
-     - 22.5 (``ff_27_1.26``)
-     - 7.3 (``ss_-40_1.14``)
-     - 17.3 (``ss_-40_1.14``)
-     - 44.5 (``ff_125_1.14``)
-     - 1.72e+04 (``tt_27_1.14``)
-   * - 11
-     - 0.535 (``ff_125_1.14``)
-     - 90.4 (``ff_-40_1.26``)
-     - 0.362 (``ff_-40_1.26``)
-     - 16.8 (``tt_125_1.14``)
-     - 19.2 (``ss_-40_1.14``)
-     - 50.1 (``ss_-40_1.14``)
-     - 25.8 (``ff_125_1.26``)
-     - 11.5 (``ss_-40_1.14``)
+     - 17.8 (``ss_125_1.14``)
+     - 15.9 (``ss_-40_1.14``)
+     - 59.3 (``ss_-40_1.14``)
+     - 23 (``ff_125_1.26``)
+     - 9.18 (``ss_-40_1.14``)
      - 14.7 (``ss_-40_1.14``)
-     - 57.9 (``ff_125_1.14``)
-     - 3.43e+04 (``tt_27_1.14``)
-   * - 12
-     - 1.04 (``ff_125_1.14``)
-     - 79.9 (``ff_-40_1.26``)
-     - 0.32 (``ff_-40_1.26``)
-     - 17 (``ff_125_1.14``)
-     - 21.6 (``ss_-40_1.14``)
-     - 54.6 (``ss_-40_1.14``)
-     - 21.6 (``ff_125_1.26``)
-     - 7.52 (``ss_-40_1.14``)
-     - 18.3 (``ss_-40_1.14``)
-     - 42.9 (``ff_125_1.14``)
-     - 2.42e+04 (``tt_27_1.14``)
+     - 52.5 (``ss_125_1.14``)
+     - 2.28e+04 (``tt_27_1.14``)
+   * - 4
+     - 0.972 (``ff_125_1.14``)
+     - 91.8 (``ff_-40_1.26``)
+     - 0.367 (``ff_-40_1.26``)
+     - 17.6 (``ff_125_1.14``)
+     - 18.5 (``ss_-40_1.14``)
+     - 53.7 (``ss_-40_1.14``)
+     - 25.2 (``ff_125_1.26``)
+     - 8.15 (``ss_-40_1.14``)
+     - 15.1 (``ss_-40_1.14``)
+     - 54.6 (``ss_125_1.14``)
+     - 2.63e+04 (``tt_27_1.14``)
+   * - 5
+     - 0.384 (``ff_125_1.14``)
+     - 85 (``ff_-40_1.26``)
+     - 0.34 (``ff_-40_1.26``)
+     - 17.1 (``ff_125_1.14``)
+     - 23.4 (``ss_-40_1.14``)
+     - 51.1 (``ss_-40_1.14``)
+     - 25.1 (``ff_27_1.26``)
+     - 4.9 (``ss_-40_1.14``)
+     - 17.1 (``ss_-40_1.14``)
+     - 57.3 (``ss_125_1.14``)
+     - 1.12e+04 (``tt_27_1.14``)
+   * - 6
+     - 0.278 (``ff_125_1.14``)
+     - 82.9 (``ff_-40_1.26``)
+     - 0.278 (``ff_125_1.14``)
+     - 19.4 (``ff_125_1.14``)
+     - 18.3 (``ss_-40_1.26``)
+     - 59.1 (``ss_-40_1.14``)
+     - 24.2 (``ff_125_1.26``)
+     - 5.97 (``ss_-40_1.14``)
+     - 15.9 (``ss_-40_1.14``)
+     - 58.9 (``ss_125_1.14``)
+     - 1.58e+04 (``tt_27_1.14``)
+   * - 7
+     - 1.05 (``ff_125_1.14``)
+     - 82 (``ff_-40_1.26``)
+     - 0.328 (``ff_-40_1.26``)
+     - 21.2 (``ff_125_1.14``)
+     - 18 (``ss_-40_1.14``)
+     - 55.2 (``ss_-40_1.14``)
+     - 22.6 (``ff_125_1.26``)
+     - 9.28 (``ss_-40_1.14``)
+     - 18 (``ss_-40_1.14``)
+     - 48.6 (``ss_125_1.14``)
+     - 7e+04 (``tt_27_1.14``)
+   * - 8
+     - 0.976 (``ff_125_1.14``)
+     - 75.6 (``ff_-40_1.26``)
+     - 0.302 (``ff_-40_1.26``)
+     - 16.4 (``ff_125_1.14``)
+     - 17.4 (``ss_-40_1.14``)
+     - 54.9 (``ss_-40_1.14``)
+     - 24.6 (``ff_-40_1.26``)
+     - 9.05 (``ss_-40_1.14``)
+     - 16.2 (``ss_-40_1.14``)
+     - 47.5 (``ss_125_1.14``)
+     - 2.79e+04 (``tt_27_1.14``)
+   * - 9
+     - 0.654 (``ff_125_1.14``)
+     - 83 (``ff_-40_1.14``)
+     - 0.332 (``ff_-40_1.14``)
+     - 16.4 (``ss_125_1.14``)
+     - 17.6 (``ss_-40_1.14``)
+     - 61.3 (``ss_-40_1.14``)
+     - 21.2 (``ff_27_1.26``)
+     - 5.9 (``ss_-40_1.14``)
+     - 14.7 (``ss_-40_1.14``)
+     - 66.2 (``ss_125_1.14``)
+     - 1.86e+04 (``tt_27_1.14``)
 
 
 Design charts
