@@ -5,7 +5,7 @@ Sizing
 
 The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the design space in designs/ota-space.toml. Each cascode branch carries a drawn fraction of the current of one input device, from 0.25 to 1. Each point is sized and centred at tt and 27 C and then evaluated on all nine corner tables at 1.14 and 1.26 V with its widths held, every device at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2. The input common mode is drawn from 0 to 0.6 V at 1.14 V, and a point whose tail it leaves less than VDSAT plus the saturation margin at the design corner is rejected (``design: tail headroom``). The benches hold it by a series source from each output to the opposite input, so it rises by half of any rise of the supply. A point's figure is its worst over the corners and supplies.
 
-Every number on this page was made by ``pamkit size --explore`` at commit 166c123 with uncommitted changes. It drew 1000000 points in 288 s and kept 16466 that every corner could bias.
+Every number on this page was made by ``pamkit size --explore`` at commit d7b3cbb. It drew 1000000 points in 255 s and kept 16466 that every corner could bias.
 
 Rejections
 ----------
@@ -87,8 +87,8 @@ Points among the kept ones whose worst figure meets each row, with the margin of
      - 4316
      - 8458
    * - ``ugf``
-     - 0.1
-     - 111
+     - 0.05
+     - 284
      - 644
    * - ``pm``
      - 5
@@ -127,7 +127,7 @@ Of the points that meet every row at its limit, these miss the margin of each ro
    * - ``dc_gain``
      - 11
    * - ``ugf``
-     - 14
+     - 10
    * - ``pm``
      - 8
    * - ``cmfb_pm``
@@ -153,11 +153,11 @@ Points that meet every row with a part of each margin:
    * - 0.1
      - 12
    * - 0.2
-     - 7
+     - 9
    * - 0.3
-     - 6
+     - 7
    * - 0.5
-     - 1
+     - 3
    * - 0.75
      - 0
    * - 1
