@@ -28,103 +28,106 @@ XM2 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 p
 XM3 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM4 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM5 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM6 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM7 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM8 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM9 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM6 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM7 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM8 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM9 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM10 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM11 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM12 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM12 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM13 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM14 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM15 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM16 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM17 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM18 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM19 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM20 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM21 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM22 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM23 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM24 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM25 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM26 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM27 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM28 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM29 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM30 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM31 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM32 s g1 d1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM33 d1 g1 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM34 s g2 d2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM35 d2 g2 s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM36 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_sense_tail
 * ota_cmfb_source: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_cmfb_source d g s b
-XM1 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM2 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM3 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM4 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM5 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM6 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM7 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM8 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM9 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM10 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM11 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM12 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM13 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM14 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM15 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM16 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM17 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM18 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM19 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM20 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM21 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM22 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM23 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM24 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM25 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM26 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM27 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM28 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM29 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM30 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM31 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM32 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM33 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM34 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM35 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM36 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM37 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM38 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM39 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM40 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM41 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM42 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM43 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM44 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM45 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM46 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM47 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM48 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM49 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM50 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM51 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM52 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM53 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM54 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM55 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM56 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM57 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM58 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM59 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM60 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM61 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM62 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM63 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM64 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM65 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM66 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM67 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM68 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM69 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM70 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM71 d d d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM1 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM2 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM3 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM4 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM5 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM6 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM7 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM8 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM9 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM10 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM11 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM12 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM13 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM14 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM15 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM16 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM17 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM18 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM19 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM20 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM21 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM22 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM23 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM24 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM25 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM26 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM27 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM28 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM29 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM30 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM31 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM32 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM33 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM34 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM35 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM36 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_cmfb_source
 * ota_cmfb_cascode: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_cmfb_cascode d g s b
-XM1 s s s b sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM2 s g d b sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM3 d g s b sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM4 s g d b sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM5 d g s b sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM6 s g d b sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM7 d d d b sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM1 s s s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM2 s g d b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM3 d g s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM4 s g d b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM5 d g s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM6 s g d b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM7 d g s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM8 s g d b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM9 d g s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM10 s g d b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM11 d g s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM12 s g d b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM13 d g s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM14 s s s b sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_cmfb_cascode
 * ota_cmfb_diode: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_cmfb_diode d g s b
 XM1 s s s b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM2 s g d b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM3 d d d b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM4 s g d b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM5 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM6 s g d b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM7 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM8 s g d b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM9 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM10 s s s b sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_cmfb_diode
 * ota_cmfb: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_cmfb vdd vss outp outn vcm ibias cmfb_out vbs vb4
