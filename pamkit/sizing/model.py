@@ -992,7 +992,12 @@ def small_signal(space, sizes, device):
     cm_ugf, cm_pm = crossing(common, cm_start)
     figures.update(cmfb_ugf=cm_ugf / (2 * np.pi), cmfb_pm=cm_pm)
     figures["cmfb_dc_gain"] = 20 * np.log10(np.abs(common(np.zeros(c_out.shape))))
-    figures["cmfb_gain"] = 20 * np.log10(np.abs(common(np.full(c_out.shape, 2 * np.pi * WORKING_FREQUENCY))))
+    # the loop as the offset bench reads it, in the fixture's unity feedback: the inputs follow the outputs' common
+    # mode, the tail's source node follows the inputs, and the tail's output conductance takes half of its change
+    # of current from each folding node, a second loop beside the CMFB's through the same transimpedance
+    working = np.full(c_out.shape, 2 * np.pi * WORKING_FREQUENCY)
+    inputs = device["tail"]["gds"] / 2 * response(fold, working)
+    figures["cmfb_gain"] = 20 * np.log10(np.abs(common(working) / (1 + inputs)))
     figures["fold_pole"] = (bottom["gm"] + bottom["gmb"]) / c_fold / (2 * np.pi)
     figures["c_out"] = c_out
     return figures
