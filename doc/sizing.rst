@@ -5,7 +5,7 @@ Sizing
 
 The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the design space in designs/ota-space.toml. Each cascode branch carries a drawn fraction of the current of one input device, from 0.25 to 1. Each point is sized and centred at tt and 27 C and then evaluated on all nine corner tables at 1.14 and 1.26 V with its widths held, every device at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2. The input common mode is drawn from 0 to 0.6 V at 1.14 V, and a point whose tail it leaves less than VDSAT plus the saturation margin at the design corner is rejected (``design: tail headroom``). The benches hold it by a series source from each output to the opposite input, so it rises by half of any rise of the supply. A point's figure is its worst over the corners and supplies.
 
-Every number on this page was made by ``pamkit size --explore`` at commit d7b3cbb. It drew 1000000 points in 255 s and kept 16466 that every corner could bias.
+Every number on this page was made by ``pamkit size --explore`` at commit 7ee44f6. It drew 1000000 points in 349 s and kept 11444 that every corner could bias.
 
 Rejections
 ----------
@@ -46,9 +46,11 @@ A point is counted under the first check it fails: at the design corner while it
    * - ``ff_125_1.14: leg_bottom saturation``
      - 16405
    * - ``ss_-40_1.14: tail saturation``
-     - 10056
+     - 10031
    * - ``ff_125_1.14: sense saturation``
      - 9299
+   * - ``ss_-40_1.14: cmfb loop gain``
+     - 6918
    * - ``ff_125_1.14: sink_replica saturation``
      - 6193
    * - ``ff_125_1.14: cmfb_source saturation``
@@ -56,19 +58,17 @@ A point is counted under the first check it fails: at the design corner while it
    * - ``ff_125_1.14: cmfb common mode``
      - 4578
    * - ``ss_-40_1.14: sink saturation``
-     - 3030
+     - 3027
    * - ``ss_-40_1.14: correction saturation``
-     - 2294
+     - 2289
    * - ``ss_-40_1.14: sink_replica saturation``
-     - 2280
+     - 2277
    * - ``ss_-40_1.14: leg_cascode saturation``
-     - 2188
+     - 2185
    * - ``ff_125_1.14: leg_cascode saturation``
      - 2164
-   * - ``design: sense sized``
-     - 1874
-   * - 45 other checks
-     - 10523
+   * - 42 other checks
+     - 10540
 
 Rows met
 --------
@@ -84,38 +84,38 @@ Points among the kept ones whose worst figure meets each row, with the margin of
      - at the limit
    * - ``dc_gain``
      - 3
-     - 4316
-     - 8458
+     - 2897
+     - 5812
    * - ``ugf``
      - 0.05
-     - 284
-     - 644
+     - 184
+     - 437
    * - ``pm``
      - 5
-     - 7320
-     - 9820
+     - 4955
+     - 6772
    * - ``cmfb_pm``
      - 10
-     - 3385
-     - 6667
+     - 2160
+     - 4431
    * - ``supply_current``
      - 0.05
-     - 7268
-     - 12592
+     - 5084
+     - 8767
    * - ``offset``
      - 0.25
-     - 2349
-     - 4900
+     - 1926
+     - 3922
    * - ``cm_error``
      - 0.005
-     - 12296
-     - 16466
+     - 9027
+     - 11444
    * - ``cmfb_gain``
      - 6
-     - 16454
-     - 16466
+     - 6297
+     - 11444
 
-Points that meet every row: 0 with the margin, 16 at the limit.
+Points that meet every row: 0 with the margin, 6 at the limit.
 
 Of the points that meet every row at its limit, these miss the margin of each row:
 
@@ -125,21 +125,21 @@ Of the points that meet every row at its limit, these miss the margin of each ro
    * - row
      - points short of the margin
    * - ``dc_gain``
-     - 11
+     - 4
    * - ``ugf``
-     - 10
+     - 4
    * - ``pm``
-     - 8
-   * - ``cmfb_pm``
      - 3
-   * - ``supply_current``
-     - 10
-   * - ``offset``
-     - 13
-   * - ``cm_error``
+   * - ``cmfb_pm``
      - 2
-   * - ``cmfb_gain``
+   * - ``supply_current``
+     - 5
+   * - ``offset``
+     - 6
+   * - ``cm_error``
      - 0
+   * - ``cmfb_gain``
+     - 4
 
 Points that meet every row with a part of each margin:
 
@@ -149,15 +149,15 @@ Points that meet every row with a part of each margin:
    * - part of each margin
      - points
    * - 0
-     - 16
+     - 6
    * - 0.1
-     - 12
+     - 4
    * - 0.2
-     - 9
+     - 1
    * - 0.3
-     - 7
+     - 1
    * - 0.5
-     - 3
+     - 0
    * - 0.75
      - 0
    * - 1
@@ -170,7 +170,7 @@ The Pareto set holds the points that meet every row with the margin and that no 
 
 Set with the margins: 0 points.
 
-Set at the limits: 9 points.
+Set at the limits: 4 points.
 
 .. list-table::
    :header-rows: 1
@@ -187,39 +187,17 @@ Set at the limits: 9 points.
      - ``cmfb_gain`` (dB)
      - ``cm_spread`` (mV)
    * - 1
-     - 141 (``ff_125_1.26``)
-     - 5.88 (``ff_-40_1.26``)
-     - 1e+04 (``tt_27_1.14``)
-     - 69.1 (``ss_-40_1.26``)
-     - 20.4 (``ss_125_1.14``)
-     - 50.7 (``ff_125_1.14``)
-     - 61.4 (``ss_-40_1.14``)
-     - -13.3 (``ss_125_1.14``)
-     - 38.7 (``ff_125_1.14``)
-     - 38.8 (``ss_125_1.14``)
+     - 147 (``ff_125_1.26``)
+     - 4.92 (``ff_-40_1.26``)
+     - 3.31e+04 (``tt_27_1.14``)
+     - 63 (``ss_27_1.26``)
+     - 20 (``ss_125_1.14``)
+     - 52.9 (``ff_125_1.14``)
+     - 63.9 (``ss_125_1.26``)
+     - 10.7 (``ff_-40_1.26``)
+     - 26 (``ss_-40_1.14``)
+     - 34.5 (``ff_-40_1.26``)
    * - 2
-     - 144 (``ff_125_1.26``)
-     - 3.87 (``ff_-40_1.26``)
-     - 1.8e+04 (``tt_27_1.14``)
-     - 65.4 (``ss_27_1.26``)
-     - 20.7 (``ss_125_1.14``)
-     - 52.5 (``ff_125_1.14``)
-     - 55.3 (``ss_-40_1.14``)
-     - -11.4 (``ss_125_1.14``)
-     - 39.9 (``ff_125_1.14``)
-     - 30.2 (``ss_125_1.14``)
-   * - 3
-     - 141 (``ff_125_1.26``)
-     - 4.28 (``ff_125_1.26``)
-     - 2.28e+04 (``tt_27_1.14``)
-     - 69.1 (``ss_27_1.26``)
-     - 20.6 (``ss_125_1.14``)
-     - 52.3 (``ff_125_1.14``)
-     - 58.5 (``ss_-40_1.14``)
-     - 10.2 (``ff_125_1.26``)
-     - 38.9 (``ff_125_1.14``)
-     - 35.9 (``ff_125_1.26``)
-   * - 4
      - 128 (``ff_125_1.26``)
      - 5.8 (``ff_-40_1.26``)
      - 2.63e+04 (``tt_27_1.14``)
@@ -228,9 +206,9 @@ Set at the limits: 9 points.
      - 50.9 (``ff_125_1.14``)
      - 48 (``ss_-40_1.14``)
      - 6.09 (``ff_-40_1.26``)
-     - 40.6 (``ff_125_1.14``)
+     - 28.4 (``ss_-40_1.14``)
      - 30.9 (``ff_-40_1.26``)
-   * - 5
+   * - 3
      - 146 (``ff_125_1.26``)
      - 4.77 (``ff_27_1.26``)
      - 1.12e+04 (``tt_27_1.14``)
@@ -239,20 +217,9 @@ Set at the limits: 9 points.
      - 53.6 (``ff_125_1.14``)
      - 62.1 (``ss_27_1.14``)
      - -9.81 (``ss_125_1.14``)
-     - 39.9 (``ff_125_1.14``)
+     - 22.1 (``ss_-40_1.14``)
      - 40 (``ss_125_1.14``)
-   * - 6
-     - 140 (``ff_125_1.26``)
-     - 5.52 (``ff_27_1.26``)
-     - 1.58e+04 (``tt_27_1.14``)
-     - 65.1 (``ss_125_1.26``)
-     - 20.1 (``ss_125_1.14``)
-     - 50.1 (``ff_125_1.14``)
-     - 59.2 (``ss_-40_1.14``)
-     - -13.3 (``ss_-40_1.14``)
-     - 38.4 (``ff_125_1.14``)
-     - 32.1 (``ss_-40_1.14``)
-   * - 7
+   * - 4
      - 146 (``ff_125_1.26``)
      - 5.73 (``ff_27_1.26``)
      - 7e+04 (``tt_27_1.14``)
@@ -261,30 +228,8 @@ Set at the limits: 9 points.
      - 50.8 (``ss_-40_1.14``)
      - 60.4 (``ss_27_1.14``)
      - -7.98 (``ss_125_1.14``)
-     - 40.6 (``ss_-40_1.14``)
+     - 24.2 (``ss_-40_1.14``)
      - 28.4 (``ff_125_1.26``)
-   * - 8
-     - 146 (``ff_125_1.26``)
-     - 4.59 (``ff_-40_1.26``)
-     - 2.79e+04 (``tt_27_1.14``)
-     - 69.2 (``ss_125_1.26``)
-     - 23 (``ss_125_1.14``)
-     - 53.4 (``ff_125_1.14``)
-     - 67.5 (``ss_-40_1.14``)
-     - -16.1 (``ss_-40_1.14``)
-     - 37.5 (``ff_125_1.14``)
-     - 41.8 (``ss_-40_1.14``)
-   * - 9
-     - 143 (``ff_125_1.26``)
-     - 3.86 (``ff_-40_1.26``)
-     - 1.86e+04 (``tt_27_1.14``)
-     - 61.8 (``ss_125_1.26``)
-     - 20.2 (``ss_125_1.14``)
-     - 53 (``ff_125_1.14``)
-     - 59.9 (``ss_-40_1.14``)
-     - -11.4 (``ss_-40_1.14``)
-     - 40.1 (``ff_125_1.14``)
-     - 27.9 (``ss_-40_1.14``)
 
 .. list-table::
    :header-rows: 1
@@ -302,42 +247,18 @@ Set at the limits: 9 points.
      - ``settling`` (ns)
      - ``area`` (um2)
    * - 1
-     - 0.371 (``ff_125_1.14``)
-     - 74.9 (``ff_-40_1.14``)
-     - 0.3 (``ff_-40_1.14``)
-     - 20.6 (``ff_125_1.14``)
-     - 18.3 (``ss_-40_1.14``)
-     - 54.9 (``ss_-40_1.14``)
-     - 24.1 (``ff_27_1.26``)
-     - 8.2 (``ss_-40_1.14``)
-     - 16.5 (``ss_-40_1.14``)
-     - 49.9 (``ss_125_1.14``)
-     - 1e+04 (``tt_27_1.14``)
+     - 0.913 (``ff_125_1.14``)
+     - 93.5 (``ff_-40_1.26``)
+     - 0.374 (``ff_-40_1.26``)
+     - 16.7 (``ff_125_1.14``)
+     - 20.1 (``ss_-40_1.14``)
+     - 53.8 (``ss_-40_1.14``)
+     - 22.8 (``ff_-40_1.26``)
+     - 5.82 (``ss_-40_1.14``)
+     - 16.8 (``ss_-40_1.14``)
+     - 61 (``ss_125_1.14``)
+     - 3.31e+04 (``tt_27_1.14``)
    * - 2
-     - 0.519 (``ff_125_1.14``)
-     - 91.8 (``ff_-40_1.14``)
-     - 0.367 (``ff_-40_1.14``)
-     - 18.7 (``ss_125_1.14``)
-     - 14.6 (``ss_-40_1.14``)
-     - 62.3 (``ss_-40_1.14``)
-     - 20.2 (``ff_-40_1.26``)
-     - 8.33 (``ss_-40_1.14``)
-     - 16.4 (``ss_-40_1.14``)
-     - 55.3 (``ss_125_1.14``)
-     - 1.8e+04 (``tt_27_1.14``)
-   * - 3
-     - 1.22 (``ff_125_1.14``)
-     - 84.6 (``ff_-40_1.26``)
-     - 0.338 (``ff_-40_1.26``)
-     - 17.8 (``ss_125_1.14``)
-     - 15.9 (``ss_-40_1.14``)
-     - 59.3 (``ss_-40_1.14``)
-     - 23 (``ff_125_1.26``)
-     - 9.18 (``ss_-40_1.14``)
-     - 14.7 (``ss_-40_1.14``)
-     - 52.5 (``ss_125_1.14``)
-     - 2.28e+04 (``tt_27_1.14``)
-   * - 4
      - 0.972 (``ff_125_1.14``)
      - 91.8 (``ff_-40_1.26``)
      - 0.367 (``ff_-40_1.26``)
@@ -349,7 +270,7 @@ Set at the limits: 9 points.
      - 15.1 (``ss_-40_1.14``)
      - 54.6 (``ss_125_1.14``)
      - 2.63e+04 (``tt_27_1.14``)
-   * - 5
+   * - 3
      - 0.384 (``ff_125_1.14``)
      - 85 (``ff_-40_1.26``)
      - 0.34 (``ff_-40_1.26``)
@@ -361,19 +282,7 @@ Set at the limits: 9 points.
      - 17.1 (``ss_-40_1.14``)
      - 57.3 (``ss_125_1.14``)
      - 1.12e+04 (``tt_27_1.14``)
-   * - 6
-     - 0.278 (``ff_125_1.14``)
-     - 82.9 (``ff_-40_1.26``)
-     - 0.278 (``ff_125_1.14``)
-     - 19.4 (``ff_125_1.14``)
-     - 18.3 (``ss_-40_1.26``)
-     - 59.1 (``ss_-40_1.14``)
-     - 24.2 (``ff_125_1.26``)
-     - 5.97 (``ss_-40_1.14``)
-     - 15.9 (``ss_-40_1.14``)
-     - 58.9 (``ss_125_1.14``)
-     - 1.58e+04 (``tt_27_1.14``)
-   * - 7
+   * - 4
      - 1.05 (``ff_125_1.14``)
      - 82 (``ff_-40_1.26``)
      - 0.328 (``ff_-40_1.26``)
@@ -385,30 +294,6 @@ Set at the limits: 9 points.
      - 18 (``ss_-40_1.14``)
      - 48.6 (``ss_125_1.14``)
      - 7e+04 (``tt_27_1.14``)
-   * - 8
-     - 0.976 (``ff_125_1.14``)
-     - 75.6 (``ff_-40_1.26``)
-     - 0.302 (``ff_-40_1.26``)
-     - 16.4 (``ff_125_1.14``)
-     - 17.4 (``ss_-40_1.14``)
-     - 54.9 (``ss_-40_1.14``)
-     - 24.6 (``ff_-40_1.26``)
-     - 9.05 (``ss_-40_1.14``)
-     - 16.2 (``ss_-40_1.14``)
-     - 47.5 (``ss_125_1.14``)
-     - 2.79e+04 (``tt_27_1.14``)
-   * - 9
-     - 0.654 (``ff_125_1.14``)
-     - 83 (``ff_-40_1.14``)
-     - 0.332 (``ff_-40_1.14``)
-     - 16.4 (``ss_125_1.14``)
-     - 17.6 (``ss_-40_1.14``)
-     - 61.3 (``ss_-40_1.14``)
-     - 21.2 (``ff_27_1.26``)
-     - 5.9 (``ss_-40_1.14``)
-     - 14.7 (``ss_-40_1.14``)
-     - 66.2 (``ss_125_1.14``)
-     - 1.86e+04 (``tt_27_1.14``)
 
 
 Design charts
