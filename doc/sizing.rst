@@ -1,11 +1,11 @@
 Sizing
 ======
 
-.. This page and its plots are written by ``pamkit size --explore`` (pamkit/sizing/explore.py); edit the generator, not the page.
+.. This page and its plots are written by ``pamkit size --explore --points 3000000`` (pamkit/sizing/explore.py); edit the generator, not the page.
 
 The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the design space in designs/ota-space.toml. Each cascode branch carries a drawn fraction of the current of one input device, from 0.25 to 1. Each point is sized and centred at tt and 27 C and then evaluated on all nine corner tables at 1.14 and 1.26 V with its widths held, every device at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2. The input common mode is drawn from 0 to 0.6 V at 1.14 V, and a point whose tail it leaves less than VDSAT plus the saturation margin at the design corner is rejected (``design: tail headroom``). The benches hold it by a series source from each output to the opposite input, so it rises by half of any rise of the supply. A point's figure is its worst over the corners and supplies.
 
-Every number on this page was made by ``pamkit size --explore`` at commit 7ee44f6. It drew 1000000 points in 349 s and kept 11444 that every corner could bias.
+Every number on this page was made by ``pamkit size --explore --points 3000000`` at commit 8e03b88 with uncommitted changes. It drew 3000000 points in 544 s and kept 34317 that every corner could bias.
 
 Rejections
 ----------
@@ -18,57 +18,57 @@ A point is counted under the first check it fails: at the design corner while it
    * - check
      - points
    * - ``ff_125_1.14: bottom_bias saturation``
-     - 224380
+     - 674339
    * - ``design: input sized``
-     - 142414
+     - 426402
    * - ``ff_125_1.14: source_replica saturation``
-     - 126544
+     - 378746
    * - ``design: tail headroom``
-     - 91688
+     - 275275
    * - ``ff_125_1.14: input saturation``
-     - 59489
+     - 178934
    * - ``ff_125_1.14: top_bias saturation``
-     - 52388
+     - 157301
    * - ``ff_125_1.14: bottom_replica saturation``
-     - 50032
+     - 150057
    * - ``ff_125_1.14: source saturation``
-     - 38745
+     - 116562
    * - ``design: bottom sized``
-     - 37623
+     - 113272
    * - ``ff_125_1.14: tail_replica saturation``
-     - 22174
+     - 66527
    * - ``ff_125_1.14: correction saturation``
-     - 21690
+     - 64891
    * - ``ff_125_1.14: top saturation``
-     - 21657
+     - 64202
    * - ``ff_125_1.14: sink saturation``
-     - 18009
+     - 53753
    * - ``ff_125_1.14: leg_bottom saturation``
-     - 16405
+     - 49141
    * - ``ss_-40_1.14: tail saturation``
-     - 10031
+     - 30341
    * - ``ff_125_1.14: sense saturation``
-     - 9299
+     - 27772
    * - ``ss_-40_1.14: cmfb loop gain``
-     - 6918
+     - 20740
    * - ``ff_125_1.14: sink_replica saturation``
-     - 6193
+     - 18765
    * - ``ff_125_1.14: cmfb_source saturation``
-     - 5817
+     - 17599
    * - ``ff_125_1.14: cmfb common mode``
-     - 4578
+     - 13915
    * - ``ss_-40_1.14: sink saturation``
-     - 3027
+     - 8950
    * - ``ss_-40_1.14: correction saturation``
-     - 2289
+     - 6988
    * - ``ss_-40_1.14: sink_replica saturation``
-     - 2277
-   * - ``ss_-40_1.14: leg_cascode saturation``
-     - 2185
+     - 6759
    * - ``ff_125_1.14: leg_cascode saturation``
-     - 2164
-   * - 42 other checks
-     - 10540
+     - 6511
+   * - ``ss_-40_1.14: leg_cascode saturation``
+     - 6448
+   * - 45 other checks
+     - 31493
 
 Rows met
 --------
@@ -84,38 +84,38 @@ Points among the kept ones whose worst figure meets each row, with the margin of
      - at the limit
    * - ``dc_gain``
      - 3
-     - 2897
-     - 5812
+     - 8692
+     - 17533
    * - ``ugf``
      - 0.05
-     - 184
-     - 437
+     - 565
+     - 1285
    * - ``pm``
      - 5
-     - 4955
-     - 6772
+     - 15070
+     - 20646
    * - ``cmfb_pm``
      - 10
-     - 2160
-     - 4431
+     - 6450
+     - 13039
    * - ``supply_current``
      - 0.05
-     - 5084
-     - 8767
+     - 15199
+     - 26331
    * - ``offset``
      - 0.25
-     - 1926
-     - 3922
+     - 5707
+     - 11667
    * - ``cm_error``
      - 0.005
-     - 9027
-     - 11444
+     - 27261
+     - 34317
    * - ``cmfb_gain``
      - 6
-     - 6297
-     - 11444
+     - 18757
+     - 34317
 
-Points that meet every row: 0 with the margin, 6 at the limit.
+Points that meet every row: 0 with the margin, 26 at the limit.
 
 Of the points that meet every row at its limit, these miss the margin of each row:
 
@@ -125,21 +125,21 @@ Of the points that meet every row at its limit, these miss the margin of each ro
    * - row
      - points short of the margin
    * - ``dc_gain``
-     - 4
+     - 15
    * - ``ugf``
-     - 4
+     - 17
    * - ``pm``
-     - 3
+     - 14
    * - ``cmfb_pm``
-     - 2
-   * - ``supply_current``
      - 5
+   * - ``supply_current``
+     - 18
    * - ``offset``
-     - 6
+     - 24
    * - ``cm_error``
-     - 0
+     - 1
    * - ``cmfb_gain``
-     - 4
+     - 16
 
 Points that meet every row with a part of each margin:
 
@@ -149,17 +149,17 @@ Points that meet every row with a part of each margin:
    * - part of each margin
      - points
    * - 0
-     - 6
+     - 26
    * - 0.1
-     - 4
+     - 15
    * - 0.2
-     - 1
+     - 8
    * - 0.3
-     - 1
+     - 6
    * - 0.5
-     - 0
+     - 1
    * - 0.75
-     - 0
+     - 1
    * - 1
      - 0
 
@@ -170,7 +170,7 @@ The Pareto set holds the points that meet every row with the margin and that no 
 
 Set with the margins: 0 points.
 
-Set at the limits: 4 points.
+Set at the limits: 11 points.
 
 .. list-table::
    :header-rows: 1
@@ -187,17 +187,6 @@ Set at the limits: 4 points.
      - ``cmfb_gain`` (dB)
      - ``cm_spread`` (mV)
    * - 1
-     - 147 (``ff_125_1.26``)
-     - 4.92 (``ff_-40_1.26``)
-     - 3.31e+04 (``tt_27_1.14``)
-     - 63 (``ss_27_1.26``)
-     - 20 (``ss_125_1.14``)
-     - 52.9 (``ff_125_1.14``)
-     - 63.9 (``ss_125_1.26``)
-     - 10.7 (``ff_-40_1.26``)
-     - 26 (``ss_-40_1.14``)
-     - 34.5 (``ff_-40_1.26``)
-   * - 2
      - 128 (``ff_125_1.26``)
      - 5.8 (``ff_-40_1.26``)
      - 2.63e+04 (``tt_27_1.14``)
@@ -208,7 +197,7 @@ Set at the limits: 4 points.
      - 6.09 (``ff_-40_1.26``)
      - 28.4 (``ss_-40_1.14``)
      - 30.9 (``ff_-40_1.26``)
-   * - 3
+   * - 2
      - 146 (``ff_125_1.26``)
      - 4.77 (``ff_27_1.26``)
      - 1.12e+04 (``tt_27_1.14``)
@@ -219,17 +208,105 @@ Set at the limits: 4 points.
      - -9.81 (``ss_125_1.14``)
      - 22.1 (``ss_-40_1.14``)
      - 40 (``ss_125_1.14``)
+   * - 3
+     - 142 (``ff_125_1.26``)
+     - 4.42 (``ff_-40_1.26``)
+     - 1.41e+04 (``tt_27_1.14``)
+     - 70.3 (``ss_-40_1.26``)
+     - 20.3 (``ss_125_1.14``)
+     - 52.4 (``ss_-40_1.14``)
+     - 68.6 (``ss_27_1.14``)
+     - -11.3 (``ss_125_1.14``)
+     - 23.7 (``ss_-40_1.14``)
+     - 33.8 (``ff_-40_1.26``)
    * - 4
      - 146 (``ff_125_1.26``)
-     - 5.73 (``ff_27_1.26``)
-     - 7e+04 (``tt_27_1.14``)
-     - 69.3 (``ss_-40_1.26``)
-     - 20.6 (``ss_125_1.14``)
-     - 50.8 (``ss_-40_1.14``)
-     - 60.4 (``ss_27_1.14``)
-     - -7.98 (``ss_125_1.14``)
-     - 24.2 (``ss_-40_1.14``)
-     - 28.4 (``ff_125_1.26``)
+     - 3.98 (``ff_-40_1.26``)
+     - 2.07e+04 (``tt_27_1.14``)
+     - 60.1 (``ss_-40_1.26``)
+     - 20.7 (``ss_125_1.14``)
+     - 53.4 (``ff_125_1.14``)
+     - 55.4 (``ss_-40_1.14``)
+     - -10.7 (``ss_125_1.14``)
+     - 20.1 (``ss_-40_1.14``)
+     - 32.8 (``ss_125_1.14``)
+   * - 5
+     - 144 (``ff_125_1.26``)
+     - 5.91 (``ff_-40_1.26``)
+     - 1.77e+04 (``tt_27_1.14``)
+     - 71.9 (``ss_125_1.26``)
+     - 20.3 (``ss_125_1.14``)
+     - 52.5 (``ss_-40_1.14``)
+     - 65.9 (``ss_-40_1.14``)
+     - 17.7 (``ff_125_1.26``)
+     - 20.9 (``ss_-40_1.14``)
+     - 43.4 (``ff_125_1.26``)
+   * - 6
+     - 141 (``ff_125_1.26``)
+     - 4.89 (``ff_-40_1.26``)
+     - 2.06e+04 (``tt_27_1.14``)
+     - 64.5 (``ss_-40_1.26``)
+     - 20.3 (``ss_125_1.14``)
+     - 53.3 (``ff_125_1.14``)
+     - 63.1 (``ss_-40_1.14``)
+     - 9.24 (``ff_-40_1.26``)
+     - 21.7 (``ss_-40_1.14``)
+     - 28.6 (``ff_-40_1.26``)
+   * - 7
+     - 140 (``ff_125_1.26``)
+     - 5.07 (``ff_-40_1.26``)
+     - 3.82e+04 (``tt_27_1.14``)
+     - 61.6 (``ss_-40_1.26``)
+     - 20.9 (``ss_125_1.14``)
+     - 53.8 (``ff_125_1.14``)
+     - 59.6 (``ss_27_1.14``)
+     - 10.6 (``ff_-40_1.26``)
+     - 25 (``ss_-40_1.14``)
+     - 40 (``ff_125_1.26``)
+   * - 8
+     - 139 (``ff_125_1.26``)
+     - 4.63 (``ff_-40_1.26``)
+     - 4.94e+04 (``tt_27_1.14``)
+     - 65.9 (``ss_125_1.26``)
+     - 20.8 (``ss_125_1.14``)
+     - 54.5 (``ff_125_1.14``)
+     - 49.6 (``ss_-40_1.14``)
+     - 13.3 (``ff_-40_1.26``)
+     - 26.5 (``ss_-40_1.14``)
+     - 36.7 (``ff_125_1.26``)
+   * - 9
+     - 137 (``ff_125_1.26``)
+     - 5.85 (``ff_-40_1.26``)
+     - 2e+04 (``tt_27_1.14``)
+     - 62.4 (``ss_125_1.26``)
+     - 21.8 (``ff_125_1.14``)
+     - 52.6 (``ff_125_1.14``)
+     - 50.4 (``ss_27_1.14``)
+     - 5.96 (``ff_125_1.26``)
+     - 26.2 (``ss_-40_1.14``)
+     - 36.3 (``ff_125_1.26``)
+   * - 10
+     - 138 (``ff_125_1.26``)
+     - 5.35 (``ff_-40_1.26``)
+     - 2.75e+04 (``tt_27_1.14``)
+     - 71.3 (``ss_-40_1.26``)
+     - 20.8 (``ss_125_1.14``)
+     - 51.8 (``ff_125_1.14``)
+     - 64 (``ss_-40_1.14``)
+     - 9.72 (``ff_-40_1.26``)
+     - 29.3 (``ss_-40_1.14``)
+     - 29.6 (``ff_-40_1.26``)
+   * - 11
+     - 149 (``ff_125_1.26``)
+     - 5.63 (``ff_-40_1.26``)
+     - 1.55e+04 (``tt_27_1.14``)
+     - 71.3 (``ss_125_1.26``)
+     - 22.1 (``ss_125_1.14``)
+     - 51.4 (``ff_125_1.14``)
+     - 48 (``ss_-40_1.14``)
+     - 7.16 (``ff_125_1.26``)
+     - 20.8 (``ss_-40_1.14``)
+     - 24.9 (``ff_125_1.26``)
 
 .. list-table::
    :header-rows: 1
@@ -247,18 +324,6 @@ Set at the limits: 4 points.
      - ``settling`` (ns)
      - ``area`` (um2)
    * - 1
-     - 0.913 (``ff_125_1.14``)
-     - 93.5 (``ff_-40_1.26``)
-     - 0.374 (``ff_-40_1.26``)
-     - 16.7 (``ff_125_1.14``)
-     - 20.1 (``ss_-40_1.14``)
-     - 53.8 (``ss_-40_1.14``)
-     - 22.8 (``ff_-40_1.26``)
-     - 5.82 (``ss_-40_1.14``)
-     - 16.8 (``ss_-40_1.14``)
-     - 61 (``ss_125_1.14``)
-     - 3.31e+04 (``tt_27_1.14``)
-   * - 2
      - 0.972 (``ff_125_1.14``)
      - 91.8 (``ff_-40_1.26``)
      - 0.367 (``ff_-40_1.26``)
@@ -270,7 +335,7 @@ Set at the limits: 4 points.
      - 15.1 (``ss_-40_1.14``)
      - 54.6 (``ss_125_1.14``)
      - 2.63e+04 (``tt_27_1.14``)
-   * - 3
+   * - 2
      - 0.384 (``ff_125_1.14``)
      - 85 (``ff_-40_1.26``)
      - 0.34 (``ff_-40_1.26``)
@@ -282,18 +347,114 @@ Set at the limits: 4 points.
      - 17.1 (``ss_-40_1.14``)
      - 57.3 (``ss_125_1.14``)
      - 1.12e+04 (``tt_27_1.14``)
+   * - 3
+     - 0.795 (``ff_125_1.14``)
+     - 80.7 (``ff_-40_1.26``)
+     - 0.323 (``ff_-40_1.26``)
+     - 19.2 (``ff_125_1.14``)
+     - 18.5 (``ss_-40_1.14``)
+     - 58 (``ss_-40_1.14``)
+     - 19.7 (``ff_-40_1.26``)
+     - 7.6 (``ss_125_1.14``)
+     - 16.3 (``ss_-40_1.14``)
+     - 50.5 (``ss_125_1.14``)
+     - 1.41e+04 (``tt_27_1.14``)
    * - 4
-     - 1.05 (``ff_125_1.14``)
+     - 1.11 (``ff_125_1.14``)
+     - 83.2 (``ff_-40_1.26``)
+     - 0.333 (``ff_-40_1.26``)
+     - 17.4 (``ss_125_1.14``)
+     - 16.6 (``ss_-40_1.14``)
+     - 59.6 (``ss_-40_1.14``)
+     - 22 (``ff_125_1.26``)
+     - 7.96 (``ss_-40_1.14``)
+     - 15.6 (``ss_-40_1.14``)
+     - 64.4 (``ss_125_1.14``)
+     - 2.07e+04 (``tt_27_1.14``)
+   * - 5
+     - 0.972 (``ff_125_1.14``)
+     - 86.4 (``ff_-40_1.26``)
+     - 0.346 (``ff_-40_1.26``)
+     - 20.4 (``ss_125_1.14``)
+     - 15.1 (``ss_-40_1.14``)
+     - 58.1 (``ss_-40_1.14``)
+     - 24.6 (``ff_125_1.26``)
+     - 10.3 (``ss_-40_1.14``)
+     - 16.1 (``ss_-40_1.14``)
+     - 47.4 (``ss_125_1.14``)
+     - 1.77e+04 (``tt_27_1.14``)
+   * - 6
+     - 1.11 (``ff_125_1.14``)
      - 82 (``ff_-40_1.26``)
      - 0.328 (``ff_-40_1.26``)
-     - 21.2 (``ff_125_1.14``)
-     - 18 (``ss_-40_1.14``)
-     - 55.2 (``ss_-40_1.14``)
-     - 22.6 (``ff_125_1.26``)
-     - 9.28 (``ss_-40_1.14``)
-     - 18 (``ss_-40_1.14``)
-     - 48.6 (``ss_125_1.14``)
-     - 7e+04 (``tt_27_1.14``)
+     - 19.8 (``ff_125_1.14``)
+     - 16.3 (``ss_-40_1.14``)
+     - 57.8 (``ss_-40_1.14``)
+     - 21 (``ff_125_1.26``)
+     - 9.86 (``ss_-40_1.14``)
+     - 16.5 (``ss_-40_1.14``)
+     - 56.5 (``ss_125_1.14``)
+     - 2.06e+04 (``tt_27_1.14``)
+   * - 7
+     - 0.654 (``ff_125_1.14``)
+     - 86.7 (``ff_-40_1.26``)
+     - 0.347 (``ff_-40_1.26``)
+     - 17.3 (``ss_125_1.14``)
+     - 17.8 (``ss_-40_1.14``)
+     - 56 (``ss_-40_1.14``)
+     - 23.2 (``ff_-40_1.26``)
+     - 7.33 (``ss_-40_1.14``)
+     - 16 (``ss_-40_1.14``)
+     - 61.6 (``ss_125_1.14``)
+     - 3.82e+04 (``tt_27_1.14``)
+   * - 8
+     - 0.579 (``ff_125_1.14``)
+     - 86.1 (``ff_-40_1.14``)
+     - 0.345 (``ff_-40_1.14``)
+     - 15.2 (``ff_125_1.14``)
+     - 22 (``ss_-40_1.14``)
+     - 44.3 (``ss_-40_1.14``)
+     - 31.9 (``ff_-40_1.26``)
+     - 4.66 (``ss_125_1.14``)
+     - 14.8 (``ss_-40_1.14``)
+     - 58 (``ss_125_1.14``)
+     - 4.94e+04 (``tt_27_1.14``)
+   * - 9
+     - 1.01 (``ff_125_1.14``)
+     - 90.9 (``ff_-40_1.26``)
+     - 0.364 (``ff_-40_1.26``)
+     - 15.4 (``ff_125_1.14``)
+     - 20.9 (``ss_-40_1.14``)
+     - 44.4 (``ss_-40_1.14``)
+     - 32.6 (``ff_27_1.26``)
+     - 6.15 (``ss_-40_1.14``)
+     - 15.7 (``ss_-40_1.14``)
+     - 59.8 (``ss_125_1.14``)
+     - 2e+04 (``tt_27_1.14``)
+   * - 10
+     - 0.671 (``ff_125_1.14``)
+     - 75.7 (``ff_-40_1.14``)
+     - 0.303 (``ff_-40_1.14``)
+     - 19.2 (``ff_125_1.14``)
+     - 16.7 (``ss_-40_1.14``)
+     - 56.4 (``ss_-40_1.14``)
+     - 21.9 (``ff_125_1.26``)
+     - 8.72 (``ss_-40_1.14``)
+     - 16.3 (``ss_-40_1.14``)
+     - 47.8 (``ss_125_1.14``)
+     - 2.75e+04 (``tt_27_1.14``)
+   * - 11
+     - 0.392 (``ff_125_1.14``)
+     - 88.6 (``ff_-40_1.14``)
+     - 0.354 (``ff_-40_1.14``)
+     - 19.4 (``ss_125_1.14``)
+     - 16.3 (``ss_-40_1.14``)
+     - 61.5 (``ss_-40_1.14``)
+     - 22.8 (``ff_125_1.26``)
+     - 6.51 (``ss_-40_1.14``)
+     - 17.7 (``ss_-40_1.14``)
+     - 44.3 (``ss_125_1.14``)
+     - 1.55e+04 (``tt_27_1.14``)
 
 
 Design charts
