@@ -39,3 +39,18 @@ def test_gain_and_unity_gain_frequency_agree_with_ngspice(tmp_path, vdd):
     simulated = figures(tmp_path, "loop", bench_deck("loop", "tt", 27, vdd))
     assert abs(found["dc_gain"][0] - simulated["dc_gain_db"]) <= GAIN_DB, (found["dc_gain"][0], simulated["dc_gain_db"])
     assert found["ugf"][0] / 1e6 == pytest.approx(simulated["ugf_mhz"], rel=UGF)
+
+
+CMFB_GAIN_DB = 4.0
+
+
+# the model's CMFB loop gain at 10 Hz in the fixture's unity feedback, which its cmfb_gain rule holds, against the
+# cmloop bench's at the coldest, slowest point, where the tail nears its knee and the gain is least
+def test_fixture_cmfb_gain_agrees_with_ngspice(tmp_path):
+    space = model.load_space(ROOT / "designs" / "ota-space.toml")
+    with np.errstate(all="ignore"):
+        found, checks, _ = model.evaluate(space, chosen_sizes(), model.Corner(TABLES, "ss", -40), mismatch.coefficients(),
+                                          1.14)
+    simulated = figures(tmp_path, "cmloop", bench_deck("cmloop", "ss", -40, 1.14))
+    assert abs(found["cmfb_gain"][0] - simulated["dc_gain_db"]) <= CMFB_GAIN_DB, (found["cmfb_gain"][0],
+                                                                                  simulated["dc_gain_db"])
