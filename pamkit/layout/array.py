@@ -30,6 +30,8 @@ STRAP_PITCH = STRAP + rule("met3_space")
 PAD_ENCLOSURE = 90
 TAP_HEIGHT = LICON + 2 * rule("tap_licon_enclosure")
 RAIL = LICON + 2 * rule("li_licon_enclosure_side")
+# longest row drawn; the wiring that the sizing model carries was taken from a block whose longest row is 545 um
+MOST_ROW_LENGTH = 600_000
 
 
 def snap(value):
@@ -112,6 +114,9 @@ class FingerArray:
         Raises LayoutError where the generator cannot draw the rows, before anything is drawn.
         """
         geometry = self.geometry()
+        length = (max(len(row.diffusions) for row in self.rows) + 1) * self.pitch + SD
+        if length > MOST_ROW_LENGTH:
+            raise LayoutError(f"a row of {length / 1000:.1f} um is longer than {MOST_ROW_LENGTH / 1000:g} um")
         y = 0
         placed = []
         rail_bottom = y

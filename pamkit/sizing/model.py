@@ -902,8 +902,9 @@ def balance(space, current, device, nodes, figures, checks):
     checks["cmfb correction in range"] = (wanted > 0) & (surplus > 0) & (surplus < 2 * current["sense_tail"])
     legs = current["leg_tail"] + current["leg_source"] + current["leg_cascode"] + current["leg_bottom"]
     output_side = 2 * current["sense_tail"] - surplus
+    # the reference twice: ibias into the block, and the diode of the mirror that makes it, as the supply bench draws it
     figures["supply_current"] = (current["tail"] + 2 * current["source"] + current["cmfb_source"] + output_side + legs
-                                 + space.reference)
+                                 + 2 * space.reference)
 
 
 def common_mode_sigma(sizes, device, current, mismatch):
