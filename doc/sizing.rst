@@ -5,7 +5,7 @@ Sizing
 
 The half-circuit model of the folded cascode (pamkit/sizing/model.py) is evaluated on random points of the design space in designs/ota-space.toml. Each cascode branch carries a drawn fraction of the current of one input device, from 0.25 to 1. Each point is sized and centred at tt and 27 C and then evaluated on all nine corner tables at 1.14 and 1.26 V with its widths held, every device at the current that its mirror copies there (doc/model.rst). The output common mode is at VDD/2. The input common mode is drawn from 0 to 0.6 V at 1.14 V, and a point whose tail it leaves less than VDSAT plus the saturation margin at the design corner is rejected (``design: tail headroom``). The benches hold it by a series source from each output to the opposite input, so it rises by half of any rise of the supply. A point's figure is its worst over the corners and supplies.
 
-Every number on this page was made by ``pamkit size --explore --points 3000000`` at commit 8e03b88 with uncommitted changes. It drew 3000000 points in 544 s and kept 34317 that every corner could bias.
+Every number on this page was made by ``pamkit size --explore --points 3000000`` at commit 0f97665 with uncommitted changes. It drew 3000000 points in 536 s and kept 7571 that every corner could bias.
 
 Rejections
 ----------
@@ -18,57 +18,57 @@ A point is counted under the first check it fails: at the design corner while it
    * - check
      - points
    * - ``ff_125_1.14: bottom_bias saturation``
-     - 674339
+     - 674661
    * - ``design: input sized``
-     - 426402
+     - 427647
    * - ``ff_125_1.14: source_replica saturation``
-     - 378746
+     - 378946
    * - ``design: tail headroom``
-     - 275275
+     - 275162
    * - ``ff_125_1.14: input saturation``
-     - 178934
-   * - ``ff_125_1.14: top_bias saturation``
-     - 157301
+     - 173219
    * - ``ff_125_1.14: bottom_replica saturation``
-     - 150057
+     - 164939
+   * - ``ff_125_1.14: top_bias saturation``
+     - 157292
    * - ``ff_125_1.14: source saturation``
-     - 116562
+     - 113747
    * - ``design: bottom sized``
-     - 113272
-   * - ``ff_125_1.14: tail_replica saturation``
-     - 66527
-   * - ``ff_125_1.14: correction saturation``
-     - 64891
-   * - ``ff_125_1.14: top saturation``
-     - 64202
+     - 113237
    * - ``ff_125_1.14: sink saturation``
-     - 53753
+     - 69287
+   * - ``ff_125_1.14: tail_replica saturation``
+     - 66498
+   * - ``ff_125_1.14: correction saturation``
+     - 63337
+   * - ``ff_125_1.14: top saturation``
+     - 61886
    * - ``ff_125_1.14: leg_bottom saturation``
-     - 49141
+     - 55009
    * - ``ss_-40_1.14: tail saturation``
-     - 30341
+     - 29105
    * - ``ff_125_1.14: sense saturation``
-     - 27772
+     - 26757
    * - ``ss_-40_1.14: cmfb loop gain``
-     - 20740
-   * - ``ff_125_1.14: sink_replica saturation``
-     - 18765
+     - 20578
    * - ``ff_125_1.14: cmfb_source saturation``
-     - 17599
+     - 15955
    * - ``ff_125_1.14: cmfb common mode``
-     - 13915
+     - 13003
    * - ``ss_-40_1.14: sink saturation``
-     - 8950
-   * - ``ss_-40_1.14: correction saturation``
-     - 6988
-   * - ``ss_-40_1.14: sink_replica saturation``
-     - 6759
+     - 10590
+   * - ``layout: tail fits the layout``
+     - 9271
    * - ``ff_125_1.14: leg_cascode saturation``
-     - 6511
+     - 6739
+   * - ``ss_-40_1.14: sink_replica saturation``
+     - 6733
+   * - ``ss_-40_1.14: correction saturation``
+     - 6429
    * - ``ss_-40_1.14: leg_cascode saturation``
-     - 6448
-   * - 45 other checks
-     - 31493
+     - 6316
+   * - 51 other checks
+     - 46086
 
 Rows met
 --------
@@ -84,38 +84,38 @@ Points among the kept ones whose worst figure meets each row, with the margin of
      - at the limit
    * - ``dc_gain``
      - 3
-     - 8692
-     - 17533
+     - 803
+     - 2580
    * - ``ugf``
      - 0.05
-     - 565
-     - 1285
+     - 260
+     - 665
    * - ``pm``
      - 5
-     - 15070
-     - 20646
+     - 5172
+     - 6489
    * - ``cmfb_pm``
      - 10
-     - 6450
-     - 13039
+     - 1784
+     - 3065
    * - ``supply_current``
      - 0.05
-     - 15199
-     - 26331
+     - 3349
+     - 5935
    * - ``offset``
      - 0.25
-     - 5707
-     - 11667
+     - 766
+     - 2054
    * - ``cm_error``
      - 0.005
-     - 27261
-     - 34317
+     - 6746
+     - 7571
    * - ``cmfb_gain``
      - 6
-     - 18757
-     - 34317
+     - 3857
+     - 7571
 
-Points that meet every row: 0 with the margin, 26 at the limit.
+Points that meet every row: 0 with the margin, 18 at the limit.
 
 Of the points that meet every row at its limit, these miss the margin of each row:
 
@@ -125,21 +125,21 @@ Of the points that meet every row at its limit, these miss the margin of each ro
    * - row
      - points short of the margin
    * - ``dc_gain``
-     - 15
+     - 10
    * - ``ugf``
-     - 17
-   * - ``pm``
      - 14
+   * - ``pm``
+     - 11
    * - ``cmfb_pm``
-     - 5
-   * - ``supply_current``
-     - 18
-   * - ``offset``
-     - 24
-   * - ``cm_error``
      - 1
+   * - ``supply_current``
+     - 15
+   * - ``offset``
+     - 13
+   * - ``cm_error``
+     - 2
    * - ``cmfb_gain``
-     - 16
+     - 14
 
 Points that meet every row with a part of each margin:
 
@@ -149,17 +149,17 @@ Points that meet every row with a part of each margin:
    * - part of each margin
      - points
    * - 0
-     - 26
+     - 18
    * - 0.1
-     - 15
+     - 10
    * - 0.2
-     - 8
+     - 5
    * - 0.3
-     - 6
+     - 2
    * - 0.5
-     - 1
+     - 0
    * - 0.75
-     - 1
+     - 0
    * - 1
      - 0
 
@@ -170,7 +170,7 @@ The Pareto set holds the points that meet every row with the margin and that no 
 
 Set with the margins: 0 points.
 
-Set at the limits: 11 points.
+Set at the limits: 10 points.
 
 .. list-table::
    :header-rows: 1
@@ -187,95 +187,62 @@ Set at the limits: 11 points.
      - ``cmfb_gain`` (dB)
      - ``cm_spread`` (mV)
    * - 1
-     - 128 (``ff_125_1.26``)
-     - 5.8 (``ff_-40_1.26``)
-     - 2.63e+04 (``tt_27_1.14``)
-     - 67 (``ss_-40_1.26``)
-     - 20.8 (``ss_125_1.14``)
-     - 50.9 (``ff_125_1.14``)
-     - 48 (``ss_-40_1.14``)
-     - 6.09 (``ff_-40_1.26``)
-     - 28.4 (``ss_-40_1.14``)
-     - 30.9 (``ff_-40_1.26``)
-   * - 2
-     - 146 (``ff_125_1.26``)
-     - 4.77 (``ff_27_1.26``)
+     - 149 (``ff_125_1.26``)
+     - 4.76 (``ff_-40_1.26``)
      - 1.12e+04 (``tt_27_1.14``)
-     - 62.4 (``ss_-40_1.26``)
+     - 62.8 (``tt_-40_1.26``)
      - 21.6 (``ff_125_1.14``)
-     - 53.6 (``ff_125_1.14``)
-     - 62.1 (``ss_27_1.14``)
-     - -9.81 (``ss_125_1.14``)
-     - 22.1 (``ss_-40_1.14``)
-     - 40 (``ss_125_1.14``)
+     - 53 (``ff_125_1.14``)
+     - 61.7 (``ss_27_1.14``)
+     - 10.8 (``ff_-40_1.26``)
+     - 22 (``ss_-40_1.14``)
+     - 39.7 (``ff_-40_1.26``)
+   * - 2
+     - 148 (``ff_125_1.26``)
+     - 3.89 (``ff_-40_1.26``)
+     - 1.68e+04 (``tt_27_1.14``)
+     - 64.7 (``ss_-40_1.26``)
+     - 20.5 (``ss_125_1.14``)
+     - 55.2 (``ff_125_1.14``)
+     - 60.4 (``ss_27_1.14``)
+     - 8.78 (``ff_-40_1.26``)
+     - 25.9 (``ss_-40_1.14``)
+     - 29 (``ff_-40_1.26``)
    * - 3
-     - 142 (``ff_125_1.26``)
-     - 4.42 (``ff_-40_1.26``)
-     - 1.41e+04 (``tt_27_1.14``)
-     - 70.3 (``ss_-40_1.26``)
-     - 20.3 (``ss_125_1.14``)
-     - 52.4 (``ss_-40_1.14``)
-     - 68.6 (``ss_27_1.14``)
-     - -11.3 (``ss_125_1.14``)
-     - 23.7 (``ss_-40_1.14``)
-     - 33.8 (``ff_-40_1.26``)
-   * - 4
-     - 146 (``ff_125_1.26``)
-     - 3.98 (``ff_-40_1.26``)
-     - 2.07e+04 (``tt_27_1.14``)
-     - 60.1 (``ss_-40_1.26``)
+     - 136 (``ff_125_1.26``)
+     - 4.25 (``ff_-40_1.26``)
+     - 2.49e+04 (``tt_27_1.14``)
+     - 62.1 (``ss_-40_1.26``)
      - 20.7 (``ss_125_1.14``)
-     - 53.4 (``ff_125_1.14``)
-     - 55.4 (``ss_-40_1.14``)
-     - -10.7 (``ss_125_1.14``)
-     - 20.1 (``ss_-40_1.14``)
-     - 32.8 (``ss_125_1.14``)
-   * - 5
-     - 144 (``ff_125_1.26``)
-     - 5.91 (``ff_-40_1.26``)
-     - 1.77e+04 (``tt_27_1.14``)
-     - 71.9 (``ss_125_1.26``)
-     - 20.3 (``ss_125_1.14``)
-     - 52.5 (``ss_-40_1.14``)
-     - 65.9 (``ss_-40_1.14``)
-     - 17.7 (``ff_125_1.26``)
-     - 20.9 (``ss_-40_1.14``)
-     - 43.4 (``ff_125_1.26``)
-   * - 6
-     - 141 (``ff_125_1.26``)
-     - 4.89 (``ff_-40_1.26``)
-     - 2.06e+04 (``tt_27_1.14``)
-     - 64.5 (``ss_-40_1.26``)
-     - 20.3 (``ss_125_1.14``)
-     - 53.3 (``ff_125_1.14``)
-     - 63.1 (``ss_-40_1.14``)
-     - 9.24 (``ff_-40_1.26``)
-     - 21.7 (``ss_-40_1.14``)
-     - 28.6 (``ff_-40_1.26``)
-   * - 7
-     - 140 (``ff_125_1.26``)
-     - 5.07 (``ff_-40_1.26``)
-     - 3.82e+04 (``tt_27_1.14``)
-     - 61.6 (``ss_-40_1.26``)
-     - 20.9 (``ss_125_1.14``)
-     - 53.8 (``ff_125_1.14``)
-     - 59.6 (``ss_27_1.14``)
-     - 10.6 (``ff_-40_1.26``)
-     - 25 (``ss_-40_1.14``)
-     - 40 (``ff_125_1.26``)
-   * - 8
-     - 139 (``ff_125_1.26``)
-     - 4.63 (``ff_-40_1.26``)
-     - 4.94e+04 (``tt_27_1.14``)
-     - 65.9 (``ss_125_1.26``)
-     - 20.8 (``ss_125_1.14``)
-     - 54.5 (``ff_125_1.14``)
-     - 49.6 (``ss_-40_1.14``)
-     - 13.3 (``ff_-40_1.26``)
+     - 52.5 (``ff_125_1.14``)
+     - 58.1 (``ss_-40_1.14``)
+     - -18.9 (``ff_125_1.14``)
      - 26.5 (``ss_-40_1.14``)
-     - 36.7 (``ff_125_1.26``)
-   * - 9
-     - 137 (``ff_125_1.26``)
+     - 36.4 (``ff_125_1.14``)
+   * - 4
+     - 144 (``ff_125_1.26``)
+     - 4.41 (``ff_-40_1.26``)
+     - 1.39e+04 (``tt_27_1.14``)
+     - 71.2 (``ss_125_1.26``)
+     - 20.4 (``ss_125_1.14``)
+     - 52.4 (``ff_125_1.14``)
+     - 68.8 (``ss_27_1.14``)
+     - -11.1 (``ss_125_1.14``)
+     - 23.7 (``ss_-40_1.14``)
+     - 33.5 (``ss_125_1.14``)
+   * - 5
+     - 147 (``ff_125_1.26``)
+     - 5.9 (``ff_-40_1.26``)
+     - 1.72e+04 (``tt_27_1.14``)
+     - 72.6 (``ss_125_1.26``)
+     - 20.3 (``ss_125_1.14``)
+     - 53 (``ff_125_1.14``)
+     - 65.6 (``ss_-40_1.14``)
+     - 17.4 (``ff_125_1.26``)
+     - 20.9 (``ss_-40_1.14``)
+     - 43.1 (``ff_125_1.26``)
+   * - 6
+     - 140 (``ff_125_1.26``)
      - 5.85 (``ff_-40_1.26``)
      - 2e+04 (``tt_27_1.14``)
      - 62.4 (``ss_125_1.26``)
@@ -285,28 +252,50 @@ Set at the limits: 11 points.
      - 5.96 (``ff_125_1.26``)
      - 26.2 (``ss_-40_1.14``)
      - 36.3 (``ff_125_1.26``)
+   * - 7
+     - 143 (``ff_125_1.26``)
+     - 4.69 (``ff_-40_1.26``)
+     - 2.05e+04 (``tt_27_1.14``)
+     - 68.1 (``ss_-40_1.26``)
+     - 20.3 (``ss_125_1.14``)
+     - 54.4 (``ff_125_1.14``)
+     - 57.5 (``ss_27_1.14``)
+     - -10.4 (``ss_125_1.14``)
+     - 23.8 (``ss_-40_1.14``)
+     - 33 (``ss_125_1.14``)
+   * - 8
+     - 148 (``ff_125_1.26``)
+     - 4.33 (``ff_-40_1.26``)
+     - 1.45e+04 (``tt_27_1.14``)
+     - 60.2 (``ss_-40_1.26``)
+     - 21.8 (``ff_125_1.14``)
+     - 51.9 (``ff_125_1.14``)
+     - 61.5 (``ss_-40_1.14``)
+     - -12.3 (``ss_125_1.14``)
+     - 26.3 (``ss_-40_1.14``)
+     - 34.6 (``ss_125_1.14``)
+   * - 9
+     - 144 (``ff_125_1.26``)
+     - 5.85 (``ff_125_1.26``)
+     - 1.54e+04 (``tt_27_1.14``)
+     - 69.1 (``tt_-40_1.26``)
+     - 20.2 (``ff_125_1.14``)
+     - 54.4 (``ff_125_1.14``)
+     - 68.6 (``ss_27_1.14``)
+     - -10.3 (``ss_27_1.14``)
+     - 21.2 (``ss_-40_1.14``)
+     - 41.4 (``ff_125_1.26``)
    * - 10
-     - 138 (``ff_125_1.26``)
-     - 5.35 (``ff_-40_1.26``)
-     - 2.75e+04 (``tt_27_1.14``)
-     - 71.3 (``ss_-40_1.26``)
-     - 20.8 (``ss_125_1.14``)
-     - 51.8 (``ff_125_1.14``)
-     - 64 (``ss_-40_1.14``)
-     - 9.72 (``ff_-40_1.26``)
-     - 29.3 (``ss_-40_1.14``)
-     - 29.6 (``ff_-40_1.26``)
-   * - 11
-     - 149 (``ff_125_1.26``)
-     - 5.63 (``ff_-40_1.26``)
-     - 1.55e+04 (``tt_27_1.14``)
-     - 71.3 (``ss_125_1.26``)
-     - 22.1 (``ss_125_1.14``)
-     - 51.4 (``ff_125_1.14``)
-     - 48 (``ss_-40_1.14``)
-     - 7.16 (``ff_125_1.26``)
-     - 20.8 (``ss_-40_1.14``)
-     - 24.9 (``ff_125_1.26``)
+     - 142 (``ff_125_1.26``)
+     - 4.87 (``ff_-40_1.26``)
+     - 1.9e+04 (``tt_27_1.14``)
+     - 68.8 (``ss_125_1.26``)
+     - 20 (``ff_125_1.14``)
+     - 50.1 (``ff_125_1.14``)
+     - 62.1 (``ss_-40_1.14``)
+     - 9.07 (``ff_125_1.26``)
+     - 27.8 (``ss_-40_1.14``)
+     - 34.1 (``ff_125_1.26``)
 
 .. list-table::
    :header-rows: 1
@@ -324,102 +313,66 @@ Set at the limits: 11 points.
      - ``settling`` (ns)
      - ``area`` (um2)
    * - 1
-     - 0.972 (``ff_125_1.14``)
-     - 91.8 (``ff_-40_1.26``)
-     - 0.367 (``ff_-40_1.26``)
-     - 17.6 (``ff_125_1.14``)
-     - 18.5 (``ss_-40_1.14``)
-     - 53.7 (``ss_-40_1.14``)
-     - 25.2 (``ff_125_1.26``)
-     - 8.15 (``ss_-40_1.14``)
-     - 15.1 (``ss_-40_1.14``)
-     - 54.6 (``ss_125_1.14``)
-     - 2.63e+04 (``tt_27_1.14``)
-   * - 2
      - 0.384 (``ff_125_1.14``)
      - 85 (``ff_-40_1.26``)
      - 0.34 (``ff_-40_1.26``)
-     - 17.1 (``ff_125_1.14``)
+     - 17.2 (``ff_125_1.14``)
      - 23.4 (``ss_-40_1.14``)
-     - 51.1 (``ss_-40_1.14``)
-     - 25.1 (``ff_27_1.26``)
-     - 4.9 (``ss_-40_1.14``)
-     - 17.1 (``ss_-40_1.14``)
-     - 57.3 (``ss_125_1.14``)
+     - 50.9 (``ss_-40_1.14``)
+     - 24.8 (``ff_27_1.26``)
+     - 4.89 (``ss_-40_1.14``)
+     - 17.3 (``ss_-40_1.14``)
+     - 55.5 (``ss_125_1.14``)
      - 1.12e+04 (``tt_27_1.14``)
+   * - 2
+     - 0.492 (``ff_125_1.14``)
+     - 84.3 (``ff_-40_1.14``)
+     - 0.337 (``ff_-40_1.14``)
+     - 16.5 (``ff_125_1.14``)
+     - 20.8 (``ss_-40_1.14``)
+     - 55 (``ss_-40_1.14``)
+     - 22.6 (``ff_-40_1.26``)
+     - 5.03 (``ss_125_1.14``)
+     - 14.8 (``ss_125_1.14``)
+     - 60.6 (``ss_125_1.14``)
+     - 1.68e+04 (``tt_27_1.14``)
    * - 3
-     - 0.795 (``ff_125_1.14``)
+     - 0.314 (``ff_125_1.14``)
+     - 74.3 (``ff_-40_1.14``)
+     - 0.297 (``ff_-40_1.14``)
+     - 16.7 (``ss_125_1.14``)
+     - 18.8 (``ss_-40_1.14``)
+     - 60.4 (``ss_-40_1.14``)
+     - 20.8 (``ff_-40_1.26``)
+     - 4.25 (``ss_125_1.14``)
+     - 15.1 (``ss_-40_1.14``)
+     - 61.5 (``ss_125_1.14``)
+     - 2.49e+04 (``tt_27_1.14``)
+   * - 4
+     - 0.796 (``ff_125_1.14``)
      - 80.7 (``ff_-40_1.26``)
      - 0.323 (``ff_-40_1.26``)
      - 19.2 (``ff_125_1.14``)
      - 18.5 (``ss_-40_1.14``)
-     - 58 (``ss_-40_1.14``)
+     - 57.9 (``ss_-40_1.14``)
      - 19.7 (``ff_-40_1.26``)
      - 7.6 (``ss_125_1.14``)
      - 16.3 (``ss_-40_1.14``)
-     - 50.5 (``ss_125_1.14``)
-     - 1.41e+04 (``tt_27_1.14``)
-   * - 4
-     - 1.11 (``ff_125_1.14``)
-     - 83.2 (``ff_-40_1.26``)
-     - 0.333 (``ff_-40_1.26``)
-     - 17.4 (``ss_125_1.14``)
-     - 16.6 (``ss_-40_1.14``)
-     - 59.6 (``ss_-40_1.14``)
-     - 22 (``ff_125_1.26``)
-     - 7.96 (``ss_-40_1.14``)
-     - 15.6 (``ss_-40_1.14``)
-     - 64.4 (``ss_125_1.14``)
-     - 2.07e+04 (``tt_27_1.14``)
+     - 49.1 (``ss_125_1.14``)
+     - 1.39e+04 (``tt_27_1.14``)
    * - 5
-     - 0.972 (``ff_125_1.14``)
+     - 0.971 (``ff_125_1.14``)
      - 86.4 (``ff_-40_1.26``)
      - 0.346 (``ff_-40_1.26``)
      - 20.4 (``ss_125_1.14``)
      - 15.1 (``ss_-40_1.14``)
-     - 58.1 (``ss_-40_1.14``)
+     - 58.5 (``ss_-40_1.14``)
      - 24.6 (``ff_125_1.26``)
      - 10.3 (``ss_-40_1.14``)
      - 16.1 (``ss_-40_1.14``)
-     - 47.4 (``ss_125_1.14``)
-     - 1.77e+04 (``tt_27_1.14``)
+     - 46.2 (``ss_125_1.14``)
+     - 1.72e+04 (``tt_27_1.14``)
    * - 6
-     - 1.11 (``ff_125_1.14``)
-     - 82 (``ff_-40_1.26``)
-     - 0.328 (``ff_-40_1.26``)
-     - 19.8 (``ff_125_1.14``)
-     - 16.3 (``ss_-40_1.14``)
-     - 57.8 (``ss_-40_1.14``)
-     - 21 (``ff_125_1.26``)
-     - 9.86 (``ss_-40_1.14``)
-     - 16.5 (``ss_-40_1.14``)
-     - 56.5 (``ss_125_1.14``)
-     - 2.06e+04 (``tt_27_1.14``)
-   * - 7
-     - 0.654 (``ff_125_1.14``)
-     - 86.7 (``ff_-40_1.26``)
-     - 0.347 (``ff_-40_1.26``)
-     - 17.3 (``ss_125_1.14``)
-     - 17.8 (``ss_-40_1.14``)
-     - 56 (``ss_-40_1.14``)
-     - 23.2 (``ff_-40_1.26``)
-     - 7.33 (``ss_-40_1.14``)
-     - 16 (``ss_-40_1.14``)
-     - 61.6 (``ss_125_1.14``)
-     - 3.82e+04 (``tt_27_1.14``)
-   * - 8
-     - 0.579 (``ff_125_1.14``)
-     - 86.1 (``ff_-40_1.14``)
-     - 0.345 (``ff_-40_1.14``)
-     - 15.2 (``ff_125_1.14``)
-     - 22 (``ss_-40_1.14``)
-     - 44.3 (``ss_-40_1.14``)
-     - 31.9 (``ff_-40_1.26``)
-     - 4.66 (``ss_125_1.14``)
-     - 14.8 (``ss_-40_1.14``)
-     - 58 (``ss_125_1.14``)
-     - 4.94e+04 (``tt_27_1.14``)
-   * - 9
      - 1.01 (``ff_125_1.14``)
      - 90.9 (``ff_-40_1.26``)
      - 0.364 (``ff_-40_1.26``)
@@ -431,30 +384,54 @@ Set at the limits: 11 points.
      - 15.7 (``ss_-40_1.14``)
      - 59.8 (``ss_125_1.14``)
      - 2e+04 (``tt_27_1.14``)
-   * - 10
-     - 0.671 (``ff_125_1.14``)
-     - 75.7 (``ff_-40_1.14``)
-     - 0.303 (``ff_-40_1.14``)
-     - 19.2 (``ff_125_1.14``)
-     - 16.7 (``ss_-40_1.14``)
-     - 56.4 (``ss_-40_1.14``)
-     - 21.9 (``ff_125_1.26``)
-     - 8.72 (``ss_-40_1.14``)
-     - 16.3 (``ss_-40_1.14``)
-     - 47.8 (``ss_125_1.14``)
-     - 2.75e+04 (``tt_27_1.14``)
-   * - 11
-     - 0.392 (``ff_125_1.14``)
-     - 88.6 (``ff_-40_1.14``)
-     - 0.354 (``ff_-40_1.14``)
-     - 19.4 (``ss_125_1.14``)
-     - 16.3 (``ss_-40_1.14``)
-     - 61.5 (``ss_-40_1.14``)
+   * - 7
+     - 0.533 (``ff_125_1.14``)
+     - 84.3 (``ff_-40_1.14``)
+     - 0.337 (``ff_-40_1.14``)
+     - 17.6 (``ff_125_1.14``)
+     - 16.5 (``ss_-40_1.14``)
+     - 55.9 (``ss_-40_1.14``)
+     - 24.5 (``ff_-40_1.26``)
+     - 7.12 (``ss_-40_1.14``)
+     - 15.3 (``ss_-40_1.14``)
+     - 53.7 (``ss_125_1.14``)
+     - 2.05e+04 (``tt_27_1.14``)
+   * - 8
+     - 0.413 (``ff_125_1.14``)
+     - 86.5 (``ff_-40_1.26``)
+     - 0.346 (``ff_-40_1.26``)
+     - 16.1 (``ff_125_1.14``)
+     - 19.6 (``ss_-40_1.14``)
+     - 56.5 (``ss_-40_1.14``)
+     - 22.3 (``ff_-40_1.26``)
+     - 5.51 (``ss_-40_1.14``)
+     - 16.6 (``ss_-40_1.14``)
+     - 61.3 (``ss_125_1.14``)
+     - 1.45e+04 (``tt_27_1.14``)
+   * - 9
+     - 0.714 (``ff_125_1.14``)
+     - 76.8 (``ff_-40_1.14``)
+     - 0.307 (``ff_-40_1.14``)
+     - 19.7 (``ff_125_1.14``)
+     - 21.2 (``ss_-40_1.14``)
+     - 55 (``ss_-40_1.14``)
      - 22.8 (``ff_125_1.26``)
-     - 6.51 (``ss_-40_1.14``)
-     - 17.7 (``ss_-40_1.14``)
-     - 44.3 (``ss_125_1.14``)
-     - 1.55e+04 (``tt_27_1.14``)
+     - 6.84 (``ss_125_1.14``)
+     - 17 (``ss_-40_1.14``)
+     - 50.9 (``ss_125_1.14``)
+     - 1.54e+04 (``tt_27_1.14``)
+   * - 10
+     - 0.642 (``ff_125_1.14``)
+     - 81.1 (``ff_-40_1.26``)
+     - 0.324 (``ff_-40_1.26``)
+     - 18.4 (``ss_125_1.14``)
+     - 17.3 (``ss_-40_1.14``)
+     - 57.2 (``ss_-40_1.14``)
+     - 22.4 (``ff_125_1.26``)
+     - 8.46 (``ss_-40_1.14``)
+     - 15.4 (``ss_-40_1.14``)
+     - 53.3 (``ss_125_1.14``)
+     - 1.9e+04 (``tt_27_1.14``)
 
 
 Design charts
