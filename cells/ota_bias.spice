@@ -5,10 +5,7 @@ XM2 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=
 XM3 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM4 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM5 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM6 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM7 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM8 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM9 d d d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM6 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_sink_replica
 * ota_bottom_replica: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_bottom_replica d g s b
@@ -16,7 +13,8 @@ XM1 s s s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 p
 XM2 s g d b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM3 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM4 s g d b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM5 d d d b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM5 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM6 s s s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_bottom_replica
 * ota_leg_tail: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_leg_tail d g s b
@@ -29,13 +27,7 @@ XM6 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=
 XM7 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM8 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM9 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM10 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM11 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM12 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM13 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM14 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM15 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM16 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM10 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_leg_tail
 * ota_tail_replica: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_tail_replica d g s b
@@ -46,7 +38,9 @@ XM4 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=
 XM5 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM6 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM7 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM8 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM8 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM9 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM10 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_tail_replica
 * ota_leg_source: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_leg_source d g s b
@@ -59,13 +53,7 @@ XM6 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=
 XM7 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM8 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM9 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM10 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM11 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM12 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM13 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM14 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM15 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM16 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM10 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_leg_source
 * ota_source_replica: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_source_replica d g s b
@@ -80,30 +68,21 @@ XM8 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=
 XM9 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM10 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM11 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM12 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM13 d g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM14 s g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM15 d d d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM12 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_source_replica
 * ota_leg_cascode: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_leg_cascode d g s b
 XM1 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM2 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XM3 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM4 s g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM5 d g s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM6 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM4 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_leg_cascode
 * ota_top_bias: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_top_bias d g s b
-XM1 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM2 s g n1 b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM3 n1 g n2 b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM4 n2 g d b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM5 d g n3 b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM6 n3 g n4 b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM7 n4 g s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM8 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM1 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM2 s g d b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM3 d g s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM4 s s s b sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_top_bias
 * ota_leg_bottom: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_leg_bottom d g s b
@@ -114,48 +93,11 @@ XM4 s s s b sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=
 .ends ota_leg_bottom
 * ota_bottom_bias: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_bottom_bias d g s b
-XM1 s s s b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM2 s g n1 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM3 n1 g n2 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM4 n2 g n3 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM5 n3 g n4 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM6 n4 g n5 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM7 n5 g n6 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM8 n6 g n7 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM9 n7 g d b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM10 d g n8 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM11 n8 g n9 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM12 n9 g n10 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM13 n10 g n11 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM14 n11 g n12 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM15 n12 g n13 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM16 n13 g n14 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM17 n14 g s b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM18 s g n15 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM19 n15 g n16 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM20 n16 g n17 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM21 n17 g n18 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM22 n18 g n19 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM23 n19 g n20 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM24 n20 g n21 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM25 n21 g d b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM26 d g n22 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM27 n22 g n23 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM28 n23 g n24 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM29 n24 g n25 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM30 n25 g n26 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM31 n26 g n27 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM32 n27 g n28 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM33 n28 g s b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM34 s g n29 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM35 n29 g n30 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM36 n30 g n31 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM37 n31 g n32 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM38 n32 g n33 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM39 n33 g n34 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM40 n34 g n35 b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM41 n35 g d b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XM42 d d d b sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM1 s s s b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM2 s g n1 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM3 n1 g n2 b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM4 n2 g d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XM5 d d d b sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .ends ota_bottom_bias
 * ota_bottom_decap: written by pamkit netlist from designs/ota.toml, do not edit
 .subckt ota_bottom_decap d g s b
