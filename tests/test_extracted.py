@@ -53,7 +53,9 @@ def run(folder, bench, process, temperature, vdd, netlist):
 def test_extraction_keeps_the_schematics_ports(extracted):
     header = [line for line in extracted.splitlines() if line.startswith(".subckt ")]
     assert header == [".subckt ota vdd vss inp inn outp outn vcm ibias cmfb_out cmfb_in"]
-    assert sum(line.startswith("Cw") for line in extracted.splitlines()) > 1000
+    # wiring capacitors, in F
+    wiring = [float(line.split()[3]) for line in extracted.splitlines() if line.startswith("Cw")]
+    assert len(wiring) > 100 and sum(wiring) > 1e-12
 
 
 # the pm row was weakest on the extraction here (58.81 deg at 2c11233, design review, case 96)
