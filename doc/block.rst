@@ -26,13 +26,15 @@ Ports
      - output common-mode reference, VDD/2 in every bench
    * - ibias
      - input
-     - 2.5 uA reference current, sunk by the block
+     - 2.5 uA reference current, sunk by the block; the rows hold at 2.5 uA only (see below)
    * - cmfb_out
      - output
      - drain of the CMFB diode
    * - cmfb_in
      - input
      - gates of the correction devices; joined to cmfb_out outside the block
+
+The binding rows are met with ibias at 2.5 uA only, and no tolerance of the reference has been measured. The loop and supply decks of pamkit/benchdeck.py were run standalone on the flat extraction that ``signoff extract`` writes at 8cbb9ba, at all 18 points, with the loop bench's iref and the supply bench's reference set 10 % off (a script outside the repository). With the reference 10 % high (2.75 uA) the supply current row misses at 13 of the 18 points, every point but tt at -40 C and 1.14 V, ss at -40 C and 1.26 V and ss at 1.14 V, and reads up to 158.36 uA at ff, 125 C and 1.26 V. With it 10 % low (2.25 uA) the unity-gain frequency row misses at 125 C, at ss at both supplies and at tt and ff at 1.14 V, and reads 19.28 MHz at its least at ss, 125 C and 1.14 V. The dc_gain and pm rows of the loop bench are met at both.
 
 Circuit
 -------
@@ -53,12 +55,12 @@ Every device is a whole number of 2 um fingers at one of the tables' lengths (de
    * - start-up
      - none: with ibias flowing, the bias has no state without current (judged by reading), since the ibias pin rises onto the legs' gates until VB3 turns the cascode replica on; the supply bench starts the block from a supply ramp at every corner (section Results)
 
-VB3 comes from one diode stack at the leg current, so its impedance is tens of kOhm, and the bottom cascodes' gate capacitance carries the common mode of the folding nodes onto it. The gate capacitor bottom_decap, 18 fingers of nfet_01v8_lvt at L = 4 um, holds VB3 near the CMFB loop's crossing. A run of tests/test_decap.py at ead90af reads 1.04 pF on it at tt and 27 C with its gate at VB3, which is 0.786 V in the loop bench at 1.14 V. Without it the cmheld bench reads a phase margin of 46.9 deg at ss, -40 C and 1.14 V on the schematic, against 54.4 deg with it (standalone cmheld decks of pamkit/benchdeck.py at ead90af, with and without the capacitor's instance).
+VB3 comes from one diode stack at the leg current, so its impedance is tens of kOhm, and the bottom cascodes' gate capacitance carries the common mode of the folding nodes onto it. The gate capacitor bottom_decap, 19 fingers of nfet_01v8_lvt at L = 4 um, holds VB3 near the CMFB loop's crossing. tests/test_decap.py requires at least 0.9 pF of it at tt and 27 C, with its gate at VB3 as the loop bench sets it at 1.14 V. That test passes in the pytest run at 8cbb9ba; the cmheld bench without the capacitor has not been run at this point.
 
 Benches
 -------
 
-Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota``. Every bench but cmheld includes benches/fixture.sp, which holds the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. The cmheld bench does not include the fixture. DC sources hold both of its inputs at vdd/2 + shift, and each output carries {cload} alone. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.3577 V, so the input common mode is 0.2123 V at 1.14 V and 0.2723 V at 1.26 V. Every figure holds at that input common mode only. With the inputs at the output common mode (shift = 0) the outputs of the loop bench rest 109 mV below vcm at ss, -40 C and 1.14 V (a standalone loop deck of pamkit/benchdeck.py on the netlist of e9fa19e, which is the present one), far past the 20 mV at which the benches withhold their figures, so the block is no unity-gain buffer at vcm. Every bench runs under the KLU solver ([spice] of signoff/ota.toml, and pamkit/benchdeck.py for the standalone decks), which gives the figures of SPARSE to five digits in 23 to 41 % less time (design review, case 57), except the noise bench, which selects SPARSE because ngspice has no noise analysis under KLU. The loop, cmloop, cmheld and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp. The settle bench sets no nodeset on the outputs, because its final value and the start of its transient hold each output 0.1 V from vdd/2, and from a nodeset at vdd/2 the extracted block needs gmin stepping for each of them.
+Every bench is a plain ngspice deck in benches/ that instantiates ``xdut`` of ``ota``. Every bench but cmheld includes benches/fixture.sp, which holds the {cload} loads, the unity feedback (a DC source of shift from each output to the opposite input, so the input common mode is vdd/2 + shift) and the probe sources of the differential loop. The cmheld bench does not include the fixture. DC sources hold both of its inputs at vdd/2 + shift, and each output carries {cload} alone. Each bench takes shift from cells/ota_bench.spice, which ``pamkit netlist`` writes with cells/ota.spice from the input common mode of the chosen point in designs/ota.toml and which the rebuilt check of signoff compares; no bench types a value of its own. For the present point it is -0.4141 V, so the input common mode is 0.1559 V at 1.14 V and 0.2159 V at 1.26 V. Every figure holds at that input common mode only. The block has not been run at this point with its inputs at the output common mode (shift = 0). Every bench runs under the KLU solver ([spice] of signoff/ota.toml, and pamkit/benchdeck.py for the standalone decks), which gives the figures of SPARSE to five digits in 23 to 41 % less time (design review, case 57), except the noise bench, which selects SPARSE because ngspice has no noise analysis under KLU. The loop, cmloop, cmheld and offset benches start their operating point from a .nodeset at the working state, and the supply bench, which has none, shows that the block reaches that state from a supply ramp. The settle bench sets no nodeset on the outputs, because its final value and the start of its transient hold each output 0.1 V from vdd/2, and from a nodeset at vdd/2 the extracted block needs gmin stepping for each of them.
 
 The benches are written for their run time on an extracted netlist, where ngspice sets the netlist up again for every analysis after the first, which takes far longer than an AC point. The AC benches and the noise bench therefore take their operating point from their first AC or noise run (option keepopinfo) and run no op of their own, and every bench except the noise bench keeps only the vectors that its figures use. In the HSPICE compatibility mode that the kit needs, ngspice solves every point of a DC sweep afresh from the nodeset, which takes seconds a point on the extracted core, so the swing bench ramps its input in a transient, where each step starts from the one before.
 
@@ -106,30 +108,30 @@ The benches are written for their run time on an extracted netlist, where ngspic
      - vpp_diff between the ends where the gain falls 6 dB below gain_db, the gain of a 10 Hz injection at rest; vod_low and vod_high, the ends; cm_shift_mv, the output common mode's move from rest at the low end and then at the high end
      - the range when abs(cm_error_mv) > 20, or when the gain stays within 6 dB to the end of a ramp
 
-tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and in its run at ead90af reads +3.0 and -3.0 mV against 0.0 mV without it. The same file swaps the inputs of the supply bench at ss, -40 C and 1.14 V, so that the feedback is positive, and requires idd_ua withheld. That test is a listed miss, because under the bench's steps of up to 1 us the swapped block rests at its balance (dm_worst_mv 0.13 mV in a run of the test at ead90af) and its supply current is read. The supply bench therefore does not tell a latched block from a working one (design review, case 105).
+tests/test_benches.py puts 3 mV in series with either input of the offset bench, without mismatch, and requires the bench to read it within 0.03 mV. The same file swaps the inputs of the supply bench at ss, -40 C and 1.14 V, so that the feedback is positive, and requires idd_ua withheld. That test is a listed miss (design review, case 105). Under the bench's steps of up to 1 us a swapped block can rest at its balance, where its supply current is read, so the supply bench does not tell a latched block from a working one. In the pytest run at 8cbb9ba the first test passes and the second still fails as listed.
 
-Each bench without a binding row is held against a hand calculation or a second simulation at tt, 27 C and 1.2 V in tests/test_stretch_benches.py. The readings below are those of a run of that file at ead90af, in which every test passed but the listed miss named after the table.
+Each bench without a binding row is held against a hand calculation or a second simulation at tt, 27 C and 1.2 V in tests/test_stretch_benches.py. The table gives what each test holds. In the pytest run at 8cbb9ba every test of the file passes but two listed misses, the model's swing (0.38 V against the bench's 0.60 V) and the model's settling time (37.6 ns against the bench's 29.3 ns, design review, case 112); the model is evaluated there without wiring, as the schematic has none.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - held against
-     - reading, tolerance
+     - tolerance
    * - noise
      - the model's noise at the block's point (each device of the input pair, sinks, correction devices and top sources, 4kT gamma gm and flicker, referred by the input device's gm), and the input pair's thermal noise alone as a floor
-     - 12.47 against 13.13 nV/rtHz, 15 %
+     - 15 %
    * - settle
      - slew_v_us against (I_tail / 2 + min(I_tail / 2, I_source)) / c_out with the model's currents and output capacitance; ts_ns against the model's settling time; ts_ns of a 40 mV step, which stays linear, against ln(1000) closed-loop time constants of the loop bench's unity-gain frequency
-     - 19.4 against 18.9 V/us, 20 %; 48.1 against 38.0 ns, 25 %; 30.3 ns against 37.4 ns, from half to all of it
+     - 20 %; 25 %; from half to all of it
    * - swing
      - each end of the range held as an operating point, with the gain of a 10 Hz injection there and the output common mode
-     - 5.82 dB below gain_db at both ends, against 6 dB within 0.5 dB; the common mode 0.17 mV from cm_shift_mv, within 3 mV
+     - 6 dB below gain_db within 0.5 dB; the common mode within 3 mV of cm_shift_mv
    * - cmrr
      - one finger of one input device widened from 2 to 3 um and no other mismatch, against the same sample with the feedback opened at 10 Hz by a 10\ :sup:`12` H choke, where Add = vod / vid and Acd = vod / vic are read directly
-     - 99.85 dB both ways, 0.5 dB; without the finger the bench reads 276 dB
+     - 0.5 dB
 
-The same file holds the model's swing (allowed_swing) against the swing bench within 25 %. That test is a listed miss, since the model reads 0.429 V against the bench's 0.582 V in that run.
+The same file holds the model's swing (allowed_swing) against the swing bench within 25 %, in a test marked as a listed miss.
 
 tests/test_bench_resolution.py holds each bench's coarse sweep, ramp or time step against a finer run of the same deck at tt, 27 C and 1.2 V.
 
@@ -155,12 +157,12 @@ tests/test_bench_resolution.py holds each bench's coarse sweep, ramp or time ste
      - a DC sweep in 25 mV steps around the high end of the range
      - vod_high 0.2 %
 
-A step applied through the feedback sources first divides between the input gates and the loads, and about a quarter of it reaches the outputs within the 0.1 ns edge (vod moves from -0.200 V at 4.9 ns to -0.103 V at 5.1 ns in the settle deck at tt, 27 C and 1.2 V, run standalone at ead90af), which is why the slew rate is taken from 1 ns after the step.
+A step applied through the feedback sources first divides between the input gates and the loads, and part of it reaches the outputs within the 0.1 ns edge, which is why the slew rate is taken from 1 ns after the step.
 
 Results
 -------
 
-The block is point 3 of the set with the margins of the exploration at adab7be (doc/sizing.rst), written to designs/ota.toml by ``make choose`` at 51c74e8. Of the four points with every margin in the model it meets the most stretch rows in the model (two) and has the greatest least part of its margins among those. ``signoff run signoff/ota.toml --only spec -v -j 3`` at ead90af ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point, and every run, offset samples included, gave its figures. A part of the margin of 1 meets the row with the margin of designs/ota-space.toml (3 dB, 10 %, 5 deg, 10 deg, 5 % and a quarter of the offset limit), and 0 meets it at its limit. The CMFB margin of 10 deg is applied to both CMFB rows, because the model's cmfb_pm is the loop with the inputs held (doc/model.rst). Two rows miss their margin, pm (0.71 of it) and cmfb_pm_held (0.94 of it). The model's worst figures are those of designs/ota.toml. The model has no figure for the CMFB loop in the fixture's unity feedback, and its supply current leaves out the 2.5 uA of the bench mirror's diode.
+The block is the point of index 3 in the set at the limits of ``pamkit size --explore --points 3000000`` at 0f97665 (Sizing, section Pareto sets, where it is the fourth row of the set's tables), written to designs/ota.toml by ``make choose`` at bec88ba. That run found no point with every margin, so its set with the margins is empty, and it found 18 points that meet every row at its limit. Among the points of the set at the limits, the block has the greatest least part of its margins in the model, 0.44 (ugf). ``signoff run signoff/ota.toml --only spec -v -j 3`` at 8cbb9ba ran every bench on the schematic at tt, ss and ff, at -40, 27 and 125 C and at 1.14 and 1.26 V, and the offset bench on 30 mismatch samples at each corner and temperature, at each corner's own supply (1.2 V at tt, 1.14 V at ss, 1.26 V at ff). Every binding row is met at every point, and every run, offset samples included, gave its figures. A part of the margin of 1 meets the row with the margin of designs/ota-space.toml (3 dB, 5 %, 5 deg, 10 deg, 5 % and a quarter of the offset limit), and 0 meets it at its limit. The CMFB margin of 10 deg is applied to both CMFB rows, because the model's cmfb_pm is the loop with the inputs held (Sizing model, section Figures). Two rows miss their margin on the schematic, dc_gain (0.78 of it) and supply_current (0.65 of it). The model's worst figures are those of designs/ota.toml. The model has no phase margin for the CMFB loop in the fixture's unity feedback, and its supply current counts the reference twice, as the supply bench draws it.
 
 .. list-table::
    :header-rows: 1
@@ -174,57 +176,57 @@ The block is point 3 of the set with the margins of the exploration at adab7be (
      - at
    * - dc_gain
      - at least 50 dB
-     - 58.61 dB
+     - 52.33 dB
      - ff, 125 C, 1.14 V
-     - 2.87
-     - 58.28 dB
+     - 0.78
+     - 52.35 dB
      - ff, 125 C, 1.14 V
    * - ugf
      - at least 20 MHz
-     - 24.74 MHz
+     - 24.24 MHz
      - ff, 125 C, 1.14 V
-     - 2.37
-     - 24.68 MHz
+     - 4.24
+     - 20.44 MHz
      - ss, 125 C, 1.14 V
    * - pm
      - at least 60 deg
-     - 63.55 deg
-     - ss, 27 C, 1.26 V
-     - 0.71
-     - 70.52 deg
+     - 75.41 deg
      - ss, -40 C, 1.14 V
+     - 3.08
+     - 71.20 deg
+     - ss, 125 C, 1.26 V
    * - cmfb_pm
      - at least 45 deg
-     - 61.71 deg
-     - ss, -40 C, 1.14 V
-     - 1.67
+     - 76.30 deg
+     - ss, 125 C, 1.14 V
+     - 3.13
      - none
      -
    * - cmfb_pm_held
      - at least 45 deg
-     - 54.37 deg
+     - 72.57 deg
      - ss, -40 C, 1.14 V
-     - 0.94
-     - 64.95 deg
-     - ss, -40 C, 1.14 V
+     - 2.76
+     - 68.84 deg
+     - ss, 27 C, 1.14 V
    * - supply_current
      - at most 150 uA
-     - 141.91 uA
+     - 145.11 uA
      - ff, 125 C, 1.26 V
-     - 1.08
-     - 138.31 uA
+     - 0.65
+     - 144.05 uA
      - ff, 125 C, 1.26 V
    * - offset
      - -6 to 6 mV, mean and 3 sigma
-     - 4.43 mV
-     - ff, -40 C
-     - 1.05
-     - 4.33 mV (3 sigma)
+     - 3.44 mV
+     - ss, -40 C
+     - 1.71
+     - 4.41 mV (3 sigma)
      - ff, -40 C, 1.26 V
 
-The supply bench read idd_ua at all 18 points, which it withholds unless the outputs end within 20 mV of vcm, and the currents it read are those of the working state, so the block started from a supply ramp at every point. Without mismatch the loop bench's output common mode lies from 6.26 mV below vcm (ss, 125 C, 1.14 V) to 3.79 mV above it (ff, -40 C, 1.26 V) over the 18 points. The CMFB loop's phase margin in the fixture's unity feedback (cmfb_pm) is at least 5.6 deg above that with the inputs held (cmfb_pm_held) at every point. Over the 270 offset samples the CMFB loop gain at 10 Hz is 27.4 dB at least and the differential loop gain 60.2 dB at least.
+The supply bench read idd_ua at all 18 points, which it withholds unless the outputs end within 20 mV of vcm, and the currents it read are those of the working state, so the block started from a supply ramp at every point. Without mismatch the loop bench's output common mode lies from 10.51 mV below vcm (ss, 125 C, 1.14 V) to 10.85 mV above it (ff, -40 C, 1.26 V) over the 18 points. The CMFB loop's phase margin in the fixture's unity feedback (cmfb_pm) is 2.4 to 4.5 deg above that with the inputs held (cmfb_pm_held) at every point. The cmloop bench reads the CMFB loop gain at 10 Hz in the fixture as 25.61 dB at its least (ss, -40 C, 1.14 V), where the model's cmfb_gain reads 23.68 dB. Over the 270 offset samples the CMFB loop gain at 10 Hz is 22.9 dB at least and the differential loop gain 52.4 dB at least.
 
-The same run ran the benches of the stretch rows on the schematic at each corner's own temperature and supply (tt at 27 C and 1.2 V, ss at 125 C and 1.14 V, ff at -40 C and 1.26 V), and the cmrr bench on 30 fixed-seed mismatch samples at tt. The stretch rows gate nothing. Noise, cmrr and settling are met, and the swing row misses at every corner. The model's figures are those of the block's point at the same corner and supply (``model.evaluate`` at ead90af on designs/ota.toml). The model has no CMRR. The area row is read on the layout and misses (doc/layout.rst, section Block).
+The same run ran the benches of the stretch rows on the schematic at each corner's own temperature and supply (tt at 27 C and 1.2 V, ss at 125 C and 1.14 V, ff at -40 C and 1.26 V), and the cmrr bench on 30 fixed-seed mismatch samples at tt. The stretch rows gate nothing. Noise, cmrr and settling are met, and the swing row misses at every corner. The model's column gives its worst figure over the corners and supplies (designs/ota.toml), and for the swing row its allowed_swing. The model has no CMRR. The area row is read on the layout and misses (Layout, section Block).
 
 .. list-table::
    :header-rows: 1
@@ -234,46 +236,46 @@ The same run ran the benches of the stretch rows on the schematic at each corner
      - tt
      - ss
      - ff
-     - model at tt, ss, ff
+     - model, worst
    * - noise
      - at most 20 nV/rtHz at 1 MHz
-     - 12.47
-     - 15.69
-     - 10.23
-     - 13.13, 16.21, 10.97
+     - 14.78
+     - 18.53
+     - 12.03
+     - 19.20 (ff, 125 C, 1.14 V)
    * - settling
      - at most 100 ns to 0.1 %
-     - 48.1
-     - 44.7
-     - 43.2
-     - 38.0, 41.7, 34.8
+     - 29.3
+     - 32.8
+     - 27.7
+     - 49.1 (ss, 125 C, 1.14 V)
    * - swing
      - at least 0.8 V peak to peak
-     - 0.582 (missed)
-     - 0.501 (missed)
-     - 0.617 (missed)
-     - 0.429, 0.530, 0.366
+     - 0.604 (missed)
+     - 0.619 (missed)
+     - 0.643 (missed)
+     - 0.323 (ff, -40 C, 1.26 V)
    * - cmrr
      - at least 60 dB, every sample
-     - 73.84 (sample 14), up to 119.18
+     - 76.16 (sample 14), up to 116.20
      - not run
      - not run
      - none
 
-Beside them the benches read a slew rate of 19.4, 17.8 and 20.2 V/us (model 18.9, 18.3 and 19.5 V/us), an integrated input noise of 57.1, 72.5 and 46.6 uV from 1 Hz to 20 MHz, and an output common mode that rises 42.0, 10.9 and 77.5 mV from rest at either end of the swing range. The swing is set by the CMFB's sense pairs. Once a native pair has steered most of its tail, the output common mode climbs and the gain falls, as case 20 of the plan's fourth review foresaw. The model's swing is four times the CMFB's linear range at 90 % steering, which reads from 41 % below to 6 % above the bench, and its swing from the output devices' headroom alone is 1.17, 0.77 and 1.41 V (design review, case 55). Over the 30 cmrr samples the CMFB loop gain at 10 Hz is 34.3 dB at least and the differential gain 63.1 dB at least.
+Beside them the benches read a slew rate of 20.5, 19.4 and 21.7 V/us at tt, ss and ff, against the model's least of 16.3 V/us (ss, -40 C, 1.14 V), an integrated input noise of 67.0, 84.6 and 54.3 uV from 1 Hz to 20 MHz, and an output common mode that rises 69.8, 28.8 and 106.0 mV from rest at either end of the swing range. The swing is set by the CMFB's sense pairs. Once a native pair has steered most of its tail, the output common mode climbs and the gain falls, as case 20 of the plan's fourth review foresaw. The model's allowed_swing is four times the CMFB's linear range at 90 % steering, and its swing from the output devices' headroom alone is 0.796 V at its least (ff, 125 C, 1.14 V) (design review, case 55). Over the 30 cmrr samples the CMFB loop gain at 10 Hz is 31.3 dB at least and the differential gain 54.5 dB at least.
 
-At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``make crossings`` (benches/crossings.py) at 1262940 ran the loop, cmloop, cmheld and supply benches on the schematic and found every binding row of those benches met. The worst figures are dc_gain 56.21 dB (fs, 125 C, 1.14 V), ugf 23.54 MHz (fs, 125 C, 1.14 V), pm 63.78 deg (fs, -40 C, 1.26 V), cmfb_pm 61.58 deg (sf, -40 C, 1.14 V), cmfb_pm_held 53.24 deg (sf, -40 C, 1.14 V) and the supply current 146.19 uA at most (fs, 125 C, 1.26 V). signoff judges none of these points (design review, section Corner crossings).
+At the skewed corners sf and fs, at -40, 27 and 125 C and at 1.14 and 1.26 V, ``make crossings`` (benches/crossings.py) at 8cbb9ba ran the loop, cmloop, cmheld and supply benches on the schematic. Every binding row of the loop, cmloop and supply benches is met at all 12 points. The worst figures are dc_gain 50.92 dB (fs, 125 C, 1.14 V), ugf 23.46 MHz (fs, 125 C, 1.14 V), pm 75.10 deg (fs, -40 C, 1.14 V), cmfb_pm 76.26 deg (sf, 125 C, 1.14 V) and the supply current 148.30 uA at most (fs, 125 C, 1.26 V). At fs, -40 C and 1.26 V the outputs rest 20.13 mV above vcm in the cmheld bench, which therefore withholds its figure, while the loop and cmloop benches read 19.87 mV there and give theirs (design review, case 109). cmfb_pm_held is met at the other 11 points, 71.40 deg at its least (sf, -40 C, 1.14 V), and ``make crossings`` exits with an error for the withheld point. signoff judges none of these points (design review, section Corner crossings).
 
 Two studies have not been run at this point. The range of input common mode over which the rows hold has not been measured, and the offset bench has not been run on more than its 30 samples a corner and temperature.
-
-From 1262940 on, the CMFB probe reads its phases modulo 360 deg. That leaves every figure of the schematic run above and of the extracted run below as it is, since every phase that their cmloop and cmheld runs read lies within the ranges kept.
 
 ``signoff sim signoff/ota.toml BENCH --schematic`` prints each bench's figures at every point and leaves them in build/signoff/ota.sim.BENCH/spec/values.csv.
 
 Extracted block
 ---------------
 
-Once the block is listed with its layout (doc/layout.rst), signoff simulates every bench on its RC extraction. signoff/ota.toml lists the block without its layout, because on its extraction the benches take longer than CI's 60 minutes on 2 cores (design review, case 79). CI therefore judges the rows on the schematic, and the extracted figures below come from a run outside CI, ``signoff run signoff/x_ota.toml --only spec -v -j 7`` at ead90af, in which signoff/x_ota.toml is signoff/ota.toml with the empty layout of the cell ota removed (a copy that is not committed). It extracted the block and ran every bench on the extraction at the same 18 points and 30 samples as the schematic run of section Results, whose figures form the schematic column. Every run on the extraction, the offset and cmrr samples included, gave its figures. Each difference below is between the two worst figures, which need not lie at the same point.
+Once the block is listed with its layout (Layout), signoff simulates every bench on its RC extraction. signoff/ota.toml lists the block without its layout, because on its extraction the benches take longer than CI's 60 minutes on 2 cores (design review, case 79). The spec group alone took 1140 s on 5 cores in the run below. CI therefore judges the rows on the schematic. tests/test_extracted.py draws the block, extracts it with ``signoff extract`` and runs the loop bench at ss, 125 C and 1.26 V (pm_deg at least 60 deg) and the cmheld bench at ss, -40 and 27 C and 1.14 V (pm_deg at least 45 deg) on the extraction in pytest.
+
+The extracted figures below come from a run outside CI, ``signoff run signoff/x_ota.toml --only spec -v -j 5`` at 8cbb9ba, in which signoff/x_ota.toml is signoff/ota.toml with the empty layout of the cell ota removed (a copy that is not committed). It extracted the block and ran every bench on the extraction at the same 18 points and 30 samples as the schematic run of section Results, whose figures form the schematic column. Every binding row is met at all 18 points, and every run on the extraction, the offset and cmrr samples included, gave its figures. Each difference below is between the two worst figures, which need not lie at the same point.
 
 .. list-table::
    :header-rows: 1
@@ -286,75 +288,75 @@ Once the block is listed with its layout (doc/layout.rst), signoff simulates eve
      - difference
    * - dc_gain
      - at least 50 dB
-     - 58.61 dB
-     - 58.30 dB
+     - 52.33 dB
+     - 52.16 dB
      - ff, 125 C, 1.14 V
-     - -0.32 dB
+     - -0.17 dB
    * - ugf
      - at least 20 MHz
-     - 24.74 MHz
-     - 20.35 MHz
-     - ff, 125 C, 1.14 V
-     - -17.7 %
+     - 24.24 MHz
+     - 21.10 MHz
+     - ss, 125 C, 1.14 V
+     - -12.9 %
    * - pm
      - at least 60 deg
-     - 63.55 deg
-     - 58.73 deg, missed at 15 of 18 points
-     - ss, 125 C, 1.26 V
-     - -4.82 deg
+     - 75.41 deg
+     - 72.59 deg
+     - ss, -40 C, 1.26 V
+     - -2.82 deg
    * - cmfb_pm
      - at least 45 deg
-     - 61.71 deg
-     - 56.35 deg
-     - ss, 27 C, 1.14 V
-     - -5.37 deg
+     - 76.30 deg
+     - 76.41 deg
+     - ss, 125 C, 1.14 V
+     - +0.10 deg
    * - cmfb_pm_held
      - at least 45 deg
-     - 54.37 deg
-     - 39.43 deg, missed at all 18 points
-     - ss, 27 C, 1.14 V
-     - -14.94 deg
+     - 72.57 deg
+     - 70.84 deg
+     - ss, -40 C, 1.14 V
+     - -1.73 deg
    * - supply_current
      - at most 150 uA
-     - 141.91 uA
-     - 141.32 uA
+     - 145.11 uA
+     - 144.92 uA
      - ff, 125 C, 1.26 V
-     - -0.59 uA
+     - -0.20 uA
    * - offset
      - -6 to 6 mV, mean and 3 sigma
-     - 4.43 mV
-     - 4.33 mV
+     - 3.44 mV
+     - -4.87 mV
      - ff, -40 C
-     - -0.10 mV
+     - +1.43 mV in magnitude
    * - noise (stretch)
      - at most 20 nV/rtHz
-     - 15.69
-     - 15.88
+     - 18.53
+     - 18.63
      - ss
-     - +0.19
+     - +0.10
    * - cmrr (stretch)
      - at least 60 dB
-     - 73.84 dB
-     - 75.39 dB
-     - tt, sample 10
-     - +1.55 dB
+     - 76.16 dB
+     - 75.12 dB
+     - tt, sample 11
+     - -1.03 dB
    * - settling (stretch)
      - at most 100 ns
-     - 48.13 ns
-     - 67.84 ns
+     - 32.83 ns
+     - 42.25 ns
      - ss
-     - +19.71 ns
+     - +9.41 ns
    * - swing (stretch)
      - at least 0.8 V
-     - 0.501 V
-     - 0.496 V, missed
+     - 0.604 V
+     - 0.584 V, missed
      - ss
-     - -0.005 V
+     - -0.020 V
    * - area (stretch)
      - at most 5000 um2
      - not read
-     - 219866 um2, missed
+     - 101530 um2, missed
      - bounding box of ota
      -
 
-The CMFB loop's phase margin holds on the extraction only with the fixture's unity feedback, where the input gates load the outputs. There cmfb_pm is met at every point, and with the inputs held by DC sources (cmfb_pm_held) the loop misses 45 deg at all 18 points. The layout's wiring costs the differential loop 17.7 % of its unity-gain frequency at the worst point, so the ugf row holds by 1.7 %, short of its 10 % margin, and the pm row misses at 15 of 18 points. The wiring that the extraction puts on the CMFB's nodes is given in doc/layout.rst, section Block. Without mismatch the loop bench's output common mode on the extraction lies from 3.45 mV below to 6.81 mV above vcm over the 18 points, and over the 270 offset samples the CMFB loop gain at 10 Hz is 26.7 dB at least and the differential loop gain 60.2 dB at least. The settle bench reads a slew rate of 15.4, 14.2 and 16.3 V/us on the extraction at tt, ss and ff.
+Both CMFB rows and the pm row hold on the extraction at all 18 points. The held CMFB loop (cmfb_pm_held) reads 70.84 deg at its least, and the loop in the fixture's unity feedback (cmfb_pm) lies 4.5 to 6.8 deg above it at every point. The layout's wiring costs the differential loop 12.9 % of its unity-gain frequency between the two worst figures, and the ugf row holds by 5.5 % at ss, 125 C and 1.14 V, just past its 5 % margin. The wiring that the extraction puts on the nodes of the two loops is given in Layout, section Block. Without mismatch the loop bench's output common mode on the extraction lies from 7.95 mV below vcm (ss, 125 C, 1.14 V) to 13.65 mV above it (ff, -40 C, 1.26 V) over the 18 points, and over the 270 offset samples the CMFB loop gain at 10 Hz is 23.1 dB at least and the differential loop gain 52.2 dB at least. The settle bench reads a slew rate of 17.6, 16.5 and 18.5 V/us on the extraction at tt, ss and ff.

@@ -602,7 +602,7 @@ Cases 77 to 90 come from a review of the whole block's layout by a helper with n
 CMFB loop with the inputs held
 ------------------------------
 
-Case 92 is the fault of the held loop, and cases 105 and 106 are tests of the present point that fail. Cases 93 to 104 come from a review by a helper with no part in the work, which read the plan, the specification and the requirement and ran standalone decks on the schematic and on the extraction at ead90af, outside CI.
+Case 92 is the fault of the held loop and case 96 that of the differential loop on the extraction. Cases 93 to 104 come from a review by a helper with no part in the work, which read the plan, the specification and the requirement and ran standalone decks on the schematic and on the extraction at ead90af, outside CI; their figures are those of that block. Cases 105 and 106 are tests of the point of ead90af that failed, and cases 107 to 112 were found while the block was sized again.
 
 .. list-table::
    :header-rows: 1
@@ -614,12 +614,12 @@ Case 92 is the fault of the held loop, and cases 105 and 106 are tests of the pr
      - state
    * - 92. Inputs held, 2 pF alone on each output: the CMFB loop had 38.3 deg on the schematic, 28.0 extracted
      - high
-     - held loop in the model, VB3 capacitor, metal 5 ports: 54.4 and 39.4 deg
-     - open; cmheld
+     - node Y's source over four rows, the layout's wiring and the fixture's CMFB gain in the sizing model, correction devices at twice the diode's fingers, a point chosen with them: 72.57 deg on the schematic, 70.84 extracted (8cbb9ba)
+     - mended; signoff run, spec cmfb_pm_held/schematic; tests/test_extracted.py
    * - 93. On the extraction the held loop misses at all 18 points, 39.43 to 44.24 deg. As lumped capacitance on the schematic at ss, -40 C, 1.14 V, node Y's 243 fF of wiring costs 13.2 deg, cmfb_in's and cmfb_out's 140 fF 9.2 deg, the folding nodes 3.8 deg and the sense tails 1.7 deg
      - high
-     - not mended; node Y kept inside the CMFB cell with no track, its pole at three times the loop's crossing or more, and the wiring of Y, the CMFB nets and the folding nodes in the sizing model
-     - open; ota:spec:cmfb_pm_held
+     - the wiring of Y, the CMFB nets, the folding nodes, the outputs and the top drains in the sizing model, and node Y's trunks shortened by the CMFB source's four rows
+     - mended as case 92
    * - 94. In a switched-capacitor stage in its amplifying phase on the extraction the CMFB margin falls towards the held loop's as Cf falls: 49.6 to 54.2 deg at a gain of 1 (1 pF and 1 pF), 43.0 to 43.3 deg at a gain of 8 and 41.4 to 41.6 deg at 16
      - high
      - as case 93
@@ -630,11 +630,11 @@ Case 92 is the fault of the held loop, and cases 105 and 106 are tests of the pr
      - open; pamkit:view:datasheet
    * - 96. The pm row, met on the earlier block's extraction, misses on this one's at 15 of 18 points, 58.73 deg at its least (ss, 125 C, 1.26 V), while the unity-gain frequency is now met there, 20.35 MHz at its least
      - high
-     - not mended; the point chosen again with the layout's wiring in the model, without trading the differential margin for the common-mode one
-     - open; ota:spec:pm
+     - the point chosen again with the layout's wiring in the model: 72.59 deg at its least on the extraction (8cbb9ba)
+     - mended; tests/test_extracted.py, the loop bench at ss, 125 C, 1.26 V
    * - 97. The model's CMFB loop reads 10.3 to 10.9 deg above the cmheld bench on the schematic at every point and its crossing 26 % higher (13.26 against 10.52 MHz at ss, -40 C, 1.14 V); an ideal ibias explains the crossing, and holding all five bias nodes gains at most 1.4 deg
      - high
-     - not mended; ibias as a node of the model and the wiring added, and an agreement test of cmfb_pm within 2 deg and cmfb_ugf within 10 %
+     - the wiring added: at the point of 8cbb9ba the model reads 68.84 deg, below the schematic's 72.57 and the extraction's 70.84; ibias is not a node of the model, and no test holds cmfb_pm or cmfb_ugf to a bench
      - open; pamkit:sizing:forward
    * - 98. The VB3 capacitor reads 1029 to 1049 fF over the 18 points and the block starts from its supply ramp, but on the extraction it adds only 0.4 to 0.6 deg to the held loop, since the extracted VB3 net already carries 690 fF
      - low
@@ -664,12 +664,36 @@ Case 92 is the fault of the held loop, and cases 105 and 106 are tests of the pr
      - low (a stretch row)
      - not mended; area_overhead fitted to the drawn floorplan
      - printed by signoff run as the area stretch row, missed
-   * - 105. At the present point the supply bench's 1 us steps turn a block with swapped inputs, whose positive feedback should latch it, into a ring at the step rate (0.13 mV at 70 us), so the bench reads its supply current; with 20 ns steps it latches and the figure is withheld
+   * - 105. At the point of ead90af the supply bench's 1 us steps turn a block with swapped inputs, whose positive feedback should latch it, into a ring at the step rate (0.13 mV at 70 us), so the bench reads its supply current; with 20 ns steps it latches and the figure is withheld
      - medium
      - not mended; a shorter largest step in the supply bench, whose cost on the extraction is not measured; the loop bench withholds pm_deg of such a block
      - listed miss; tests/test_benches.py (xfail)
-   * - 106. The model's DC gain at the present point is 1.2 dB below the loop bench's at tt, 27 C (61.7 against 62.9 dB at 1.14 V), past the agreement test's 1.0 dB, because its VB3 is 14 mV low and its folding and top-drain nodes sit 11 to 15 mV nearer the sinks' and sources' knees
+   * - 106. The model's DC gain at the point of ead90af is 1.2 dB below the loop bench's at tt, 27 C (61.7 against 62.9 dB at 1.14 V), past the agreement test's 1.0 dB, because its VB3 is 14 mV low and its folding and top-drain nodes sit 11 to 15 mV nearer the sinks' and sources' knees
      - low
-     - not mended; the model's VB3 diode stack brought within a few mV of ngspice's
-     - listed miss; tests/test_model_agreement.py (xfail)
+     - not mended; the model's VB3 diode stack brought within a few mV of ngspice's. At the point of 8cbb9ba, with the model evaluated without wiring as the schematic has none, the test passes
+     - tests/test_model_agreement.py
+   * - 107. The model's CMFB loop gain at 10 Hz was the held loop's: 42.64 dB at ss, -40 C, 1.14 V for the point of e5692b3, whose cmloop bench read 17.80 dB there in the fixture and whose offset bench withheld all 30 samples
+     - high
+     - the fixture's loop in the model, with the tail's output conductance closing the inputs' common-mode loop: 23.68 dB against the cmloop bench's 25.61 dB at ss, -40 C, 1.14 V (8cbb9ba)
+     - mended; tests/test_model_agreement.py
+   * - 108. The model's wiring is the block's of 3ee5555 for every point: at 8cbb9ba the extraction puts 512 fF on each folding node against the model's 589, 290 fF on each top drain against 476 and 215 fF on the CMFB diode node against 171
+     - medium
+     - not mended; wiring scaled with the devices and rows on each node
+     - open; pamkit:sizing:forward
+   * - 109. At fs, -40 C, 1.26 V the outputs rest 20.13 mV above vcm in the cmheld bench (19.87 mV in the loop bench), so cmheld withholds its figure; the model has no skewed corner
+     - medium
+     - not mended; the skewed corners in the exploration, or more CMFB gain at the fast PMOS corner
+     - open; pamkit:study:crossings (make crossings at 8cbb9ba)
+   * - 110. The model's node voltages take four passes, which leave the natives' common source 15.4 mV off at one kept point of the sizing tests' draw; six passes settle it
+     - low
+     - not mended; more passes, whose cost over the exploration is not measured
+     - listed miss; tests/test_sizing.py (xfail)
+   * - 111. The model's wiring was summed from Magic's RC netlist, which counts each net's capacitance to vss in full beside its coupling capacitors: about 1.7 times the 298 fF on each folding node that the benches' netlist carries at 8cbb9ba
+     - medium
+     - not mended; the wiring taken from the netlist of signoff extract, and the point chosen again; the model is pessimistic until then
+     - open; pamkit:sizing:forward
+   * - 112. At 8cbb9ba the model's settling time reads 37.6 ns against the settle bench's 29.3 ns at tt, 27 C, 28 % long, past the test's 25 %
+     - low
+     - not mended; the bound of the ringing is late at 73 deg of margin (doc/model.rst, section Stretch figures)
+     - listed miss; tests/test_stretch_benches.py (xfail)
 

@@ -65,7 +65,7 @@ def test_offset_bench_reads_a_known_offset(tmp_path, side, sign):
 @pytest.mark.xfail(reason="the offset bench's CMFB probe is a voltage injection alone, which a load at cmfb_in "
                           "reads high", strict=False)
 # the loads put the CMFB gain of the chosen point at 19.2 and 21.2 dB in the cmrr bench
-@pytest.mark.parametrize("ohms, reported", [("3.3k", False), ("4.3k", True)])
+@pytest.mark.parametrize("ohms, reported", [("1.8k", False), ("2.4k", True)])
 def test_cmfb_gain_under_20_db_withholds_the_offset(tmp_path, ohms, reported):
     found = printed(tmp_path, f"load_{ohms}", loaded_break(bench_deck("offset", "tt", 27, 1.2), ohms))
     assert abs(found["cmfb_gain_db"] - 20) < 1.5

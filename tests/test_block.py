@@ -210,7 +210,7 @@ def test_current_in_the_capacitor_or_none_in_another_role_fails(tmp_path, role, 
 
 
 def rows(**values):
-    base = {"dc_gain": 51.5, "ugf": 21.0, "pm": 62.5, "cmfb_pm": 50.0, "supply_current": 146.25, "offset": 5.25,
+    base = {"dc_gain": 51.5, "ugf": 20.5, "pm": 62.5, "cmfb_pm": 50.0, "supply_current": 146.25, "offset": 5.25,
             "cm_error": -17.5, "cmfb_gain": 23.0}
     base.update(values)
     return {name: np.array([value], dtype=float) for name, value in base.items()}

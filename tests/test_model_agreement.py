@@ -17,6 +17,13 @@ GAIN_DB = 1.0
 UGF = 0.10
 
 
+def schematic_space():
+    """The design space with no wiring, as the schematic that the benches here run carries none."""
+    space = model.load_space(ROOT / "designs" / "ota-space.toml")
+    space.wiring = {node: 0.0 for node in space.wiring}
+    return space
+
+
 def chosen_sizes():
     sizes, well_at_source = block.load(ROOT / "designs" / "ota.toml")
     input_common_mode, _ = block.load_bench(ROOT / "designs" / "ota.toml")
@@ -25,14 +32,9 @@ def chosen_sizes():
     return refine.model_sizes(sizes, current, well_at_source, input_common_mode)
 
 
-# at the point of e9fa19e the model's VB3 from the bottom diode stack is 14 mV below ngspice's and its fold and
-# top-drain nodes 11 and 15 mV nearer the sinks' and sources' knees, where their output conductance rises fast;
-# the model's gain is 61.7 dB against 62.9 dB at 1.14 V
-@pytest.mark.xfail(reason="the model puts the fold and top-drain nodes 11 to 15 mV nearer the sinks' and sources' "
-                          "knees than ngspice and reads the gain 1.2 dB low", strict=False)
 @pytest.mark.parametrize("vdd", [1.14, 1.26])
 def test_gain_and_unity_gain_frequency_agree_with_ngspice(tmp_path, vdd):
-    space = model.load_space(ROOT / "designs" / "ota-space.toml")
+    space = schematic_space()
     with np.errstate(all="ignore"):
         found, checks, _ = model.evaluate(space, chosen_sizes(), model.Corner(TABLES, "tt", 27), mismatch.coefficients(), vdd)
     assert all(bool(passed[0]) for passed in checks.values())
@@ -47,7 +49,7 @@ CMFB_GAIN_DB = 4.0
 # the model's CMFB loop gain at 10 Hz in the fixture's unity feedback, which its cmfb_gain rule holds, against the
 # cmloop bench's at the coldest, slowest point, where the tail nears its knee and the gain is least
 def test_fixture_cmfb_gain_agrees_with_ngspice(tmp_path):
-    space = model.load_space(ROOT / "designs" / "ota-space.toml")
+    space = schematic_space()
     with np.errstate(all="ignore"):
         found, checks, _ = model.evaluate(space, chosen_sizes(), model.Corner(TABLES, "ss", -40), mismatch.coefficients(),
                                           1.14)
