@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from pamkit import kit
-from pamkit.layout import cells, primitives
+from pamkit.layout import array, cells, primitives
 from pamkit.layout.array import FingerArray, Row
 from pamkit.layout.canvas import LayoutError
 from pamkit.netlist import Mos
@@ -161,3 +161,17 @@ def test_tap_distance_limit(gap, refused):
             array.check_tap_distance([(None, row_y, None, None)], low_tap, high_tap)
     else:
         array.check_tap_distance([(None, row_y, None, None)], low_tap, high_tap)
+
+
+@pytest.mark.parametrize("extra, drawn", [(0, True), (1, False)])
+def test_row_just_past_the_longest_row_fails(extra, drawn):
+    # a row of g gates at L = 4 um spans (g + 2) pitches and one diffusion
+    pitch = kit.to_nm(4.0) + kit.SD_LENGTH
+    gates = (array.MOST_ROW_LENGTH - kit.SD_LENGTH) // pitch - 2 + extra
+    diffusions = ["s" if index % 2 == 0 else "d" for index in range(gates + 1)]
+    row = FingerArray("long", "pfet_01v8_lvt", 4.0, [Row(diffusions, ["g"] * gates)], ("d", "g", "s", "b"), "b")
+    if drawn:
+        row.plan()
+    else:
+        with pytest.raises(LayoutError, match="longer than 600 um"):
+            row.plan()

@@ -261,6 +261,29 @@ def test_garbled_table_fails(tmp_path):
         model.Corner(tmp_path, "tt", 27)
 
 
+@pytest.mark.parametrize("old, new", [
+    ("[wiring]\n", "[unwired]\n"),
+    ("y = 296e-15", "why = 296e-15"),
+    ("cmfb = 171e-15", "cmfb = 'some'"),
+    ("fold = 589e-15", "fold = 10e-12"),
+    ("output = 370e-15", "output = -1e-15"),
+    ("source = \"signoff run", "origin = \"signoff run"),
+])
+def test_missing_garbled_or_unbounded_wiring_fails(tmp_path, old, new):
+    text = SPACE.read_text()
+    assert text.count(old) == 1
+    changed = tmp_path / "space.toml"
+    changed.write_text(text.replace(old, new))
+    with pytest.raises(model.SizingError, match="not a readable design space"):
+        model.load_space(changed)
+
+
+def test_wiring_just_under_its_bound_is_read(tmp_path):
+    changed = tmp_path / "space.toml"
+    changed.write_text(SPACE.read_text().replace("fold = 589e-15", "fold = 9.99e-12"))
+    assert model.load_space(changed).wiring["fold"] == pytest.approx(9.99e-12)
+
+
 def test_missing_or_garbled_design_space_fails(tmp_path):
     with pytest.raises(model.SizingError, match="no such design space"):
         model.load_space(tmp_path / "none.toml")
