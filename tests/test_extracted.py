@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from pamkit import benchdeck, spice
+from pamkit import benchdeck
+from tests.decks import figures
 
 ROOT = Path(__file__).parents[1]
 PARTS = ("ota_core", "ota_cmfb", "ota_bias", "ota")
@@ -44,10 +45,7 @@ def extracted(tmp_path_factory):
 
 def run(folder, bench, process, temperature, vdd, netlist):
     parameters = (ROOT / "cells" / "ota_bench.spice").read_text()
-    deck = benchdeck.bench_deck(bench, process, temperature, vdd, netlist, parameters)
-    job = spice.Run(bench, deck, Path(folder) / bench)
-    spice.execute(job)
-    return benchdeck.printed(job.log.read_text())
+    return figures(folder, bench, benchdeck.bench_deck(bench, process, temperature, vdd, netlist, parameters))
 
 
 def test_extraction_keeps_the_schematics_ports(extracted):

@@ -261,6 +261,15 @@ def test_garbled_table_fails(tmp_path):
         model.Corner(tmp_path, "tt", 27)
 
 
+def edited_space(tmp_path, old, new):
+    """A copy of the design space with one passage, found exactly once, replaced."""
+    text = SPACE.read_text()
+    assert text.count(old) == 1, old
+    edited = tmp_path / "space.toml"
+    edited.write_text(text.replace(old, new))
+    return edited
+
+
 @pytest.mark.parametrize("old, new", [
     ("[wiring]\n", "[unwired]\n"),
     ("y = 296e-15", "why = 296e-15"),
@@ -270,17 +279,12 @@ def test_garbled_table_fails(tmp_path):
     ("source = \"signoff run", "origin = \"signoff run"),
 ])
 def test_missing_garbled_or_unbounded_wiring_fails(tmp_path, old, new):
-    text = SPACE.read_text()
-    assert text.count(old) == 1
-    changed = tmp_path / "space.toml"
-    changed.write_text(text.replace(old, new))
     with pytest.raises(model.SizingError, match="not a readable design space"):
-        model.load_space(changed)
+        model.load_space(edited_space(tmp_path, old, new))
 
 
 def test_wiring_just_under_its_bound_is_read(tmp_path):
-    changed = tmp_path / "space.toml"
-    changed.write_text(SPACE.read_text().replace("fold = 589e-15", "fold = 9.99e-12"))
+    changed = edited_space(tmp_path, "fold = 589e-15", "fold = 9.99e-12")
     assert model.load_space(changed).wiring["fold"] == pytest.approx(9.99e-12)
 
 
@@ -565,12 +569,8 @@ def test_branch_range_past_its_bounds_fails(tmp_path, bounds):
     ("[lengths.sink]\nvalues = [3.0, 4.0]", "[lengths.sink]\nvalues = []"),
 ])
 def test_narrowed_lengths_without_a_reason_or_a_role_fail(tmp_path, old, new):
-    text = SPACE.read_text()
-    assert old in text
-    broken = tmp_path / "space.toml"
-    broken.write_text(text.replace(old, new))
     with pytest.raises(model.SizingError, match=r"lengths\.sinks? (gives no reason|names no role|holds no length)"):
-        model.load_space(broken)
+        model.load_space(edited_space(tmp_path, old, new))
 
 
 def test_narrowed_lengths_in_the_old_list_form_fail(tmp_path):

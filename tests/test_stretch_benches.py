@@ -103,8 +103,7 @@ def test_swing_ends_against_a_second_simulation(tmp_path, swing, end, index):
     assert swing["vpp_diff"] == pytest.approx(swing["vod_high"] - swing["vod_low"], abs=1e-6)
 
 
-# a listed miss (design review, case 55): the model's swing, four times the CMFB's linear range at 90 % steering,
-# is 0.38 V against the bench's 0.59 V
+# a listed miss (design review, case 55): the model's swing is four times the CMFB's linear range at 90 % steering
 @pytest.mark.xfail(reason="model swing 0.38 V against 0.60 V from the swing bench at tt, 27 C, at 8cbb9ba", strict=False)
 def test_model_swing_against_the_bench(swing, typical):
     found, _ = typical
